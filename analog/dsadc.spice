@@ -1,0 +1,16 @@
+* dsadc analog macro
+.subckt dsadc vin vrefn agnd clk phi_in phi_ref phi_rst sel64 cmp_en cmp vdda vssa
+
+* current reference
+xbias vdda vssa ib_opamp ib_preamp bias
+
+* integrator
+xint vin vrefn agnd vint vg phi_in phi_ref phi_rst sel64 ib_opamp vdda vssa integrator
+
+* comparator on the capacitor voltage
+xcmp vint vg clk cmp_en phi_rst cmp ib_preamp vdda vssa comparator
+
+* estimated wire loads on the bias lines
+cw_ibo ib_opamp vssa 20f
+cw_ibp ib_preamp vssa 20f
+.ends

@@ -1,0 +1,48 @@
+bias start-up after a supply ramp
+.param ramp_us=1
+
+* supply ramp from zero
+vdda vdda 0 pwl(0 0 1u 0 {1u+ramp_us*1u} {vdd})
+
+* reference with its consumers
+xbias vdda 0 ib_opamp ib_preamp bias
+vmeas_opamp ib_opamp ib_opamp_load 0
+vmeas_preamp ib_preamp ib_preamp_load 0
+xamp agnd vg vint ib_opamp_load vdda 0 opamp
+xpre vint vg outp outn ib_preamp_load vdda 0 preamp
+
+* op-amp in unity gain with its input at mid supply
+ragnd agnd_src agnd 50
+vagnd agnd_src 0 0.9
+cagnd agnd 0 1n
+rfb vint vg 1k
+
+.tran 20n {1u+ramp_us*1u+40u} uic
+.control
+set num_threads=1
+run
+
+* settle time to 1% of the final current, both outputs
+let tend = 1e-6 + ramp_us*1e-6
+let last = length(time) - 1
+let iopamp = -i(vmeas_opamp)
+let ipreamp = -i(vmeas_preamp)
+let iopamp_final = iopamp[last]
+let ipreamp_final = ipreamp[last]
+let off_opamp = time * (abs(iopamp - iopamp_final) > 0.01 * abs(iopamp_final))
+let off_preamp = time * (abs(ipreamp - ipreamp_final) > 0.01 * abs(ipreamp_final))
+let tsettle = vecmax(off_opamp)
+if vecmax(off_preamp) > tsettle
+  let tsettle = vecmax(off_preamp)
+end
+let settle_us = (tsettle - tend) * 1e6
+if settle_us < 0
+  let settle_us = 0
+end
+let ib_opamp_ua = iopamp_final * 1e6
+let ib_preamp_ua = ipreamp_final * 1e6
+echo "ib_opamp_ua = $&ib_opamp_ua"
+echo "ib_preamp_ua = $&ib_preamp_ua"
+echo "settle_us = $&settle_us"
+.endc
+.end

@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""Input-referred noise estimate, 1024-count mode."""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+BOLTZMANN = 1.380649e-23
+CLOCK_PERIOD = 100e-9
+RUNUP_COUNTS = 1024
+RUNUP_TIME = RUNUP_COUNTS * CLOCK_PERIOD
+AGND = 0.9
+VREFN = 0.4
+SWING_LOW = 0.25
+SWING_HIGH = 0.95
+SEGMENT_TOLERANCE = 0.10
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+class NoiseError(RuntimeError):
+    pass
+
+
+def thermal_density(resistance, temp_c):
+    return math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) * resistance)
+
+
+def sinc_squared(freq, time):
+    """sinc^2 of the integrate-and-dump window, ripple averaged above its second zero.
+
+    A log-spaced .noise sweep samples the ripple too coarsely above 2/T, so its mean, 1/(2x^2), is used there.
+    """
+    x = math.pi * freq * time
+    if x == 0:
+        return 1.0
+    if x > 2 * math.pi:
+        return 0.5 / (x * x)
+    return (math.sin(x) / x) ** 2
+
+
+def trapezoid(xs, ys):
+    return sum(0.5 * (ys[i] + ys[i + 1]) * (xs[i + 1] - xs[i]) for i in range(len(xs) - 1))
+
+
+def sinc_weighted_variance(freq, density, time):
+    """Variance of the mean over time of noise with one-sided density (V/sqrt(Hz))."""
+    check_spectrum(freq, density)
+    weighted = [d * d * sinc_squared(f, time) for f, d in zip(freq, density)]
+    return trapezoid(freq, weighted)
+
+
+def band_variance(freq, density, f_low):
+    check_spectrum(freq, density)
+    points = [(f, d * d) for f, d in zip(freq, density) if f >= f_low]
+    if len(points) < 2:
+        raise NoiseError(f"no spectrum above {f_low:g} Hz")
+    return trapezoid([p[0] for p in points], [p[1] for p in points])
+
+
+def check_spectrum(freq, density):
+    if len(freq) < 2 or len(freq) != len(density):
+        raise NoiseError("spectrum is empty or its columns differ in length")
+    if any(b <= a for a, b in zip(freq, freq[1:])):
+        raise NoiseError("spectrum frequencies do not rise")
+    if any(not math.isfinite(d) or d < 0 for d in density):
+        raise NoiseError("spectrum holds a negative or non-finite density")
+
+
+def read_columns(path, count):
+    """Read a wrdata file written with wr_singlescale: count numeric columns a line."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != count:
+            raise NoiseError(f"{path}:{number}: expected {count} columns, found {len(fields)}")
+        try:
+            rows.append([float(f) for f in fields])
+        except ValueError:
+            raise NoiseError(f"{path}:{number}: unreadable number in '{line.strip()}'") from None
+    if not rows:
+        raise NoiseError(f"{path} holds no data")
+    return [list(column) for column in zip(*rows)]
+
+
+def read_figure(log, name):
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise NoiseError(f"expected one line '{name} = number', found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise NoiseError(f"'{name}' is not a number: {found[0]}") from None
+    if not math.isfinite(value):
+        raise NoiseError(f"'{name}' is not finite")
+    return value
+
+
+def run_deck(workdir, name, body):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    deck = workdir / f"{name}.sp"
+    deck.write_text(f"{name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    print(f"running {deck.name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
+                            capture_output=True, text=True, timeout=1200)
+    log = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation aborted|Fatal", log, re.M | re.I):
+        raise NoiseError(f"{name}: ngspice failed, see {name}.log")
+    return log
+
+
+# decks
+PASSIVES = """
+* one segment, fed by a current, both other nodes held
+xstring_one nin1 0 0 0 rstring
+inoise 0 nin1 dc 1u ac 1
+
+* whole string
+xstring_all nin2 tap2 0 0 rstring
+iall 0 nin2 dc 0.1u
+
+* capacitor array
+xcap cv 0 cint
+vcap cv 0 dc 0 ac 1
+
+.options sparse
+.control
+set num_threads=1
+set wr_singlescale
+op
+let segment_ohm = v(nin1) / 1u
+let string_ohm = v(nin2) / 0.1u
+echo "segment_ohm = $&segment_ohm"
+echo "string_ohm = $&string_ohm"
+ac lin 1 1k 1k
+let cint_f = abs(i(vcap)) / (2 * pi * 1k)
+echo "cint_f = $&cint_f"
+noise v(nin1) inoise lin 3 1k 3k
+setplot noise1
+let density = onoise_spectrum[1]
+echo "segment_density = $&density"
+.endc
+"""
+
+CIRCUIT = """
+vdda vdda 0 {{vdd}}
+
+* bench pins
+vvin vin_src 0 dc {vin} ac {ac_in}
+rvin vin_src vin 100
+vagnd agnd_src 0 dc {agnd}
+ragnd agnd_src agnd 50
+cagnd agnd 0 1n
+vvrefn vrefn_src 0 dc {vrefn} ac {ac_ref}
+rvrefn vrefn_src vrefn 50
+cvrefn vrefn 0 1n
+
+* static switch controls
+vphi_in phi_in 0 {phi_in}
+vphi_ref phi_ref 0 {phi_ref}
+vphi_rst phi_rst 0 0
+vsel64 sel64 0 0
+vclk clk 0 0
+ven en 0 0
+
+* macro parts
+xbias vdda 0 ib_opamp ib_preamp bias
+xint vin vrefn agnd vint vg phi_in phi_ref phi_rst sel64 ib_opamp vdda 0 integrator
+xcmp vint vg clk en phi_rst cmp ib_preamp vdda 0 comparator
+
+* bench-only inductor holds the DC point, open above 0.03 Hz
+lhold vint vg 1e12
+
+.options sparse
+.control
+set num_threads=1
+set wr_singlescale
+op
+let vint_op = v(vint)
+echo "vint_op_v = $&vint_op"
+{analyses}
+.endc
+"""
+
+INTEGRATOR_NOISE = """
+noise v(vint, vg) {source} dec 100 1 100meg
+setplot noise1
+wrdata {name}.dat inoise_spectrum
+"""
+
+COMPARATOR_NOISE = """
+ac lin 1 100k 100k
+let gain = abs(v({outp}, {outn})) / abs(v(vint, vg))
+echo "preamp_gain = $&gain"
+noise v({outp}, {outn}) vvrefn dec 20 1 1g
+setplot noise1
+wrdata comparator.dat onoise_spectrum
+"""
+
+
+def circuit(phase, analyses):
+    vin = AGND + 0.25
+    settings = dict(vin=vin, agnd=AGND, vrefn=VREFN, ac_in=0, ac_ref=0, phi_in=0, phi_ref=0)
+    if phase == "runup":
+        settings.update(ac_in=1, phi_in="{vdd}")
+    else:
+        settings.update(ac_ref=1, phi_ref="{vdd}")
+    return CIRCUIT.format(analyses=analyses, **settings)
+
+
+def latch_deck():
+    text = (ROOT / "benches" / "latch_noise.sp").read_text().splitlines()
+    body = [line for line in text[1:] if not re.match(r"\s*\.(include|lib|end)\b", line, re.I)]
+    return "\n".join(body)
+
+
+def main():
+    workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+
+    # segment known answer and passives at the corner
+    log = run_deck(workdir, "passives", PASSIVES)
+    segment_ohm = read_figure(log, "segment_ohm")
+    string_ohm = read_figure(log, "string_ohm")
+    cint_f = read_figure(log, "cint_f")
+    segment_nv = read_figure(log, "segment_density") * 1e9
+    expected_nv = thermal_density(segment_ohm, temp_c) * 1e9
+    ratio = segment_nv / expected_nv
+    print(f"segment_noise_nv = {segment_nv:.4g}")
+    print(f"segment_expected_nv = {expected_nv:.4g}")
+    if abs(ratio - 1) <= SEGMENT_TOLERANCE:
+        string_silent = False
+    elif ratio < 0.5:
+        string_silent = True
+        print("note: the string body is silent in .noise, so 4kTR from R at the corner is added")
+    else:
+        raise NoiseError(f"segment noise is {ratio:.2f} of 4kTR, neither silent nor right")
+    k = string_ohm * cint_f / RUNUP_TIME
+    print(f"string_mohm = {string_ohm / 1e6:.4g}")
+    print(f"cint_pf = {cint_f * 1e12:.4g}")
+    print(f"k = {k:.4g}")
+
+    # integrator noise over both phases
+    variance = 0.0
+    for phase, source in (("runup", "vvin"), ("rundown", "vvrefn")):
+        log = run_deck(workdir, phase, circuit(phase, INTEGRATOR_NOISE.format(source=source, name=phase)))
+        vint_op = read_figure(log, "vint_op_v")
+        print(f"vint_op_v = {vint_op:.4g}")
+        if not SWING_LOW <= vint_op <= SWING_HIGH:
+            raise NoiseError(f"vint sits at {vint_op:.3f} V in {phase}, outside {SWING_LOW} to {SWING_HIGH} V")
+        freq, density = read_columns(workdir / f"{phase}.dat", 2)
+        variance += sinc_weighted_variance(freq, density, RUNUP_TIME)
+    integrator_uv = math.sqrt(variance) * 1e6
+    print(f"integrator_uv = {integrator_uv:.4g}")
+    string_added_uv = 0.0
+    if string_silent:
+        string_added_uv = math.sqrt(2 * thermal_density(string_ohm, temp_c) ** 2 / (2 * RUNUP_TIME)) * 1e6
+    print(f"string_added_uv = {string_added_uv:.4g}")
+
+    # reset kT/C referred by k
+    reset_uv = k * math.sqrt(BOLTZMANN * (temp_c + 273.15) / cint_f) * 1e6
+    print(f"reset_uv = {reset_uv:.4g}")
+
+    # comparator: preamp output noise with the op-amp inside, then the latch
+    analyses = COMPARATOR_NOISE.format(outp="xcmp.outp", outn="xcmp.outn")
+    log = run_deck(workdir, "comparator", circuit("rundown", analyses))
+    gain = read_figure(log, "preamp_gain")
+    freq, density = read_columns(workdir / "comparator.dat", 2)
+    preamp_uv = math.sqrt(band_variance(freq, density, 1 / RUNUP_TIME)) / gain * 1e6
+    log = run_deck(workdir, "latch", latch_deck())
+    latch_uv = read_figure(log, "latch_noise_uv")
+    comparator_uv = k * math.sqrt(preamp_uv ** 2 + (latch_uv / gain) ** 2)
+    print(f"preamp_gain = {gain:.4g}")
+    print(f"preamp_sampled_uv = {preamp_uv:.4g}")
+    print(f"latch_noise_uv = {latch_uv:.4g}")
+    print(f"comparator_uv = {comparator_uv:.4g}")
+
+    total = math.sqrt(integrator_uv ** 2 + string_added_uv ** 2 + reset_uv ** 2 + comparator_uv ** 2)
+    print("note: an estimate from .noise, because ngspice devices are silent in transient")
+    print(f"noise_uv = {total:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (NoiseError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)
