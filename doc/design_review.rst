@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before design work started. Each finding below has a
+concrete failing case, and each fix is in the circuits, logic or benches
+named in the last column. Severity is either serious (a row would fail or
+pass falsely) or moderate (a margin or a measurement was wrong).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the comparator judging vint against AGND, the reset leaves vint
+       at AGND plus the op-amp offset, and that offset enters the code
+       (1 + k) times. The offset row reached 5.6 mV at tt.
+     - serious
+     - The preamplifier compares vint with vg, so only the capacitor
+       voltage is judged. Offset budgets of 0.5 mV (op-amp) and 0.35 mV
+       (comparator) sigma, injection below 8 fC.
+     - offset row, 30 samples at tt, with the run-up end voltage printed
+       beside the code-based offset
+   * - 2
+     - Op-amp wideband noise at vint, sampled by the comparator and scaled
+       by k, pushed the estimate to 36.5 uV at tt and 42 uV at ss_cold.
+     - serious
+     - Comparing vint with vg cancels it, because it is common to both.
+     - noise bench, whose comparator term is taken from .noise at the
+       preamplifier output with the op-amp in the circuit
+   * - 3
+     - The res_xhigh_po body is a voltage-dependent behavioural resistor,
+       silent in .noise, so the bench would lose the string term and pass
+       whatever the string does.
+     - serious
+     - A known-answer check on one 160 kOhm segment (51.5 nV/rtHz at
+       27 C). When the body is silent, 4kTR/T1 from R at the corner is
+       added and the bench says so.
+     - noise bench check; tests/test_noise.py
+   * - 4
+     - A 1 TOhm DC path across cint leaves the op-amp railed, so .noise and
+       the loop gain are linearized around a saturated stage.
+     - serious
+     - A bench-only 1 TH inductor across cint holds the DC point.
+     - loop and noise benches print vint's operating point and give no
+       figure outside 0.25 to 0.95 V
+   * - 5
+     - A controller without reset powers up unknown, possibly with phi_in
+       and phi_ref both on, shorting VIN to VREFN.
+     - serious
+     - RST_N with asynchronous assertion and synchronous release, forcing
+       idle with CODE, BUSY and EOC at 0.
+     - tests/rtl/reset_test.sv checks every output bit with ===
+   * - 6
+     - The SR latch held "crossed" from the previous conversion, so the
+       next run-down would stop at count 0.
+     - moderate
+     - phi_rst resets the SR latch, and only decisions of the current
+       run-down are counted.
+     - conv64 runs four conversions back to back
+   * - 7
+     - The res_xhigh_po temperature coefficient was misquoted, and with
+       48 pF the silicon swing at 85 C ended 13 mV above the floor.
+     - moderate
+     - C = 52 pF (k = 1.3), with every k-scaled term recomputed.
+     - swing_low and swing_high rows; the crossing run with the string
+       scaled by 0.870 and 1.18 (not built yet, listed as pending)
+   * - 8
+     - The run-up loop gain is about -42 dB in 1024-count mode by design,
+       so reporting it as gain_db fails a correct op-amp.
+     - moderate
+     - gain_db is the op-amp's own DC gain with its loads. pm_deg is
+       printed for reset and for run-up in both modes.
+     - loop bench, opamp_gain and opamp_pm rows
+   * - 9
+     - A START of one clock can fall between synchronizer edges and be
+       lost, and the 64-count conversion time ignored the 127-count limit.
+     - moderate
+     - START of at least 2 clocks, edge-triggered, ignored while BUSY.
+       A conversion takes N1 + N2 + 22 clocks, and conv64 spaces its
+       conversions 220 clocks apart.
+     - tests/rtl/sequence_test.sv; conv64
+   * - 10
+     - Without mismatch the comparator bench passes a preamplifier of gain 1
+       and never tests recovery from run-up saturation.
+     - moderate
+     - The row keeps its definition. Gain is held by the noise and offset
+       rows, recovery by the conversion rows.
+     - comparator bench, which also prints the step from vg - 100 mV
+   * - 11
+     - A strong-inversion beta multiplier moved its current by -43 % and
+       +70 % over the corners.
+     - moderate
+     - Weak-inversion core, current proportional to T/R, and consumers
+       designed for -35 % to +45 %.
+     - startup row and every row at ss_cold and ff_hot
+   * - 12
+     - The string's distributed capacitance at w = 1.41 um and 20 fC of
+       reset injection each added about 0.5 mV of fixed offset.
+     - moderate
+     - w = 0.69 um and injection below 8 fC.
+     - offset row mean
+   * - 13
+     - Thirty 1024-count samples could take over an hour of CI.
+     - moderate
+     - One sample is timed before the 30 are wired.
+     - CI time recorded with each landing
+   * - R1
+     - Only the leaf cells are drawn, so nothing places them together or
+       routes vg, tap, nin and vint. A 10 fF coupling from a reset control
+       wire to vg would inject 18 fC, and a swapped vg and vint would
+       escape LVS.
+     - serious
+     - An integrator parent cell that places and routes the op-amp,
+       string, capacitor and four switches, with its own DRC and LVS, and
+       its extraction used in conv64.
+     - not built yet, listed in signoff/pending with the drawn core
