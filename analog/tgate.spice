@@ -3,7 +3,7 @@
 
 * switch pair, Ron under 1.2 kOhm from 0.4 to 1.4 V at ss_cold
 * the input and reference switches then differ by under 300 ohm at +250 and +490 mV
-* injection into a held node stays under 6 fC, because the two channel charges cancel
+* injection into a held node is at most about 6 fC, because the two channel charges cancel
 xmn a ctlb2 b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp a ctlb b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
