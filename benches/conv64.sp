@@ -51,11 +51,13 @@ foreach edge 1 2 3 4
   let teoc = -1
   meas tran teoc when v(eoc)=$&half rise=$edge
   if teoc > 0
+    * read CODE 50 ns late, because it changes on the same edge as EOC
+    let tread = teoc + 50e-9
     let code = 0
     let weight = 1
     foreach bit 0 1 2 3 4 5 6 7 8 9
       let level = -1
-      meas tran level find v(code$bit) at=$&teoc
+      meas tran level find v(code$bit) at=$&tread
       if level < 0
         let code = -1e6
       end
