@@ -6,7 +6,7 @@ integrator loop gain and phase margin
 .include analog/bias.spice
 .include analog/preamp.spice
 
-.param rst_on=1 in_on=0 sel_on=0 probe_v=1 probe_i=0 vshift=0
+.param rst_on=1 in_on=0 sel_on=0 probe_v=1 probe_i=0
 
 * supplies, the op-amp on its own source so that its current can be read
 vdda vdda 0 {vdd}
@@ -55,14 +55,17 @@ cp_plate vint 0 0.8p
 * comparator preamp as the load on vint and vg
 xpre vint vg outp outn ib_preamp vdda 0 preamp
 
+* swing fixture, a second op-amp in open loop on its own reference
+xbias_swing vdda 0 ib_swing ib_swing_spare bias
+vdiff inp_swing agnd 0
+xamp_swing inp_swing agnd out_swing ib_swing vdda 0 opamp
+
 * Tian probe at the op-amp output
 vprobe vamp vint dc 0 ac {probe_v}
 iprobe 0 vamp dc 0 ac {probe_i}
 
 * DC hold across cint, open above 0.03 Hz
-* vshift moves vint away from vg for the swing search and is zero elsewhere.
-lhold vint hold 1T
-vhold hold vg {vshift}
+lhold vint vg 1T
 
 * The string model has false operating points hundreds of volts off, and gmin
 * stepping lands on them. Source stepping is used in its place.
@@ -70,7 +73,7 @@ vhold hold vg {vshift}
 
 .control
 set num_threads=1
-save v(vamp) v(vint) v(vg) v(agnd) v(nin) v(tap) v(vdda) i(vprobe) i(vdda_amp)
+save v(vamp) v(vint) v(vg) v(agnd) v(nin) v(tap) v(vdda) v(inp_swing) v(out_swing) i(vprobe) i(vdda_amp)
 set valid = 1
 
 * operating point of each configuration: reset, run-up 1024, run-up 64
@@ -168,48 +171,19 @@ foreach cfg 0 1 2
   end
 end
 
-* output swing in run-up 1024, where the gain stays within 6 dB of its value at AGND
-alterparam rst_on=0
-alterparam in_on=1
-alterparam sel_on=0
-alterparam probe_v=1
-alterparam probe_i=0
-foreach side -1 1
-  reset
-  set last_v = 0.9
-  set last_g = $gain_runup
-  set edge = none
-  set k = 0
-  repeat 30
-    let next = $k + 1
-    set k = "$&next"
-    let shift = $side * 0.05 * $k
-    alter vhold dc=$&shift
-    op
-    if v(nin) < 0 or v(nin) > v(vdda) or v(tap) < 0 or v(tap) > v(vdda)
-      echo "the resistor string is off its operating point at step $k"
-      break
-    end
-    let level = v(vint)
-    set level = "$&level"
-    ac lin 1 0.1 0.1
-    let here = db(v(vamp) / (v(agnd) - v(vg)))
-    let limit = $gain_runup - 6
-    if here < limit
-      let edge = $last_v + (limit - $last_g) / (here - $last_g) * ($level - $last_v)
-      set edge = "$&edge"
-      break
-    end
-    set last_v = $level
-    set last_g = "$&here"
-  end
-  if $side < 0
-    echo "swing_low_v = $edge"
-  else
-    echo "swing_high_v = $edge"
-  end
-end
-alterparam vshift=0
+* output swing, where the fixture's gain stays within 6 dB of its peak
+* A DC sweep is used because it carries each solution to the next step, where a
+* fresh operating point per step can fail on the string.
+dc vdiff -4m 4m 20u
+let gain_swing = deriv(v(out_swing)) / deriv(v(inp_swing) - v(agnd))
+let gain_swing_db = db(abs(gain_swing) + 1e-3)
+let limit = vecmax(gain_swing_db) - 6
+let swing_low_v = -1
+let swing_high_v = -1
+meas dc swing_low_v find v(out_swing) when gain_swing_db=limit cross=1
+meas dc swing_high_v find v(out_swing) when gain_swing_db=limit cross=last
+echo "swing_low_v = $&swing_low_v"
+echo "swing_high_v = $&swing_high_v"
 
 * figures, withheld when an operating point is off
 if $valid = 1

@@ -4,6 +4,9 @@ bias start-up after a supply ramp
 * supply ramp from zero
 vdda vdda 0 pwl(0 0 1u 0 {1u+ramp_us*1u} {vdd})
 
+* ramp end time as a node voltage, for the control block
+vramp_end ramp_end 0 {1u+ramp_us*1u}
+
 * reference with its consumers
 xbias vdda 0 ib_opamp ib_preamp bias
 vmeas_opamp ib_opamp ib_opamp_load 0
@@ -23,10 +26,10 @@ set num_threads=1
 run
 
 * settle time to 1% of the final current, both outputs
-let tend = 1e-6 + ramp_us*1e-6
+let tend = v(ramp_end)[0]
 let last = length(time) - 1
-let iopamp = -i(vmeas_opamp)
-let ipreamp = -i(vmeas_preamp)
+let iopamp = i(vmeas_opamp)
+let ipreamp = i(vmeas_preamp)
 let iopamp_final = iopamp[last]
 let ipreamp_final = ipreamp[last]
 let off_opamp = time * (abs(iopamp - iopamp_final) > 0.01 * abs(iopamp_final))

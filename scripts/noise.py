@@ -45,11 +45,13 @@ def trapezoid(xs, ys):
     return sum(0.5 * (ys[i] + ys[i + 1]) * (xs[i + 1] - xs[i]) for i in range(len(xs) - 1))
 
 
-def sinc_weighted_variance(freq, density, time):
-    """Variance of the mean over time of noise with one-sided density (V/sqrt(Hz))."""
+def sinc_weighted_variance(freq, density, time, f_high=math.inf):
+    """Variance of the mean over time of noise with one-sided density (V/sqrt(Hz)), up to f_high."""
     check_spectrum(freq, density)
-    weighted = [d * d * sinc_squared(f, time) for f, d in zip(freq, density)]
-    return trapezoid(freq, weighted)
+    points = [(f, d * d * sinc_squared(f, time)) for f, d in zip(freq, density) if f <= f_high]
+    if len(points) < 2:
+        raise NoiseError(f"no spectrum below {f_high:g} Hz")
+    return trapezoid([p[0] for p in points], [p[1] for p in points])
 
 
 def band_variance(freq, density, f_low):
@@ -152,6 +154,8 @@ echo "segment_density = $&density"
 """
 
 CIRCUIT = """
+.include {root}/analog/integrator.spice
+.include {root}/analog/comparator.spice
 vdda vdda 0 {{vdd}}
 
 * bench pins
@@ -194,7 +198,7 @@ echo "vint_op_v = $&vint_op"
 INTEGRATOR_NOISE = """
 noise v(vint, vg) {source} dec 100 1 100meg
 setplot noise1
-wrdata {name}.dat inoise_spectrum
+wrdata {name}.dat onoise_spectrum
 """
 
 COMPARATOR_NOISE = """
@@ -214,13 +218,27 @@ def circuit(phase, analyses):
         settings.update(ac_in=1, phi_in="{vdd}")
     else:
         settings.update(ac_ref=1, phi_ref="{vdd}")
-    return CIRCUIT.format(analyses=analyses, **settings)
+    return CIRCUIT.format(root=ROOT, analyses=analyses, **settings)
 
 
 def latch_deck():
-    text = (ROOT / "benches" / "latch_noise.sp").read_text().splitlines()
-    body = [line for line in text[1:] if not re.match(r"\s*\.(include|lib|end)\b", line, re.I)]
+    """The latch noise bench, with leaf includes dropped and parents found from the root."""
+    leaves = set(re.findall(r"^\.subckt\s+(\S+)", pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), re.M | re.I))
+    body = []
+    for line in (ROOT / "benches" / "latch_noise.sp").read_text().splitlines()[1:]:
+        include = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if include:
+            path = pathlib.Path(include.group(1))
+            if path.stem not in leaves:
+                body.append(f".include {ROOT / path}")
+        elif not re.match(r"\s*\.end\s*$", line, re.I):
+            body.append(line)
     return "\n".join(body)
+
+
+def integrated_density(freq, density, time_constant):
+    """Capacitor-voltage noise referred to the input of an ideal integrator of time constant RC."""
+    return [d * 2 * math.pi * f * time_constant for f, d in zip(freq, density)]
 
 
 def main():
@@ -258,7 +276,9 @@ def main():
         if not SWING_LOW <= vint_op <= SWING_HIGH:
             raise NoiseError(f"vint sits at {vint_op:.3f} V in {phase}, outside {SWING_LOW} to {SWING_HIGH} V")
         freq, density = read_columns(workdir / f"{phase}.dat", 2)
-        variance += sinc_weighted_variance(freq, density, RUNUP_TIME)
+        referred = integrated_density(freq, density, string_ohm * cint_f)
+        # Capacitor noise above 1/T1 is a sample at the decision, so the comparator term counts it.
+        variance += sinc_weighted_variance(freq, referred, RUNUP_TIME, 1 / RUNUP_TIME)
     integrator_uv = math.sqrt(variance) * 1e6
     print(f"integrator_uv = {integrator_uv:.4g}")
     string_added_uv = 0.0

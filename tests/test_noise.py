@@ -33,6 +33,21 @@ class SincWeighting(unittest.TestCase):
         long = noise.sinc_weighted_variance(freq, density, 2e-5)
         self.assertAlmostEqual(short / long, 2.0, delta=0.04)
 
+    def test_main_lobe(self):
+        # the main lobe up to 1/T holds 0.9028 of the white-noise variance
+        freq = log_grid(1, 1e8, 400)
+        density = [40e-9] * len(freq)
+        variance = noise.sinc_weighted_variance(freq, density, 1e-4, 1e4)
+        self.assertAlmostEqual(variance / (40e-9 ** 2 / 2e-4), 0.9028, delta=0.005)
+
+    def test_integrator_referral(self):
+        # a 1/f capacitor-voltage density refers to a flat input density
+        freq = log_grid(10, 1e5, 20)
+        density = [1e-6 / f for f in freq]
+        referred = noise.integrated_density(freq, density, 1e-4)
+        for value in referred:
+            self.assertAlmostEqual(value, 2 * math.pi * 1e-10, delta=1e-15)
+
     def test_band_variance(self):
         freq = log_grid(1e3, 1e6, 50)
         density = [2e-9] * len(freq)
