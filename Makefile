@@ -7,7 +7,7 @@ IVFLAGS  := -g2012 -Wall
 RTL_BUILD := build/rtl
 CTRL      := rtl/dsadc_ctrl.sv
 
-.PHONY: all rtl test test-rtl test-sequence test-logic test-scripts clean clean-rtl
+.PHONY: all rtl conv64 test test-rtl test-sequence test-logic test-scripts clean clean-rtl
 
 all: rtl
 
@@ -42,3 +42,8 @@ test: test-logic test-scripts
 
 clean: clean-rtl
 	rm -rf build
+
+# Four 64-count conversions at typical, printing their codes
+conv64: rtl
+	signoff sim signoff/dsadc.toml conv64 --corner tt
+	@grep -E '^code' build/signoff/dsadc.sim.conv64/spec/conv64/tt/run.log
