@@ -5,7 +5,7 @@
 xbias vdda vssa ib_opamp ib_preamp bias
 
 * integrator
-xint vin vrefn agnd vint vg phi_in phi_ref phi_rst sel64 ib_opamp vdda vssa integrator
+xint vin vrefn agnd vint vint vg phi_in phi_ref phi_rst sel64 ib_opamp vdda vssa integrator
 
 * comparator on the capacitor voltage
 xcmp vint vg clk cmp_en phi_rst cmp ib_preamp vdda vssa comparator

@@ -1,5 +1,5 @@
 * integrator
-.subckt integrator vin vrefn agnd vint vg phi_in phi_ref phi_rst sel64 ib vdda vssa
+.subckt integrator vin vrefn agnd vint vamp vg phi_in phi_ref phi_rst sel64 ib vdda vssa
 
 * input and reference switches
 xsw_in vin nin phi_in vdda vssa tgate
@@ -13,8 +13,8 @@ xsw_tap tap vg sel64 vdda vssa tgate
 xcap vint vg cint
 xsw_rst vg vint phi_rst vdda vssa tgate
 
-* op-amp
-xamp agnd vg vint ib vdda vssa opamp
+* op-amp, its output joined to vint by the parent so that a loop probe can sit between them
+xamp agnd vg vamp ib vdda vssa opamp
 
 * estimated wire loads
 * vint carries the met3 bottom plate of the 52 pF array, about 0.8 pF to substrate

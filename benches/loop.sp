@@ -5,10 +5,11 @@ integrator loop gain and phase margin
 .include analog/cint.spice
 .include analog/bias.spice
 .include analog/preamp.spice
+.include analog/integrator.spice
 
 .param rst_on=1 in_on=0 sel_on=0 probe_v=1 probe_i=0
 
-* supplies, the op-amp on its own source so that its current can be read
+* supplies, the integrator on its own source so that the op-amp current can be read
 vdda vdda 0 {vdd}
 vdda_amp vdda_amp 0 {vdd}
 
@@ -37,28 +38,11 @@ xbias vdda 0 ib_opamp ib_preamp bias
 cw_ibo ib_opamp 0 20f
 cw_ibp ib_preamp 0 20f
 
-* integrator cells and wire loads as in the integrator netlist
-* The op-amp output is split from vint here, because the probe must sit in series with it.
-xsw_in vin nin phi_in vdda 0 tgate
-xsw_ref vrefn nin phi_ref vdda 0 tgate
-xstring nin tap vg 0 rstring
-xsw_tap tap vg sel64 vdda 0 tgate
-xcap vint vg cint
-xsw_rst vg vint phi_rst vdda 0 tgate
-xamp agnd vg vamp ib_opamp vdda_amp 0 opamp
-cw_nin nin 0 20f
-cw_tap tap 0 15f
-cw_vg vg 0 30f
-cw_vint vint 0 40f
-cp_plate vint 0 0.8p
+* integrator, its op-amp output brought out as vamp for the probe
+xint vin vrefn agnd vint vamp vg phi_in phi_ref phi_rst sel64 ib_opamp vdda_amp 0 integrator
 
 * comparator preamp as the load on vint and vg
 xpre vint vg outp outn ib_preamp vdda 0 preamp
-
-* swing fixture, a second op-amp in open loop on its own reference
-xbias_swing vdda 0 ib_swing ib_swing_spare bias
-vdiff inp_swing agnd 0
-xamp_swing inp_swing agnd out_swing ib_swing vdda 0 opamp
 
 * Tian probe at the op-amp output
 vprobe vamp vint dc 0 ac {probe_v}
@@ -73,7 +57,7 @@ lhold vint vg 1T
 
 .control
 set num_threads=1
-save v(vamp) v(vint) v(vg) v(agnd) v(nin) v(tap) v(vdda) v(inp_swing) v(out_swing) i(vprobe) i(vdda_amp)
+save v(vamp) v(vint) v(vg) v(agnd) v(xint.nin) v(xint.tap) v(vdda) i(vprobe) i(vdda_amp)
 set valid = 1
 
 * operating point of each configuration: reset, run-up 1024, run-up 64
@@ -104,7 +88,7 @@ foreach cfg 0 1 2
     echo "vint is outside 0.25 to 0.95 V, so no gain or phase margin is given"
     set valid = 0
   end
-  if v(nin) < 0 or v(nin) > v(vdda) or v(tap) < 0 or v(tap) > v(vdda)
+  if v(xint.nin) < 0 or v(xint.nin) > v(vdda) or v(xint.tap) < 0 or v(xint.tap) > v(vdda)
     echo "the resistor string is off its operating point, so no gain or phase margin is given"
     set valid = 0
   end
@@ -147,9 +131,6 @@ foreach cfg 0 1 2
   let amp = {$vrun}.v(vamp) / ({$vrun}.v(agnd) - {$vrun}.v(vg))
   let gain = db(amp[0])
   set gain_$cfg = "$&gain"
-  if $cfg = 1
-    set gain_runup = "$&gain"
-  end
 
   * phase margin at the last 0 dB crossing
   let fc = -1
@@ -170,20 +151,6 @@ foreach cfg 0 1 2
     set valid = 0
   end
 end
-
-* output swing, where the fixture's gain stays within 6 dB of its peak
-* A DC sweep is used because it carries each solution to the next step, where a
-* fresh operating point per step can fail on the string.
-dc vdiff -4m 4m 20u
-let gain_swing = deriv(v(out_swing)) / deriv(v(inp_swing) - v(agnd))
-let gain_swing_db = db(abs(gain_swing) + 1e-3)
-let limit = vecmax(gain_swing_db) - 6
-let swing_low_v = -1
-let swing_high_v = -1
-meas dc swing_low_v find v(out_swing) when gain_swing_db=limit cross=1
-meas dc swing_high_v find v(out_swing) when gain_swing_db=limit cross=last
-echo "swing_low_v = $&swing_low_v"
-echo "swing_high_v = $&swing_high_v"
 
 * figures, withheld when an operating point is off
 if $valid = 1
