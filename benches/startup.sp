@@ -32,8 +32,11 @@ let iopamp = i(vmeas_opamp)
 let ipreamp = i(vmeas_preamp)
 let iopamp_final = iopamp[last]
 let ipreamp_final = ipreamp[last]
-let off_opamp = time * (abs(iopamp - iopamp_final) > 0.01 * abs(iopamp_final))
-let off_preamp = time * (abs(ipreamp - ipreamp_final) > 0.01 * abs(ipreamp_final))
+* keep each bound in its own vector, because ngspice binds the comparison before the product
+let band_opamp = 0.01 * abs(iopamp_final)
+let band_preamp = 0.01 * abs(ipreamp_final)
+let off_opamp = time * (abs(iopamp - iopamp_final) gt band_opamp)
+let off_preamp = time * (abs(ipreamp - ipreamp_final) gt band_preamp)
 let tsettle = vecmax(off_opamp)
 if vecmax(off_preamp) > tsettle
   let tsettle = vecmax(off_preamp)

@@ -21,6 +21,13 @@ Current reference (startup row)
    series, so st falls at a fraction of the core current. The reference
    then gave 3.85, 5.37 and 7.25 uA into the op-amp load at ss_cold, tt
    and ff_hot (scratch), and R was lengthened by 7 % to centre it on 5 uA.
+3. The start-up bench printed 0 us at every corner. ngspice bound the
+   comparison in ``abs(i - final) > 0.01 * abs(final)`` before the product,
+   so no point ever counted as outside the band. Measures on the waveform
+   showed the current reaching 99 % 3.2 us after a 1 us ramp at tt. Fix:
+   the band is its own vector. The bench then gave 3.16, 5.83 and 2.13 us
+   after a 1 us ramp at tt, ss_cold and ff_hot, and 0 us after a 100 us
+   ramp, where the current is within 1 % before the ramp ends.
 
 Switches (conversion rows)
 --------------------------
