@@ -27,7 +27,8 @@ module reset_test;
         seen = {phi_rst, phi_in, phi_ref, cmp_en, code, busy, eoc};
         want = {1'b1, 1'b0, 1'b0, 1'b0, 10'd0, 1'b0, 1'b0};
         unknown = $countbits(seen, 1'bx, 1'bz) + $countbits(sel64, 1'bx, 1'bz);
-        $display("%t  %s: unknown_outputs = %0d", $time, label, unknown);
+        $display("%t  %s", $time, label);
+        $display("unknown_outputs = %0d", unknown);
         if (unknown != 0 || seen !== want || !(sel64 === 1'b0 || sel64 === 1'b1)) begin
             $display("  phi_rst=%b phi_in=%b phi_ref=%b cmp_en=%b sel64=%b code=%b busy=%b eoc=%b",
                      phi_rst, phi_in, phi_ref, cmp_en, sel64, code, busy, eoc);
