@@ -57,6 +57,20 @@ Op-amp loop (opamp_gain, opamp_pm)
    is taken from a scratch open-loop sweep, 0.146 to 1.298 V at ss_cold,
    and is not printed by a bench.
 
+Offset (offset)
+---------------
+
+1. In the first whole sign-off run, sample 8 of 30 was voided by an ngspice
+   error ("out of range for ^" in a string segment's body). With
+   ``gminsteps=0`` ngspice still tries one plain Newton solve before source
+   stepping, and that solve ran the resistor's voltage coefficient into
+   overflow. ngspice then recovered by source stepping, but the printed
+   error voids the run. Fix: ``noopiter`` beside ``gminsteps=0``, so the
+   operating point goes straight to source stepping. The failing sample's
+   deck then ran clean in the sign-off command's own start-up settings.
+   The 30 printed offsets of that run gave a mean of 0.01 mV and a sigma
+   of 0.87 mV, so |mean| + 3 sigma was 2.6 mV (schematic, mismatch).
+
 Comparator (comparator, noise)
 ------------------------------
 
