@@ -55,7 +55,34 @@ in 1024-count mode and at 127 in 64-count mode.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/dsadc.toml`
+inside `.ci/run` on a clean clone (2026-12-24, 9 min 7 s in all), and every
+analog figure is from the schematic, since no cell is drawn yet. Where a bench
+prints several values at a corner, the worst is given. The rows from the
+model, the controller's cocotb bench and its flow are not built yet and stand
+in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| conversion_tt, code error at +10, +250, +490 mV (64 counts) | ≤ 1.5 counts | 0.28 | | | met |
+| conversion, same at every corner | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 | met |
+| swing_low, lowest vint | ≥ 0.25 V | 0.525 | 0.610 | 0.397 | met |
+| swing_high, highest vint | ≤ 0.95 V | 0.914 | 0.912 | 0.918 | met |
+| power, analog supply | ≤ 0.8 mW | 0.557 | | | met |
+| opamp_gain, op-amp DC gain with its loads | ≥ 60 dB | 76.6 | 75.4 | 76.7 | met |
+| opamp_pm, reset and both run-up modes | ≥ 55° | 93.0 | 97.5 | 88.4 | met |
+| offset, \|mean\| + 3σ of 30 mismatch samples | ≤ 4 mV | 2.63 | | | met |
+| noise, input-referred estimate (1024 counts) | ≤ 40 µV rms | 26.6 | 26.7 | 25.6 | met |
+| noise_stretch | ≤ 33 µV rms | 26.6 | | | met (stretch) |
+| comparator, 0.5 mV overdrive resolved | ≤ 100 ns | 49.0 | 57.5 | 37.6 | met |
+| startup after 1 µs and 100 µs supply ramps | ≤ 10 µs | 3.16, 0 | 5.83, 0 | 2.13, 0 | met |
+| logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | | | met |
+
+The offset samples had a mean of 0.03 mV and a sigma of 0.87 mV, and the
+run-up ended at −6.82 mV (sigma 0.27 mV) across the capacitor. The noise
+estimate comes from .noise, because ngspice devices are silent in transient,
+and it adds the string's 4kTR term by hand, because the kit's res_xhigh_po
+body is silent in .noise.
 
 ## Using it
 
