@@ -4,8 +4,11 @@ Design log
 Each design failure is kept here with its cause and fix. Attempts are
 counted per specification row, so a row that is still missed after three
 recorded attempts can be shown to be out of reach. Figures name the run
-that gave them; "scratch" means a hand-run ngspice deck at one corner
-with the same kit models that the sign-off command loads.
+that gave them. Every figure is from the schematic, since no cell is drawn
+yet. "Scratch" marks a hand-run ngspice deck at one corner, with the same
+kit models that the sign-off command loads. Any other figure comes from
+``signoff sim signoff/dsadc.toml BENCH --corner CORNER``, or, where that is
+said, from the sign-off run in CI.
 
 Current reference (startup row)
 -------------------------------
@@ -82,8 +85,8 @@ Comparator (comparator, noise)
    At ff_hot it is 4.15 nV/rtHz against the 4 nV/rtHz budget (scratch
    .noise at 1 MHz), and the comparator draws 248 uA at tt against 200 uA.
    Both are block budgets, not rows, and the noise row is met.
-3. The gain at ss_cold was 39.5 with load resistors of l = 190 um. Fix:
-   l = 240 um, giving 41.5.
+3. The gain at ss_cold was 39.5 with load resistors of l = 190 um
+   (scratch). Fix: l = 240 um, giving 41.5.
 4. With a w = 8 um latch tail the latch decided in 0.2 ns and the
    trapezoidal method rang, giving decisions before the input step. Fix:
    w = 2 um tail, 133 fF MIM capacitors on the integration nodes, and gear
