@@ -45,21 +45,23 @@ def trapezoid(xs, ys):
     return sum(0.5 * (ys[i] + ys[i + 1]) * (xs[i + 1] - xs[i]) for i in range(len(xs) - 1))
 
 
+def band_integral(freq, values, f_low, f_high):
+    points = [(f, v) for f, v in zip(freq, values) if f_low <= f <= f_high]
+    if len(points) < 2:
+        raise NoiseError(f"no spectrum from {f_low:g} to {f_high:g} Hz")
+    return trapezoid([p[0] for p in points], [p[1] for p in points])
+
+
 def sinc_weighted_variance(freq, density, time, f_high=math.inf):
     """Variance of the mean over time of noise with one-sided density (V/sqrt(Hz)), up to f_high."""
     check_spectrum(freq, density)
-    points = [(f, d * d * sinc_squared(f, time)) for f, d in zip(freq, density) if f <= f_high]
-    if len(points) < 2:
-        raise NoiseError(f"no spectrum below {f_high:g} Hz")
-    return trapezoid([p[0] for p in points], [p[1] for p in points])
+    weighted = [d * d * sinc_squared(f, time) for f, d in zip(freq, density)]
+    return band_integral(freq, weighted, 0, f_high)
 
 
 def band_variance(freq, density, f_low):
     check_spectrum(freq, density)
-    points = [(f, d * d) for f, d in zip(freq, density) if f >= f_low]
-    if len(points) < 2:
-        raise NoiseError(f"no spectrum above {f_low:g} Hz")
-    return trapezoid([p[0] for p in points], [p[1] for p in points])
+    return band_integral(freq, [d * d for d in density], f_low, math.inf)
 
 
 def check_spectrum(freq, density):
