@@ -7,9 +7,9 @@ IVFLAGS  := -g2012 -Wall
 RTL_BUILD := build/rtl
 CTRL      := rtl/dsadc_ctrl.sv
 
-.PHONY: all rtl conv64 test test-rtl test-sequence test-logic test-scripts clean clean-rtl
+.PHONY: all rtl layout conv64 test test-rtl test-sequence test-logic test-scripts clean clean-rtl
 
-all: rtl
+all: rtl layout
 
 # Controller image for d_cosim
 rtl: $(RTL_BUILD)/dsadc_ctrl.vvp
@@ -17,6 +17,10 @@ rtl: $(RTL_BUILD)/dsadc_ctrl.vvp
 $(RTL_BUILD)/dsadc_ctrl.vvp: rtl/dsadc_ctrl_cosim.sv $(CTRL)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s dsadc_ctrl_cosim -o $@ $^
+
+# Drawn core, with the devices from Magic's generators
+layout:
+	python3 layout/core.py
 
 # Controller tests in Icarus
 $(RTL_BUILD)/%.vvp: tests/rtl/%.sv $(CTRL)
