@@ -7,7 +7,7 @@ IVFLAGS  := -g2012 -Wall
 RTL_BUILD := build/rtl
 CTRL      := rtl/dsadc_ctrl.sv
 
-.PHONY: all rtl layout conv64 test test-rtl test-sequence test-logic test-scripts clean clean-rtl
+.PHONY: all rtl layout conv64 crossings test test-rtl test-sequence test-logic test-scripts clean clean-rtl
 
 all: rtl layout
 
@@ -21,6 +21,18 @@ $(RTL_BUILD)/dsadc_ctrl.vvp: rtl/dsadc_ctrl_cosim.sv $(CTRL)
 # Drawn core, with the devices from Magic's generators
 layout:
 	python3 layout/core.py
+
+# Crossings of the supply, temperature and passive ranges, outside CI
+CROSSING_CORNERS := ff_low_supply_hot,ss_high_supply_cold,tt_passives_low,tt_passives_high,ss_low_supply_hot,ff_high_supply_cold
+STRING_CORNERS   := ss_cold_string_long,ff_hot_string_short
+CROSSING_CORES   ?= 4
+
+crossings: rtl
+	@mkdir -p build/crossings
+	sed 's/l=50.72/l={50.72*string_scale}/' analog/rstring.spice > build/crossings/rstring.spice
+	@grep -q string_scale build/crossings/rstring.spice || { echo "the string's segment length was not found"; exit 1; }
+	signoff sim crossings/crossings.toml startup loop comparator noise conv64 --corner $(CROSSING_CORNERS) -j $(CROSSING_CORES) --out build/crossings/blocks
+	signoff sim crossings/crossings.toml conv64 loop --corner $(STRING_CORNERS) -j $(CROSSING_CORES) --out build/crossings/string
 
 # Controller tests in Icarus
 $(RTL_BUILD)/%.vvp: tests/rtl/%.sv $(CTRL)

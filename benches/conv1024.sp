@@ -1,0 +1,85 @@
+conv1024: one 1024-count conversion near three quarters of full scale
+.include analog/integrator.spice
+.include analog/comparator.spice
+.include analog/dsadc.spice
+.include rtl/dsadc_ctrl.cir
+
+.param vin_mv=375
+.csparam vin_mv={vin_mv}
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* analog pins
+vvin vin_src 0 {0.9+vin_mv*1e-3}
+rvin vin_src vin 100
+vagnd agnd_src 0 0.9
+ragnd agnd_src agnd 50
+cagnd agnd 0 1n
+vvrefn vrefn_src 0 0.4
+rvrefn vrefn_src vrefn 50
+cvrefn vrefn 0 1n
+
+* clock, reset, start and mode
+vclk clk_src 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 500n 0 501n {vddd})
+rrst rst_src rst_n 50
+vstart start_src 0 pwl(0 0 1.03u 0 1.031u {vddd} 1.33u {vddd} 1.331u 0)
+rstart start_src start 50
+vmode mode 0 0
+
+* macro and controller
+xdut vin vrefn agnd clk phi_in phi_ref phi_rst sel64 cmp_en cmp vdda 0 dsadc
+xctrl clk rst_n start mode cmp phi_rst phi_in phi_ref sel64 cmp_en
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 busy eoc vddd dsadc_ctrl
+
+.control
+set num_threads=1
+save v(vddd) v(eoc) v(phi_in) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(xdut.vint) v(xdut.vg)
+let vin_v = vin_mv * 1e-3
+let tstop = 3e-6 + (1024 + 1024 * vin_v / 0.5 + 40) * 100e-9
+tran 5n $&tstop
+
+* run-up end voltage across the capacitor
+let half = v(vddd)[0] / 2
+let trunup = -1
+meas tran trunup when v(phi_in)=$&half fall=1
+if trunup > 0
+  let vcap = 0
+  let vdiff = v(xdut.vint) - v(xdut.vg)
+  meas tran vcap find vdiff at=$&trunup
+  let runup_end_mv = vcap * 1e3
+  echo "runup_end_mv = $&runup_end_mv"
+end
+
+* code at EOC against 1024 * (VIN - AGND) / 0.5 V
+let teoc = -1
+meas tran teoc when v(eoc)=$&half rise=1
+if teoc > 0
+  * read CODE 50 ns late, because it changes on the same edge as EOC
+  let tread = teoc + 50e-9
+  let code = 0
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6 7 8 9
+    let level = -1
+    meas tran level find v(code$bit) at=$&tread
+    if level < 0
+      let code = -1e6
+    end
+    if level > half
+      let code = code + weight
+    end
+    let weight = weight * 2
+  end
+  echo "code = $&code"
+  if code >= 0
+    let code_error_counts = code - 1024 * vin_v / 0.5
+    echo "code_error_counts = $&code_error_counts"
+  end
+else
+  echo "the conversion gave no EOC"
+end
+.endc
+.end
