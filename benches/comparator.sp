@@ -58,7 +58,7 @@ foreach start -0.5 -100
       reset
       let tedge = 1000e-9 + 5e-9*mid
       let tstop = tedge + 45e-9
-      let tearly = tedge - 1e-9
+      let tlate = tstop - 1e-9
       tran 1n $&tstop 0 0.5n
       let half = -1
       let before = -1
@@ -66,7 +66,9 @@ foreach start -0.5 -100
       meas tran half find v(vdda) at=10n
       let half = half/2
       meas tran before find v(cmp) at=999n
-      meas tran after find v(cmp) at=$&tstop
+      * Read the output a nanosecond before the stop, because the last time point can fall
+      * short of tstop and a find there then finds nothing.
+      meas tran after find v(cmp) at=$&tlate
       if before > half
         echo false crossing before the step with the edge at $mid x 5 ns
       end

@@ -1,5 +1,4 @@
 conv1024: one 1024-count conversion near three quarters of full scale
-.include analog/integrator.spice
 .include analog/comparator.spice
 .include analog/dsadc.spice
 .include rtl/dsadc_ctrl.cir

@@ -1,5 +1,4 @@
 conv64: four back-to-back 64-count conversions
-.include analog/integrator.spice
 .include analog/comparator.spice
 .include analog/dsadc.spice
 .include rtl/dsadc_ctrl.cir

@@ -1,11 +1,6 @@
 integrator loop gain and phase margin
-.include analog/opamp.spice
-.include analog/tgate.spice
-.include analog/rstring.spice
-.include analog/cint.spice
 .include analog/bias.spice
 .include analog/preamp.spice
-.include analog/integrator.spice
 
 .param rst_on=1 in_on=0 sel_on=0 probe_v=1 probe_i=0
 

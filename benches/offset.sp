@@ -1,5 +1,4 @@
 offset: one 1024-count conversion at AGND + 10 mV
-.include analog/integrator.spice
 .include analog/comparator.spice
 .include analog/dsadc.spice
 .include rtl/dsadc_ctrl.cir

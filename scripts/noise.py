@@ -16,7 +16,7 @@ AGND = 0.9
 VREFN = 0.4
 SWING_LOW = 0.25
 SWING_HIGH = 0.95
-SEGMENT_TOLERANCE = 0.10
+STRING_TOLERANCE = 0.10
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
@@ -124,40 +124,36 @@ def run_deck(workdir, name, body):
 
 # decks
 PASSIVES = """
-* one segment, fed by a current, both other nodes held
-xstring_one nin1 0 0 0 rstring
-inoise 0 nin1 dc 1u ac 1
-
-* whole string
-xstring_all nin2 tap2 0 0 rstring
-iall 0 nin2 dc 0.1u
-
-* capacitor array
-xcap cv 0 cint
-vcap cv 0 dc 0 ac 1
+* string from vin to a held vg through the input switch, op-amp unbiased
+vdda vdda 0 {vdd}
+iin 0 vin dc 0.1u ac 1
+vhold vg 0 dc 0.9
+vvrefn vrefn 0 dc 0.4
+vagnd agnd 0 dc 0.9
+vcap vint 0 dc 0.9 ac 0
+xint vin vrefn agnd vint vint vg vdda 0 0 0 0 vdda 0 integrator
 
 .options sparse
 .control
 set num_threads=1
 set wr_singlescale
 op
-let segment_ohm = v(nin1) / 1u
-let string_ohm = v(nin2) / 0.1u
-echo "segment_ohm = $&segment_ohm"
+let string_ohm = (v(vin) - v(vg)) / 0.1u
 echo "string_ohm = $&string_ohm"
-ac lin 1 1k 1k
-let cint_f = abs(i(vcap)) / (2 * pi * 1k)
-echo "cint_f = $&cint_f"
-noise v(nin1) inoise lin 3 1k 3k
+noise v(vin) iin lin 3 1k 3k
 setplot noise1
 let density = onoise_spectrum[1]
-echo "segment_density = $&density"
+echo "string_density = $&density"
+alter iin acmag = 0
+alter vcap acmag = 1
+ac lin 1 1k 1k
+let cint_f = abs(i(vhold)) / (2 * pi * 1k)
+echo "cint_f = $&cint_f"
 .endc
 """
 
 CIRCUIT = """
-.include {root}/analog/integrator.spice
-.include {root}/analog/comparator.spice
+{parents}
 vdda vdda 0 {{vdd}}
 
 * bench pins
@@ -220,18 +216,30 @@ def circuit(phase, analyses):
         settings.update(ac_in=1, phi_in="{vdd}")
     else:
         settings.update(ac_ref=1, phi_ref="{vdd}")
-    return CIRCUIT.format(root=ROOT, analyses=analyses, **settings)
+    return CIRCUIT.format(parents=parents("integrator", "comparator"), analyses=analyses, **settings)
+
+
+def leaves():
+    """Subcircuits that the bench's netlist already holds."""
+    text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def parents(*names):
+    """Includes for the parent cells that the netlist does not hold, from the root."""
+    held = leaves()
+    return "\n".join(f".include {ROOT / 'analog' / name}.spice" for name in names if name not in held)
 
 
 def latch_deck():
     """The latch noise bench, with leaf includes dropped and parents found from the root."""
-    leaves = set(re.findall(r"^\.subckt\s+(\S+)", pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), re.M | re.I))
+    held = leaves()
     body = []
     for line in (ROOT / "benches" / "latch_noise.sp").read_text().splitlines()[1:]:
         include = re.match(r"\s*\.include\s+(\S+)", line, re.I)
         if include:
             path = pathlib.Path(include.group(1))
-            if path.stem not in leaves:
+            if path.stem.lower() not in held:
                 body.append(f".include {ROOT / path}")
         elif not re.match(r"\s*\.end\s*$", line, re.I):
             body.append(line)
@@ -247,23 +255,22 @@ def main():
     workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     temp_c = float(os.environ["SIGNOFF_TEMP"])
 
-    # segment known answer and passives at the corner
+    # string and array at the corner, with the string's thermal noise as a known answer
     log = run_deck(workdir, "passives", PASSIVES)
-    segment_ohm = read_figure(log, "segment_ohm")
     string_ohm = read_figure(log, "string_ohm")
     cint_f = read_figure(log, "cint_f")
-    segment_nv = read_figure(log, "segment_density") * 1e9
-    expected_nv = thermal_density(segment_ohm, temp_c) * 1e9
-    ratio = segment_nv / expected_nv
-    print(f"segment_noise_nv = {segment_nv:.4g}")
-    print(f"segment_expected_nv = {expected_nv:.4g}")
-    if abs(ratio - 1) <= SEGMENT_TOLERANCE:
+    string_nv = read_figure(log, "string_density") * 1e9
+    expected_nv = thermal_density(string_ohm, temp_c) * 1e9
+    ratio = string_nv / expected_nv
+    print(f"string_noise_nv = {string_nv:.4g}")
+    print(f"string_expected_nv = {expected_nv:.4g}")
+    if abs(ratio - 1) <= STRING_TOLERANCE:
         string_silent = False
     elif ratio < 0.5:
         string_silent = True
         print("note: the string body is silent in .noise, so 4kTR from R at the corner is added")
     else:
-        raise NoiseError(f"segment noise is {ratio:.2f} of 4kTR, neither silent nor right")
+        raise NoiseError(f"string noise is {ratio:.2f} of 4kTR, neither silent nor right")
     k = string_ohm * cint_f / RUNUP_TIME
     print(f"string_mohm = {string_ohm / 1e6:.4g}")
     print(f"cint_pf = {cint_f * 1e12:.4g}")

@@ -1,0 +1,70 @@
+"""Control coupling into vg"""
+
+import pathlib
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "coupling_integrator.spice"
+sys.path.insert(0, str(ROOT / "scripts"))
+import coupling  # noqa: E402
+
+
+def figures(output):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
+
+
+def run(netlist):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "coupling.py"), str(netlist)],
+                          capture_output=True, text=True, timeout=60)
+
+
+class Coupling(unittest.TestCase):
+    def test_parallel_capacitors_add(self):
+        # both orders of the ends and both ways of writing femtofarads
+        result = run(CASE)
+        print(result.stdout)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        found = figures(result.stdout)
+        self.assertAlmostEqual(found["coupling_xsw_rst_ctlb_ff"], 0.75, places=4)
+        self.assertAlmostEqual(found["coupling_phi_in_ff"], 1.2, places=4)
+        self.assertAlmostEqual(found["coupling_max_ff"], 1.2, places=4)
+
+    def test_other_nets_ignored(self):
+        # nin to phi_in and vg to ground do not count
+        found = figures(run(CASE).stdout)
+        self.assertAlmostEqual(found["coupling_phi_ref_ff"], 0.0, places=6)
+
+    def test_every_switch_listed(self):
+        nets = coupling.watched_nets()
+        self.assertEqual(len(nets), 12)
+        for control in ("phi_in", "phi_ref", "phi_rst", "sel64"):
+            self.assertIn(control, nets)
+
+    def check_fails(self, text, reason):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "integrator.spice"
+            path.write_text(text)
+            result = run(path)
+        print(f"{reason}: {result.stderr.strip()}")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("coupling_max_ff", result.stdout)
+
+    def test_missing_net_fails(self):
+        self.check_fails(CASE.read_text().replace("xsw_tap_ctlb2", "xsw_tap_other"), "renamed driver net")
+
+    def test_garbled_value_fails(self):
+        self.check_fails(CASE.read_text().replace("1.2e-15", "1.2x"), "garbled value")
+
+    def test_missing_subcircuit_fails(self):
+        self.check_fails(CASE.read_text().replace(".subckt integrator", ".subckt other"), "no integrator")
+
+    def test_missing_file_fails(self):
+        result = run(ROOT / "tests" / "cases" / "no_such_netlist.spice")
+        self.assertNotEqual(result.returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
