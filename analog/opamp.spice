@@ -44,6 +44,14 @@ xsink9 out ib vssa vssa sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 
 * miller compensation, 5.9 pF for a 3 MHz crossover
 * The 15 kOhm nulling resistor sits above 1/gm of the output device, so its zero
 * lands near the output pole and gives the phase back.
-xrz d2 cz vssa sky130_fd_pr__res_high_po w=1 l=45
-xcc cz out sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+* The generator draws no 1 um res_high_po, so Rz is 0.69 um wide and 30.73 um long,
+* which keeps its 15.0 kOhm at tt.
+xrz d2 cz vssa sky130_fd_pr__res_high_po w=0.69 l=30.73
+* The generator stops at 30 um, so Cc is four 27 um squares in parallel. Their extra
+* edge adds 0.55% (33 fF). The met3 bottom plate stays on out, which drives its
+* substrate capacitance.
+xcc1 cz out sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcc2 cz out sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcc3 cz out sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcc4 cz out sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 .ends
