@@ -11,14 +11,13 @@ vramp_end ramp_end 0 {1u+ramp_us*1u}
 xbias vdda 0 ib_opamp ib_preamp bias
 vmeas_opamp ib_opamp ib_opamp_load 0
 vmeas_preamp ib_preamp ib_preamp_load 0
-xamp agnd vg vint ib_opamp_load vdda 0 opamp
+xint agnd agnd agnd vint vint vg 0 0 vdda 0 ib_opamp_load vdda 0 integrator
 xpre vint vg outp outn ib_preamp_load vdda 0 preamp
 
-* op-amp in unity gain with its input at mid supply
+* integrator held in reset, so its op-amp follows AGND at mid supply
 ragnd agnd_src agnd 50
 vagnd agnd_src 0 0.9
 cagnd agnd 0 1n
-rfb vint vg 1k
 
 .tran 20n {1u+ramp_us*1u+40u} uic
 .control

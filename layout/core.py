@@ -837,10 +837,12 @@ def integrator(blocks):
     # vint: the reset switch's far side up to the met3 bar
     riser_to_bar(*rect("sw_rst", "b"), vint_bar, "met3")
 
-    # supplies: met1 vssa and met2 vdda buses along the lower edge
+    # supplies: a met1 vssa bus along the lower edge with a met2 vdda bus below it
     right = placed["amp"]["box"][2]
-    box(top, "met1", -4.0, floor, right, floor + bus)
-    box(top, "met2", -4.0, floor, right, floor + bus)
+    vssa_bus = (floor, floor + bus)
+    vdda_bus = (snap(floor - bus - 0.6), snap(floor - 0.6))
+    box(top, "met1", -4.0, vssa_bus[0], right, vssa_bus[1])
+    box(top, "met2", -4.0, vdda_bus[0], right, vdda_bus[1])
     for first, second, side in (("sw_in", "sw_ref", -1), ("sw_tap", "sw_rst", 1)):
         vss, vdd = rect(first, "vss"), rect(first, "vdd")
         end = rect(second, "vss")[2]
@@ -850,19 +852,23 @@ def integrator(blocks):
             vss_strap, vdd_strap = (end + 1.0, end + 2.0), (end + 0.0, end + 0.6)
         box(top, "met1", min(vss[0], vss_strap[0]), vss[1], max(end, vss_strap[1]), vss[3])
         box(top, "met2", min(vdd[0], vdd_strap[0]), vdd[1], max(end, vdd_strap[1]), vdd[3])
-        box(top, "met1", vss_strap[0], floor, vss_strap[1], vss[3])
-        box(top, "met2", vdd_strap[0], floor, vdd_strap[1], vdd[3])
+        box(top, "met1", vss_strap[0], vssa_bus[0], vss_strap[1], vss[3])
+        box(top, "met2", vdd_strap[0], vdda_bus[0], vdd_strap[1], vdd[3])
     strap = rect("string", "vssa")
-    box(top, "met1", strap[0], floor, strap[2], strap[3])
-    for port, metal in (("vssa", "met1"), ("vdda", "met2")):
-        layer, supply = placed["amp"][port]
-        box(top, layer, supply[0], floor, supply[2], supply[3])
-        if layer != metal:
-            via_stack(top, supply[0], floor, supply[2], floor + bus, *sorted((layer, metal), key=METALS.index))
+    box(top, "met1", strap[0], vssa_bus[0], strap[2], strap[3])
+
+    # The op-amp brings both supplies out on met2, so vssa drops onto its bus through a via.
+    layer, supply = placed["amp"]["vssa"]
+    box(top, layer, supply[0], vssa_bus[0], supply[2], supply[3])
+    via_stack(top, supply[0], vssa_bus[0], supply[2], vssa_bus[1], "met1", layer)
+    layer, supply = placed["amp"]["vdda"]
+    box(top, layer, supply[0], vdda_bus[0], supply[2], supply[3])
+    if layer != "met2":
+        raise ValueError("the op-amp's vdda must leave on met2")
 
     # controls straight down to the lower edge
-    edge = snap(floor - 3.0)
-    ports = {"vssa": ("met1", (-4.0, floor, -2.0, floor + bus)), "vdda": ("met2", (right - 2.0, floor, right, floor + bus))}
+    edge = snap(vdda_bus[0] - 3.0)
+    ports = {"vssa": ("met1", (-4.0, vssa_bus[0], -2.0, vssa_bus[1])), "vdda": ("met2", (right - 2.0, vdda_bus[0], right, vdda_bus[1]))}
     for block, name in (("sw_in", "phi_in"), ("sw_ref", "phi_ref"), ("sw_tap", "sel64"), ("sw_rst", "phi_rst")):
         control = rect(block, "ctl")
         box(top, "met3", control[0], edge, control[2], control[3])
