@@ -7,7 +7,7 @@ IVFLAGS  := -g2012 -Wall
 RTL_BUILD := build/rtl
 CTRL      := rtl/dsadc_ctrl.sv
 
-.PHONY: all rtl layout conv64 crossings test test-rtl test-sequence test-logic test-scripts clean clean-rtl
+.PHONY: all rtl layout pictures conv64 crossings test test-rtl test-sequence test-logic test-scripts clean clean-rtl
 
 all: rtl layout
 
@@ -21,6 +21,12 @@ $(RTL_BUILD)/dsadc_ctrl.vvp: rtl/dsadc_ctrl_cosim.sv $(CTRL)
 # Drawn core, with the devices from Magic's generators
 layout:
 	python3 layout/core.py
+
+# Layout pictures for the documents, with KLayout's Python module
+PYTHON_EXE ?= python3
+
+pictures: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/integrator.gds doc/integrator.png build/gds/preamp.gds doc/preamp.png
 
 # Crossings of the supply, temperature and passive ranges, outside CI
 CROSSING_CORNERS := ff_low_supply_hot,ss_high_supply_cold,tt_passives_low,tt_passives_high,ss_low_supply_hot,ff_high_supply_cold

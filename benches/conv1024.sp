@@ -53,6 +53,25 @@ if trunup > 0
   echo "runup_end_mv = $&runup_end_mv"
 end
 
+* run-down length in counts from the analog crossing of the reset level, finer than the code
+let trunin = -1
+let trundown = -1
+meas tran trunin when v(phi_in)=$&half rise=1
+meas tran trundown when v(phi_ref)=$&half rise=1
+if trunin > 0 and trundown > trunin
+  let vreset = 0
+  let vtrack = v(xdut.vint) - v(xdut.vg)
+  meas tran vreset find vtrack at=$&trunin
+  let tzero = -1
+  meas tran tzero when vtrack=$&vreset rise=1 from=$&trundown
+  if tzero > trundown
+    let rundown_counts = (tzero - trundown) / 100e-9
+    let analog_error_counts = rundown_counts - 1024 * vin_v / 0.5
+    echo "rundown_counts = $&rundown_counts"
+    echo "analog_error_counts = $&analog_error_counts"
+  end
+end
+
 * code at EOC against 1024 * (VIN - AGND) / 0.5 V
 let teoc = -1
 meas tran teoc when v(eoc)=$&half rise=1
