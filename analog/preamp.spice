@@ -2,24 +2,72 @@
 .subckt preamp inp inn outp outn ib vdda vssa
 
 * input pair, 480 um2 each for sigma(Vos) near 0.25 mV, held in weak inversion for gm/Id
-xm1 outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=960 l=0.5 nf=8 ad=139.2 as=174 pd=962.32 ps=1202.9
-xm2 outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=960 l=0.5 nf=8 ad=139.2 as=174 pd=962.32 ps=1202.9
+* Each side is sixteen 60/0.5 units of four fingers, interleaved with the other side in the layout.
+* The total W and L are those of the 960/0.5 pair, and the outer strips of each unit are sources.
+xm1a outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1b outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1c outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1d outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1e outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1f outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1g outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1h outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1i outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1j outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1k outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1l outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1m outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1n outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1o outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1p outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2a outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2b outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2c outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2d outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2e outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2f outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2g outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2h outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2i outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2j outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2k outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2l outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2m outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2n outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2o outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2p outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 
 * bias diode and tail, 24 unit fingers for about 240 uA
 * The tail runs above the 200 uA budget because the pair needs that current for 4 nV/rtHz.
+* The tail is drawn as two halves of 12 fingers on either side of the diode.
 xm6 ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=96 l=2 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
+xm5a tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xm5b tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * loads, long and wide for a low gm next to the pair
-xm3 outn cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-xm4 outp cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+* Each load is two 32/2 units of two fingers, interleaved with the other load in the layout.
+xm3a outn cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xm3b outn cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xm4a outp cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xm4b outp cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
 * common-mode sense, sets the differential gain
 * The load gates hang on this tap, so the loads act as diodes for common mode only.
-xr1 outn cm vssa sky130_fd_pr__res_high_po w=1 l=240
-xr2 outp cm vssa sky130_fd_pr__res_high_po w=1 l=240
+* The generator draws res_high_po only in fixed widths, so each 1/240 resistor is four 0.69/40.47
+* segments in series, 78.34 kohm at tt against 78.34 kohm for the 1/240 bar.
+xr1a outn r1a vssa sky130_fd_pr__res_high_po w=0.69 l=40.47
+xr1b r1a r1b vssa sky130_fd_pr__res_high_po w=0.69 l=40.47
+xr1c r1b r1c vssa sky130_fd_pr__res_high_po w=0.69 l=40.47
+xr1d r1c cm vssa sky130_fd_pr__res_high_po w=0.69 l=40.47
+xr2a outp r2a vssa sky130_fd_pr__res_high_po w=0.69 l=40.47
+xr2b r2a r2b vssa sky130_fd_pr__res_high_po w=0.69 l=40.47
+xr2c r2b r2c vssa sky130_fd_pr__res_high_po w=0.69 l=40.47
+xr2d r2c cm vssa sky130_fd_pr__res_high_po w=0.69 l=40.47
 
 * band limit
-xc1 outn vssa sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xc2 outp vssa sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* The MIM generator stops at 30 um, so each 40 x 40 capacitor is two 28.24 um units (3.224 pF at tt).
+xc1a outn vssa sky130_fd_pr__cap_mim_m3_1 w=28.24 l=28.24
+xc1b outn vssa sky130_fd_pr__cap_mim_m3_1 w=28.24 l=28.24
+xc2a outp vssa sky130_fd_pr__cap_mim_m3_1 w=28.24 l=28.24
+xc2b outp vssa sky130_fd_pr__cap_mim_m3_1 w=28.24 l=28.24
 .ends
