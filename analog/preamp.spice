@@ -53,16 +53,17 @@ xm4b outp cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=2 ad=4.64 as=9.28
 
 * common-mode sense, sets the differential gain
 * The load gates hang on this tap, so the loads act as diodes for common mode only.
-* The generator draws res_high_po only in fixed widths, so each 1/240 resistor is four 0.69/40.47
-* segments in series, 78.34 kohm at tt against 78.34 kohm for the 1/240 bar.
-xr1a outn r1a vssa sky130_fd_pr__res_high_po w=0.69 l=40.47
-xr1b r1a r1b vssa sky130_fd_pr__res_high_po w=0.69 l=40.47
-xr1c r1b r1c vssa sky130_fd_pr__res_high_po w=0.69 l=40.47
-xr1d r1c cm vssa sky130_fd_pr__res_high_po w=0.69 l=40.47
-xr2a outp r2a vssa sky130_fd_pr__res_high_po w=0.69 l=40.47
-xr2b r2a r2b vssa sky130_fd_pr__res_high_po w=0.69 l=40.47
-xr2c r2b r2c vssa sky130_fd_pr__res_high_po w=0.69 l=40.47
-xr2d r2c cm vssa sky130_fd_pr__res_high_po w=0.69 l=40.47
+* The generator draws res_high_po only in fixed widths, so each resistor is four 0.69/55 segments
+* in series, 105.7 kohm at tt. The length holds the gain above 41 at ss, 1.62 V and 85 C, where
+* 40.47 um segments gave 39.95.
+xr1a outn r1a vssa sky130_fd_pr__res_high_po w=0.69 l=55
+xr1b r1a r1b vssa sky130_fd_pr__res_high_po w=0.69 l=55
+xr1c r1b r1c vssa sky130_fd_pr__res_high_po w=0.69 l=55
+xr1d r1c cm vssa sky130_fd_pr__res_high_po w=0.69 l=55
+xr2a outp r2a vssa sky130_fd_pr__res_high_po w=0.69 l=55
+xr2b r2a r2b vssa sky130_fd_pr__res_high_po w=0.69 l=55
+xr2c r2b r2c vssa sky130_fd_pr__res_high_po w=0.69 l=55
+xr2d r2c cm vssa sky130_fd_pr__res_high_po w=0.69 l=55
 
 * band limit
 * The MIM generator stops at 30 um, so each 40 x 40 capacitor is two 28.24 um units (3.224 pF at tt).
