@@ -37,6 +37,8 @@ crossings: rtl
 	@mkdir -p build/crossings
 	sed 's/l=50.72/l={50.72*string_scale}/' analog/rstring.spice > build/crossings/rstring.spice
 	@grep -q string_scale build/crossings/rstring.spice || { echo "the string's segment length was not found"; exit 1; }
+	sed -E 's#^\.include (tgate|cint|opamp)\.spice#.include ../../analog/\1.spice#' analog/integrator.spice > build/crossings/integrator.spice
+	@test $$(grep -c '^\.include \.\./\.\./analog/' build/crossings/integrator.spice) -eq 3 || { echo "the integrator's includes were not found"; exit 1; }
 	signoff sim crossings/crossings.toml startup loop comparator noise conv64 --corner $(CROSSING_CORNERS) -j $(CROSSING_CORES) --out build/crossings/blocks
 	signoff sim crossings/crossings.toml conv64 loop --corner $(STRING_CORNERS) -j $(CROSSING_CORES) --out build/crossings/string
 
