@@ -36,7 +36,7 @@ xctrl clk rst_n start mode cmp phi_rst phi_in phi_ref sel64 cmp_en
 
 .control
 set num_threads=1
-save v(vddd) v(eoc) v(phi_in) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(xdut.vint) v(xdut.vg)
+save v(vddd) v(eoc) v(phi_in) v(phi_ref) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(xdut.vint) v(xdut.vg)
 let vin_v = vin_mv * 1e-3
 let tstop = 3e-6 + (1024 + 1024 * vin_v / 0.5 + 40) * 100e-9
 tran 5n $&tstop

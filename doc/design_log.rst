@@ -4,11 +4,12 @@ Design log
 Each design failure is kept here with its cause and fix. Attempts are
 counted per specification row, so a row that is still missed after three
 recorded attempts can be shown to be out of reach. Figures name the run
-that gave them. Every figure is from the schematic, since no cell is drawn
-yet. "Scratch" marks a hand-run ngspice deck at one corner, with the same
+that gave them, and says whether it comes from the schematic or from the
+extracted layout (capacitance only). "Scratch" marks a hand-run ngspice deck at one corner, with the same
 kit models that the sign-off command loads. Any other figure comes from
 ``signoff sim signoff/dsadc.toml BENCH --corner CORNER``, or, where that is
-said, from the sign-off run in CI.
+said, from the sign-off run in CI. Until the core was drawn every figure was
+from the schematic.
 
 Current reference (startup row)
 -------------------------------
@@ -119,3 +120,147 @@ Conversion bench (conversion_tt)
 1. The first conv64 run at tt read code 0 for every conversion, because
    CODE was read at the EOC edge, where both change. Fix: CODE is read
    50 ns after EOC rises. The codes were then 1, 32, 63 and 64.
+
+Crossings (make crossings, schematic)
+-------------------------------------
+
+``make crossings`` ran each block's shortest bench once on the schematic
+(leaf cells with their estimated wire loads, before the core was drawn) at
+the crossings of the specification's ranges, in the scratch configuration
+crossings/crossings.toml, folder ``build/crossings/blocks``. Worst value at
+each crossing:
+
+======================  =======  =======  ========  ======  ==========  =====
+crossing                conv64   lowest   power     start-  comparator  noise
+                        error    vint     (conv64)  up      0.5 mV      (uV)
+                        (counts) (V)      (mW)      (us)    (ns)
+======================  =======  =======  ========  ======  ==========  =====
+ff, 1.62 V, 85 C        0.28     0.524    0.558     3.57    43.6        29.7
+ss, 1.98 V, -40 C       0.28     0.526    0.524     2.83    49.9 (1)    23.1
+tt, passives low        0.28     0.405    0.654     3.04    38.4        23.4
+tt, passives high       0.28     0.606    0.488     3.28    59.6        30.0
+ss, 1.62 V, 85 C        0.28     0.528    0.572     3.97    44.7        29.7
+ff, 1.98 V, -40 C       0.28     0.518    0.510     2.53    53.5        23.1
+======================  =======  =======  ========  ======  ==========  =====
+
+(1) from the rerun after the comparator bench was mended (below). The loop
+bench gave at least 75.45 dB and 87.4 deg at every crossing. The
+preamplifier's gain with the latch as its load, a row of the project's
+own, was 39.95 at ss, 1.62 V and 85 C (below). With the string lengthened
+by 1.18 at ss_cold and shortened to 0.870 at ff_hot, for the res_xhigh_po
+temperature coefficient that ngspice drops (folder
+``build/crossings/string``): conv64 error 0.28 and 0.28 counts, lowest
+vint 0.653 and 0.322 V, power 0.360 and 0.826 mW, loop gain 75.45 and
+76.70 dB, phase margin 97.55 and 88.43 deg. Every figure above is inside its
+locked row; the highest vint of these runs was not kept in this record.
+
+Comparator bench at the crossings (comparator)
+----------------------------------------------
+
+1. At ss, 1.98 V and -40 C (crossings run ``build/crossings/blocks``) the
+   comparator bench gave no figure: "measure after found nothing". The
+   bench read the latch output at tstop, where ngspice may have no point.
+   Fix: it reads at tstop - 1 ns. The rerun (``build/crossings/cmp_fix``)
+   gave 49.9 ns for 0.5 mV and 260.2 ns for the step from vg - 100 mV.
+
+Preamplifier gain at the crossings (preamp_gain)
+------------------------------------------------
+
+1. At ss, 1.62 V and 85 C the preamplifier's gain with the latch as its
+   load was 39.95 against the project's row of 40 (schematic, crossings
+   run ``build/crossings/blocks``, latch_noise bench). The common-mode
+   resistors set the differential gain, and the kit's generator draws
+   res_high_po only in fixed widths, so they had become four 0.69 um
+   segments of 40.47 um. Fix: 55 um segments (105.7 kOhm at tt). The
+   gain there is now 41.86 (extracted preamplifier,
+   ``signoff sim signoff/preamp.toml latch_noise --corner
+   ss_low_supply_hot``), and the case stays as a fourth corner of
+   signoff/preamp.toml.
+
+Op-amp layout (drc, lvs of the integrator)
+------------------------------------------
+
+1. The first op-amp run (``signoff run`` on a helper configuration of the
+   op-amp alone, DRC and LVS only, its run1.log) failed both. LVS: a gate
+   strip of the input pair was left off the inp route, so inp lacked one
+   nfet_01v8_lvt gate. DRC: one via1 pair 0.17 um apart (via.2, in KLayout
+   and Magic), from a cut array centred on a box of an odd number of 5 nm
+   steps, and ten N-diffusion points more than 15 um from a P-tap (Magic
+   LU.2) in the 30 um sink fingers. Fix: the gate joined to inp, the cut
+   box made even, and a substrate tap column splitting the sink row. The
+   second run passed DRC and LVS. The cut and via-stack helpers still
+   give wrong cuts on boxes that fit exactly or lie off the even grid, so
+   the script keeps every cut box even.
+
+Passives layout (drc, lvs of the integrator)
+--------------------------------------------
+
+1. The string, the capacitor array and the switch passed DRC in KLayout
+   and Magic and matched in LVS on their first full run. The array was
+   drawn with vint on the met3 bottom plate and vg on the capm top plate,
+   which is how cint.spice now writes each unit, with the top plate first
+   as the kit's LVS takes it.
+
+Preamplifier layout (drc, lvs of preamp)
+----------------------------------------
+
+1. A preamplifier run (DRC and LVS only, the helper's run1.log) failed
+   LVS and DRC: licon.2 (two contacts 0.17 um apart), capm.2b_a and
+   capm.11 (met3 within 1.2 um and 1.34 um of a MIM bottom plate), met1.2
+   (0.14 um spacing), via.2 (eight via1 pairs, the odd-grid centring
+   again), capm.8 (via2 within 0.1 um of a MIM capacitor) and LU.2 (104
+   points far from a P-tap). The script now trims every cut box to an
+   even number of grid steps and rings each device group with taps. Its
+   last helper run and ``signoff run signoff/preamp.toml`` pass DRC, LVS
+   and the gain row; how many runs lay in between was not recorded.
+
+Integrator layout (drc, lvs, vg_coupling)
+-----------------------------------------
+
+1. The assembled integrator (op-amp, string, array and four switches)
+   passed DRC in KLayout and Magic and LVS on its first run, 63644 um2.
+   Extracted, the largest capacitance from a switch control or its
+   driver's outputs to vg is 0.59 fF (the reset switch's inverted
+   control), under the 2 fF row.
+2. The extraction shows 263 fF from the op-amp's Miller node cz to its
+   output, about 4.5 % of Cc, beyond the capacitor itself; it may count
+   the capacitor's plates twice. Phase margin extracted is still 92.9 to
+   94.0 deg at tt, so it was left as extracted.
+
+1024-count transfer (conv1024 bench, not a row)
+-----------------------------------------------
+
+1. A review of earlier 1024-count runs at tt on the schematic found codes
+   about one count high at a fifth of full scale and two counts high near
+   three quarters, and blamed the string's voltage coefficient. The
+   conv1024 bench now also prints the run-down length from the analog
+   crossing of the reset level (``analog_error_counts``), which the code's
+   rounding does not hide. Runs: ``signoff sim signoff/dsadc.toml conv1024
+   --corner tt --schematic --at vin_mv=100,375`` on the project and on a
+   scratch copy whose string segments use the kit's res_xhigh_po model
+   with both voltage terms removed (body and substrate), everything else
+   alike:
+
+   ==========  ===================  ===================
+   VIN - AGND  kit model            no voltage terms
+   ==========  ===================  ===================
+   100 mV      0.619 counts, 206    0.607 counts, 206
+   375 mV      1.022 counts, 769    0.731 counts, 769
+   ==========  ===================  ===================
+
+   (analog error, then code; ideal codes 204.8 and 768). The voltage terms
+   add 0.29 count at three quarters of full scale and 0.01 count at a
+   fifth, so they bend the transfer by about 0.3 count, not one. The codes
+   are the same with and without them. The rest, about 0.6 count
+   (0.3 mV), is common to both and nearly flat, an offset. In the kit's
+   model the body term scales with (bq2 V Efac)^2 and is below 1e-6 at
+   23 mV a segment; the substrate term moves each segment by about
+   -5.3e-4 per volt of its node above the substrate. In run-up the string
+   sits near AGND + (VIN - AGND)/2 and in run-down near AGND - 0.25 V,
+   so the run-up current is higher by a part that grows with VIN. The
+   substrate term does not depend on the segment's length or width, so
+   no change of segment geometry within the specification's string can
+   reduce it, and none was made. The model must carry this coefficient.
+   An earlier run of the same bench (before the drawn integrator replaced
+   the leaf cells and their estimated wire loads) read 770; this one
+   reads 769. What moved it was not traced.

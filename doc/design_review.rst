@@ -67,8 +67,8 @@ pass falsely) or moderate (a margin or a measurement was wrong).
        48 pF the silicon swing at 85 C ended 13 mV above the floor.
      - moderate
      - C = 52 pF (k = 1.3), with every k-scaled term recomputed.
-     - swing_low and swing_high rows; the crossing run with the string
-       scaled by 0.870 and 1.18 (not built yet, listed as pending)
+     - swing_low and swing_high rows; ``make crossings``, with the string
+       scaled by 0.870 and 1.18 (design log, Crossings)
    * - 8
      - The run-up loop gain is about -42 dB in 1024-count mode by design,
        so reporting it as gain_db fails a correct op-amp.
@@ -118,4 +118,43 @@ pass falsely) or moderate (a margin or a measurement was wrong).
      - An integrator parent cell that places and routes the op-amp,
        string, capacitor and four switches, with its own DRC and LVS, and
        its extraction used in conv64.
-     - not built yet, listed in signoff/pending with the drawn core
+     - signoff/integrator.toml (DRC, LVS, loop_pm on the extracted
+       integrator); signoff/dsadc.toml simulates every row on the
+       extracted integrator and preamplifier
+   * - R2
+     - 1024-count conversions at tt read about one count high at a fifth
+       of full scale and two near three quarters, and the string's voltage
+       coefficient was blamed: run-up puts VIN - AGND across the string,
+       run-down always 0.5 V.
+     - moderate
+     - Runs with the coefficient removed from the kit's model show it
+       adds 0.29 count at three quarters and 0.01 at a fifth; the rest,
+       about 0.6 count, is an offset. The substrate term causes it and
+       does not depend on segment geometry, so the string is unchanged
+       and the model must carry the term.
+     - conv1024 bench (code and analog error counts); design log,
+       1024-count transfer
+   * - R3
+     - The kit's LVS takes a MIM capacitor's first terminal as its top
+       plate, while cint.spice said vint was on the met3 bottom plate.
+       Written the other way, LVS would pass a drawing whose bottom plate
+       loads vg.
+     - moderate
+     - The array is drawn with vint on the met3 bottom plate and each
+       unit written ``vg vint``; the bottom plate's substrate capacitance
+       comes from the extraction.
+     - LVS of signoff/integrator.toml; extracted conversion and noise rows
+   * - R4
+     - vg is the most sensitive node: 10 fF from a 1.8 V control edge is
+       18 fC, over twice the 8 fC allowance.
+     - serious
+     - No control line runs beside vg; vg rises to the array inside a
+       shield of vint.
+     - vg_coupling row (at most 2 fF per switch control net, driver
+       outputs included, extracted); tests/test_coupling.py
+   * - R5
+     - Power at ff_hot was 0.83 mW in a conv64 run, above the typical
+       row's 0.8 mW, and was not reported.
+     - moderate
+     - Power is judged at typical; the ff_hot figure is given beside it.
+     - README results
