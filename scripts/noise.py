@@ -251,10 +251,8 @@ def integrated_density(freq, density, time_constant):
     return [d * 2 * math.pi * f * time_constant for f, d in zip(freq, density)]
 
 
-def main():
-    workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    temp_c = float(os.environ["SIGNOFF_TEMP"])
-
+def estimate(workdir, temp_c):
+    """Print and return the four input-referred terms (uV rms), the string and the array."""
     # string and array at the corner, with the string's thermal noise as a known answer
     log = run_deck(workdir, "passives", PASSIVES)
     string_ohm = read_figure(log, "string_ohm")
@@ -313,7 +311,13 @@ def main():
     print(f"latch_noise_uv = {latch_uv:.4g}")
     print(f"comparator_uv = {comparator_uv:.4g}")
 
-    total = math.sqrt(integrator_uv ** 2 + string_added_uv ** 2 + reset_uv ** 2 + comparator_uv ** 2)
+    return {"integrator_uv": integrator_uv, "string_added_uv": string_added_uv, "reset_uv": reset_uv,
+            "comparator_uv": comparator_uv, "string_ohm": string_ohm, "cint_f": cint_f}
+
+
+def main():
+    terms = estimate(pathlib.Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"]))
+    total = math.sqrt(sum(terms[name] ** 2 for name in ("integrator_uv", "string_added_uv", "reset_uv", "comparator_uv")))
     print("note: an estimate from .noise, because ngspice devices are silent in transient")
     print(f"noise_uv = {total:.4g}")
 

@@ -1,0 +1,177 @@
+"""Dual-slope converter model"""
+
+import math
+from dataclasses import dataclass, field, replace
+
+CLOCK_PERIOD = 100e-9
+AGND = 0.9
+VREFN = 0.4
+BOLTZMANN = 1.380649e-23
+
+
+@dataclass(frozen=True)
+class Path:
+    """One mode's resistor path, as the integrator's slopes show it.
+
+    The run-up resistance moves with VIN - AGND through the string's substrate term and the input
+    switch, R_up(u) = r_runup * (1 + linear * u + square * u^2), while run-down always sees VREFN.
+    """
+
+    runup_counts: int
+    limit: int
+    r_runup: float
+    r_rundown: float
+    linear: float = 0.0
+    square: float = 0.0
+    reset_step: float = 0.0
+    gap_step: float = 0.0
+    comparator_lag: float = 0.0
+
+    def r_input(self, u):
+        return self.r_runup * (1 + self.linear * u + self.square * u * u)
+
+
+@dataclass(frozen=True)
+class Noise:
+    """Input-referred rms terms in 1024-count mode (V)."""
+
+    string: float = 0.0
+    integrator: float = 0.0
+    reset: float = 0.0
+    comparator: float = 0.0
+
+    def total(self):
+        return math.sqrt(self.string ** 2 + self.integrator ** 2 + self.reset ** 2 + self.comparator ** 2)
+
+
+@dataclass(frozen=True)
+class Parameters:
+    capacitance: float
+    opamp_gain: float
+    opamp_offset: float
+    comparator_offset: float
+    paths: dict
+    noise: Noise = field(default_factory=Noise)
+
+    @classmethod
+    def ideal(cls, resistance=2.56e6, capacitance=52e-12):
+        """An ideal integrator on the nominal string and capacitor.
+
+        The comparator decides half a clock after the crossing, the placement that makes the
+        quantizer round to the nearest count.
+        """
+        half = CLOCK_PERIOD / 2
+        return cls(capacitance=capacitance, opamp_gain=math.inf, opamp_offset=0.0, comparator_offset=0.0,
+                   paths={1024: Path(1024, 1023, resistance, resistance, comparator_lag=half),
+                          64: Path(64, 127, resistance / 16, resistance / 16, comparator_lag=half)})
+
+    def with_path(self, counts, **changes):
+        paths = dict(self.paths)
+        paths[counts] = replace(paths[counts], **changes)
+        return replace(self, paths=paths)
+
+
+class Converter:
+    """Run-up for N1 clocks, run-down until the comparator sees the capacitor voltage return.
+
+    With vg = AGND + Vos - vc/A, the capacitor voltage vc = vint - vg follows
+    dvc/dt = -(u + vc/A) / (R C), u = V - AGND - Vos, for a source V through R.
+    """
+
+    def __init__(self, parameters):
+        self.p = parameters
+
+    def phase(self, vc0, u, resistance, time):
+        """Capacitor voltage after integrating u through resistance for time."""
+        tau = resistance * self.p.capacitance
+        gain = self.p.opamp_gain
+        if math.isinf(gain):
+            return vc0 - u * time / tau
+        return (vc0 + gain * u) * math.exp(-time / (gain * tau)) - gain * u
+
+    def return_time(self, vc0, u, resistance, threshold):
+        """Time for the run-down to bring vc from vc0 up to threshold, or inf."""
+        tau = resistance * self.p.capacitance
+        gain = self.p.opamp_gain
+        if vc0 >= threshold:
+            return 0.0
+        if math.isinf(gain):
+            return (threshold - vc0) * tau / -u if u < 0 else math.inf
+        ratio = (vc0 + gain * u) / (threshold + gain * u)
+        if ratio <= 0:
+            return math.inf
+        return gain * tau * math.log(ratio)
+
+    def runup_end(self, vin, counts):
+        path = self.p.paths[counts]
+        u = vin - AGND - self.p.opamp_offset
+        time = path.runup_counts * CLOCK_PERIOD
+        return self.phase(path.reset_step, u, path.r_input(vin - AGND), time) + path.gap_step
+
+    def decision_time(self, vin, counts):
+        """Time after phi_ref rises at which the comparator first decides 'crossed'."""
+        path = self.p.paths[counts]
+        vc1 = self.runup_end(vin, counts)
+        u = VREFN - AGND - self.p.opamp_offset
+        returned = self.return_time(vc1, u, path.r_rundown, self.p.comparator_offset)
+        if returned == 0.0:
+            return 0.0
+        return returned + path.comparator_lag
+
+    def code(self, vin, counts):
+        """Clock edges counted before the controller sees the comparator's first 'crossed' decision.
+
+        The latch evaluates at each rising edge j T after phi_ref rises, and decides 'crossed' once
+        j T reaches the decision time. The controller skips the first edge's output, so the first
+        crossed evaluation at edge j leaves the count at j - 1.
+        """
+        path = self.p.paths[counts]
+        time = self.decision_time(vin, counts)
+        if math.isinf(time):
+            return path.limit
+        return min(path.limit, max(0, math.ceil(time / CLOCK_PERIOD) - 1))
+
+    def ideal_code(self, vin, counts):
+        return self.p.paths[counts].runup_counts * (vin - AGND) / (AGND - VREFN)
+
+
+def code_edges(converter, counts=1024, tolerance=1e-9):
+    """Input voltage of each code transition k-1 to k, by bisection on the monotonic transfer."""
+    limit = converter.p.paths[counts].limit
+    low, high = AGND - 0.1, AGND + 0.6
+    if converter.code(low, counts) != 0 or converter.code(high, counts) != limit:
+        raise ValueError("the transfer does not span every code between its search limits")
+    edges = []
+    for k in range(1, limit + 1):
+        a = edges[-1] if edges else low
+        b = high
+        while b - a > tolerance:
+            middle = 0.5 * (a + b)
+            if converter.code(middle, counts) >= k:
+                b = middle
+            else:
+                a = middle
+        edges.append(b)
+    return edges
+
+
+def linearity(edges, lsb=(AGND - VREFN) / 1024):
+    """DNL and INL in LSB from the code edges, INL both end-point and best-fit."""
+    widths = [(b - a) / lsb for a, b in zip(edges, edges[1:])]
+    dnl = [w - 1 for w in widths]
+    count = len(edges)
+    step = (edges[-1] - edges[0]) / (count - 1)
+    endpoint = [(e - (edges[0] + i * step)) / lsb for i, e in enumerate(edges)]
+    mean_i = (count - 1) / 2
+    mean_e = sum(edges) / count
+    slope = sum((i - mean_i) * (e - mean_e) for i, e in enumerate(edges)) / sum((i - mean_i) ** 2 for i in range(count))
+    bestfit = [(e - (mean_e + (i - mean_i) * slope)) / lsb for i, e in enumerate(edges)]
+    return {"dnl_lsb": max(abs(d) for d in dnl),
+            "inl_endpoint_lsb": max(abs(x) for x in endpoint),
+            "inl_bestfit_lsb": max(abs(x) for x in bestfit),
+            "dnl": dnl, "inl_endpoint": endpoint}
+
+
+def reset_noise(temp_c, capacitance, k):
+    """Reset kT/C on the capacitor, referred to the input by k = RC/T1."""
+    return k * math.sqrt(BOLTZMANN * (temp_c + 273.15) / capacitance)
