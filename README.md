@@ -55,34 +55,68 @@ in 1024-count mode and at 127 in 64-count mode.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/dsadc.toml`
-inside `.ci/run` on a clean clone (2026-12-24, 9 min 7 s in all), and every
-analog figure is from the schematic, since no cell is drawn yet. Where a bench
-prints several values at a corner, the worst is given. The rows from the
-model, the controller's cocotb bench and its flow are not built yet and stand
-in signoff/pending.
+Every figure below comes from one run of `.ci/run` on a clean clone at commit
+"Record the crossings, the 1024-count bow and the layout failures"
+(2026-12-25, 12 min 14 s in all). The integrator (op-amp, string, capacitor
+array and switches) and the comparator preamplifier are simulated from their
+drawn layout, extracted with capacitance only; the current reference and the
+latch are still schematics with estimated wire loads. So a figure marked
+*extracted* ran on the extracted integrator and preamplifier, and one marked
+*schematic* ran on schematics alone. Where a bench prints several values at a
+corner, the worst is given. The rows from the model, the controller's cocotb
+bench and its flow are not built yet and stand in signoff/pending.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+| Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| conversion_tt, code error at +10, +250, +490 mV (64 counts) | ≤ 1.5 counts | 0.28 | | | met |
-| conversion, same at every corner | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 | met |
-| swing_low, lowest vint | ≥ 0.25 V | 0.525 | 0.610 | 0.397 | met |
-| swing_high, highest vint | ≤ 0.95 V | 0.914 | 0.912 | 0.918 | met |
-| power, analog supply | ≤ 0.8 mW | 0.557 | | | met |
-| opamp_gain, op-amp DC gain with its loads | ≥ 60 dB | 76.6 | 75.4 | 76.7 | met |
-| opamp_pm, reset and both run-up modes | ≥ 55° | 93.0 | 97.5 | 88.4 | met |
-| offset, \|mean\| + 3σ of 30 mismatch samples | ≤ 4 mV | 2.63 | | | met |
-| noise, input-referred estimate (1024 counts) | ≤ 40 µV rms | 26.6 | 26.7 | 25.6 | met |
-| noise_stretch | ≤ 33 µV rms | 26.6 | | | met (stretch) |
-| comparator, 0.5 mV overdrive resolved | ≤ 100 ns | 49.0 | 57.5 | 37.6 | met |
-| startup after 1 µs and 100 µs supply ramps | ≤ 10 µs | 3.16, 0 | 5.83, 0 | 2.13, 0 | met |
-| logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | | | met |
+| conversion_tt, code error at +10, +250, +490 mV (64 counts) | ≤ 1.5 counts | 0.28 | | | extracted |
+| conversion, same at every corner | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 | extracted |
+| swing_low, lowest vint | ≥ 0.25 V | 0.540 | 0.621 | 0.421 | extracted |
+| swing_high, highest vint | ≤ 0.95 V | 0.915 | 0.912 | 0.919 | extracted |
+| power, analog supply (judged at tt) | ≤ 0.8 mW | 0.557 | 0.356 | 0.832 | extracted |
+| loop_gain, op-amp DC gain with its loads | ≥ 60 dB | 76.6 | 75.4 | 76.7 | extracted |
+| loop_pm, reset and both run-up modes | ≥ 55° | 92.9 | 97.2 | 88.5 | extracted |
+| offset, \|mean\| + 3σ of 30 mismatch samples | ≤ 4 mV | 2.42 | | | extracted |
+| noise, input-referred estimate (1024 counts) | ≤ 40 µV rms | 26.6 | 26.8 | 25.6 | extracted |
+| noise_stretch | ≤ 33 µV rms | 26.6 | | | extracted |
+| comparator, 0.5 mV overdrive resolved | ≤ 100 ns | 54.1 | 62.8 | 42.7 | extracted |
+| startup after 1 µs and 100 µs supply ramps | ≤ 10 µs | 3.17, 0 | 5.83, 0 | 2.13, 0 | extracted |
+| vg_coupling, control to vg capacitance | ≤ 2 fF | 0.59 | | | extracted |
+| logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | | | RTL |
 
-The offset samples had a mean of 0.03 mV and a sigma of 0.87 mV, and the
-run-up ended at −6.82 mV (sigma 0.27 mV) across the capacitor. The noise
+Power is a row at typical only; at ff_hot a conversion draws 0.832 mW,
+above the typical row's 0.8 mW. The locked rows opamp_gain and opamp_pm
+cannot be judged by the sign-off command while the op-amp is drawn inside the
+integrator cell (it reports that bench loop holds no opamp cell); loop_gain and
+loop_pm take the same figures from the same bench with the same limits, and
+the two locked rows stand in signoff/pending with that reason. The 30 offset
+samples had a mean of 0.03 mV and a sigma of 0.80 mV. The noise
 estimate comes from .noise, because ngspice devices are silent in transient,
 and it adds the string's 4kTR term by hand, because the kit's res_xhigh_po
 body is silent in .noise.
+
+The drawn cells pass DRC in KLayout and Magic and LVS in their own
+configurations, signoff/integrator.toml (63644 µm², loop phase margin 89.1°
+at worst, ff_hot) and signoff/preamp.toml (12681 µm², gain with the latch as
+its load 41.9 at worst, at ss with 1.62 V and 85 °C).
+
+![integrator layout](doc/integrator.png)
+![preamplifier layout](doc/preamp.png)
+
+### Crossings
+
+`make crossings` runs each block's shortest bench at the crossings of the
+supply, temperature and passive ranges (ff at 1.62 V and 85 °C, ss at
+1.98 V and −40 °C, tt with passives low and high, ss at 1.62 V and 85 °C, ff
+at 1.98 V and −40 °C) and conv64 and loop with the string lengthened by 1.18
+at ss_cold and shortened to 0.870 at ff_hot, since ngspice drops the
+res_xhigh_po temperature coefficient. Its recorded run was on the schematic
+before the core was drawn. Every figure was inside its row: conversion error
+0.28 counts, lowest vint 0.322 V (ff_hot with the short string), loop gain at
+least 75.45 dB and phase margin at least 87.4°, start-up at most 3.97 µs,
+comparator at most 59.6 ns and noise at most 30.0 µV. The preamplifier's gain
+fell to 39.95 at ss, 1.62 V and 85 °C and was mended (41.9 extracted); that
+crossing is now a corner of signoff/preamp.toml. doc/design_log.rst has every
+figure.
 
 ## Using it
 
@@ -100,17 +134,27 @@ Run the tests (the controller's Icarus tests and the measurement script tests):
 
     make test
 
-`.ci/run` builds everything, runs `make test`, then runs `signoff run
-signoff/dsadc.toml` whole and prints signoff/pending.
+Draw the core (build/gds/integrator.gds and build/gds/preamp.gds), and make
+the layout pictures in doc/ with KLayout's Python:
+
+    make layout
+    make pictures PYTHON_EXE=/path/to/python-with-klayout
+
+`.ci/run` installs gdstk if it is missing, builds everything, runs `make
+test`, prints signoff/pending, then runs `signoff run` whole on every
+configuration in signoff/.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| analog/ | one SPICE subcircuit a cell: leaves bias, opamp, rstring, cint, tgate, preamp, latch; parents integrator, comparator, dsadc |
+| analog/ | one SPICE subcircuit a cell: bias, opamp, rstring, cint, tgate, preamp, latch; integrator (drawn as one cell), comparator, dsadc |
+| layout/core.py | the gdstk script that draws and routes the integrator and the preamplifier |
 | rtl/ | the controller, its co-simulation wrapper and its ngspice subcircuit |
-| benches/ | ngspice benches conv64, loop, offset, comparator, startup, latch_noise |
+| benches/ | ngspice benches conv64, conv1024, loop, offset, comparator, startup, latch_noise |
 | scripts/noise.py | the noise estimate, run as the noise bench |
-| signoff/ | the sign-off configuration, the specification's limits and the pending list |
-| tests/ | Icarus tests of the controller and unit tests of the noise script |
+| scripts/coupling.py | control-to-vg capacitance from the extracted integrator |
+| crossings/ | the scratch configuration of `make crossings` |
+| signoff/ | the sign-off configurations (dsadc, integrator, preamp), the specification's limits and the pending list |
+| tests/ | Icarus tests of the controller, unit tests of the noise and coupling scripts, planted faults |
 | doc/ | the design review table and the design log |
