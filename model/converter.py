@@ -11,10 +11,12 @@ BOLTZMANN = 1.380649e-23
 
 @dataclass(frozen=True)
 class Path:
-    """One mode's resistor path, as the integrator's slopes show it.
+    """One mode's resistor path and the steps that its switches leave on the capacitor.
 
-    The run-up resistance moves with VIN - AGND through the string's substrate term and the input
-    switch, R_up(u) = r_runup * (1 + linear * u + square * u^2), while run-down always sees VREFN.
+    The run-up resistance moves with u = VIN - AGND through the string's substrate term and the
+    input switch, R_up(u) = r_runup (1 + linear u + square u^2), while run-down always sees VREFN.
+    The switches' charge and the string's own delay leave a step on vc between the phases,
+    step(u) = gap_step + gap_linear u + gap_square u^2.
     """
 
     runup_counts: int
@@ -23,12 +25,17 @@ class Path:
     r_rundown: float
     linear: float = 0.0
     square: float = 0.0
-    reset_step: float = 0.0
+    reset_level: float = 0.0
     gap_step: float = 0.0
+    gap_linear: float = 0.0
+    gap_square: float = 0.0
     comparator_lag: float = 0.0
 
     def r_input(self, u):
         return self.r_runup * (1 + self.linear * u + self.square * u * u)
+
+    def step(self, u):
+        return self.gap_step + self.gap_linear * u + self.gap_square * u * u
 
 
 @dataclass(frozen=True)
@@ -102,18 +109,22 @@ class Converter:
             return math.inf
         return gain * tau * math.log(ratio)
 
-    def runup_end(self, vin, counts):
+    def runup_end(self, vin, counts, time=None):
+        """Capacitor voltage when phi_ref rises, after run-up and the step between the phases."""
         path = self.p.paths[counts]
         u = vin - AGND - self.p.opamp_offset
-        time = path.runup_counts * CLOCK_PERIOD
-        return self.phase(path.reset_step, u, path.r_input(vin - AGND), time) + path.gap_step
+        if time is None:
+            time = path.runup_counts * CLOCK_PERIOD
+        return self.phase(path.reset_level, u, path.r_input(vin - AGND), time) + path.step(vin - AGND)
+
+    def rundown_time(self, vc1, counts, threshold):
+        path = self.p.paths[counts]
+        return self.return_time(vc1, VREFN - AGND - self.p.opamp_offset, path.r_rundown, threshold)
 
     def decision_time(self, vin, counts):
         """Time after phi_ref rises at which the comparator first decides 'crossed'."""
         path = self.p.paths[counts]
-        vc1 = self.runup_end(vin, counts)
-        u = VREFN - AGND - self.p.opamp_offset
-        returned = self.return_time(vc1, u, path.r_rundown, self.p.comparator_offset)
+        returned = self.rundown_time(self.runup_end(vin, counts), counts, self.p.comparator_offset)
         if returned == 0.0:
             return 0.0
         return returned + path.comparator_lag

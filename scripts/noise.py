@@ -107,12 +107,13 @@ def read_figure(log, name):
     return value
 
 
-def run_deck(workdir, name, body):
+def run_deck(workdir, name, body, quiet=False):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     deck = workdir / f"{name}.sp"
     deck.write_text(f"{name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
-    print(f"running {deck.name}", flush=True)
+    if not quiet:
+        print(f"running {deck.name}", flush=True)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
                             capture_output=True, text=True, timeout=1200)
     log = result.stdout + result.stderr

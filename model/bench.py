@@ -1,0 +1,408 @@
+#!/usr/bin/env python3
+"""Converter model bench"""
+
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "model"))
+import noise  # noqa: E402
+from converter import AGND, CLOCK_PERIOD, VREFN, Converter, Noise, Parameters, Path, code_edges, linearity  # noqa: E402
+
+WORKERS = 4
+INPUTS = (0.01, 0.25, 0.49)
+CONV1024_INPUTS_MV = (100, 375)
+# short conversions: the full run-up in 64-count mode, 10 us in 1024-count mode
+RUNUP_WINDOW = {1024: 10e-6, 64: 6.4e-6}
+RESET_END = 2e-6
+HOLD = 0.3e-6
+GAP = CLOCK_PERIOD
+HOLD_VC = -0.2
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def figure(log, name):
+    return noise.read_figure(log, name)
+
+
+def figures(log, name):
+    values = [float(v) for v in re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M)]
+    if not values or not all(math.isfinite(v) for v in values):
+        raise BenchError(f"no finite '{name}' lines in the log")
+    return values
+
+
+# decks
+MACRO = """
+{parents}
+vdda vdda 0 {{vdd}}
+
+* bench pins
+vvin vin_src 0 dc {vin}
+rvin vin_src vin 100
+vagnd agnd_src 0 dc {agnd}
+ragnd agnd_src agnd 50
+cagnd agnd 0 1n
+vvrefn vrefn_src 0 dc {vrefn}
+rvrefn vrefn_src vrefn 50
+cvrefn vrefn 0 1n
+
+* switch controls with 1 ns edges
+vrst rst_src 0 {rst}
+rrst rst_src phi_rst 50
+vphi_in in_src 0 {phi_in}
+rphi_in in_src phi_in 50
+vphi_ref ref_src 0 {phi_ref}
+rphi_ref ref_src phi_ref 50
+vsel sel_src 0 {sel}
+rsel sel_src sel64 50
+
+* macro parts, the comparator idle as the integrator's load
+xbias vdda 0 ib_opamp ib_preamp bias
+xint vin vrefn agnd vint vint vg phi_in phi_ref phi_rst sel64 ib_opamp vdda 0 integrator
+xcmp vint vg 0 0 phi_rst cmp ib_preamp vdda 0 comparator
+{extra}
+.control
+set num_threads=1
+{analyses}
+.endc
+"""
+
+RESISTANCE = """
+op
+let current = -i(vhold)
+let drop = {source} - v(vg)
+echo "current = $&current"
+echo "drop = $&drop"
+"""
+
+CONVERSION = """
+save v(vint) v(vg) v(agnd)
+tran 2n {stop}
+let vc = v(vint) - v(vg)
+let vos = v(vg) - v(agnd)
+let level = 0
+let shift = 0
+let cross = -1
+meas tran level find vc at={probe}
+meas tran shift find vos at={probe}
+echo "offset = $&shift"
+meas tran cross when vc=$&level rise=1 from={t_ref}
+echo "reset_level = $&level"
+echo "crossing = $&cross"
+"""
+
+GAIN = """
+op
+alter vhold dc = 0.2
+op
+let gain = 0.4 / (op1.v(vg) - op2.v(vg))
+echo "opamp_gain = $&gain"
+"""
+
+COMPARATOR = """
+{parents}
+vdda vdda 0 {{vdd}}
+
+* vg held at AGND, vint ramping through it at the run-down slope
+vvg vg_src 0 dc {agnd}
+rvg vg_src vg 100
+vramp ramp_src 0 pwl(0 {start} {stop} {end})
+rramp ramp_src vint 100
+vclk clk_src 0 pulse(0 {{vdd}} 0 1n 1n 49n 100n)
+rclk clk_src clk 50
+ven en 0 {{vdd}}
+vrst rst_src 0 pwl(0 {{vdd}} 1u {{vdd}} 1.001u 0)
+rrst rst_src rst 50
+
+xbias vdda 0 ib_opamp ib_preamp bias
+xcmp vint vg clk en rst cmp ib_preamp vdda 0 comparator
+
+.control
+set num_threads=1
+save v(vint) v(vg) v(xcmp.outp) v(xcmp.outn) v(cmp)
+tran 1n {stop}
+let vdiff = v(xcmp.outp) - v(xcmp.outn)
+let tpre = -1
+meas tran tpre when vdiff=0 rise=last
+echo "preamp_cross = $&tpre"
+.endc
+"""
+
+
+def pwl(*points):
+    return "pwl(" + " ".join(f"{t:.9g} {v}" for t, v in points) + ")"
+
+
+def pulse_source(on, off):
+    """A control high from on to off, with 1 ns edges."""
+    return pwl((0, 0), (on, 0), (on + 1e-9, "{vdd}"), (off, "{vdd}"), (off + 1e-9, 0))
+
+
+def macro(vin, analyses, rst=0, phi_in=0, phi_ref=0, counts=1024, extra=""):
+    return MACRO.format(parents=noise.parents("integrator", "comparator"), vin=AGND + vin, agnd=AGND,
+                        vrefn=VREFN, rst=rst, phi_in=phi_in, phi_ref=phi_ref,
+                        sel="{vdd}" if counts == 64 else 0, extra=extra, analyses=analyses)
+
+
+def held(value):
+    return f"* bench-only hold across cint, open above 0.03 Hz\nvhold vint hold dc {value}\nlhold hold vg 1T\n"
+
+
+def resistance_deck(counts, vin, phase):
+    """DC current from a source to the held vg, source impedance and switch included."""
+    source = {"runup": AGND + vin, "rundown": VREFN, "idle": AGND}[phase]
+    on = {"runup": dict(phi_in="{vdd}"), "rundown": dict(phi_ref="{vdd}"), "idle": {}}[phase]
+    return macro(vin, RESISTANCE.format(source=source), counts=counts, extra=held(HOLD_VC), **on)
+
+
+def gain_deck():
+    """The op-amp's DC gain with its loads, from vg as the held capacitor voltage steps by 0.4 V."""
+    return macro(0.25, GAIN, phi_in="{vdd}", extra=held(HOLD_VC))
+
+
+def conversion_deck(counts, vin):
+    """Reset, run-up for a window, one clock gap, then run-down until vc returns to its reset level."""
+    window = RUNUP_WINDOW[counts]
+    t_in = RESET_END + HOLD
+    t_ref = t_in + window + GAP
+    stop = t_ref + 1.3 * window * vin / (AGND - VREFN) + 1e-6
+    analyses = CONVERSION.format(stop=f"{stop:.9g}", probe=f"{RESET_END - 0.1e-6:.9g}", t_ref=f"{t_ref:.9g}")
+    rst = pwl((0, "{vdd}"), (RESET_END, "{vdd}"), (RESET_END + 1e-9, 0))
+    body = macro(vin, analyses, rst=rst, phi_in=pulse_source(t_in, t_in + window),
+                 phi_ref=pulse_source(t_ref, stop + 1e-6), counts=counts)
+    return body, window, t_ref
+
+
+def comparator_deck(slope, lead):
+    crossing = lead + 1e-6
+    stop = crossing + 1e-6
+    return COMPARATOR.format(parents=noise.parents("comparator"), agnd=AGND,
+                             start=f"{AGND - slope * crossing:.9g}", stop=f"{stop:.9g}",
+                             end=f"{AGND + slope * (stop - crossing):.9g}"), crossing
+
+
+def bench_deck(name, replacements=()):
+    """A converter deck from benches/, with its parents and the controller found from the root."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    title, body = text.split("\n", 1)
+    held = noise.leaves()
+    lines = []
+    for line in body.splitlines():
+        found = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
+        if found:
+            path = ROOT / found.group(1)
+            if path.stem in held:
+                continue
+            if path.suffix == ".cir":
+                root = str(ROOT)
+                if root != root.lower():
+                    raise BenchError("the project path must be in lower case, because ngspice lowers sim_args")
+                lines.append(path.read_text().replace("$ROOT", root))
+                continue
+            line = f".include {path}"
+        for old, new in replacements:
+            line = line.replace(old, new)
+        lines.append(line)
+    body = "\n".join(lines)
+    if not re.search(r"^\.end\s*$", body, re.M):
+        raise BenchError(f"benches/{name}.sp has no .end")
+    return title, re.sub(r"^\.end\s*$", "", body, flags=re.M)
+
+
+def run_deck(workdir, name, body):
+    try:
+        return noise.run_deck(workdir, name, body, quiet=True)
+    except noise.NoiseError as error:
+        raise BenchError(str(error)) from None
+
+
+# block figures
+def current(workdir, counts, vin, phase):
+    """Current into vg and the drop that drives it, at the held capacitor voltage."""
+    log = run_deck(workdir, f"current{counts}_{phase}_{round(vin * 1000)}", resistance_deck(counts, vin, phase))
+    return figure(log, "current"), figure(log, "drop")
+
+
+def resistance(measured, leakage):
+    """The path's resistance, with the switches' leakage into vg taken out of the current."""
+    current, drop = measured
+    value = drop / (current - leakage)
+    if value <= 0:
+        raise BenchError(f"a path resistance of {value:.4g} ohm is not positive")
+    return value
+
+
+def conversion(workdir, counts, vin):
+    body, window, t_ref = conversion_deck(counts, vin)
+    log = run_deck(workdir, f"conversion{counts}_{round(vin * 1000)}", body)
+    crossing = figure(log, "crossing")
+    if crossing <= t_ref:
+        raise BenchError(f"the {counts}-count conversion at {vin} V never returned to its reset level")
+    return {"window": window, "level": figure(log, "reset_level"), "offset": figure(log, "offset"),
+            "rundown": crossing - t_ref}
+
+
+def comparator_lag(workdir, name, slope, lead):
+    body, crossing = comparator_deck(slope, lead)
+    log = run_deck(workdir, name, body)
+    cross = figure(log, "preamp_cross")
+    if cross <= crossing - 1e-6:
+        raise BenchError(f"{name}: the preamplifier output did not cross after the ramp")
+    return cross - crossing
+
+
+def quadratic(xs, ys):
+    """Coefficients a, b, c of y = a + b x + c x^2 through three points."""
+    (x0, x1, x2), (y0, y1, y2) = xs, ys
+    c = ((y2 - y0) / (x2 - x0) - (y1 - y0) / (x1 - x0)) / (x2 - x1)
+    b = (y1 - y0) / (x1 - x0) - c * (x0 + x1)
+    return y0 - b * x0 - c * x0 * x0, b, c
+
+
+def transistor_code(workdir, name, replacements=()):
+    """Codes of a whole-converter deck from benches/, run in its own folder."""
+    folder = workdir / name
+    folder.mkdir(exist_ok=True)
+    title, body = bench_deck(name.split("_")[0], replacements)
+    if replacements and replacements[0][1] not in body:
+        raise BenchError(f"{name}: the deck no longer holds '{replacements[0][0]}'")
+    return figures(run_deck(folder, name, body), "code")
+
+
+def agreement(model_codes, transistor_codes):
+    """Largest |model code - transistor code| over the 64-count inputs."""
+    if len(model_codes) != len(INPUTS) or len(transistor_codes) != len(INPUTS):
+        raise BenchError(f"expected {len(INPUTS)} codes from each side")
+    return max(abs(a - b) for a, b in zip(model_codes, transistor_codes))
+
+
+def step_from(model, counts, vin, measured):
+    """The step between the phases that makes the model's short conversion return when the circuit's did."""
+    path = model.p.paths[counts]
+    level = measured["level"]
+    vc1 = model.runup_end(vin + AGND, counts, time=measured["window"]) - path.step(vin)
+    predicted = model.rundown_time(vc1, counts, level)
+    slope = -(VREFN - AGND - model.p.opamp_offset + level / model.p.opamp_gain) / (path.r_rundown * model.p.capacitance)
+    return (predicted - measured["rundown"]) * slope
+
+
+def main():
+    workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    modes = ((1024, 1023), (64, 127))
+
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        # whole converter first, since it takes longest
+        codes64 = pool.submit(transistor_code, workdir, "conv64")
+        codes1024 = {mv: pool.submit(transistor_code, workdir, f"conv1024_{mv}",
+                                     [(".param vin_mv=375", f".param vin_mv={mv}")]) for mv in CONV1024_INPUTS_MV}
+
+        # integrator blocks
+        gain = pool.submit(lambda: figure(run_deck(workdir, "gain", gain_deck()), "opamp_gain"))
+        leak = {c: pool.submit(current, workdir, c, 0, "idle") for c, _ in modes}
+        r_up = {(c, v): pool.submit(current, workdir, c, v, "runup") for c, _ in modes for v in INPUTS}
+        r_down = {c: pool.submit(current, workdir, c, INPUTS[1], "rundown") for c, _ in modes}
+        short = {(c, v): pool.submit(conversion, workdir, c, v) for c, _ in modes for v in INPUTS}
+
+        # noise terms and the array, printed as they come
+        terms = noise.estimate(workdir, temp_c)
+        capacitance = terms["cint_f"]
+
+        # comparator lag at both run-down slopes
+        lags = {}
+        leak = {c: job.result()[0] for c, job in leak.items()}
+        r_up = {key: resistance(job.result(), leak[key[0]]) for key, job in r_up.items()}
+        r_down = {c: resistance(job.result(), leak[c]) for c, job in r_down.items()}
+        for counts, _ in modes:
+            slope = (AGND - VREFN) / (r_down[counts] * capacitance)
+            lead = 10e-6 if counts == 1024 else 2e-6
+            lags[counts] = (slope, pool.submit(comparator_lag, workdir, f"comparator{counts}", slope, lead))
+        lags = {counts: (slope, job.result()) for counts, (slope, job) in lags.items()}
+
+        gain = gain.result()
+        short = {key: job.result() for key, job in short.items()}
+        codes64 = codes64.result()
+        codes1024 = {mv: job.result() for mv, job in codes1024.items()}
+
+    # op-amp
+    if gain <= 0:
+        raise BenchError("the op-amp gain is not positive")
+    opamp_offset = sum(m["offset"] for m in short.values()) / len(short)
+    print(f"opamp_gain = {gain:.5g}")
+    print(f"opamp_gain_db = {20 * math.log10(gain):.4g}")
+    print(f"opamp_offset_uv = {opamp_offset * 1e6:.4g}")
+    print("leakage_pa = {}".format(", ".join(f"{leak[c] * 1e12:.4g}" for c, _ in modes)))
+
+    # comparator: lag = tau + Vos / slope at the two slopes
+    (slope_a, lag_a), (slope_b, lag_b) = lags[1024], lags[64]
+    comparator_offset = (lag_a - lag_b) / (1 / slope_a - 1 / slope_b)
+    comparator_tau = lag_a - comparator_offset / slope_a
+    print(f"comparator_lag_1024_ns = {lag_a * 1e9:.4g}")
+    print(f"comparator_lag_64_ns = {lag_b * 1e9:.4g}")
+    print(f"comparator_tau_ns = {comparator_tau * 1e9:.4g}")
+    print(f"comparator_offset_uv = {comparator_offset * 1e6:.4g}")
+
+    # resistor paths
+    paths = {}
+    for counts, limit in modes:
+        r0, r1, r2 = quadratic(INPUTS, [r_up[(counts, v)] for v in INPUTS])
+        paths[counts] = Path(counts, limit, r0, r_down[counts], r1 / r0, r2 / r0, comparator_lag=comparator_tau)
+    terms_v = Noise(string=terms["string_added_uv"] * 1e-6, integrator=terms["integrator_uv"] * 1e-6,
+                    reset=terms["reset_uv"] * 1e-6, comparator=terms["comparator_uv"] * 1e-6)
+    parameters = Parameters(capacitance, gain, opamp_offset, comparator_offset, paths, terms_v)
+
+    # reset level, and the step between the phases from the short conversions
+    for counts, _ in modes:
+        level = sum(short[(counts, v)]["level"] for v in INPUTS) / len(INPUTS)
+        parameters = parameters.with_path(counts, reset_level=level)
+        model = Converter(parameters)
+        steps = [step_from(model, counts, v, short[(counts, v)]) for v in INPUTS]
+        a, b, c = quadratic(INPUTS, steps)
+        parameters = parameters.with_path(counts, gap_step=a, gap_linear=b, gap_square=c)
+        path = parameters.paths[counts]
+        print(f"r_runup_{counts}_kohm = {path.r_runup / 1e3:.7g}")
+        print(f"r_rundown_{counts}_kohm = {path.r_rundown / 1e3:.7g}")
+        print(f"r_linear_{counts}_ppm_per_v = {path.linear * 1e6:.4g}")
+        print(f"r_square_{counts}_ppm_per_v2 = {path.square * 1e6:.4g}")
+        print(f"reset_level_{counts}_uv = {level * 1e6:.4g}")
+        print("steps_{}_uv = {}".format(counts, ", ".join(f"{x * 1e6:.4g}" for x in steps)))
+    model = Converter(parameters)
+    print(f"model_noise_uv = {terms_v.total() * 1e6:.4g}")
+
+    # agreement with the transistors
+    if len(codes64) < len(INPUTS):
+        raise BenchError(f"conv64 gave {len(codes64)} codes, not {len(INPUTS)} or more")
+    predicted = [model.code(AGND + vin, 64) for vin in INPUTS]
+    for vin, mine, code in zip(INPUTS, predicted, codes64):
+        print(f"conversion at +{vin * 1000:g} mV, 64 counts: model {mine}, transistors {code:g}")
+    worst = agreement(predicted, codes64[:len(INPUTS)])
+    for millivolts, codes in codes1024.items():
+        predicted = model.code(AGND + millivolts * 1e-3, 1024)
+        print(f"conversion at +{millivolts} mV, 1024 counts: model {predicted}, transistors {codes[0]:g}")
+        print(f"model_1024_error_counts = {predicted - codes[0]:g}")
+    print(f"agreement_counts = {worst:g}")
+
+    # linearity of the whole 10-bit transfer
+    result = linearity(code_edges(model, 1024))
+    print("note: inl_lsb is the end-point INL from the model's 1023 code edges; best-fit INL is printed beside it")
+    print(f"inl_bestfit_lsb = {result['inl_bestfit_lsb']:.4g}")
+    print(f"inl_lsb = {result['inl_endpoint_lsb']:.4g}")
+    print(f"dnl_lsb = {result['dnl_lsb']:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, noise.NoiseError, KeyError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
