@@ -7,7 +7,7 @@ IVFLAGS  := -g2012 -Wall
 RTL_BUILD := build/rtl
 CTRL      := rtl/dsadc_ctrl.sv
 
-.PHONY: all rtl layout pictures conv64 crossings test test-rtl test-sequence test-logic test-scripts clean clean-rtl
+.PHONY: all rtl layout pictures conv64 crossings flow test test-rtl test-sequence test-logic test-scripts clean clean-rtl
 
 all: rtl layout
 
@@ -41,6 +41,10 @@ crossings: rtl
 	@test $$(grep -c '^\.include \.\./\.\./analog/' build/crossings/integrator.spice) -eq 3 || { echo "the integrator's includes were not found"; exit 1; }
 	signoff sim crossings/crossings.toml startup loop comparator noise conv64 --corner $(CROSSING_CORNERS) -j $(CROSSING_CORES) --out build/crossings/blocks
 	signoff sim crossings/crossings.toml conv64 loop --corner $(STRING_CORNERS) -j $(CROSSING_CORES) --out build/crossings/string
+
+# Controller through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	python3 scripts/flow.py
 
 # Controller tests in Icarus
 $(RTL_BUILD)/%.vvp: tests/rtl/%.sv $(CTRL)

@@ -100,6 +100,14 @@ Run the tests (the controller's Icarus tests and the measurement script tests):
 
     make test
 
+Run the controller through the stock OpenROAD flow and time it at the slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) corners with a 5 % derate:
+
+    make flow
+
+It needs Yosys, OpenROAD, KLayout and OpenROAD-flow-scripts at `$FLOW_HOME`,
+works in build/flow, and prints the violation count and both slacks.
+
 `.ci/run` builds everything, runs `make test`, then runs `signoff run
 signoff/dsadc.toml` whole and prints signoff/pending.
 
@@ -111,6 +119,8 @@ signoff/dsadc.toml` whole and prints signoff/pending.
 | rtl/ | the controller, its co-simulation wrapper and its ngspice subcircuit |
 | benches/ | ngspice benches conv64, loop, offset, comparator, startup, latch_noise |
 | scripts/noise.py | the noise estimate, run as the noise bench |
+| flow/ | the controller's flow configuration, constraints and corner timing script |
+| scripts/flow.py | the flow bench, which runs the flow and reads its routed result |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
 | tests/ | Icarus tests of the controller and unit tests of the noise script |
 | doc/ | the design review table and the design log |
