@@ -134,6 +134,14 @@ Run the tests (the controller's Icarus tests and the measurement script tests):
 
     make test
 
+Run the controller through the stock OpenROAD flow and time it at the slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) corners with a 5 % derate:
+
+    make flow
+
+It needs Yosys, OpenROAD, KLayout and OpenROAD-flow-scripts at `$FLOW_HOME`,
+works in build/flow, and prints the violation count and both slacks.
+
 Draw the core (build/gds/integrator.gds and build/gds/preamp.gds), and make
 the layout pictures in doc/ with KLayout's Python:
 
@@ -157,4 +165,6 @@ configuration in signoff/.
 | crossings/ | the scratch configuration of `make crossings` |
 | signoff/ | the sign-off configurations (dsadc, integrator, preamp), the specification's limits and the pending list |
 | tests/ | Icarus tests of the controller, unit tests of the noise and coupling scripts, planted faults |
+| flow/ | the controller's flow configuration, constraints and corner timing script |
+| scripts/flow.py | the flow bench, which runs the flow and reads its routed result |
 | doc/ | the design review table and the design log |
