@@ -7,7 +7,7 @@ IVFLAGS  := -g2012 -Wall
 RTL_BUILD := build/rtl
 CTRL      := rtl/dsadc_ctrl.sv
 
-.PHONY: all rtl layout pictures conv64 crossings test test-rtl test-sequence test-logic test-scripts clean clean-rtl
+.PHONY: all rtl layout pictures conv64 crossings test test-rtl test-sequence test-cocotb test-logic logic test-scripts clean clean-rtl
 
 all: rtl layout
 
@@ -53,7 +53,18 @@ test-rtl: $(RTL_BUILD)/reset_test.vvp
 test-sequence: $(RTL_BUILD)/sequence_test.vvp
 	$(VVP) -n $<
 
-test-logic: test-rtl test-sequence
+# Controller bench around the converter model, in Icarus through cocotb
+test-cocotb:
+	python3 tests/cocotb/run.py
+
+test-logic: test-rtl test-sequence test-cocotb
+
+# Logic rows: the reset test, then the bench, each run even when the other fails
+logic: $(RTL_BUILD)/reset_test.vvp
+	@status=0; \
+	$(VVP) -n $< || status=1; \
+	python3 tests/cocotb/run.py || status=1; \
+	exit $$status
 
 clean-rtl:
 	rm -rf $(RTL_BUILD)

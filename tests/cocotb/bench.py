@@ -1,0 +1,390 @@
+# dsadc controller testbench
+
+import json
+import math
+import os
+from dataclasses import dataclass, field
+
+from cocotb import start_soon
+from cocotb.clock import Clock
+from cocotb.queue import Queue
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import ReadOnly, RisingEdge, SimTimeoutError, Timer, with_timeout
+
+from model.converter import CLOCK_PERIOD, Converter
+
+# Times are in simulator steps of 1 ps
+PERIOD = 100_000
+CMP_DELAY = 5_000
+RESET_CLOCKS = 16
+SIGNALS = ("phi_rst", "phi_in", "phi_ref", "cmp_en", "sel64", "busy", "eoc")
+IDLE = {"phi_rst": 1, "phi_in": 0, "phi_ref": 0, "cmp_en": 0, "busy": 0, "eoc": 0, "code": 0}
+
+assert round(CLOCK_PERIOD * 1e12) == PERIOD
+
+
+def first_crossed(decision):
+    """Index of the first rising edge after phi_ref rises whose evaluation decides 'crossed'."""
+    if math.isinf(decision):
+        return math.inf
+    edge = max(0, math.ceil(decision / CLOCK_PERIOD))
+    while edge > 0 and (edge - 1) * CLOCK_PERIOD >= decision:
+        edge -= 1
+    while edge * CLOCK_PERIOD < decision:
+        edge += 1
+    return edge
+
+
+class Pin:
+    """An input driven by the bench, with its history for the synchronizer's expectation."""
+
+    def __init__(self, bench, handle, value):
+        self.bench = bench
+        self.handle = handle
+        self.changes = [(get_sim_time("step"), value)]
+        handle.value = value
+
+    def set(self, value):
+        # Refuse a change exactly at a rising edge, where the simulator's event order would decide
+        # which edge samples it and the expectation could not follow.
+        now = get_sim_time("step")
+        if self.bench.origin is not None and (now - self.bench.origin) % PERIOD == 0:
+            raise RuntimeError(f"{self.handle._name} driven exactly at a rising clock edge")
+        if value != self.changes[-1][1]:
+            self.changes.append((now, value))
+        self.handle.value = value
+
+    def before(self, time):
+        for changed, value in reversed(self.changes):
+            if changed < time:
+                return value
+        return self.changes[0][1]
+
+    def last_rise(self, time):
+        for (changed, value), (_, earlier) in zip(reversed(self.changes), reversed(self.changes[:-1])):
+            if changed < time and value == 1 and earlier == 0:
+                return changed
+        return None
+
+    def fell_within(self, start, end):
+        return any(start < changed <= end and value == 0 for changed, value in self.changes)
+
+
+@dataclass
+class Conversion:
+    label: str
+    counts: int
+    vin: float
+    accept: int
+    start_time: int
+    model_code: int
+    runup: int
+    rundown: int
+    seen: dict = field(default_factory=lambda: {name: [] for name in SIGNALS})
+    code: int | None = None
+    failures: int = 0
+
+    @property
+    def end(self):
+        return RESET_CLOCKS + 1 + self.runup + 1 + self.rundown + 1
+
+    def expected(self):
+        ref_on = RESET_CLOCKS + 1 + self.runup + 1
+        ref_off = ref_on + self.rundown
+        return {"phi_rst": [(RESET_CLOCKS, 0), (ref_off, 1)],
+                "phi_in": [(RESET_CLOCKS + 1, 1), (RESET_CLOCKS + 1 + self.runup, 0)],
+                "phi_ref": [(ref_on, 1), (ref_off, 0)],
+                "cmp_en": [(ref_on, 1), (ref_off, 0)],
+                "sel64": [],
+                "busy": [(self.end, 0)],
+                "eoc": [(self.end, 1)]}
+
+
+class Bench:
+    def __init__(self, dut, name, parameters):
+        self.dut = dut
+        self.name = name
+        self.log = dut._log
+        self.converter = Converter(parameters)
+        self.origin = None
+        self.edge = 0
+        self.failures = 0
+        self.conversions = 0
+        self.directions = {"up": 0, "down": 0}
+        self.records = Queue()
+        self.open = None
+        self.flags = set()
+        self.vin = 0.0
+        self.label = ""
+        self.reset_ok = []
+        self.start_samples = []
+        self.evaluation = None
+        self.decision = math.inf
+        self.crossed = False
+        self.rst_n = Pin(self, dut.rst_n, 0)
+        self.start = Pin(self, dut.start, 0)
+        self.mode = Pin(self, dut.mode, 1)
+        dut.cmp.value = 0
+
+    # Start the clock and the monitors, then reset
+    async def begin(self, parameter_name):
+        self.log.info("%s: parameters %s", self.name, parameter_name)
+        await Timer(10, "ns")
+        self.origin = get_sim_time("step")
+        Clock(self.dut.clk, PERIOD, unit="step").start(start_high=True)
+        start_soon(self._watch())
+        start_soon(self._clear_cmp())
+        await self.release(3)
+
+    def use(self, parameters, parameter_name):
+        self.converter = Converter(parameters)
+        self.log.info("%s: parameters %s", self.name, parameter_name)
+
+    def fail(self, message):
+        self.failures += 1
+        self.log.error("MISMATCH %s", message)
+
+    async def after_edge(self, offset):
+        await RisingEdge(self.dut.clk)
+        await Timer(offset, "step")
+
+    def read(self):
+        sample = {}
+        for name in SIGNALS + ("code",):
+            value = getattr(self.dut, name).value
+            sample[name] = int(value) if value.is_resolvable else None
+        return sample
+
+    # Comparator latch of the timing contract
+    def _comparator(self, previous, sample):
+        if sample["phi_rst"] == 1:
+            self.evaluation = None
+            self.crossed = False
+        if sample["phi_ref"] == 1 and previous["phi_ref"] != 1:
+            counts = 64 if sample["sel64"] == 1 else 1024
+            self.decision = self.converter.decision_time(self.vin, counts)
+            self.evaluation = 0
+            self.crossed = False
+        if sample["cmp_en"] == 1 and self.evaluation is not None:
+            if not self.crossed and self.evaluation * CLOCK_PERIOD >= self.decision:
+                self.crossed = True
+                start_soon(self._raise_cmp())
+            self.evaluation += 1
+
+    async def _raise_cmp(self):
+        await Timer(CMP_DELAY, "step")
+        if self.dut.phi_rst.value != 1:
+            self.dut.cmp.value = 1
+
+    async def _clear_cmp(self):
+        while True:
+            await RisingEdge(self.dut.phi_rst)
+            self.dut.cmp.value = 0
+
+    # Check every rising edge
+    async def _watch(self):
+        await ReadOnly()
+        previous = self.read()
+        last_time = get_sim_time("step")
+        while True:
+            await RisingEdge(self.dut.clk)
+            await ReadOnly()
+            now = get_sim_time("step")
+            self.edge += 1
+            sample = self.read()
+            self._comparator(previous, sample)
+            self._check(previous, sample, last_time, now)
+            previous = sample
+            last_time = now
+
+    # Count a violation once when it appears, not at every edge that it lasts
+    def _flag(self, kind, condition, message):
+        if condition and kind not in self.flags:
+            self.flags.add(kind)
+            self.fail(message)
+        elif not condition:
+            self.flags.discard(kind)
+
+    def _check(self, previous, sample, last_time, now):
+        state = " ".join(f"{name}={sample[name]}" for name in SIGNALS + ("code",))
+        in_reset = self.rst_n.before(now + 1) == 0
+        reset_seen = in_reset or self.rst_n.fell_within(last_time, now)
+
+        # Invariants
+        self._flag("unknown", None in sample.values(), f"unknown output at {now / 1000:.0f} ns: {state}")
+        switches = [sample[name] or 0 for name in ("phi_rst", "phi_in", "phi_ref")]
+        self._flag("overlap", sum(switches) > 1, f"switches overlap at {now / 1000:.0f} ns: {state}")
+        self._flag("cmp_en", sample["cmp_en"] != sample["phi_ref"], f"cmp_en differs from phi_ref at {now / 1000:.0f} ns")
+        self._flag("busy_eoc", sample["busy"] == 1 and sample["eoc"] == 1, f"BUSY and EOC both high at {now / 1000:.0f} ns")
+        idle = {name: sample[name] for name in ("phi_rst", "phi_in", "phi_ref")}
+        self._flag("idle", sample["busy"] == 0 and idle != {"phi_rst": 1, "phi_in": 0, "phi_ref": 0},
+                   f"switches not idle while BUSY is low at {now / 1000:.0f} ns: {state}")
+        self._flag("code_busy", sample["busy"] == 1 and sample["code"] != 0,
+                   f"CODE {sample['code']} while BUSY at {now / 1000:.0f} ns")
+        self._flag("code_eoc", previous["eoc"] == 1 and sample["eoc"] == 1 and sample["code"] != previous["code"],
+                   f"CODE changed from {previous['code']} to {sample['code']} while EOC was high at {now / 1000:.0f} ns")
+        if in_reset:
+            wrong = {name: sample[name] for name, value in IDLE.items() if sample[name] != value}
+            self._flag("reset", bool(wrong), f"outputs not idle in reset at {now / 1000:.0f} ns: {wrong}")
+
+        # Synchronized START
+        # The pin counts from the third edge after RST_N rises, and a conversion is due two edges
+        # after the first edge that samples it high, unless BUSY is high then.
+        self.reset_ok.append(self.rst_n.before(now) == 1)
+        active = len(self.reset_ok) >= 3 and all(self.reset_ok[-3:])
+        self.start_samples.append(self.start.before(now) if active else 0)
+        samples = self.start_samples
+        expect = (active and len(samples) >= 4 and samples[-3] == 1 and samples[-4] == 0
+                  and previous["busy"] == 0 and not reset_seen)
+        accepted = previous["busy"] == 0 and sample["busy"] == 1
+        if previous["eoc"] == 1 and sample["eoc"] == 0 and not accepted and not reset_seen:
+            self.fail(f"EOC fell without a START at {now / 1000:.0f} ns")
+        if expect and not accepted:
+            self.fail(f"START missed: BUSY stayed low at {now / 1000:.0f} ns")
+        elif accepted and not expect:
+            self.fail(f"BUSY rose without a synchronized START at {now / 1000:.0f} ns")
+        if len(samples) > 8:
+            del samples[:-8]
+            del self.reset_ok[:-8]
+
+        # Follow the open conversion
+        if self.open is not None and reset_seen:
+            self.log.info("    %s abandoned by reset", self.open.label)
+            self.open = None
+        if accepted:
+            self._accept(sample, now)
+        elif self.open is not None:
+            conversion = self.open
+            for name in SIGNALS:
+                if sample[name] != previous[name]:
+                    conversion.seen[name].append((self.edge - conversion.accept, sample[name]))
+            if sample["busy"] == 0:
+                conversion.code = sample["code"]
+                self._finish(conversion, now)
+            elif self.edge - conversion.accept > conversion.end + 4:
+                self.fail(f"{conversion.label}: BUSY still high {conversion.end + 4} clocks after START")
+                self.open = None
+
+    def _accept(self, sample, now):
+        if self.open is not None:
+            self.fail(f"{self.open.label}: a new conversion began before BUSY fell")
+        counts = 64 if self.mode.before(now) == 1 else 1024
+        path = self.converter.p.paths[counts]
+        decision = self.converter.decision_time(self.vin, counts)
+        crossed = first_crossed(decision)
+        stop = max(crossed, 1) + 1
+        rundown = min(stop, path.limit + 1)
+        contract_code = stop - 2 if stop <= path.limit + 1 else path.limit
+        model_code = self.converter.code(self.vin, counts)
+        if contract_code != model_code:
+            self.fail(f"{self.label}: the contract gives code {contract_code} and the model {model_code}")
+        start_time = self.start.last_rise(now)
+        self.open = Conversion(self.label, counts, self.vin, self.edge, start_time, model_code, path.runup_counts, rundown)
+        if sample["sel64"] != (1 if counts == 64 else 0):
+            self.fail(f"{self.label}: sel64={sample['sel64']} after START with MODE for {counts} counts")
+        if sample["eoc"] != 0 or sample["code"] != 0:
+            self.fail(f"{self.label}: EOC={sample['eoc']} CODE={sample['code']} after START")
+
+    def _finish(self, conversion, now):
+        self.open = None
+        before = self.failures
+        expected = conversion.expected()
+        for name in SIGNALS:
+            if conversion.seen[name] != expected[name]:
+                self.fail(f"{conversion.label}: {name} changed at {conversion.seen[name]} clocks after START, "
+                          f"expected {expected[name]}")
+        if conversion.code != conversion.model_code:
+            self.fail(f"{conversion.label}: CODE {conversion.code}, model {conversion.model_code} "
+                      f"({conversion.counts} counts, vin {conversion.vin:.7f} V)")
+        clocks = (now - conversion.start_time) / PERIOD if conversion.start_time is not None else math.inf
+        allowed = conversion.runup + conversion.rundown + 22
+        if clocks > allowed:
+            self.fail(f"{conversion.label}: START to EOC took {clocks:.1f} clocks, allowed {allowed}")
+        conversion.failures = self.failures - before
+        self.conversions += 1
+
+        ideal = self.converter.ideal_code(conversion.vin, conversion.counts)
+        if 0 < ideal < self.converter.p.paths[conversion.counts].limit and conversion.code is not None:
+            if conversion.code > ideal:
+                self.directions["up"] += 1
+            elif conversion.code < ideal:
+                self.directions["down"] += 1
+        verdict = "ok" if conversion.failures == 0 else f"{conversion.failures} mismatches"
+        self.log.info("    %-28s %4d counts  vin %.6f V  code %4s  model %4d  run-down %4d  START to EOC %6.1f clocks  %s",
+                      conversion.label, conversion.counts, conversion.vin, conversion.code, conversion.model_code,
+                      conversion.rundown, clocks, verdict)
+        self.records.put_nowait(conversion)
+
+    # Drive the inputs
+    async def reset(self, clocks, offset=40_000):
+        self.rst_n.set(0)
+        await Timer(1, "ns")
+        sample = self.read()
+        wrong = {name: sample[name] for name, value in IDLE.items() if sample[name] != value}
+        if wrong or sample["sel64"] is None:
+            self.fail(f"outputs not idle 1 ns after RST_N fell: {wrong} sel64={sample['sel64']}")
+        await self.release(clocks, offset)
+
+    async def release(self, clocks, offset=40_000):
+        for _ in range(clocks):
+            await RisingEdge(self.dut.clk)
+        await Timer(offset, "step")
+        self.rst_n.set(1)
+        for _ in range(4):
+            await RisingEdge(self.dut.clk)
+        await Timer(offset, "step")
+
+    # Reset a stuck controller so that the later cases still run
+    async def recover(self):
+        self.log.info("    resetting the controller to go on")
+        await self.after_edge(40_000)
+        await self.reset(3)
+
+    def prepare(self, vin, counts, label):
+        self.vin = vin
+        self.label = label
+        self.mode.set(1 if counts == 64 else 0)
+
+    async def pulse(self, width):
+        self.start.set(1)
+        await Timer(width, "step")
+        self.start.set(0)
+
+    async def convert(self, vin, counts, label, offset=30_000, width=2 * PERIOD):
+        """Set the inputs, pulse START after the next edge and wait for the conversion to finish."""
+        self.prepare(vin, counts, label)
+        await self.after_edge(offset)
+        await self.pulse(width)
+        return await self.next_record(counts)
+
+    async def next_record(self, counts=1024):
+        limit = self.converter.p.paths[counts]
+        timeout = (limit.runup_counts + limit.limit + 40) * PERIOD
+        try:
+            record = await with_timeout(self.records.get(), timeout, "step")
+        except SimTimeoutError:
+            self.fail(f"{self.label}: no conversion finished within {timeout // PERIOD} clocks")
+            await self.recover()
+            record = None
+
+        # Leave the read-only phase before the caller drives an input
+        await Timer(1, "ns")
+        return record
+
+    async def quiet(self, clocks):
+        for _ in range(clocks):
+            await RisingEdge(self.dut.clk)
+        await Timer(30_000, "step")
+        while not self.records.empty():
+            record = self.records.get_nowait()
+            self.fail(f"unexpected conversion {record.label}")
+
+    def close(self):
+        self.log.info("%s: %d conversions compared, %d failures, codes above the ideal %d, below %d",
+                      self.name, self.conversions, self.failures, self.directions["up"], self.directions["down"])
+        tally = os.environ.get("LOGIC_TALLY")
+        if tally:
+            with open(tally, "a") as handle:
+                handle.write(json.dumps({"test": self.name, "conversions": self.conversions,
+                                         "failures": self.failures}) + "\n")
+        assert self.failures == 0, f"{self.failures} mismatches"
