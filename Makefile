@@ -60,10 +60,11 @@ test-cocotb:
 test-logic: test-rtl test-sequence test-cocotb
 
 # Logic rows: the reset test, then the bench, each run even when the other fails
+# The bench's mismatches are left to its failures figure, so that the row judges them.
 logic: $(RTL_BUILD)/reset_test.vvp
 	@status=0; \
 	$(VVP) -n $< || status=1; \
-	python3 tests/cocotb/run.py || status=1; \
+	python3 tests/cocotb/run.py --figures || status=1; \
 	exit $$status
 
 clean-rtl:

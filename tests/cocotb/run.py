@@ -1,7 +1,7 @@
 # dsadc controller bench runner
 
+import argparse
 import json
-import os
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -16,6 +16,11 @@ sys.path.insert(0, str(ROOT))
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Run the controller bench in Icarus and print its failures.")
+    parser.add_argument("--figures", action="store_true",
+                        help="exit 0 once the bench has run through, and leave its mismatches to the failures figure")
+    arguments = parser.parse_args()
+
     BUILD.mkdir(parents=True, exist_ok=True)
     tally = BUILD / "tally.jsonl"
     tally.unlink(missing_ok=True)
@@ -62,7 +67,10 @@ def main():
         status = 1
     print(f"logic bench: {len(names)} tests, {conversions} conversions compared with the model")
     print(f"failures = {failures + (1 if status and failures == 0 else 0)}")
-    return 1 if status or failures else 0
+
+    if status:
+        return 2
+    return 1 if failures and not arguments.figures else 0
 
 
 if __name__ == "__main__":
