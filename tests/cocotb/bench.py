@@ -155,7 +155,9 @@ class Bench:
             sample[name] = int(value) if value.is_resolvable else None
         return sample
 
-    # Comparator latch of the timing contract
+    # Comparator latch
+    # It evaluates at the edge that raises phi_ref and at every later edge while cmp_en is high, sets
+    # cmp 5 ns after the first evaluation at or past the model's decision time, and phi_rst clears it.
     def _comparator(self, previous, sample):
         if sample["phi_rst"] == 1:
             self.evaluation = None

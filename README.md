@@ -87,8 +87,8 @@ body is silent in .noise.
 ## Using it
 
 You need these tools on the PATH: ngspice 45 with XSPICE and its Icarus
-co-simulation library (ivlng.so), Icarus Verilog 13, GNU make, Python 3 and
-`signoff`, the sign-off command. Only a last line of SIGNOFF PASS from
+co-simulation library (ivlng.so), Icarus Verilog 13, GNU make, Python 3 with
+cocotb 2 and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that what failed is all on
 signoff/pending.
 
@@ -96,9 +96,16 @@ Run four 64-count conversions at typical and print their codes:
 
     make conv64
 
-Run the tests (the controller's Icarus tests and the measurement script tests):
+Run the tests (the controller's Icarus tests, its cocotb bench and the
+measurement script tests):
 
     make test
+
+Run the controller's reset test and its cocotb bench as the logic rows judge
+them. The bench drives the controller in Icarus against the converter model
+and prints `failures = N`:
+
+    make logic
 
 `.ci/run` builds everything, runs `make test`, then runs `signoff run
 signoff/dsadc.toml` whole and prints signoff/pending.
@@ -112,5 +119,5 @@ signoff/dsadc.toml` whole and prints signoff/pending.
 | benches/ | ngspice benches conv64, loop, offset, comparator, startup, latch_noise |
 | scripts/noise.py | the noise estimate, run as the noise bench |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
-| tests/ | Icarus tests of the controller and unit tests of the noise script |
+| tests/ | Icarus tests and the cocotb bench of the controller, the planted faults, and unit tests of the noise script |
 | doc/ | the design review table and the design log |
