@@ -121,8 +121,8 @@ figure.
 ## Using it
 
 You need these tools on the PATH: ngspice 45 with XSPICE and its Icarus
-co-simulation library (ivlng.so), Icarus Verilog 13, GNU make, Python 3 and
-`signoff`, the sign-off command. Only a last line of SIGNOFF PASS from
+co-simulation library (ivlng.so), Icarus Verilog 13, GNU make, Python 3 with
+cocotb 2 and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that what failed is all on
 signoff/pending.
 
@@ -130,7 +130,8 @@ Run four 64-count conversions at typical and print their codes:
 
     make conv64
 
-Run the tests (the controller's Icarus tests and the measurement script tests):
+Run the tests (the controller's Icarus tests, its cocotb bench and the
+measurement script tests):
 
     make test
 
@@ -141,6 +142,12 @@ Run the controller through the stock OpenROAD flow and time it at the slow
 
 It needs Yosys, OpenROAD, KLayout and OpenROAD-flow-scripts at `$FLOW_HOME`,
 works in build/flow, and prints the violation count and both slacks.
+
+Run the controller's reset test and its cocotb bench as the logic rows judge
+them. The bench drives the controller in Icarus against the converter model
+and prints `failures = N`:
+
+    make logic
 
 Draw the core (build/gds/integrator.gds and build/gds/preamp.gds), and make
 the layout pictures in doc/ with KLayout's Python:
@@ -164,7 +171,7 @@ configuration in signoff/.
 | scripts/coupling.py | control-to-vg capacitance from the extracted integrator |
 | crossings/ | the scratch configuration of `make crossings` |
 | signoff/ | the sign-off configurations (dsadc, integrator, preamp), the specification's limits and the pending list |
-| tests/ | Icarus tests of the controller, unit tests of the noise and coupling scripts, planted faults |
+| tests/ | Icarus tests and the cocotb bench of the controller, unit tests of the model, noise and coupling scripts, planted faults |
 | flow/ | the controller's flow configuration, constraints and corner timing script |
 | scripts/flow.py | the flow bench, which runs the flow and reads its routed result |
 | doc/ | the design review table and the design log |
