@@ -7,7 +7,7 @@ IVFLAGS  := -g2012 -Wall
 RTL_BUILD := build/rtl
 CTRL      := rtl/dsadc_ctrl.sv
 
-.PHONY: all rtl layout pictures conv64 crossings flow test test-rtl test-sequence test-cocotb test-logic logic test-scripts clean clean-rtl
+.PHONY: all rtl layout pictures plots conv64 crossings flow test test-rtl test-sequence test-cocotb test-logic logic test-scripts clean clean-rtl
 
 all: rtl layout
 
@@ -27,6 +27,13 @@ PYTHON_EXE ?= python3
 
 pictures: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/integrator.gds doc/integrator.png build/gds/preamp.gds doc/preamp.png
+
+# Datasheet plots from the model bench of a whole sign-off run and one waveform run
+MODEL_RUN ?= build/signoff/dsadc/spec/model
+
+plots: rtl
+	signoff sim signoff/dsadc.toml waveform --corner tt --out build/plots/waveform
+	python3 scripts/datasheet_plots.py --models $(MODEL_RUN) --waveform build/plots/waveform/spec/waveform/tt/waveform.dat
 
 # Crossings of the supply, temperature and passive ranges, outside CI
 CROSSING_CORNERS := ff_low_supply_hot,ss_high_supply_cold,tt_passives_low,tt_passives_high,ss_low_supply_hot,ff_high_supply_cold

@@ -261,6 +261,96 @@ Integrator layout (drc, lvs, vg_coupling)
    substrate term does not depend on the segment's length or width, so
    no change of segment geometry within the specification's string can
    reduce it, and none was made. The model must carry this coefficient.
+   These runs used the default reltol of 1e-3. A later scratch run (model
+   bench, entry 5) showed that the whole converter's run-down slope is then
+   off by about 0.4 %, close to a count at these lengths, so the figures
+   above carry that error; the two variants were not rerun at a tighter
+   tolerance. The conv1024 bench now runs at reltol 1e-4, and the model
+   takes the coefficient from DC operating points, which this error does
+   not reach.
    An earlier run of the same bench (before the drawn integrator replaced
    the leaf cells and their estimated wire loads) read 770; this one
    reads 769. What moved it was not traced.
+
+Controller flow (flow_route, flow_setup, flow_hold)
+---------------------------------------------------
+
+1. With ``CORE_UTILIZATION = 40`` the die was 71 um square, and a power
+   stripe's met3 via pads sat about 1 um from the met3 pins on the right
+   edge. Detailed routing took 25 iterations (4 min 35 s) and reported no
+   violation, but KLayout's DRC of the GDS found 12 m3.2 spacing errors
+   there. Fix: a fixed 80 um die with a 70 um core, which puts the stripe
+   6 um from the pins; routing then took 4 iterations with every count at
+   0. Because the router's own count missed these errors, the flow bench
+   also adds the GDS DRC to its violation count.
+2. The platform's DRC deck asks KLayout for four threads; the bench runs a
+   copy set to one.
+3. The bench first read the final odb as text to check that it existed and
+   stopped on a decode error; it now checks only that the file exists.
+
+Controller bench (logic_bench)
+------------------------------
+
+1. While the bench runner exited non-zero on a mismatch, the sign-off
+   command printed both logic rows as not measured rather than judging
+   the count. The runner now prints ``failures = N`` and exits 0 when
+   asked for figures (two attempts).
+2. A deliberately broken controller hung the bench, because a wait for
+   BUSY had no bound. Every wait now has a bound in simulated time.
+3. The bench drives the controller with the converter model's decision
+   times. Two behaviours follow from the controller as written and are
+   stated in the datasheet: a START whose synchronized edge arrives after
+   BUSY falls starts the next conversion, and a START held high through
+   the release of RST_N starts one (the second read from the RTL, not
+   run).
+
+Model bench (inl, dnl, model_agreement)
+---------------------------------------
+
+1. The first bench took each path's RC from the slope of vc in 10 us
+   windows near vc = 0. It read 157 us in 1024-count mode against
+   R C = 139 us from the string's DC resistance and the array's 1 kHz
+   capacitance (``signoff sim signoff/dsadc.toml model --corner tt``,
+   extracted). Near vc = 0 the preamplifier is linear and its input
+   capacitance, Miller-multiplied, adds several pF between vint and vg.
+   That charge is a function of vc and cancels between the phases, so the
+   model takes R from DC and C from the array alone, and a short
+   integrator-only conversion gives the step between the phases.
+2. The op-amp gain deck stopped at its operating point with reltol 1e-7,
+   and then lost the first operating point's vector when the second plot
+   opened. Fix: default tolerances, which gave 6819.8 against 6819.7 with
+   reltol 1e-5, and both plots named in the ratio.
+3. A ``meas`` result and an ``echo`` shared the name ``offset``, so the
+   log held two such lines and the bench stopped. Fix: the measure is
+   named apart.
+4. The DC resistance at +10 mV read 4.4e-4 below the one at +250 mV. The
+   current into vg held 4.5 pA of switch leakage, which the 3.9 nA string
+   current at +10 mV could not hide. Fix: the leakage is measured with both
+   input switches open and taken out.
+5. With 10 us windows in 1024-count mode the steps between the phases were
+   -81, -289 and -403 uV at +10, +250 and +490 mV; with the full 102.4 us
+   run-up they were -40, -231 and -325 uV. The model then matched every
+   64-count code at tt but read one count low against the transistors in
+   1024-count mode (205 and 769 against 206 and 770 at +100 and +375 mV).
+   Clocking the latch in the integrator-only conversions moved the steps
+   to -62, -253 and -415 uV and left both counts one low, at 2.5 times the
+   run time. Scratch runs at +100 mV then compared the capacitor voltage of
+   the whole converter with the integrator-only conversion: the run-up ends
+   agreed to 0.1 uV, but the whole converter's run-down slope was 0.55 %
+   lower at the default reltol of 1e-3. At reltol 1e-4 the whole
+   converter's slope came within 0.1 % of the integrator-only one and its
+   code fell to 205, the model's. The miss was the transistor run's own
+   time-step error, which the digital co-simulation's extra break points
+   make larger. Fix: the model's integrator-only conversions and the
+   conv1024 bench run at reltol 1e-4, and the latch stays unclocked in the
+   former, as at first. The 1024-count comparison runs at +100 and +250 mV
+   at typical only, because each run at +375 mV would take about ten
+   minutes at that tolerance.
+6. At ss_cold the model read 2 against the transistors' 1 at +10 mV in
+   64-count mode (agreement 1 count, at the row's limit). The model added
+   the preamplifier's full ramp lag, 80 ns, measured after a long ramp,
+   but at +10 mV in 64-count mode the capacitor crosses only 130 ns into
+   run-down, from a preamplifier that was settled and linear. Fix: the
+   comparator is a one-pole lag that starts settled on vc, which gives
+   73 ns there; the pure delay stays for the ideal model's rounding. The
+   fixed-lag model had put that conversion 0.0002 clock past the edge.

@@ -128,11 +128,13 @@ pass falsely) or moderate (a margin or a measurement was wrong).
        run-down always 0.5 V.
      - moderate
      - Runs with the coefficient removed from the kit's model show it
-       adds 0.29 count at three quarters and 0.01 at a fifth; the rest,
+       adds 0.29 count at three quarters and 0.01 at a fifth (reltol
+       1e-3); the rest,
        about 0.6 count, is an offset. The substrate term causes it and
        does not depend on segment geometry, so the string is unchanged
        and the model must carry the term.
-     - conv1024 bench (code and analog error counts); design log,
+     - conv1024 bench (code and analog error counts); the model's INL
+       row, with the coefficient from DC operating points; design log,
        1024-count transfer
    * - R3
      - The kit's LVS takes a MIM capacitor's first terminal as its top

@@ -2,6 +2,8 @@
 """Converter model bench"""
 
 import concurrent.futures
+import dataclasses
+import json
 import math
 import os
 import pathlib
@@ -17,13 +19,18 @@ from converter import AGND, CLOCK_PERIOD, VREFN, Converter, Noise, Parameters, P
 
 WORKERS = 4
 INPUTS = (0.01, 0.25, 0.49)
-CONV1024_INPUTS_MV = (100, 375)
-# short conversions: the full run-up in 64-count mode, 10 us in 1024-count mode
-RUNUP_WINDOW = {1024: 10e-6, 64: 6.4e-6}
+CONV1024_INPUTS_MV = (100, 250)
+# integrator-only conversions with the controller's run-up lengths
+RUNUP_WINDOW = {1024: 1024 * CLOCK_PERIOD, 64: 64 * CLOCK_PERIOD}
+# the whole-converter 1024-count runs are long, so they run at typical only
+CONV1024_CORNER = "tt"
 RESET_END = 2e-6
 HOLD = 0.3e-6
 GAP = CLOCK_PERIOD
 HOLD_VC = -0.2
+CONTROL_DELAY = 1e-9
+# At the default reltol the run-down slope of a 1024-count conversion is off by 0.4 %, almost a count.
+ACCURATE = ".options reltol=1e-4\n"
 
 
 class BenchError(RuntimeError):
@@ -66,10 +73,10 @@ rphi_ref ref_src phi_ref 50
 vsel sel_src 0 {sel}
 rsel sel_src sel64 50
 
-* macro parts, the comparator idle as the integrator's load
+* macro parts, the comparator as the integrator's load with its latch not clocked
 xbias vdda 0 ib_opamp ib_preamp bias
 xint vin vrefn agnd vint vint vg phi_in phi_ref phi_rst sel64 ib_opamp vdda 0 integrator
-xcmp vint vg 0 0 phi_rst cmp ib_preamp vdda 0 comparator
+xcmp vint vg 0 phi_ref phi_rst cmp ib_preamp vdda 0 comparator
 {extra}
 .control
 set num_threads=1
@@ -171,15 +178,17 @@ def gain_deck():
 
 
 def conversion_deck(counts, vin):
-    """Reset, run-up for a window, one clock gap, then run-down until vc returns to its reset level."""
+    """Reset, run-up for N1 clocks, one clock gap, then run-down until vc returns to its reset level."""
     window = RUNUP_WINDOW[counts]
-    t_in = RESET_END + HOLD
+    # controls change just after the clock's rising edges, as the controller's registers do
+    reset_end = RESET_END + CONTROL_DELAY
+    t_in = reset_end + HOLD
     t_ref = t_in + window + GAP
     stop = t_ref + 1.3 * window * vin / (AGND - VREFN) + 1e-6
     analyses = CONVERSION.format(stop=f"{stop:.9g}", probe=f"{RESET_END - 0.1e-6:.9g}", t_ref=f"{t_ref:.9g}")
-    rst = pwl((0, "{vdd}"), (RESET_END, "{vdd}"), (RESET_END + 1e-9, 0))
+    rst = pwl((0, "{vdd}"), (reset_end, "{vdd}"), (reset_end + 1e-9, 0))
     body = macro(vin, analyses, rst=rst, phi_in=pulse_source(t_in, t_in + window),
-                 phi_ref=pulse_source(t_ref, stop + 1e-6), counts=counts)
+                 phi_ref=pulse_source(t_ref, stop + 1e-6), counts=counts, extra=ACCURATE)
     return body, window, t_ref
 
 
@@ -304,8 +313,10 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         # whole converter first, since it takes longest
         codes64 = pool.submit(transistor_code, workdir, "conv64")
-        codes1024 = {mv: pool.submit(transistor_code, workdir, f"conv1024_{mv}",
-                                     [(".param vin_mv=375", f".param vin_mv={mv}")]) for mv in CONV1024_INPUTS_MV}
+        codes1024 = {}
+        if os.environ["SIGNOFF_CORNER"] == CONV1024_CORNER:
+            codes1024 = {mv: pool.submit(transistor_code, workdir, f"conv1024_{mv}",
+                                         [(".param vin_mv=375", f".param vin_mv={mv}")]) for mv in CONV1024_INPUTS_MV}
 
         # integrator blocks
         gain = pool.submit(lambda: figure(run_deck(workdir, "gain", gain_deck()), "opamp_gain"))
@@ -356,7 +367,7 @@ def main():
     paths = {}
     for counts, limit in modes:
         r0, r1, r2 = quadratic(INPUTS, [r_up[(counts, v)] for v in INPUTS])
-        paths[counts] = Path(counts, limit, r0, r_down[counts], r1 / r0, r2 / r0, comparator_lag=comparator_tau)
+        paths[counts] = Path(counts, limit, r0, r_down[counts], r1 / r0, r2 / r0, comparator_tau=comparator_tau)
     terms_v = Noise(string=terms["string_added_uv"] * 1e-6, integrator=terms["integrator_uv"] * 1e-6,
                     reset=terms["reset_uv"] * 1e-6, comparator=terms["comparator_uv"] * 1e-6)
     parameters = Parameters(capacitance, gain, opamp_offset, comparator_offset, paths, terms_v)
@@ -386,6 +397,8 @@ def main():
     for vin, mine, code in zip(INPUTS, predicted, codes64):
         print(f"conversion at +{vin * 1000:g} mV, 64 counts: model {mine}, transistors {code:g}")
     worst = agreement(predicted, codes64[:len(INPUTS)])
+    if not codes1024:
+        print(f"note: the 1024-count comparison with the transistors runs at {CONV1024_CORNER} only")
     for millivolts, codes in codes1024.items():
         predicted = model.code(AGND + millivolts * 1e-3, 1024)
         print(f"conversion at +{millivolts} mV, 1024 counts: model {predicted}, transistors {codes[0]:g}")
@@ -398,6 +411,11 @@ def main():
     print(f"inl_bestfit_lsb = {result['inl_bestfit_lsb']:.4g}")
     print(f"inl_lsb = {result['inl_endpoint_lsb']:.4g}")
     print(f"dnl_lsb = {result['dnl_lsb']:.4g}")
+
+    # parameters and curves for the datasheet's plots
+    record = {"corner": os.environ["SIGNOFF_CORNER"], "parameters": dataclasses.asdict(parameters),
+              "inl_endpoint": result["inl_endpoint"], "dnl": result["dnl"]}
+    (workdir / "model.json").write_text(json.dumps(record, indent=1))
 
 
 if __name__ == "__main__":

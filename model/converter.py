@@ -16,7 +16,8 @@ class Path:
     The run-up resistance moves with u = VIN - AGND through the string's substrate term and the
     input switch, R_up(u) = r_runup (1 + linear u + square u^2), while run-down always sees VREFN.
     The switches' charge and the string's own delay leave a step on vc between the phases,
-    step(u) = gap_step + gap_linear u + gap_square u^2.
+    step(u) = gap_step + gap_linear u + gap_square u^2. The comparator adds its preamplifier's
+    pole (comparator_tau) and a fixed delay (comparator_lag).
     """
 
     runup_counts: int
@@ -30,6 +31,7 @@ class Path:
     gap_linear: float = 0.0
     gap_square: float = 0.0
     comparator_lag: float = 0.0
+    comparator_tau: float = 0.0
 
     def r_input(self, u):
         return self.r_runup * (1 + self.linear * u + self.square * u * u)
@@ -122,12 +124,24 @@ class Converter:
         return self.return_time(vc1, VREFN - AGND - self.p.opamp_offset, path.r_rundown, threshold)
 
     def decision_time(self, vin, counts):
-        """Time after phi_ref rises at which the comparator first decides 'crossed'."""
+        """Time after phi_ref rises at which the comparator first decides 'crossed'.
+
+        The preamplifier is one pole of time constant tau, settled on vc when run-down starts.
+        On a ramp its output trails by s tau (1 - exp(-t/tau)), so it crosses at
+        t = t0 + tau (1 - exp(-t/tau)), with t0 the capacitor's own crossing. A fixed delay
+        then stands for the sampling phase.
+        """
         path = self.p.paths[counts]
         returned = self.rundown_time(self.runup_end(vin, counts), counts, self.p.comparator_offset)
-        if returned == 0.0:
-            return 0.0
-        return returned + path.comparator_lag
+        if returned == 0.0 or math.isinf(returned):
+            return returned
+        time = returned
+        tau = path.comparator_tau
+        if tau > 0:
+            time = returned + tau
+            for _ in range(60):
+                time = returned + tau * (1 - math.exp(-time / tau))
+        return time + path.comparator_lag
 
     def code(self, vin, counts):
         """Clock edges counted before the controller sees the comparator's first 'crossed' decision.

@@ -61,6 +61,19 @@ class FiniteGain(unittest.TestCase):
         self.assertLess(linearity(code_edges(model))["inl_endpoint_lsb"], 0.01)
 
 
+class ComparatorPole(unittest.TestCase):
+    def test_ramp_lag_settles_to_tau(self):
+        # a one-pole preamplifier trails a long ramp by tau, and a short one by about sqrt(2 t0 tau)
+        tau = 80e-9
+        model = Converter(Parameters.ideal().with_path(1024, comparator_lag=0.0, comparator_tau=tau))
+        plain = Converter(Parameters.ideal().with_path(1024, comparator_lag=0.0))
+        long_input, short_input = AGND + 0.25, AGND + 0.5 * 4e-9 / (1024 * CLOCK_PERIOD)
+        self.assertAlmostEqual(model.decision_time(long_input, 1024) - plain.decision_time(long_input, 1024),
+                               tau, delta=1e-3 * tau)
+        t0 = plain.decision_time(short_input, 1024)
+        self.assertAlmostEqual(model.decision_time(short_input, 1024), math.sqrt(2 * t0 * tau), delta=0.05 * tau)
+
+
 class WorstPicks(unittest.TestCase):
     def edges_with_wide_code(self, k):
         return [AGND + (i + 0.5 + (0.4 if i >= k else 0)) * LSB for i in range(1023)]
