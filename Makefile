@@ -7,7 +7,7 @@ IVFLAGS  := -g2012 -Wall
 RTL_BUILD := build/rtl
 CTRL      := rtl/dsadc_ctrl.sv
 
-.PHONY: all rtl layout pictures plots conv64 crossings flow test test-rtl test-sequence test-cocotb test-logic logic test-scripts clean clean-rtl
+.PHONY: all rtl layout pictures plots model1024 conv64 crossings flow test test-rtl test-sequence test-cocotb test-logic logic test-scripts clean clean-rtl
 
 all: rtl layout
 
@@ -34,6 +34,10 @@ MODEL_RUN ?= build/signoff/dsadc/spec/model
 plots: rtl
 	signoff sim signoff/dsadc.toml waveform --corner tt --out build/plots/waveform
 	python3 scripts/datasheet_plots.py --models $(MODEL_RUN) --waveform build/plots/waveform/spec/waveform/tt/waveform.dat
+
+# The model bench with its 1024-count comparison on transistors, outside CI
+model1024: rtl
+	signoff sim signoff/dsadc.toml model1024 --corner tt --out build/model1024
 
 # Crossings of the supply, temperature and passive ranges, outside CI
 CROSSING_CORNERS := ff_low_supply_hot,ss_high_supply_cold,tt_passives_low,tt_passives_high,ss_low_supply_hot,ff_high_supply_cold

@@ -343,14 +343,23 @@ Model bench (inl, dnl, model_agreement)
    time-step error, which the digital co-simulation's extra break points
    make larger. Fix: the model's integrator-only conversions and the
    conv1024 bench run at reltol 1e-4, and the latch stays unclocked in the
-   former, as at first. The 1024-count comparison runs at +100 and +250 mV
-   at typical only, because each run at +375 mV would take about ten
-   minutes at that tolerance.
+   former, as at first. The 1024-count comparison runs at +100 and +250 mV.
+7. With the 1024-count comparison inside the model bench, CI on a clean
+   clone took 32 min 58 s (spec 1451 s, faults 486 s): under CI's load the
+   two whole-converter runs at reltol 1e-4 took 567 s and 814 s, and the
+   swapped-comparator fault reruns the model bench at every corner. A
+   default-tolerance run with a 10 ns maximum step read 205.02 counts
+   against 204.71 at reltol 1e-4 (and 205.42 with gear integration), so a
+   cheaper tolerance does not serve. Fix: the comparison moved to its own
+   bench, model1024, which builds the same model, has no row and runs by
+   ``make model1024`` outside CI.
 6. At ss_cold the model read 2 against the transistors' 1 at +10 mV in
    64-count mode (agreement 1 count, at the row's limit). The model added
    the preamplifier's full ramp lag, 80 ns, measured after a long ramp,
    but at +10 mV in 64-count mode the capacitor crosses only 130 ns into
    run-down, from a preamplifier that was settled and linear. Fix: the
    comparator is a one-pole lag that starts settled on vc, which gives
-   73 ns there; the pure delay stays for the ideal model's rounding. The
-   fixed-lag model had put that conversion 0.0002 clock past the edge.
+   about 74 ns there (worked by hand from that run's printed figures); the
+   pure delay stays for the ideal model's rounding. That conversion still
+   sits within 0.001 clock of a code edge in the model, so the row's figure
+   there is 0 or 1 by a hair.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Converter model bench"""
 
+import argparse
 import concurrent.futures
 import dataclasses
 import json
@@ -22,8 +23,7 @@ INPUTS = (0.01, 0.25, 0.49)
 CONV1024_INPUTS_MV = (100, 250)
 # integrator-only conversions with the controller's run-up lengths
 RUNUP_WINDOW = {1024: 1024 * CLOCK_PERIOD, 64: 64 * CLOCK_PERIOD}
-# the whole-converter 1024-count runs are long, so they run at typical only
-CONV1024_CORNER = "tt"
+
 RESET_END = 2e-6
 HOLD = 0.3e-6
 GAP = CLOCK_PERIOD
@@ -306,6 +306,10 @@ def step_from(model, counts, vin, measured):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--compare-1024", action="store_true",
+                        help="also convert at +100 and +250 mV in 1024-count mode on transistors, about ten minutes")
+    compare_1024 = parser.parse_args().compare_1024
     workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     modes = ((1024, 1023), (64, 127))
@@ -314,7 +318,7 @@ def main():
         # whole converter first, since it takes longest
         codes64 = pool.submit(transistor_code, workdir, "conv64")
         codes1024 = {}
-        if os.environ["SIGNOFF_CORNER"] == CONV1024_CORNER:
+        if compare_1024:
             codes1024 = {mv: pool.submit(transistor_code, workdir, f"conv1024_{mv}",
                                          [(".param vin_mv=375", f".param vin_mv={mv}")]) for mv in CONV1024_INPUTS_MV}
 
@@ -398,7 +402,7 @@ def main():
         print(f"conversion at +{vin * 1000:g} mV, 64 counts: model {mine}, transistors {code:g}")
     worst = agreement(predicted, codes64[:len(INPUTS)])
     if not codes1024:
-        print(f"note: the 1024-count comparison with the transistors runs at {CONV1024_CORNER} only")
+        print("note: the 1024-count comparison with the transistors runs in bench model1024 (make model1024)")
     for millivolts, codes in codes1024.items():
         predicted = model.code(AGND + millivolts * 1e-3, 1024)
         print(f"conversion at +{millivolts} mV, 1024 counts: model {predicted}, transistors {codes[0]:g}")

@@ -149,6 +149,12 @@ and prints `failures = N`:
 
     make logic
 
+Make the datasheet's curves in doc/ from a whole sign-off run's model bench
+(build/signoff/dsadc/spec/model by default) and one waveform run; this needs
+matplotlib:
+
+    make plots MODEL_RUN=build/signoff/dsadc/spec/model
+
 Draw the core (build/gds/integrator.gds and build/gds/preamp.gds), and make
 the layout pictures in doc/ with KLayout's Python:
 
@@ -166,12 +172,14 @@ configuration in signoff/.
 | analog/ | one SPICE subcircuit a cell: bias, opamp, rstring, cint, tgate, preamp, latch; integrator (drawn as one cell), comparator, dsadc |
 | layout/core.py | the gdstk script that draws and routes the integrator and the preamplifier |
 | rtl/ | the controller, its co-simulation wrapper and its ngspice subcircuit |
-| benches/ | ngspice benches conv64, conv1024, loop, offset, comparator, startup, latch_noise |
+| benches/ | ngspice benches conv64, conv1024, loop, offset, comparator, startup, latch_noise, waveform |
+| model/ | the converter model (converter.py) and its bench (bench.py), which takes the model's parameters from block simulations at each corner |
 | scripts/noise.py | the noise estimate, run as the noise bench |
+| scripts/datasheet_plots.py | the datasheet's curves, from a model bench run and a waveform run |
 | scripts/coupling.py | control-to-vg capacitance from the extracted integrator |
 | crossings/ | the scratch configuration of `make crossings` |
 | signoff/ | the sign-off configurations (dsadc, integrator, preamp), the specification's limits and the pending list |
 | tests/ | Icarus tests and the cocotb bench of the controller, unit tests of the model, noise and coupling scripts, planted faults |
 | flow/ | the controller's flow configuration, constraints and corner timing script |
 | scripts/flow.py | the flow bench, which runs the flow and reads its routed result |
-| doc/ | the design review table and the design log |
+| doc/ | the datasheet, the design review table, the design log and the plots |
