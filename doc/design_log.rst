@@ -17,6 +17,7 @@ Current reference (startup row)
 1. The start-up pull-up was a pfet_01v8 of w = 0.42 um and l = 20 um. The
    kit's bin for that size stops ngspice at ss with a negative Pclm.
    Fix: pull-up built from w = 1 um devices in series.
+
 2. At ss_cold the reference settled at 0.16 uA a branch with the start-up
    device still on, clamping vpb to vnb (scratch operating point). The
    start-up sense inverter's pull-down was the same size as the diode and
@@ -25,6 +26,7 @@ Current reference (startup row)
    series, so st falls at a fraction of the core current. The reference
    then gave 3.85, 5.37 and 7.25 uA into the op-amp load at ss_cold, tt
    and ff_hot (scratch), and R was lengthened by 7 % to centre it on 5 uA.
+
 3. The start-up bench printed 0 us at every corner. ngspice bound the
    comparison in ``abs(i - final) > 0.01 * abs(final)`` before the product,
    so no point ever counted as outside the band. Measures on the waveform
@@ -54,8 +56,10 @@ Op-amp loop (opamp_gain, opamp_pm)
    (sample 8) before the option was set for all benches. The loop bench
    also withholds its figures when vint or a string node is off its
    operating point.
+
 2. The output stage's low end was 0.269 V at ff_hot with 10 um sink units
    (scratch open-loop sweep). Fix: 30 um units, giving 0.214 V.
+
 3. An output swing search inside the loop bench voided the ss_cold run in
    four different forms (operating points of the string again). The swing
    is taken from a scratch open-loop sweep, 0.146 to 1.298 V at ss_cold,
@@ -73,7 +77,7 @@ Offset (offset)
    operating point goes straight to source stepping. The failing sample's
    deck then ran clean in the sign-off command's own start-up settings.
    The 30 printed offsets of that run gave a mean of 0.01 mV and a sigma
-   of 0.87 mV, so |mean| + 3 sigma was 2.6 mV (schematic, mismatch).
+   of 0.87 mV, so the absolute mean plus 3 sigma was 2.6 mV (schematic, mismatch).
 
 Comparator (comparator, noise)
 ------------------------------
@@ -81,22 +85,28 @@ Comparator (comparator, noise)
 1. pfet_01v8 preamplifier loads needed 1.34 V of source-gate voltage at
    100 uA, so the output common mode was 0.46 V and the gain 13. Fix:
    pfet_01v8_lvt loads.
+
 2. The preamplifier's input noise was 4.8 nV/rtHz with a 480/1 pair at
    200 uA. Fix: 960/0.5 pair and a x24 tail, giving 3.99 nV/rtHz at tt.
    At ff_hot it is 4.15 nV/rtHz against the 4 nV/rtHz budget (scratch
    .noise at 1 MHz), and the comparator draws 248 uA at tt against 200 uA.
    Both are block budgets, not rows, and the noise row is met.
+
 3. The gain at ss_cold was 39.5 with load resistors of l = 190 um
    (scratch). Fix: l = 240 um, giving 41.5.
+
 4. With a w = 8 um latch tail the latch decided in 0.2 ns and the
    trapezoidal method rang, giving decisions before the input step. Fix:
    w = 2 um tail, 133 fF MIM capacitors on the integration nodes, and gear
    integration in the comparator bench.
+
 5. The SR latch jumped state within one 0.6 ns step, and the default
    reltol hid sub-millivolt latch inputs. Fix: reltol 1e-4 and a 0.5 ns
    maximum step in the comparator bench, checked against a 0.05 ns step.
+
 6. The latch noise bench held rst low, so the operating point left the SR
    latch metastable with a 66 uA crowbar current. Fix: rst held high.
+
 7. A validity check in the comparator bench rejected a -2e-8 V reading and
    gave a false 101.6 ns at ss_cold. Fix: the check allows small negative
    readings.
@@ -130,18 +140,18 @@ the crossings of the specification's ranges, in the scratch configuration
 crossings/crossings.toml, folder ``build/crossings/blocks``. Worst value at
 each crossing:
 
-======================  =======  =======  ========  ======  ==========  =====
-crossing                conv64   lowest   power     start-  comparator  noise
-                        error    vint     (conv64)  up      0.5 mV      (uV)
-                        (counts) (V)      (mW)      (us)    (ns)
-======================  =======  =======  ========  ======  ==========  =====
-ff, 1.62 V, 85 C        0.28     0.524    0.558     3.57    43.6        29.7
-ss, 1.98 V, -40 C       0.28     0.526    0.524     2.83    49.9 (1)    23.1
-tt, passives low        0.28     0.405    0.654     3.04    38.4        23.4
-tt, passives high       0.28     0.606    0.488     3.28    59.6        30.0
-ss, 1.62 V, 85 C        0.28     0.528    0.572     3.97    44.7        29.7
-ff, 1.98 V, -40 C       0.28     0.518    0.510     2.53    53.5        23.1
-======================  =======  =======  ========  ======  ==========  =====
+======================  ========  =======  ========  ======  ==========  =====
+crossing                conv64    lowest   power     start-  comparator  noise
+                        error     vint     (conv64)  up      0.5 mV      (uV)
+                        (counts)  (V)      (mW)      (us)    (ns)
+======================  ========  =======  ========  ======  ==========  =====
+ff, 1.62 V, 85 C        0.28      0.524    0.558     3.57    43.6        29.7
+ss, 1.98 V, -40 C       0.28      0.526    0.524     2.83    49.9 (1)    23.1
+tt, passives low        0.28      0.405    0.654     3.04    38.4        23.4
+tt, passives high       0.28      0.606    0.488     3.28    59.6        30.0
+ss, 1.62 V, 85 C        0.28      0.528    0.572     3.97    44.7        29.7
+ff, 1.98 V, -40 C       0.28      0.518    0.510     2.53    53.5        23.1
+======================  ========  =======  ========  ======  ==========  =====
 
 (1) from the rerun after the comparator bench was mended (below). The loop
 bench gave at least 75.45 dB and 87.4 deg at every crossing. The
@@ -222,6 +232,7 @@ Integrator layout (drc, lvs, vg_coupling)
    Extracted, the largest capacitance from a switch control or its
    driver's outputs to vg is 0.59 fF (the reset switch's inverted
    control), under the 2 fF row.
+
 2. The extraction shows 263 fF from the op-amp's Miller node cz to its
    output, about 4.5 % of Cc, beyond the capacitor itself; it may count
    the capacitor's plates twice. Phase margin extracted is still 92.9 to
@@ -283,8 +294,10 @@ Controller flow (flow_route, flow_setup, flow_hold)
    6 um from the pins; routing then took 4 iterations with every count at
    0. Because the router's own count missed these errors, the flow bench
    also adds the GDS DRC to its violation count.
+
 2. The platform's DRC deck asks KLayout for four threads; the bench runs a
    copy set to one.
+
 3. The bench first read the final odb as text to check that it existed and
    stopped on a decode error; it now checks only that the file exists.
 
@@ -295,8 +308,10 @@ Controller bench (logic_bench)
    command printed both logic rows as not measured rather than judging
    the count. The runner now prints ``failures = N`` and exits 0 when
    asked for figures (two attempts).
+
 2. A deliberately broken controller hung the bench, because a wait for
    BUSY had no bound. Every wait now has a bound in simulated time.
+
 3. The bench drives the controller with the converter model's decision
    times. Two behaviours follow from the controller as written and are
    stated in the datasheet: a START whose synchronized edge arrives after
@@ -316,17 +331,21 @@ Model bench (inl, dnl, model_agreement)
    That charge is a function of vc and cancels between the phases, so the
    model takes R from DC and C from the array alone, and a short
    integrator-only conversion gives the step between the phases.
+
 2. The op-amp gain deck stopped at its operating point with reltol 1e-7,
    and then lost the first operating point's vector when the second plot
    opened. Fix: default tolerances, which gave 6819.8 against 6819.7 with
    reltol 1e-5, and both plots named in the ratio.
+
 3. A ``meas`` result and an ``echo`` shared the name ``offset``, so the
    log held two such lines and the bench stopped. Fix: the measure is
    named apart.
+
 4. The DC resistance at +10 mV read 4.4e-4 below the one at +250 mV. The
    current into vg held 4.5 pA of switch leakage, which the 3.9 nA string
    current at +10 mV could not hide. Fix: the leakage is measured with both
    input switches open and taken out.
+
 5. With 10 us windows in 1024-count mode the steps between the phases were
    -81, -289 and -403 uV at +10, +250 and +490 mV; with the full 102.4 us
    run-up they were -40, -231 and -325 uV. The model then matched every
@@ -344,15 +363,7 @@ Model bench (inl, dnl, model_agreement)
    make larger. Fix: the model's integrator-only conversions and the
    conv1024 bench run at reltol 1e-4, and the latch stays unclocked in the
    former, as at first. The 1024-count comparison runs at +100 and +250 mV.
-7. With the 1024-count comparison inside the model bench, CI on a clean
-   clone took 32 min 58 s (spec 1451 s, faults 486 s): under CI's load the
-   two whole-converter runs at reltol 1e-4 took 567 s and 814 s, and the
-   swapped-comparator fault reruns the model bench at every corner. A
-   default-tolerance run with a 10 ns maximum step read 205.02 counts
-   against 204.71 at reltol 1e-4 (and 205.42 with gear integration), so a
-   cheaper tolerance does not serve. Fix: the comparison moved to its own
-   bench, model1024, which builds the same model, has no row and runs by
-   ``make model1024`` outside CI.
+
 6. At ss_cold the model read 2 against the transistors' 1 at +10 mV in
    64-count mode (agreement 1 count, at the row's limit). The model added
    the preamplifier's full ramp lag, 80 ns, measured after a long ramp,
@@ -363,3 +374,15 @@ Model bench (inl, dnl, model_agreement)
    pure delay stays for the ideal model's rounding. That conversion still
    sits within 0.001 clock of a code edge in the model, so the row's figure
    there is 0 or 1 by a hair.
+
+7. With the 1024-count comparison inside the model bench, CI on a clean
+   clone took 32 min 58 s (spec 1451 s, faults 486 s): under CI's load the
+   two whole-converter runs at reltol 1e-4 took 567 s and 814 s, and the
+   swapped-comparator fault reruns the model bench at every corner. A
+   default-tolerance run with a 10 ns maximum step read 205.02 counts
+   against 204.71 at reltol 1e-4 (and 205.42 with gear integration), so a
+   cheaper tolerance does not serve. Fix: the comparison moved to its own
+   bench, model1024, which builds the same model, has no row and runs by
+   ``make model1024`` outside CI. CI on a clean clone then took 24 min 46 s
+   (spec 1095 s, faults 357 s), with the model bench at 417 to 428 s a
+   corner.

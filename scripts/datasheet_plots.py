@@ -58,7 +58,10 @@ def plot_transfer(models, output):
     figure.savefig(output, dpi=80)
 
 
-def plot_conversion(wave, output):
+def plot_conversion(wave, output, start=2e-6):
+    # skip the bench's own power-up, which is not part of the conversion
+    keep = [i for i, t in enumerate(wave["time"]) if t >= start]
+    wave = {name: [values[i] for i in keep] for name, values in wave.items()}
     time = [t * 1e6 for t in wave["time"]]
     figure, (analog, preamp, digital) = plt.subplots(3, 1, figsize=(6.4, 6.0), sharex=True)
     analog.plot(time, wave["v(xdut.vint)"], label="vint", linewidth=1)

@@ -1,0 +1,232 @@
+dsadc datasheet
+===============
+
+dsadc is a 10-bit dual-slope integrating analog-to-digital converter macro for
+a SKY130 microcontroller. It converts slow sensor and battery channels between
+AGND and AGND + 0.5 V. An inverting integrator with its virtual ground at AGND
+integrates VIN − AGND for exactly N1 clock periods (run-up), then integrates
+VREFN − AGND = −0.5 V until a comparator sees the capacitor voltage return to
+zero (run-down). The controller counts the run-down clocks, so the code is
+N1·(VIN − AGND)/0.5 V. The code is a ratio of two times, so the string
+resistance and the capacitor drop out of it. MODE selects N1 = 1024 (0.488 mV
+a count) or N1 = 64 (7.81 mV a count).
+
+Block diagram
+-------------
+
+::
+
+              phi_in                      sel64
+   VIN  ──[tgate]──┐                       ┌──[tgate]──┐
+              phi_ref                      │           │
+   VREFN ─[tgate]──┴─ nin ─[seg 1]─ tap ───┴─[seg 2..16]┴── vg ──┬──||── cint 52 pF ──┐
+                                                                 ├─[tgate] phi_rst ───┤
+   AGND ───────────────────────────── (+) opamp (−) ── vg        │             vint ──┤
+                                              out ─────────────────────────── vint ───┘
+                  preamp (+) vint, (−) vg ── latch (StrongARM, SR reset by phi_rst) ── cmp
+   bias (weak-inversion beta multiplier with start-up) ── op-amp and preamp
+   controller: RST_N START MODE CLK cmp → phi_rst phi_in phi_ref sel64 cmp_en CODE BUSY EOC
+
+The integrator is a two-stage Miller op-amp with an nfet_01v8_lvt input pair, a
+2.56 MΩ res_xhigh_po string of sixteen segments and a 52 pF cap_mim_m3_1
+array. In 64-count mode a switch at the virtual ground shorts fifteen segments,
+so RC matches the integration time in both modes. The comparator is a
+band-limited lvt preamplifier on vint and vg into a StrongARM latch that is
+clocked only during run-down. Because it compares the capacitor's own two
+plates, the op-amp's offset enters the code once and its wideband noise
+cancels.
+
+Pins
+----
+
+========== ========= ====================== ==================================================
+Pin        Direction Range                  Function
+========== ========= ====================== ==================================================
+VDDA, VSSA supply    1.62 to 1.98 V         analog supply
+VDDD, VSSD supply    1.62 to 1.98 V         controller supply
+VIN        input     AGND to AGND + 0.5 V   converted input
+AGND       input     0.9 V                  virtual ground and zero of the transfer
+VREFN      input     0.4 V                  run-down reference
+CLK        input     10 MHz                 conversion clock
+RST_N      input     active low             asynchronous reset, synchronous release
+START      input     high for 2 clocks      a rising edge starts a conversion
+MODE       input     static                 0 selects 1024 counts, 1 selects 64
+CODE[9:0]  output    0 to 1023              result, valid while EOC is high
+BUSY       output                           high from the synchronized START until the code is stored
+EOC        output                           high from the end of a conversion until the next START
+========== ========= ====================== ==================================================
+
+Operating conditions
+--------------------
+
+=============================== ================================
+Supply, VDDA and VDDD            1.62 to 1.98 V
+Temperature                      −40 to 85 °C
+Clock                            10 MHz
+VIN source impedance             below 150 Ω
+AGND and VREFN                   50 Ω sources, 1 nF at the pin
+=============================== ================================
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one run of ``.ci/run`` on a clean clone
+(2026-12-25, the run named in the README). The integrator and the comparator
+preamplifier run from their drawn layout, extracted with capacitance only; the
+current reference and the latch are schematics with estimated wire loads.
+"Extracted" marks a figure from that mixed netlist, "model" one from the
+Python model built at the corner from those same netlists, and "RTL" or
+"flow" one from the controller in Icarus or after the OpenROAD flow. Where a
+bench prints several values at a corner, the worst is given. tt is 1.8 V and
+27 °C; ss_cold is the slow corner at 1.62 V and −40 °C with high resistance
+and capacitance; ff_hot is the fast corner at 1.98 V and 85 °C with low
+resistance and capacitance.
+
+============================================== =========== ========= ========= ========= =========
+Characteristic                                 Limit       tt        ss_cold   ff_hot    From
+============================================== =========== ========= ========= ========= =========
+Code error, 64 counts, at +10, +250, +490 mV   ≤ 1.5       0.28      0.28      0.28      extracted
+Integrator output, lowest                      ≥ 0.25 V    0.540     0.621     0.421     extracted
+Integrator output, highest                     ≤ 0.95 V    0.915     0.912     0.919     extracted
+Analog power, 64-count conversion              ≤ 0.8 mW    0.557     0.356     0.832     extracted
+Op-amp DC gain with its loads                  ≥ 60 dB     76.6      75.4      76.7      extracted
+Integrator loop phase margin                   ≥ 55°       92.9      97.2      88.5      extracted
+Offset, \|mean\| + 3σ, 30 samples              ≤ 4 mV      2.42                          extracted
+Input-referred noise, 1024 counts              ≤ 40 µV     26.6      26.8      25.6      extracted
+Comparator, 0.5 mV overdrive resolved          ≤ 100 ns    54.1      62.8      42.7      extracted
+Reference start-up, 1 µs and 100 µs ramps      ≤ 10 µs     3.17, 0   5.83, 0   2.13, 0   extracted
+INL, 1024 counts, end-point                    ≤ 1 LSB     0.18      0.22      0.16      model
+DNL, 1024 counts                               ≤ 0.5 LSB   0.14      0.16      0.08      model
+Model against transistors, 64 counts           ≤ 1 count   0         1         0         model
+Controller against the model                   0           0                             RTL
+Unknown outputs after reset                    0           0                             RTL
+Routing, DRC and antenna violations            0           0                             flow
+Setup slack, slow corner, 5 % derate           ≥ 0 ns      77.9                          flow
+Hold slack, fast corner, 5 % derate            ≥ 0 ns      0.118                         flow
+============================================== =========== ========= ========= ========= =========
+
+Power is specified at typical only. The offset samples had a mean of 0.03 mV
+and a sigma of 0.80 mV. The noise figure is an estimate from .noise, because
+ngspice devices are silent in transient: it sums the string's 4kTR (added by
+hand, because the kit's res_xhigh_po body is silent in .noise), the
+integrator's noise under the conversion's sinc weighting, reset kT/C and the
+comparator's noise referred through the preamplifier's gain. The stretch goal
+of 33 µV at typical is met (26.6 µV). The op-amp rows are judged from the
+drawn integrator, which holds the op-amp, so they are reported by the project's
+loop_gain and loop_pm rows at the specification's limits (see Still open).
+
+The model's INL is the end-point INL from its 1023 code edges; its best-fit
+INL is 0.12, 0.15 and 0.18 LSB at tt, ss_cold and ff_hot. Run with
+``make model1024``, the model bench also compares two 1024-count conversions
+with the transistors at reltol 1e-4: at +100 and +250 mV the model gave 205
+and 513 and the transistors 205 and 513 (run ``build/model1024``).
+
+Timing
+------
+
+A conversion takes N1 + N2 + 22 clocks from the START pin. In range that is at
+most 150 clocks (15 µs) in 64-count mode and 2069 clocks (207 µs) in
+1024-count mode. The sequence is:
+
+========= ============ ============================================================
+Phase     Length       What happens
+========= ============ ============================================================
+idle      until START  reset switch closed, vint = vg, CODE and EOC hold the last result
+start     2 clocks     START synchronized, CODE and EOC cleared, BUSY set, MODE latched
+reset     16 clocks    reset switch closed
+hold      1 clock      all switches open
+run-up    N1 clocks    VIN switch closed
+gap       1 clock      all switches open
+run-down  N2 clocks    VREFN switch closed, latch clocked, stops at the first crossed decision
+done      1 clock      CODE stored, EOC set, BUSY cleared
+========= ============ ============================================================
+
+::
+
+   CLK    _|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_|‾|_|‾|_
+   START  __|‾‾‾‾‾‾|_______ ... _________ ... _____________
+   BUSY   _______|‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾|________
+   EOC    ‾‾|______________ ... _________ ... ____|‾‾‾‾‾‾‾‾
+   CODE   ==X 0 =========== ... ========= ... ====X result ==
+
+CODE changes on the same clock edge as EOC rises, so sample it on a later edge
+or on EOC's rising edge plus a setup margin.
+
+Application notes
+-----------------
+
+AGND and VREFN. Both are driven from outside the macro. The converter's gain
+depends on VREFN − AGND, so both must be quiet and low in impedance over the
+whole conversion. The benches use 50 Ω sources with 1 nF at each pin. The
+string draws 0.2 µA from VREFN in 1024-count mode and 3.1 µA in 64-count mode,
+so a 50 Ω source moves VREFN by at most 0.16 mV, which enters the code as a
+gain error of 3e-4.
+
+VIN. The input switch and the string present about 2.56 MΩ (160 kΩ in
+64-count mode) during run-up and nothing during the rest of the conversion.
+Keep the source below 150 Ω, because its resistance adds to the string's in
+run-up only.
+
+MODE. MODE is latched when a conversion starts, so a change during a
+conversion takes effect at the next one. 1024-count mode gives 0.488 mV a
+count and the lowest noise; 64-count mode converts in at most 15 µs.
+
+Out of range. An input below AGND gives code 0. An input above AGND + 0.5 V
+clips at 1023 in 1024-count mode; in 64-count mode the count limit is 127,
+which is reached near AGND + 1 V, so do not rely on 64-count codes above 64.
+The integrator output must stay between 0.25 and 0.95 V, which holds for inputs
+up to AGND + 0.5 V.
+
+START and RST_N. START is edge-triggered and ignored while BUSY is high. A
+START whose synchronized edge arrives after BUSY falls starts the next
+conversion. A START held high while RST_N is released starts a conversion,
+because the synchronizer sees a rising edge; hold START low through reset.
+
+Curves
+------
+
+The curves are made by ``make plots`` (scripts/datasheet_plots.py) from the
+model bench of the CI run above and from one run of the waveform bench at tt
+(``signoff sim signoff/dsadc.toml waveform --corner tt``, extracted).
+
+.. image:: transfer.png
+
+The model's INL and DNL over the 1024-count transfer at each corner. The
+largest DNL is the width of code 1, where the capacitor crosses before the
+preamplifier has reached its full ramp lag. At tt and ss_cold the end-point
+INL peaks a few codes later for the same reason, since the end-point line
+passes through that first edge; at ff_hot it peaks near code 167.
+
+.. image:: conversion.png
+
+One 64-count conversion at AGND + 250 mV: the integrator output falls during
+run-up and returns during run-down, the preamplifier outputs cross when vint
+passes vg, and the latch's output cmp ends the run-down.
+
+.. image:: noise.png
+
+The four input-referred noise terms of the estimate at each corner.
+
+Layout
+------
+
+.. image:: integrator.png
+
+.. image:: preamp.png
+
+Still open
+----------
+
+The specification's op-amp rows (opamp_gain, opamp_pm) stand open in the
+pending list. The sign-off command judges them only on a cell named opamp,
+and the op-amp is drawn inside the integrator cell, so it reports that the
+loop bench holds no such cell. The project's loop_gain and loop_pm rows take
+the same figures from the same bench with the same limits, and both are met
+at every corner (table above).
+
+The 1024-count comparison of the model with the transistors runs outside CI,
+because each whole-converter run at the tolerance it needs takes about ten
+minutes. The controller's flow uses one nominal RC extraction at both timing
+corners, and its constraints set no driving cell or load on the macro pins.
+The current reference and the latch are simulated from their schematics; only
+the integrator and the preamplifier are drawn.

@@ -56,15 +56,17 @@ in 1024-count mode and at 127 in 64-count mode.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone at commit
-"Record the crossings, the 1024-count bow and the layout failures"
-(2026-12-25, 12 min 14 s in all). The integrator (op-amp, string, capacitor
-array and switches) and the comparator preamplifier are simulated from their
-drawn layout, extracted with capacitance only; the current reference and the
-latch are still schematics with estimated wire loads. So a figure marked
-*extracted* ran on the extracted integrator and preamplifier, and one marked
-*schematic* ran on schematics alone. Where a bench prints several values at a
-corner, the worst is given. The rows from the model, the controller's cocotb
-bench and its flow are not built yet and stand in signoff/pending.
+"Move the 1024-count comparison with the transistors to its own bench outside
+CI" (2026-12-25, 24 min 46 s in all: the dsadc rows 1095 s, its four faults
+357 s). The integrator (op-amp, string, capacitor array and switches) and the
+comparator preamplifier are simulated from their drawn layout, extracted with
+capacitance only; the current reference and the latch are still schematics
+with estimated wire loads. So a figure marked *extracted* ran on the extracted
+integrator and preamplifier with the other cells as schematics, *model* comes
+from the Python model built at the corner from those netlists, and *RTL* or
+*flow* from the controller in Icarus or after the OpenROAD flow. Where a bench
+prints several values at a corner, the worst is given. doc/datasheet.rst has
+the same table for users.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
@@ -80,8 +82,15 @@ bench and its flow are not built yet and stand in signoff/pending.
 | noise_stretch | ≤ 33 µV rms | 26.6 | | | extracted |
 | comparator, 0.5 mV overdrive resolved | ≤ 100 ns | 54.1 | 62.8 | 42.7 | extracted |
 | startup after 1 µs and 100 µs supply ramps | ≤ 10 µs | 3.17, 0 | 5.83, 0 | 2.13, 0 | extracted |
+| inl, end-point (best-fit printed beside it) | ≤ 1 LSB | 0.18 | 0.22 | 0.16 | model |
+| dnl | ≤ 0.5 LSB | 0.14 | 0.16 | 0.08 | model |
+| model_agreement, 64 counts | ≤ 1 count | 0 | 1 | 0 | model |
+| logic_bench, controller against the model | 0 | 0 | | | RTL |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | RTL |
+| flow_route, violations | 0 | 0 | | | flow |
+| flow_setup, slow corner, 5 % derate | ≥ 0 ns | 77.9 | | | flow |
+| flow_hold, fast corner, 5 % derate | ≥ 0 ns | 0.118 | | | flow |
 | vg_coupling, control to vg capacitance | ≤ 2 fF | 0.59 | | | extracted |
-| logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | | | RTL |
 
 Power is a row at typical only; at ff_hot a conversion draws 0.832 mW,
 above the typical row's 0.8 mW. The locked rows opamp_gain and opamp_pm
@@ -89,10 +98,13 @@ cannot be judged by the sign-off command while the op-amp is drawn inside the
 integrator cell (it reports that bench loop holds no opamp cell); loop_gain and
 loop_pm take the same figures from the same bench with the same limits, and
 the two locked rows stand in signoff/pending with that reason. The 30 offset
-samples had a mean of 0.03 mV and a sigma of 0.80 mV. The noise
-estimate comes from .noise, because ngspice devices are silent in transient,
-and it adds the string's 4kTR term by hand, because the kit's res_xhigh_po
-body is silent in .noise.
+samples had a mean of 0.03 mV and a sigma of 0.80 mV. The noise estimate comes
+from .noise, because ngspice devices are silent in transient, and it adds the
+string's 4kTR term by hand, because the kit's res_xhigh_po body is silent in
+.noise. At ss_cold the model reads 2 where the transistors read 1 at +10 mV,
+a conversion that sits within 0.001 clock of a code edge in the model. The
+four planted faults (start-up kick undriven, vint via left out, 64-count limit
+one high, comparator inputs swapped) are each caught by their row.
 
 The drawn cells pass DRC in KLayout and Magic and LVS in their own
 configurations, signoff/integrator.toml (63644 µm², loop phase margin 89.1°
