@@ -49,7 +49,7 @@ AGND       input     0.9 V                  virtual ground and zero of the trans
 VREFN      input     0.4 V                  run-down reference
 CLK        input     10 MHz                 conversion clock
 RST_N      input     active low             asynchronous reset, synchronous release
-START      input     high for 2 clocks      a rising edge starts a conversion
+START      input     2 clocks or more       a rising edge starts a conversion
 MODE       input     static                 0 selects 1024 counts, 1 selects 64
 CODE[9:0]  output    0 to 1023              result, valid while EOC is high
 BUSY       output                           high from the synchronized START until the code is stored
