@@ -200,34 +200,6 @@ def comparator_deck(slope, lead):
                              end=f"{AGND + slope * (stop - crossing):.9g}"), crossing
 
 
-def bench_deck(name, replacements=()):
-    """A converter deck from benches/, with its parents and the controller found from the root."""
-    text = (ROOT / "benches" / f"{name}.sp").read_text()
-    title, body = text.split("\n", 1)
-    held = noise.leaves()
-    lines = []
-    for line in body.splitlines():
-        found = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
-        if found:
-            path = ROOT / found.group(1)
-            if path.stem in held:
-                continue
-            if path.suffix == ".cir":
-                root = str(ROOT)
-                if root != root.lower():
-                    raise BenchError("the project path must be in lower case, because ngspice lowers sim_args")
-                lines.append(path.read_text().replace("$ROOT", root))
-                continue
-            line = f".include {path}"
-        for old, new in replacements:
-            line = line.replace(old, new)
-        lines.append(line)
-    body = "\n".join(lines)
-    if not re.search(r"^\.end\s*$", body, re.M):
-        raise BenchError(f"benches/{name}.sp has no .end")
-    return title, re.sub(r"^\.end\s*$", "", body, flags=re.M)
-
-
 def run_deck(workdir, name, body):
     try:
         return noise.run_deck(workdir, name, body, quiet=True)
@@ -282,7 +254,7 @@ def transistor_code(workdir, name, replacements=()):
     """Codes of a whole-converter deck from benches/, run in its own folder."""
     folder = workdir / name
     folder.mkdir(exist_ok=True)
-    title, body = bench_deck(name.split("_")[0], replacements)
+    body = noise.bench_body(name.split("_")[0], replacements)
     if replacements and replacements[0][1] not in body:
         raise BenchError(f"{name}: the deck no longer holds '{replacements[0][0]}'")
     return figures(run_deck(folder, name, body), "code")

@@ -6,7 +6,6 @@ from dataclasses import dataclass, field, replace
 CLOCK_PERIOD = 100e-9
 AGND = 0.9
 VREFN = 0.4
-BOLTZMANN = 1.380649e-23
 
 
 @dataclass(frozen=True)
@@ -195,8 +194,3 @@ def linearity(edges, lsb=(AGND - VREFN) / 1024):
             "inl_endpoint_lsb": max(abs(x) for x in endpoint),
             "inl_bestfit_lsb": max(abs(x) for x in bestfit),
             "dnl": dnl, "inl_endpoint": endpoint}
-
-
-def reset_noise(temp_c, capacitance, k):
-    """Reset kT/C on the capacitor, referred to the input by k = RC/T1."""
-    return k * math.sqrt(BOLTZMANN * (temp_c + 273.15) / capacitance)

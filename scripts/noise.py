@@ -232,19 +232,41 @@ def parents(*names):
     return "\n".join(f".include {ROOT / 'analog' / name}.spice" for name in names if name not in held)
 
 
-def latch_deck():
-    """The latch noise bench, with leaf includes dropped and parents found from the root."""
+def bench_body(name, replacements=()):
+    """A deck from benches/ without its title and .end, for the netlist this bench is given.
+
+    Includes of leaf cells that the netlist holds are dropped, parents are found from the root,
+    and the controller's .cir is written in with $ROOT filled in. Each (old, new) replacement is
+    made on the other lines.
+    """
     held = leaves()
     body = []
-    for line in (ROOT / "benches" / "latch_noise.sp").read_text().splitlines()[1:]:
+    ended = False
+    for line in (ROOT / "benches" / f"{name}.sp").read_text().splitlines()[1:]:
         include = re.match(r"\s*\.include\s+(\S+)", line, re.I)
         if include:
-            path = pathlib.Path(include.group(1))
-            if path.stem.lower() not in held:
-                body.append(f".include {ROOT / path}")
-        elif not re.match(r"\s*\.end\s*$", line, re.I):
+            path = ROOT / include.group(1)
+            if path.suffix == ".cir":
+                root = str(ROOT)
+                if root != root.lower():
+                    raise NoiseError("the project path must be in lower case, because ngspice lowers sim_args")
+                body.append(path.read_text().replace("$ROOT", root))
+            elif path.stem.lower() not in held:
+                body.append(f".include {path}")
+        elif re.match(r"\s*\.end\s*$", line, re.I):
+            ended = True
+        else:
+            for old, new in replacements:
+                line = line.replace(old, new)
             body.append(line)
+    if not ended:
+        raise NoiseError(f"benches/{name}.sp has no .end")
     return "\n".join(body)
+
+
+def latch_deck():
+    """The latch noise bench for this netlist."""
+    return bench_body("latch_noise")
 
 
 def integrated_density(freq, density, time_constant):
