@@ -119,7 +119,9 @@ The model's INL is the end-point INL from its 1023 code edges; its best-fit
 INL is 0.12, 0.15 and 0.18 LSB at tt, ss_cold and ff_hot. Run with
 ``make model1024``, the model bench also compares two 1024-count conversions
 with the transistors at reltol 1e-4: at +100 and +250 mV the model gave 205
-and 513 and the transistors 205 and 513 (run ``build/model1024``).
+and 513 and the transistors (extracted integrator and preamplifier) 205 and
+513 (run ``make model1024`` at commit "Move the 1024-count comparison",
+folder ``build/model1024``).
 
 Timing
 ------
@@ -159,8 +161,8 @@ AGND and VREFN. Both are driven from outside the macro. The converter's gain
 depends on VREFN − AGND, so both must be quiet and low in impedance over the
 whole conversion. The benches use 50 Ω sources with 1 nF at each pin. The
 string draws 0.2 µA from VREFN in 1024-count mode and 3.1 µA in 64-count mode,
-so a 50 Ω source moves VREFN by at most 0.16 mV, which enters the code as a
-gain error of 3e-4.
+so a 50 Ω source moves VREFN by at most 0.16 mV (a hand estimate from the
+nominal string), which enters the code as a gain error of 3e-4.
 
 VIN. The input switch and the string present about 2.56 MΩ (160 kΩ in
 64-count mode) during run-up and nothing during the rest of the conversion.

@@ -228,15 +228,17 @@ Integrator layout (drc, lvs, vg_coupling)
 -----------------------------------------
 
 1. The assembled integrator (op-amp, string, array and four switches)
-   passed DRC in KLayout and Magic and LVS on its first run, 63644 um2.
-   Extracted, the largest capacitance from a switch control or its
-   driver's outputs to vg is 0.59 fF (the reset switch's inverted
-   control), under the 2 fF row.
+   passed DRC in KLayout and Magic and LVS on its first run, 63644 um2
+   (``signoff run signoff/integrator.toml``). Extracted, the largest
+   capacitance from a switch control or its driver's outputs to vg is
+   0.59 fF (the reset switch's inverted control, coupling bench at tt),
+   under the 2 fF row.
 
 2. The extraction shows 263 fF from the op-amp's Miller node cz to its
    output, about 4.5 % of Cc, beyond the capacitor itself; it may count
    the capacitor's plates twice. Phase margin extracted is still 92.9 to
-   94.0 deg at tt, so it was left as extracted.
+   94.0 deg at tt (``signoff sim signoff/dsadc.toml loop --corner tt``),
+   so it was left as extracted.
 
 1024-count transfer (conv1024 bench, not a row)
 -----------------------------------------------
@@ -285,6 +287,10 @@ Integrator layout (drc, lvs, vg_coupling)
 
 Controller flow (flow_route, flow_setup, flow_hold)
 ---------------------------------------------------
+
+Figures here are from scratch runs of ``scripts/flow.py`` and of
+``signoff sim signoff/dsadc.toml flow --corner tt`` while the bench was
+written, on the controller's RTL.
 
 1. With ``CORE_UTILIZATION = 40`` the die was 71 um square, and a power
    stripe's met3 via pads sat about 1 um from the met3 pins on the right

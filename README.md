@@ -106,10 +106,11 @@ a conversion that sits within 0.001 clock of a code edge in the model. The
 four planted faults (start-up kick undriven, vint via left out, 64-count limit
 one high, comparator inputs swapped) are each caught by their row.
 
-The drawn cells pass DRC in KLayout and Magic and LVS in their own
-configurations, signoff/integrator.toml (63644 µm², loop phase margin 89.1°
-at worst, ff_hot) and signoff/preamp.toml (12681 µm², gain with the latch as
-its load 41.9 at worst, at ss with 1.62 V and 85 °C).
+In the same CI run the drawn cells pass DRC in KLayout and Magic and LVS in
+their own configurations, signoff/integrator.toml (63644 µm², extracted loop
+phase margin 89.1° at worst, ff_hot) and signoff/preamp.toml (12681 µm²,
+extracted gain with the latch as its load 41.9 at worst, at ss with 1.62 V
+and 85 °C).
 
 ![integrator layout](doc/integrator.png)
 ![preamplifier layout](doc/preamp.png)
