@@ -55,7 +55,7 @@ crossings: rtl
 
 # Controller through the stock OpenROAD flow, timed at the slow and fast corners
 flow:
-	python3 scripts/flow.py
+	python3 benches/flow.py
 
 # Controller tests in Icarus
 $(RTL_BUILD)/%.vvp: tests/rtl/%.sv $(CTRL)

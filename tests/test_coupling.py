@@ -8,7 +8,7 @@ import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "coupling_integrator.spice"
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
 import coupling  # noqa: E402
 
 
@@ -17,7 +17,7 @@ def figures(output):
 
 
 def run(netlist):
-    return subprocess.run([sys.executable, str(ROOT / "scripts" / "coupling.py"), str(netlist)],
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "coupling.py"), str(netlist)],
                           capture_output=True, text=True, timeout=60)
 
 

@@ -1,5 +1,6 @@
 """Converter model"""
 
+import importlib.util
 import math
 import pathlib
 import sys
@@ -7,11 +8,15 @@ import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "scripts"))
-import bench  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
 from converter import AGND, CLOCK_PERIOD, Converter, Parameters, code_edges, linearity  # noqa: E402
 
 LSB = 0.5 / 1024
+
+# load the model bench under its own name, apart from the model folder
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
 
 
 class IdealConverter(unittest.TestCase):

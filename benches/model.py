@@ -13,7 +13,6 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "model"))
 import noise  # noqa: E402
 from converter import AGND, CLOCK_PERIOD, VREFN, Converter, Noise, Parameters, Path, code_edges, linearity  # noqa: E402
