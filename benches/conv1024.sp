@@ -1,6 +1,5 @@
 conv1024: one 1024-count conversion near three quarters of full scale
-.include analog/comparator.spice
-.include analog/dsadc.spice
+.include analog/dsadc_routed.spice
 .include rtl/dsadc_ctrl.cir
 
 .param vin_mv=375

@@ -1,6 +1,5 @@
 conv64: four back-to-back 64-count conversions
-.include analog/comparator.spice
-.include analog/dsadc.spice
+.include analog/dsadc_routed.spice
 .include rtl/dsadc_ctrl.cir
 
 * supplies

@@ -1,6 +1,5 @@
 offset: one 1024-count conversion at AGND + 10 mV
-.include analog/comparator.spice
-.include analog/dsadc.spice
+.include analog/dsadc_routed.spice
 .include rtl/dsadc_ctrl.cir
 
 * supplies

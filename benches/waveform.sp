@@ -1,6 +1,5 @@
 waveform: one 64-count conversion at +250 mV, written out for the datasheet
-.include analog/comparator.spice
-.include analog/dsadc.spice
+.include analog/dsadc_routed.spice
 .include rtl/dsadc_ctrl.cir
 
 * supplies

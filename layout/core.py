@@ -1261,7 +1261,7 @@ def integrator(blocks):
                  vg=("met4", moved(array_ports["vg"][1], *offset)))
     for port, (layer, (x0, y0, x1, y1)) in ports.items():
         label(top, port, layer, (x0 + x1) / 2, (y0 + y1) / 2)
-    return top
+    return top, ports
 
 
 BLOCKS = {"opamp": (opamp, OPAMP_DEVICES), "rstring": (rstring, RSTRING_DEVICES), "cint": (cint, CINT_DEVICES),
@@ -1289,7 +1289,7 @@ def main():
             write(block, labelled(block, *blocks[block]))
     if "integrator" in names:
         print("drawing integrator")
-        write("integrator", integrator(blocks))
+        write("integrator", integrator(blocks)[0])
 
 
 if __name__ == "__main__":

@@ -1,0 +1,28 @@
+* dsadc analog macro with its routing
+
+* The drawn macro's schematic (dsadc.spice) holds no wire loads, because LVS reads it. Benches
+* that simulate the extracted leaves take this copy, which adds the routing between the leaves.
+.subckt dsadc vin vrefn agnd clk phi_in phi_ref phi_rst sel64 cmp_en cmp vdda vssa
+xbias vdda vssa ib_opamp ib_preamp bias
+xint vin vrefn agnd vint vint vg phi_in phi_ref phi_rst sel64 ib_opamp vdda vssa integrator
+xpre vint vg outp outn ib_preamp vdda vssa preamp
+xlat outp outn clk cmp_en phi_rst cmp vdda vssa latch
+
+* routing loads, estimated
+cw_vg vg vssa 10f
+cw_vint vint vssa 10f
+cw_outp outp vssa 5f
+cw_outn outn vssa 5f
+cw_ibo ib_opamp vssa 20f
+cw_ibp ib_preamp vssa 20f
+cw_clk clk vssa 30f
+cw_cmp cmp vssa 20f
+cw_cmp_en cmp_en vssa 20f
+cw_phi_rst phi_rst vssa 20f
+cw_phi_in phi_in vssa 20f
+cw_phi_ref phi_ref vssa 20f
+cw_sel64 sel64 vssa 20f
+cw_vin vin vssa 20f
+cw_vrefn vrefn vssa 20f
+cw_agnd agnd vssa 30f
+.ends
