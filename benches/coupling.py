@@ -1,12 +1,17 @@
 #!/usr/bin/env python3
 """Control coupling into vg"""
 
+import argparse
 import os
 import pathlib
 import re
 import sys
 
 SWITCHES = {"xsw_in": "phi_in", "xsw_ref": "phi_ref", "xsw_tap": "sel64", "xsw_rst": "phi_rst"}
+# macro nets beside the switches: the clock, enable and reset of the latch and every node inside it
+MACRO_CONTROLS = {"clk": "clock", "cmp_en": "latch enable", "cmp": "latch output"}
+LATCH_NODES = ["clkn", "mid", "clkg", "clkb", "tail", "xp", "xn", "yp", "yn", "ap", "an", "bp",
+               "s1", "s2", "set", "q1", "qi", "q2", "qb"]
 VIRTUAL_GROUND = "vg"
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 
@@ -22,13 +27,21 @@ def farads(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
-def watched_nets():
-    """Each control and the two inverter outputs that drive its switch, keyed by net."""
+def watched_nets(cell="integrator"):
+    """Each control and the two inverter outputs that drive its switch, keyed by net.
+
+    In the macro's flat extraction the integrator's nets carry its instance name, and the latch's
+    clock, enable, output and inner nodes are watched too.
+    """
+    prefix = "xint_" if cell == "dsadc" else ""
     nets = {}
     for instance, control in SWITCHES.items():
         nets[control] = control
-        nets[f"{instance}_ctlb"] = f"{control} inverted"
-        nets[f"{instance}_ctlb2"] = f"{control} buffered"
+        nets[f"{prefix}{instance}_ctlb"] = f"{control} inverted"
+        nets[f"{prefix}{instance}_ctlb2"] = f"{control} buffered"
+    if cell == "dsadc":
+        nets.update(MACRO_CONTROLS)
+        nets.update({f"xlat_{node}": f"latch {node}" for node in LATCH_NODES})
     return nets
 
 
@@ -77,19 +90,20 @@ def coupling(lines, node, nets):
 
 
 def main():
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if len(sys.argv) > 1:
-        netlist = sys.argv[1]
-    if not netlist:
+    parser = argparse.ArgumentParser(description="extracted capacitance from controls to vg")
+    parser.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--cell", choices=["integrator", "dsadc"], default="integrator")
+    args = parser.parse_args()
+    if not args.netlist:
         raise CouplingError("SIGNOFF_NETLIST is not set")
-    path = pathlib.Path(netlist)
+    path = pathlib.Path(args.netlist)
     if not path.is_file():
         raise CouplingError(f"no netlist at {path}")
 
-    # read the integrator's capacitors
-    print(f"reading {path}")
-    nets = watched_nets()
-    found = coupling(subcircuit(path.read_text(), "integrator"), VIRTUAL_GROUND, nets)
+    # read the cell's capacitors
+    print(f"reading {args.cell} from {path}")
+    nets = watched_nets(args.cell)
+    found = coupling(subcircuit(path.read_text(), args.cell), VIRTUAL_GROUND, nets)
 
     # print each net, then the worst
     for net, what in nets.items():

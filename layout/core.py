@@ -1264,6 +1264,46 @@ def integrator(blocks):
     return top, ports
 
 
+
+# analog macro
+def macro(integrator_block, blocks):
+    """The integrator with the comparator on its right and the reference beside the op-amp.
+
+    vg and vint leave the array's bars at their right end, side by side, for the preamplifier's inputs.
+    Every control, the clock and cmp run straight down to the lower edge on met3, across the supply
+    rails, and the analog inputs leave on the left edge.
+    """
+    top = gdstk.Cell("dsadc")
+    integ, integ_ports = integrator_block
+    (pre, pre_ports), (lat, lat_ports), (ref, ref_ports) = (blocks[name] for name in ("preamp", "latch", "bias"))
+    top.add(gdstk.Reference(integ))
+    (integ_left, integ_bottom), (integ_right, integ_top) = integ.bounding_box()
+    rail, pad, space = 3.0, 1.2, 6.0
+    pins = {}
+
+    def at(ports, offset, name):
+        return moved(ports[name][1], *offset)
+
+    # preamplifier right of the array, its inputs level with the bars
+    bar = integ_ports["vint"][1][1], integ_ports["vint"][1][3]
+    pre_width, pre_height = size(pre)
+    pre_top = snap(bar[0] - 1.9)
+    pre_offset = place(top, pre, integ_right + space, pre_top - pre_height)
+    inp, inn = at(pre_ports, pre_offset, "inp"), at(pre_ports, pre_offset, "inn")
+
+    # vint on met3 and vg on met4 from the bars' right ends
+    box(top, "met3", integ_right, bar[0], inp[2], bar[1])
+    box(top, "met3", inp[0], inp[1], inp[2], bar[1])
+    box(top, "met4", integ_right, bar[0], inn[2], bar[1])
+    via_stack(top, inn[0], bar[0], inn[2], bar[1], "met3", "met4")
+    box(top, "met3", inn[0], inn[1], inn[2], bar[1])
+
+    # op-amp output up into the vint bar
+    vamp = integ_ports["vamp"][1]
+    box(top, "met3", vamp[0], vamp[1], vamp[2], bar[0] + 0.6)
+    return top
+
+
 BLOCKS = {"opamp": (opamp, OPAMP_DEVICES), "rstring": (rstring, RSTRING_DEVICES), "cint": (cint, CINT_DEVICES),
           "tgate": (tgate, TGATE_DEVICES), "preamp": (preamp, PREAMP_DEVICES)}
 

@@ -8,6 +8,7 @@ import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "coupling_integrator.spice"
+MACRO_CASE = ROOT / "tests" / "cases" / "coupling_dsadc.spice"
 sys.path.insert(0, str(ROOT / "benches"))
 import coupling  # noqa: E402
 
@@ -16,8 +17,8 @@ def figures(output):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
 
 
-def run(netlist):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "coupling.py"), str(netlist)],
+def run(netlist, *options):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "coupling.py"), str(netlist), *options],
                           capture_output=True, text=True, timeout=60)
 
 
@@ -60,6 +61,41 @@ class Coupling(unittest.TestCase):
 
     def test_missing_subcircuit_fails(self):
         self.check_fails(CASE.read_text().replace(".subckt integrator", ".subckt other"), "no integrator")
+
+    def test_macro_latch_clock_is_worst(self):
+        # the latch clock buffer's two capacitors add up past the pin clock and the reset driver
+        result = run(MACRO_CASE, "--cell", "dsadc")
+        print(result.stdout)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        found = figures(result.stdout)
+        self.assertAlmostEqual(found["coupling_xlat_clkb_ff"], 1.4, places=4)
+        self.assertAlmostEqual(found["coupling_clk_ff"], 0.4, places=4)
+        self.assertAlmostEqual(found["coupling_xint_xsw_rst_ctlb_ff"], 0.25, places=4)
+        self.assertAlmostEqual(found["coupling_xlat_xp_ff"], 0.0, places=6)
+        self.assertAlmostEqual(found["coupling_max_ff"], 1.4, places=4)
+
+    def test_macro_worst_in_either_order(self):
+        # a larger clock pin coupling takes the worst from the latch clock
+        text = MACRO_CASE.read_text().replace("C2 clk vg 0.4f", "C2 clk vg 1.7f")
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "dsadc.spice"
+            path.write_text(text)
+            found = figures(run(path, "--cell", "dsadc").stdout)
+        self.assertAlmostEqual(found["coupling_max_ff"], 1.7, places=4)
+
+    def test_macro_missing_latch_node_fails(self):
+        text = MACRO_CASE.read_text().replace("xlat_qb ", "xlat_other ")
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "dsadc.spice"
+            path.write_text(text)
+            result = run(path, "--cell", "dsadc")
+        print(f"renamed latch node: {result.stderr.strip()}")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("coupling_max_ff", result.stdout)
+
+    def test_integrator_netlist_is_not_a_macro(self):
+        result = run(CASE, "--cell", "dsadc")
+        self.assertNotEqual(result.returncode, 0)
 
     def test_missing_file_fails(self):
         result = run(ROOT / "tests" / "cases" / "no_such_netlist.spice")
