@@ -7,7 +7,7 @@ IVFLAGS  := -g2012 -Wall
 RTL_BUILD := build/rtl
 CTRL      := rtl/dsadc_ctrl.sv
 
-.PHONY: all rtl layout pictures plots model1024 conv64 crossings flow test test-rtl test-sequence test-cocotb test-logic logic test-scripts clean clean-rtl
+.PHONY: all rtl layout views pictures plots model1024 conv64 crossings flow test test-rtl test-sequence test-cocotb test-logic logic test-scripts clean clean-rtl
 
 all: rtl layout
 
@@ -21,6 +21,27 @@ $(RTL_BUILD)/dsadc_ctrl.vvp: rtl/dsadc_ctrl_cosim.sv $(CTRL)
 # Drawn core, with the devices from Magic's generators
 layout:
 	python3 layout/core.py
+
+# Views for placing the macro and the controller
+VIEWS        := build/views
+FLOW_RESULTS := build/flow/results/sky130hd/dsadc_ctrl/base
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MACRO_PINS   := 12
+
+views: layout $(FLOW_RESULTS)/6_final.gds
+	@mkdir -p $(VIEWS)
+	cp build/gds/dsadc.gds $(VIEWS)/dsadc.gds
+	cd $(VIEWS) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lef.tcl > magic_lef.log 2>&1
+	@pins=$$(grep -c '^ *PIN ' $(VIEWS)/dsadc.lef); [ "$$pins" -eq $(MACRO_PINS) ] || \
+	  { echo "dsadc.lef has $$pins pins, not $(MACRO_PINS)"; exit 1; }
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow generate_abstract > $(VIEWS)/abstract.log 2>&1
+	cp $(FLOW_RESULTS)/6_final.gds $(VIEWS)/dsadc_ctrl.gds
+	cp $(FLOW_RESULTS)/dsadc_ctrl.lef $(VIEWS)/dsadc_ctrl.lef
+	@ls -l $(VIEWS)/*.gds $(VIEWS)/*.lef
+
+# The flow's result, when no flow run has left one
+$(FLOW_RESULTS)/6_final.gds:
+	python3 benches/flow.py
 
 # Layout pictures for the documents, with KLayout's Python module
 PYTHON_EXE ?= python3
