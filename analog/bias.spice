@@ -15,7 +15,9 @@ xn2g vpb vnb vr vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=
 xn2h vpb vnb vr vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * degeneration, about 30 kOhm for 2.5 uA a branch at typical
-xr vr vssa vssa sky130_fd_pr__res_high_po w=1 l=86
+* The generator draws no 1 um res_high_po, so R is 0.69 um wide and 59 um long,
+* which keeps the 27.66 kOhm of the 1/86 resistor at tt.
+xr vr vssa vssa sky130_fd_pr__res_high_po w=0.69 l=59
 
 * pmos mirror, long channel for supply rejection
 xp3 vnb vpb vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -1,4 +1,8 @@
 bias start-up after a supply ramp
+* The loads come in as schematics for a configuration that lists the reference alone.
+* Where the integrator and the preamplifier are listed cells, signoff drops these lines.
+.include analog/integrator.spice
+.include analog/preamp.spice
 .param ramp_us=1
 
 * supply ramp from zero
