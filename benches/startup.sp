@@ -18,6 +18,10 @@ vmeas_preamp ib_preamp ib_preamp_load 0
 xint agnd agnd agnd vint vint vg 0 0 vdda 0 ib_opamp_load vdda 0 integrator
 xpre vint vg outp outn ib_preamp_load vdda 0 preamp
 
+* routing of the bias lines in the drawn macro, rounded up
+cw_ibo ib_opamp_load 0 5f
+cw_ibp ib_preamp_load 0 25f
+
 * integrator held in reset, so its op-amp follows AGND at mid supply
 ragnd agnd_src agnd 50
 vagnd agnd_src 0 0.9
