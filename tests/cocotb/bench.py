@@ -17,6 +17,7 @@ from model.converter import CLOCK_PERIOD, Converter
 PERIOD = 100_000
 CMP_DELAY = 5_000
 RESET_CLOCKS = 16
+RELEASE_CLOCKS = 2
 SIGNALS = ("phi_rst", "phi_in", "phi_ref", "cmp_en", "sel64", "busy", "eoc")
 IDLE = {"phi_rst": 1, "phi_in": 0, "phi_ref": 0, "cmp_en": 0, "busy": 0, "eoc": 0, "code": 0}
 
@@ -83,6 +84,7 @@ class Conversion:
     seen: dict = field(default_factory=lambda: {name: [] for name in SIGNALS})
     code: int | None = None
     failures: int = 0
+    from_release: bool = False
 
     @property
     def end(self):
@@ -280,8 +282,15 @@ class Bench:
         model_code = self.converter.code(self.vin, counts)
         if contract_code != model_code:
             self.fail(f"{self.label}: the contract gives code {contract_code} and the model {model_code}")
+
+        # A START already high when RST_N rose is timed from the release, whose synchronizer adds two clocks
         start_time = self.start.last_rise(now)
-        self.open = Conversion(self.label, counts, self.vin, self.edge, start_time, model_code, path.runup_counts, rundown)
+        release = self.rst_n.last_rise(now)
+        from_release = release is not None and (start_time is None or start_time < release)
+        if from_release:
+            start_time = release
+        self.open = Conversion(self.label, counts, self.vin, self.edge, start_time, model_code, path.runup_counts, rundown,
+                               from_release=from_release)
         if sample["sel64"] != (1 if counts == 64 else 0):
             self.fail(f"{self.label}: sel64={sample['sel64']} after START with MODE for {counts} counts")
         if sample["eoc"] != 0 or sample["code"] != 0:
@@ -300,8 +309,12 @@ class Bench:
                       f"({conversion.counts} counts, vin {conversion.vin:.7f} V)")
         clocks = (now - conversion.start_time) / PERIOD if conversion.start_time is not None else math.inf
         allowed = conversion.runup + conversion.rundown + 22
+        origin = "START"
+        if conversion.from_release:
+            allowed += RELEASE_CLOCKS
+            origin = "RST_N release"
         if clocks > allowed:
-            self.fail(f"{conversion.label}: START to EOC took {clocks:.1f} clocks, allowed {allowed}")
+            self.fail(f"{conversion.label}: {origin} to EOC took {clocks:.1f} clocks, allowed {allowed}")
         conversion.failures = self.failures - before
         self.conversions += 1
 

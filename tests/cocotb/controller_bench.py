@@ -142,6 +142,71 @@ async def start_held(dut):
     bench.close()
 
 
+@cocotb.test(timeout_time=4, timeout_unit="ms")
+async def start_through_reset(dut):
+    """START high while RST_N is released starts exactly one conversion, from idle, from reset and mid-conversion."""
+    rng = random.Random(SEED + 6)
+    bench, _ = await begin(dut, "start_through_reset")
+
+    async def released(label, counts):
+        record = await bench.next_record(counts)
+        if record is None or record.label != label:
+            bench.fail(f"{label}: no conversion after RST_N was released with START high")
+        else:
+            bench.log.info("    START high at the release started %s", label)
+        await bench.quiet(40)
+        if dut.busy.value != 0 or dut.eoc.value != 1:
+            bench.fail(f"{label}: BUSY={dut.busy.value} EOC={dut.eoc.value} 40 clocks later with START still high")
+
+    async def lower(counts, label):
+        await bench.after_edge(45_000)
+        bench.start.set(0)
+        await bench.quiet(5)
+        await bench.convert(rng.uniform(AGND, FULL_SCALE), counts, label)
+
+    for counts in (64, 1024):
+
+        # Idle with EOC high, START still high from the conversion it started
+        label = f"START held, {counts}"
+        bench.prepare(rng.uniform(AGND, FULL_SCALE), counts, label)
+        await bench.after_edge(20_000)
+        bench.start.set(1)
+        await bench.next_record(counts)
+        await bench.quiet(5)
+        label = f"reset in idle, {counts}"
+        bench.prepare(rng.uniform(AGND, FULL_SCALE), counts, label)
+        await bench.after_edge(30_000)
+        await bench.reset(3)
+        await released(label, counts)
+        await lower(counts, f"after reset in idle, {counts}")
+
+        # START raised while RST_N is low
+        label = f"raised in reset, {counts}"
+        bench.prepare(rng.uniform(AGND, FULL_SCALE), counts, label)
+        await bench.after_edge(30_000)
+        bench.rst_n.set(0)
+        await bench.after_edge(20_000)
+        bench.start.set(1)
+        await bench.release(2)
+        await released(label, counts)
+        await lower(counts, f"after raised in reset, {counts}")
+
+        # RST_N in run-up of a conversion started by the same START
+        label = f"START held, reset in run-up, {counts}"
+        bench.prepare(AGND + 0.3, counts, label)
+        await bench.after_edge(20_000)
+        bench.start.set(1)
+        for _ in range(RESET_CLOCKS + 10):
+            await RisingEdge(dut.clk)
+        await Timer(30_000, "step")
+        label = f"reset in run-up, {counts}"
+        bench.prepare(rng.uniform(AGND, FULL_SCALE), counts, label)
+        await bench.reset(3)
+        await released(label, counts)
+        await lower(counts, f"after reset in run-up, {counts}")
+    bench.close()
+
+
 @cocotb.test(timeout_time=5, timeout_unit="ms")
 async def start_while_busy(dut):
     """START pulses while BUSY is high are ignored, up to the edge at which the code is stored."""
