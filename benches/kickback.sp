@@ -15,8 +15,9 @@ kickback: charge that the clocked latch leaves on the integrating capacitor each
 .param skip=10
 .param window=200
 
-* The kick is about 1e-4 of the run-down slope, so the tolerance sits ten times below the default.
-* reltol 1e-3, 1e-4 and 1e-5 gave the same kick within 3 nV a clock at tt.
+* The kick is a few 1e-4 of the run-down slope, so the tolerance sits ten times below the default.
+* At tt the kick moved by 3 nV a clock between reltol 1e-3 and 1e-5, and a run with the latch
+* clocked in both runs and a 0.7 ns step in the second read 11 nV a clock (0.03 count).
 .param tolerance=1e-4
 .param max_step=1n
 .csparam period={period}
