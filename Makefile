@@ -47,7 +47,8 @@ $(FLOW_RESULTS)/6_final.gds:
 PYTHON_EXE ?= python3
 
 pictures: layout
-	$(PYTHON_EXE) scripts/layout_png.py build/gds/integrator.gds doc/integrator.png build/gds/preamp.gds doc/preamp.png
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/integrator.gds doc/integrator.png build/gds/preamp.gds doc/preamp.png \
+	  build/gds/dsadc.gds doc/dsadc.png
 
 # Datasheet plots from the model bench of a whole sign-off run and one waveform run
 MODEL_RUN ?= build/signoff/dsadc/spec/model

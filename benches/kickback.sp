@@ -1,6 +1,5 @@
 kickback: charge that the clocked latch leaves on the integrating capacitor each run-down clock
-.include analog/comparator.spice
-.include analog/dsadc.spice
+.include analog/dsadc_routed.spice
 
 * The run-up is 64 clocks in 64-count mode at AGND + 0.5 V, which leaves the capacitor at the
 * full-scale level of a 1024-count conversion in a sixteenth of the time. sel64 opens in the gap,
