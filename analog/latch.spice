@@ -12,11 +12,18 @@ xb2p clkb clkg vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=1
 xb2n clkb clkg vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * tail switch, narrow to keep the integration near 1 ns
-xm0 tail clkb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* It is drawn as two 1/0.15 halves mirrored about the layout's centre line; the total W and L are
+* those of the single 2/0.15 device.
+xm0a tail clkb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm0b tail clkb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair, pfet because the preamp output sits at 0.65 to 1.2 V, with 16 um2 each for sigma(Vos) near 2.7 mV
-xm1 xp inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xm2 xn inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* Each side is two 16/0.5 units of two 8 um fingers, drain between two sources, laid out dummy A B B A dummy
+* so that both sides share one centroid. The total W, L and finger count are those of the 32/0.5 nf=4 device.
+xm1a xp inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xm1b xp inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xm2a xn inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xm2b xn inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * integration capacitors
 * They stretch the integration to about 1 ns, which holds the latch noise under 200 uV.
