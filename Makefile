@@ -66,14 +66,15 @@ CROSSING_CORNERS := ff_low_supply_hot,ss_high_supply_cold,tt_passives_low,tt_pas
 STRING_CORNERS   := ss_cold_string_long,ff_hot_string_short
 CROSSING_CORES   ?= 4
 
-crossings: rtl
+crossings: rtl layout
 	@mkdir -p build/crossings
 	sed 's/l=50.72/l={50.72*string_scale}/' analog/rstring.spice > build/crossings/rstring.spice
 	@grep -q string_scale build/crossings/rstring.spice || { echo "the string's segment length was not found"; exit 1; }
 	sed -E 's#^\.include (tgate|cint|opamp)\.spice#.include ../../analog/\1.spice#' analog/integrator.spice > build/crossings/integrator.spice
 	@test $$(grep -c '^\.include \.\./\.\./analog/' build/crossings/integrator.spice) -eq 3 || { echo "the integrator's includes were not found"; exit 1; }
 	signoff sim crossings/crossings.toml startup loop comparator noise conv64 --corner $(CROSSING_CORNERS) -j $(CROSSING_CORES) --out build/crossings/blocks
-	signoff sim crossings/crossings.toml conv64 loop --corner $(STRING_CORNERS) -j $(CROSSING_CORES) --out build/crossings/string
+	signoff sim crossings/string.toml conv64 loop --corner $(STRING_CORNERS) -j $(CROSSING_CORES) --out build/crossings/string
+	signoff sim crossings/macro.toml conv64 --corner $(CROSSING_CORNERS) -j $(CROSSING_CORES) --out build/crossings/macro
 
 # Controller through the stock OpenROAD flow, timed at the slow and fast corners
 flow:
