@@ -7,9 +7,9 @@ IVFLAGS  := -g2012 -Wall
 RTL_BUILD := build/rtl
 CTRL      := rtl/dsadc_ctrl.sv
 
-.PHONY: all rtl layout views pictures plots model1024 conv64 crossings flow test test-rtl test-sequence test-cocotb test-logic logic test-scripts clean clean-rtl
+.PHONY: all rtl layout lef views pictures plots model1024 conv64 crossings flow test test-rtl test-sequence test-cocotb test-logic logic test-scripts clean clean-rtl
 
-all: rtl layout
+all: rtl layout lef
 
 # Controller image for d_cosim
 rtl: $(RTL_BUILD)/dsadc_ctrl.vvp
@@ -28,12 +28,15 @@ FLOW_RESULTS := build/flow/results/sky130hd/dsadc_ctrl/base
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MACRO_PINS   := 12
 
-views: layout $(FLOW_RESULTS)/6_final.gds
+# The macro's LEF abstract, written by Magic from its pin labels
+lef: layout
 	@mkdir -p $(VIEWS)
 	cp build/gds/dsadc.gds $(VIEWS)/dsadc.gds
 	cd $(VIEWS) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lef.tcl > magic_lef.log 2>&1
 	@pins=$$(grep -c '^ *PIN ' $(VIEWS)/dsadc.lef); [ "$$pins" -eq $(MACRO_PINS) ] || \
 	  { echo "dsadc.lef has $$pins pins, not $(MACRO_PINS)"; exit 1; }
+
+views: lef $(FLOW_RESULTS)/6_final.gds
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow generate_abstract > $(VIEWS)/abstract.log 2>&1
 	cp $(FLOW_RESULTS)/6_final.gds $(VIEWS)/dsadc_ctrl.gds
 	cp $(FLOW_RESULTS)/dsadc_ctrl.lef $(VIEWS)/dsadc_ctrl.lef

@@ -240,6 +240,79 @@ Integrator layout (drc, lvs, vg_coupling)
    94.0 deg at tt (``signoff sim signoff/dsadc.toml loop --corner tt``),
    so it was left as extracted.
 
+Reference layout (drc, lvs, startup)
+------------------------------------
+
+1. The reference passed DRC in KLayout and Magic and LVS on its first run
+   (``signoff run signoff/bias.toml``, 3435 um2). The generator draws no
+   1 um res_high_po, so R became 0.69 um wide and 59 um long, 27.66 kOhm
+   at tt against 27.66 kOhm for the 1/86 resistor (scratch operating
+   point). Extracted, it settles in 3.21, 5.89 and 2.19 us after a 1 us
+   ramp at tt, ss_cold and ff_hot, and within the ramp after 100 us.
+
+2. Once the reference was drawn, the start-up fault, which patched only
+   the schematic, stopped being caught: the sign-off run simulates the
+   extraction, and the faulted copy passed startup. Fix: the patch also
+   ties the kick's gate to the ring in the layout script, and the fault
+   redraws with ``make layout``. In a scratch configuration holding only
+   that fault the faulted copy settled in 39.99 us at tt (one attempt).
+
+Latch layout (drc, lvs, latch_decision)
+---------------------------------------
+
+The latch's own row, latch_decision (signoff/latch.toml), is the time from
+the clock edge to cmp for a 1 mV input whose source has the preamplifier's
+output impedance: 17.2 kOhm and 4.1 pF a side, taken from the extracted
+preamplifier at tt (scratch AC run, f3dB 2.26 MHz).
+
+1. DRC failed twice: licon.2 in the tap rings (cut arrays off the 5 nm
+   grid again) and met1.2 (gate wires begun below their pads, and a
+   ring jumper's via 0.07 um from a strap). Later reworking brought a
+   via.2 and a met3.2 error, each fixed once.
+
+2. LVS failed twice: the bottom-plate via stack of an integration
+   capacitor landed on a pfet ring's met2 jumper and shorted vdda to
+   vssa, and a tail switch drawn as one nf = 2 device shorted clkb and
+   tail to vdda, because the generator contacts the gates of an nf = 2,
+   L = 0.15 device at alternate ends. Fix: the stack moved clear, and the
+   tail switch is two mirrored 1/0.15 halves.
+
+3. Extracted, the latch decided wrong at -1 mV: its offset was about
+   -3 mV at tt against about 0 on the schematic, from lopsided coupling
+   (clkb to yp 1.21 fF against clkb to yn 0.63 fF, xp to tail 4.48 fF
+   against xn to tail 3.78 fF). Four attempts: the clkb spine on the
+   centre line and the tail switch symmetric, xp, tail and xn reordered,
+   the regeneration nfets' nets on one level, and the tail-switch gates
+   fed from the clkb spine. A scratch sweep then put the offset within
+   +-0.5 mV at the three corners, the schematic's resolution.
+
+4. The decision time at ss_cold went 10.53, 9.97, 9.86, 10.10, 10.06 and
+   10.08 ns over six layouts against the 10 ns row (tt 5.44 ns, ff_hot
+   3.49 ns, schematic 7.98 ns at ss_cold). About 1.6 ns of the rise is
+   slower regeneration from about 10 fF of wiring on each y node.
+
+Macro layout (drc, lvs, macro_conversion, macro_coupling)
+---------------------------------------------------------
+
+1. The assembled macro passed DRC in KLayout and Magic, LVS and both of
+   its rows on its first run (``signoff run signoff/macro.toml`` on a
+   scratch copy holding the first latch and reference layouts), with
+   124530 um2, a conversion error of 0.28 counts and 0.57 fF as the
+   largest coupling to vg (the reset switch's inverted control).
+
+2. Routing capacitance between the leaves, from that run's extraction of
+   the macro less the leaves' own extractions (scratch script): vg 9.1,
+   vint 2.3, outp 3.1, outn 3.6, ib_opamp 2.6, ib_preamp 22.2,
+   phi_rst 32.9 (it also runs to the latch), phi_in, phi_ref and sel64
+   9.4 to 9.5, agnd 15.4, vrefn 5.0, vin 2.9, clk and cmp_en 2.1 and
+   cmp 1.7 fF. The routed copy of the macro that the leaf benches
+   simulate (analog/dsadc_routed.spice) carries at least these loads, so
+   ib_preamp went from 20 to 25 fF and phi_rst from 20 to 35 fF, and vg
+   and vint gained 10 fF each. The start-up bench carries the bias lines'
+   routing. The loop bench holds no routing between the integrator and
+   the preamplifier: 9 fF on vg beside the 2.5 pF there (0.4 %) cannot move
+   its 33 deg of phase margin by a tenth.
+
 1024-count transfer (conv1024 bench, not a row)
 -----------------------------------------------
 
