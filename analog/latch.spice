@@ -17,18 +17,24 @@ xb2n clkb clkg vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 xm0a tail clkb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm0b tail clkb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair, pfet because the preamp output sits at 0.65 to 1.2 V, with 16 um2 each for sigma(Vos) near 2.7 mV
-* Each side is two 16/0.5 units of two 8 um fingers, drain between two sources, laid out dummy A B B A dummy
-* so that both sides share one centroid. The total W, L and finger count are those of the 32/0.5 nf=4 device.
-xm1a xp inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xm1b xp inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xm2a xn inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xm2b xn inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* input pair, pfet because the preamp output sits at 0.65 to 1.2 V, small to limit the kickback onto vg
+* Each clock swings the tail from about 0.5 to 1.8 V and kicks the pair's gate charge into the preamp
+* outputs. While the run-down holds the preamp's vg-side input in deep triode, vg takes that kick through
+* its channel and it stays on the integrating capacitor, so each side has only 2 um2 of gate. Scaled by
+* area, sigma(Vos) is near 7.6 mV, or 0.15 mV at the preamp input.
+* Each side is two 2/0.5 units of two 1 um fingers, drain between two sources, laid out dummy A B B A dummy
+* so that both sides share one centroid. The total W, L and finger count are those of a 4/0.5 nf=4 device.
+xm1a xp inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xm1b xp inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xm2a xn inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xm2b xn inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * integration capacitors
-* They stretch the integration to about 1 ns, which holds the latch noise under 200 uV.
-xcp xp vssa sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xcn xn vssa sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* They stretch the integration to under 1 ns at tt, which holds the latch noise near 400 uV, or 8 uV at
+* the preamp input. The small pair's lower current would have taken the former 8x8 capacitors past the
+* 10 ns decision time at ss_cold.
+xcp xp vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcn xn vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * regeneration, minimum length for speed
 xm3 yp yn xp vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -37,8 +37,8 @@ vddr vddr 0 {vdd}
 vpcm pcm 0 {vcm}
 vpin pin pcm 0 ac 1
 xrt rtail 0 vddr vddr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr1 rdp pin rtail vddr sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xr2 rdn pcm rtail vddr sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xr1 rdp pin rtail vddr sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xr2 rdn pcm rtail vddr sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 vdp rdp 0 0.2
 vdn rdn 0 0.2
 hp hp 0 vdp 1

@@ -136,6 +136,11 @@ def size(cell):
 def generate(devices, folder):
     """Draw each device with Magic's generator and read it back, keyed by its unique name."""
     folder.mkdir(parents=True, exist_ok=True)
+
+    # Remove the last build's cells first, because Magic's load reads a saved cell back and the
+    # generator then draws over it, which merges an old device into a resized one.
+    for name in devices:
+        (folder / f"{name}.mag").unlink(missing_ok=True)
     script = []
     for name, (generator, params) in devices.items():
         script.append(f"set p [sky130::sky130_fd_pr__{generator}_defaults]")
@@ -1161,9 +1166,9 @@ LATCH_DEVICES = {
     "latch_p3": ("pfet_01v8", {"w": 3, "l": 0.15, "guard": 0, "topc": 0, "botc": 1}),
     "latch_p4": ("pfet_01v8", {"w": 4, "l": 0.15, "guard": 0, "topc": 0, "botc": 1}),
     "latch_p6": ("pfet_01v8", {"w": 6, "l": 0.15, "guard": 0, "topc": 0, "botc": 1}),
-    # the input pair as 16/0.5 units of two 8 um fingers, sources outside and the drain between
-    "latch_pair": ("pfet_01v8_lvt", {"w": 8, "l": 0.5, "nf": 2, "guard": 0, "topc": 1, "botc": 0}),
-    "latch_cap": ("cap_mim_m3_1", {"w": 8, "l": 8}),
+    # the input pair as 2/0.5 units of two 1 um fingers, sources outside and the drain between
+    "latch_pair": ("pfet_01v8_lvt", {"w": 1, "l": 0.5, "nf": 2, "guard": 0, "topc": 1, "botc": 0}),
+    "latch_cap": ("cap_mim_m3_1", {"w": 4, "l": 4}),
 }
 
 
@@ -1335,7 +1340,9 @@ def latch(devices):
               # the StrongARM's spines close in over its rows, to keep the x and y wires short
               "xp": -3.6, "yp": -2.6, "xn": 3.6, "yn": 2.6, "inp": unit[1], "inn": unit[4]}
     # tracks drawn longer than their terminals need, so that the pair's drains and inputs see equal wire
-    stretch = {("ch45", "high", "xn"): unit[1], ("ch5", "low", "inn"): unit[1]}
+    # The xn track in ch23 runs on past its spine as a trim. Its level in ch45 leaves xn about 0.2 fF
+    # lighter than xp, and with the small pair each fF on one x node offsets the latch by 2 to 5 mV.
+    stretch = {("ch45", "high", "xn"): unit[1], ("ch5", "low", "inn"): unit[1], ("ch23", "high", "xn"): 5.6}
 
     # place the rows and the channels between them, bottom up
     y = 1.0
