@@ -30,6 +30,11 @@ xdut vin vrefn agnd clk phi_in phi_ref phi_rst sel64 cmp_en cmp vdda 0 dsadc
 xctrl clk rst_n start mode cmp phi_rst phi_in phi_ref sel64 cmp_en
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 busy eoc vddd dsadc_ctrl
 
+* A 1 TOhm shunt on every node keeps the time step from collapsing at a clock edge in run-up,
+* which stopped one mismatch sample with the drawn latch. It leaks about 1 pA from vg, 4 uV on cint
+* over a conversion.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 save v(vddd) v(eoc) v(phi_in) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(xdut.vint) v(xdut.vg)

@@ -291,6 +291,65 @@ preamplifier at tt (scratch AC run, f3dB 2.26 MHz).
    3.49 ns, schematic 7.98 ns at ss_cold). About 1.6 ns of the rise is
    slower regeneration from about 10 fF of wiring on each y node.
 
+5. The latch's input pair was then made eight times smaller (kickback,
+   below). With the pair alone changed the decision time at ss_cold rose
+   to 16.01 ns, because each x node's 128 fF integration capacitor charged
+   slowly from the small pair. The capacitors went from 8 x 8 to 4 x 4 um,
+   which gave 7.33 ns, but the extracted latch then decided high at -1 mV
+   at ff_hot: xn carried 0.22 fF less wiring than xp, and each fF of
+   difference on an x node now moves the offset by 2.3 to 5.3 mV. A
+   longer xn track trims it (two attempts), so the probed offset is +0.06,
+   +0.11 and -0.11 mV at tt, ss_cold and ff_hot. ``signoff run
+   signoff/latch.toml`` then passed: 4.44, 7.55 and 3.03 ns, 2445 um2.
+
+6. The smaller capacitors raise the latch's input noise from 139 to
+   356 uV at tt (latch_noise bench, extracted) and 519 uV at ff_hot
+   (schematic), over the 250 uV that the latch was given. Over the
+   preamplifier's gain it adds about 7 uV at the input, and the noise
+   estimate went from 26.5 to 28.2 uV at tt and 28.4 uV at ss_cold
+   (schematic runs), inside the 40 uV row and the 33 uV stretch goal.
+
+Kickback onto the virtual ground (kickback bench, not a row)
+------------------------------------------------------------
+
+During run-down vg and vint both step by about +6 mV at each rising clock
+edge and -8 mV at each falling one, and settle within 50 ns. The kickback
+bench runs the same 1024-count run-down from full scale twice, with the
+latch clocked and with cmp_en held low, and prints the difference of the
+capacitor voltage's change per clock (``kick_uv_per_clock``) and its sum
+over a full-scale run-down of 1024 clocks (``kickback_counts``). Its
+resolution is about +-0.03 count at tt (the same latch state twice). A
+negative figure makes the code read high, by that many counts at full
+scale. The target is 0.1 count.
+
+1. With the first latch (input pair 32/0.5 a side, schematic latch,
+   extracted integrator and preamplifier) the bench gave -0.348, -0.105
+   and -0.925 counts at tt, ss_cold and ff_hot. The kick appears only
+   while the capacitor ramps: with the capacitor held, the clocked and
+   idle drifts agree within 0.002 uV a clock. At each edge the latch's
+   tail swings between about 0.5 and 1.8 V, and the input pair's gate
+   charge kicks the preamplifier's outputs. During the saturated part of
+   the run-down the preamplifier's vg-side input device sits in deep
+   triode (outp 0.142 V, its tail 0.141 V), so vg sees those kicks
+   through several pF of channel. Scratch runs at tt with the pair four
+   times smaller gave -0.077 count, and -0.17 at ff_hot.
+
+2. With the pair eight times smaller (w = 4, l = 0.5 a side, schematic)
+   the bench gave -0.040 at tt and -0.113 at ff_hot; the comparator
+   resolved in 68.4 ns at ss_cold.
+
+3. Drawn, with 2 um2 a side and the 4 x 4 um integration capacitors
+   (latch entries 5 and 6), the bench gave -0.048, -0.0057 and -0.123
+   counts at tt, ss_cold and ff_hot (``signoff sim signoff/dsadc.toml
+   kickback``, every leaf extracted). ff_hot stays 0.023 count past the
+   target, inside the bench's resolution of it. The kick left is a gain
+   error of 1.2e-4 in 1024-count mode, and by scaling (not simulated) about
+   0.008 count in 64-count mode. The full macro extraction gives the same:
+   -0.049 at tt and -0.122 at ff_hot (``signoff sim signoff/macro.toml
+   kickback``). The next step at its cause would keep the preamplifier's input
+   pair out of triode while it is saturated (a clamp across its outputs,
+   or a cascode), which changes the drawn preamplifier and was not made.
+
 Macro layout (drc, lvs, macro_conversion, macro_coupling)
 ---------------------------------------------------------
 

@@ -6,6 +6,11 @@ concrete failing case, and each fix is in the circuits, logic or benches
 named in the last column. Severity is either serious (a row would fail or
 pass falsely) or moderate (a margin or a measurement was wrong).
 
+Rows 1 to 13 are the first review. Rows marked R are repairs found later on
+the built design. Rows 19 and 20 come from the review of the plan for the
+whole drawn macro and the auto-zero mode; its rows 14 to 18 belong to the
+auto-zero mode, which is not built yet.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 10 26 20
@@ -160,3 +165,53 @@ pass falsely) or moderate (a margin or a measurement was wrong).
      - moderate
      - Power is judged at typical; the ff_hot figure is given beside it.
      - README results
+   * - 19
+     - Once the parents are drawn and lose their estimated wire loads, the
+       locked rows run with no routing between the leaves, and a 64-count
+       conversion (7.8 mV a count) cannot see 10 fF from a clock route to
+       vg, which is 18 fC, 0.45 mV in 1024-count mode.
+     - moderate
+     - The drawn macro's schematic holds no loads, for LVS, and the leaf
+       benches simulate a routed copy whose loads are at least the macro's
+       extracted routing. The macro gets its own configuration with the
+       conversion row and a coupling row on every clock, control and
+       latch net.
+     - signoff/macro.toml (DRC, LVS, macro_conversion at three corners,
+       macro_coupling); analog/dsadc_routed.spice; design log, macro
+       layout
+   * - 20
+     - With no hold clock in the auto-zero cycle the trim plates move as
+       the reset switch opens, and a trim control coupling 2 fF to vg is
+       90 % of the 4 fC trim step.
+     - moderate
+     - A hold clock in the cycle, and at most 0.2 fF from each trim
+       control to vg.
+     - the macro's coupling row, which takes the trim nets when the
+       auto-zero mode is built (not built yet)
+   * - R6
+     - Each latch clock leaves charge on cint through the preamplifier's
+       input pair, which sits in triode while saturated: -0.93 count at
+       full scale in 1024-count mode at ff_hot, -0.35 at tt.
+     - moderate
+     - The latch's input pair made eight times smaller, with smaller
+       integration capacitors to keep its decision time. -0.12 count at
+       ff_hot remains, inside the bench's resolution of the 0.1 count
+       target.
+     - kickback bench on the leaves and on the full macro; latch_decision
+       row of signoff/latch.toml; noise row
+   * - R7
+     - The crossings were recorded on the schematic before anything was
+       drawn.
+     - moderate
+     - make crossings runs on the extracted leaves, on the full macro
+       extraction and, for the scaled string, on the schematic
+       integrator with the other leaves extracted.
+     - make crossings; design log, crossings on the drawn macro
+   * - R8
+     - START held high through RST_N was stated in the datasheet from the
+       RTL but never run.
+     - moderate
+     - A cocotb case for START left high from idle, raised during RST_N,
+       and RST_N pulsed in run-up.
+     - tests/cocotb/controller_bench.py, start_through_reset (logic_bench
+       row)
