@@ -168,31 +168,73 @@ matplotlib:
 
     make plots MODEL_RUN=build/signoff/dsadc/spec/model
 
-Draw the core (build/gds/integrator.gds and build/gds/preamp.gds), and make
-the layout pictures in doc/ with KLayout's Python:
+Draw every leaf, the integrator and the analog macro (build/gds/dsadc.gds,
+with the leaves beside it), write the macro's LEF abstract in build/views, and
+make the layout pictures in doc/ with KLayout's Python:
 
     make layout
+    make lef
     make pictures PYTHON_EXE=/path/to/python-with-klayout
+
+Build the views that you place in an SoC, in build/views: the macro's GDS and
+its LEF abstract from Magic, and the controller's GDS and LEF from the
+OpenROAD flow (which runs first if build/flow holds no result):
+
+    make views
+
+Run the crossings of the supply, temperature and passive ranges outside CI
+(about 30 minutes on 4 cores):
+
+    make crossings
 
 `.ci/run` installs gdstk if it is missing, builds everything, runs `make
 test`, prints signoff/pending, then runs `signoff run` whole on every
-configuration in signoff/.
+configuration in signoff/, as a release (`--release`) when nothing is
+pending, and last builds the views.
+
+## Placing the macro
+
+The analog macro dsadc is 365.62 µm wide and 334.80 µm tall. Its pins are
+labelled on metal at the boundary, as below, measured from the lower-left
+corner; build/views/dsadc.lef has the same rectangles.
+
+| Pin | Edge | Metal | Position (µm) |
+|---|---|---|---|
+| vdda | left | met2 | y 4.0 to 7.0, a rail along the lower edge |
+| vssa | left | met1 | y 8.0 to 11.0, a rail along the lower edge |
+| agnd | left | met2 | y 204.09 to 205.09 |
+| vin | left | met2 | y 206.8 to 208.0 |
+| vrefn | left | met3 | y 206.8 to 208.0 |
+| phi_in | bottom | met3 | x 14.43 to 15.62 |
+| phi_ref | bottom | met3 | x 26.65 to 27.84 |
+| sel64 | bottom | met3 | x 67.35 to 68.55 |
+| phi_rst | bottom | met3 | x 79.57 to 80.77 |
+| cmp_en | bottom | met3 | x 297.70 to 298.10 |
+| clk | bottom | met3 | x 299.20 to 299.60 |
+| cmp | bottom | met3 | x 315.70 to 316.10 |
+
+The controller dsadc_ctrl comes from the flow as an 80 µm square block
+(build/views/dsadc_ctrl.gds and .lef), whose pins the flow places. Put it
+below the macro's lower edge, where every control pin and cmp leave, and join
+phi_in, phi_ref, sel64, phi_rst, cmp_en, clk and cmp to it. The macro's
+abstract blocks li to met4 over its whole area; route nothing over it,
+because vg and the capacitor array lie under its upper half. Feed VIN, AGND
+and VREFN from the left, with the 1 nF and low source impedance given in the
+datasheet at the pins.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| analog/ | one SPICE subcircuit a cell: bias, opamp, rstring, cint, tgate, preamp, latch; integrator (drawn as one cell), comparator, dsadc |
-| layout/core.py | the gdstk script that draws and routes the integrator and the preamplifier |
+| analog/ | one SPICE subcircuit a cell: bias, opamp, rstring, cint, tgate, preamp, latch; integrator (drawn as one cell), comparator, dsadc (the drawn macro, for LVS) and dsadc_routed (the same with its routing loads, for the leaf benches) |
+| layout/core.py | the gdstk script that draws every leaf and routes the integrator and the macro |
+| layout/lef.tcl | the Magic script that writes the macro's LEF abstract |
 | rtl/ | the controller, its co-simulation wrapper and its ngspice subcircuit |
-| benches/ | ngspice benches conv64, conv1024, loop, offset, comparator, startup, latch_noise, waveform |
-| model/ | the converter model (converter.py) and its bench (bench.py), which takes the model's parameters from block simulations at each corner |
-| scripts/noise.py | the noise estimate, run as the noise bench |
-| scripts/datasheet_plots.py | the datasheet's curves, from a model bench run and a waveform run |
-| scripts/coupling.py | control-to-vg capacitance from the extracted integrator |
-| crossings/ | the scratch configuration of `make crossings` |
-| signoff/ | the sign-off configurations (dsadc, integrator, preamp), the specification's limits and the pending list |
-| tests/ | Icarus tests and the cocotb bench of the controller, unit tests of the model, noise and coupling scripts, planted faults |
+| benches/ | every bench that a configuration runs: the ngspice decks conv64, conv1024, loop, offset, comparator, startup, latch, latch_noise, kickback and waveform, and the command benches noise.py, model.py, coupling.py and flow.py |
+| model/ | the converter model (converter.py), which the model bench builds from block simulations at each corner |
+| scripts/ | the tools that draw the docs: datasheet_plots.py and layout_png.py |
+| crossings/ | the scratch configurations of `make crossings` |
+| signoff/ | the sign-off configurations (dsadc, integrator, preamp, latch, bias, macro), the specification's limits and the pending list |
+| tests/ | Icarus tests and the cocotb bench of the controller, unit tests of the model, noise and coupling benches, planted faults |
 | flow/ | the controller's flow configuration, constraints and corner timing script |
-| scripts/flow.py | the flow bench, which runs the flow and reads its routed result |
 | doc/ | the datasheet, the design review table, the design log and the plots |
