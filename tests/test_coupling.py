@@ -22,6 +22,14 @@ def run(netlist, *options):
                           capture_output=True, text=True, timeout=60)
 
 
+def run_text(text, *options):
+    """Run the bench on a netlist written from text."""
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "netlist.spice"
+        path.write_text(text)
+        return run(path, *options)
+
+
 class Coupling(unittest.TestCase):
     def test_parallel_capacitors_add(self):
         # both orders of the ends and both ways of writing femtofarads
@@ -45,10 +53,7 @@ class Coupling(unittest.TestCase):
             self.assertIn(control, nets)
 
     def check_fails(self, text, reason):
-        with tempfile.TemporaryDirectory() as folder:
-            path = pathlib.Path(folder) / "integrator.spice"
-            path.write_text(text)
-            result = run(path)
+        result = run_text(text)
         print(f"{reason}: {result.stderr.strip()}")
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("coupling_max_ff", result.stdout)
@@ -77,18 +82,12 @@ class Coupling(unittest.TestCase):
     def test_macro_worst_in_either_order(self):
         # a larger clock pin coupling takes the worst from the latch clock
         text = MACRO_CASE.read_text().replace("C2 clk vg 0.4f", "C2 clk vg 1.7f")
-        with tempfile.TemporaryDirectory() as folder:
-            path = pathlib.Path(folder) / "dsadc.spice"
-            path.write_text(text)
-            found = figures(run(path, "--cell", "dsadc").stdout)
+        found = figures(run_text(text, "--cell", "dsadc").stdout)
         self.assertAlmostEqual(found["coupling_max_ff"], 1.7, places=4)
 
     def test_macro_missing_latch_node_fails(self):
         text = MACRO_CASE.read_text().replace("xlat_qb ", "xlat_other ")
-        with tempfile.TemporaryDirectory() as folder:
-            path = pathlib.Path(folder) / "dsadc.spice"
-            path.write_text(text)
-            result = run(path, "--cell", "dsadc")
+        result = run_text(text, "--cell", "dsadc")
         print(f"renamed latch node: {result.stderr.strip()}")
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("coupling_max_ff", result.stdout)
