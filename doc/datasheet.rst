@@ -212,6 +212,40 @@ The four input-referred noise terms of the estimate at each corner.
 Layout
 ------
 
+The analog macro is 365.62 µm wide and 334.80 µm tall. The capacitor array
+fills its upper left, with the string, the switches and the op-amp under it
+and the current reference below the op-amp. The preamplifier sits right of
+the array's lower edge, where vg and vint leave the array side by side, and
+the latch sits under the preamplifier, far from vg.
+
+.. image:: dsadc.png
+
+Pins are labelled on metal at the boundary, measured from the lower-left
+corner:
+
+======= ====== ===== ==============================================
+Pin     Edge   Metal Position (µm)
+======= ====== ===== ==============================================
+vdda    left   met2  y 4.0 to 7.0, a rail along the lower edge
+vssa    left   met1  y 8.0 to 11.0, a rail along the lower edge
+agnd    left   met2  y 204.09 to 205.09
+vin     left   met2  y 206.8 to 208.0
+vrefn   left   met3  y 206.8 to 208.0
+phi_in  bottom met3  x 14.43 to 15.62
+phi_ref bottom met3  x 26.65 to 27.84
+sel64   bottom met3  x 67.35 to 68.55
+phi_rst bottom met3  x 79.57 to 80.77
+cmp_en  bottom met3  x 297.70 to 298.10
+clk     bottom met3  x 299.20 to 299.60
+cmp     bottom met3  x 315.70 to 316.10
+======= ====== ===== ==============================================
+
+``make views`` writes the macro's GDS and LEF abstract and the controller's
+GDS and LEF (an 80 µm square block from the OpenROAD flow) into build/views.
+Place the controller below the macro's lower edge, where every control pin
+and cmp leave, and route nothing over the macro, because its abstract blocks
+li to met4 over the whole area and vg lies under its upper half.
+
 .. image:: integrator.png
 
 .. image:: preamp.png

@@ -164,6 +164,39 @@ vint 0.653 and 0.322 V, power 0.360 and 0.826 mW, loop gain 75.45 and
 76.70 dB, phase margin 97.55 and 88.43 deg. Every figure above is inside its
 locked row; the highest vint of these runs was not kept in this record.
 
+Crossings on the drawn macro (make crossings)
+---------------------------------------------
+
+``make crossings`` ran again once every leaf was drawn (folder
+``build/crossings``, at the commit that shrank the latch's input pair, about
+28 minutes with three runs at a time beside other work). The block benches
+ran on the extracted leaves with the routed copy of the macro
+(``blocks``), conv64 also on the full macro extraction (``macro``), and the
+scaled string on the schematic integrator with the other leaves extracted
+(``string``). Worst value at each crossing:
+
+======================  ========  ========  =======  ======  ==========  =====  ==========
+crossing                conv64    conv64    lowest   start-  comparator  noise  loop gain,
+                        leaves    macro     vint V   up us   ns          uV     pm deg
+======================  ========  ========  =======  ======  ==========  =====  ==========
+ff, 1.62 V, 85 C        0.28      0.28      0.545    3.65    49.3        32.1   75.5, 92.5
+ss, 1.98 V, -40 C       0.28      0.28      0.547    2.87    60.1        24.0   76.3, 94.1
+tt, passives low        0.28      0.28      0.435    3.09    43.8        24.5   76.6, 87.3
+tt, passives high       0.72      0.72      0.621    3.33    65.9        31.9   76.7, 97.7
+ss, 1.62 V, 85 C        0.28      0.28      0.546    4.03    50.3        32.0   76.1, 93.2
+ff, 1.98 V, -40 C       0.28      0.28      0.544    2.59    58.8        24.1   75.8, 92.0
+======================  ========  ========  =======  ======  ==========  =====  ==========
+
+The highest vint was 0.918 V, and power 0.488 to 0.653 mW. With passives
+high at tt the +10 mV conversion read 2 where 1.28 is ideal (0.72 count,
+where the schematic record read 1), on the leaves and the macro alike.
+Noise rose by up to 2.4 uV against the schematic record, from the latch's
+smaller integration capacitors (latch entry 6). With the string lengthened
+by 1.18 at ss_cold and shortened to 0.870 at ff_hot the conversion error was
+0.28 counts, the lowest vint 0.657 and 0.332 V, the highest 0.911 and
+0.924 V, power 0.357 and 0.826 mW, and the loop 75.4 dB and 100 deg, 76.7 dB
+and 91.5 deg. Every figure is inside its row.
+
 Comparator bench at the crossings (comparator)
 ----------------------------------------------
 
