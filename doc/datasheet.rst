@@ -71,13 +71,13 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run of ``.ci/run`` on a clean clone
-(2026-12-25, the run named in the README). The integrator and the comparator
-preamplifier run from their drawn layout, extracted with capacitance only; the
-current reference and the latch are schematics with estimated wire loads.
-"Extracted" marks a figure from that mixed netlist, "model" one from the
-Python model built at the corner from those same netlists, and "RTL" or
-"flow" one from the controller in Icarus or after the OpenROAD flow. Where a
-bench prints several values at a corner, the worst is given. tt is 1.8 V and
+(2026-12-25, the run named in the README). Every analog block is drawn and
+extracted with capacitance only. "Leaves" marks a figure from the extracted
+blocks joined by the macro's routing as wire loads, "macro" one from the full
+extraction of the drawn macro, routing included, "model" one from the Python
+model built at the corner from the leaf netlists, and "RTL" or "flow" one
+from the controller in Icarus or after the OpenROAD flow. Where a bench
+prints several values at a corner, the worst is given. tt is 1.8 V and
 27 °C; ss_cold is the slow corner at 1.62 V and −40 °C with high resistance
 and capacitance; ff_hot is the fast corner at 1.98 V and 85 °C with low
 resistance and capacitance.
@@ -85,19 +85,21 @@ resistance and capacitance.
 ============================================== =========== ========= ========= ========= =========
 Characteristic                                 Limit       tt        ss_cold   ff_hot    From
 ============================================== =========== ========= ========= ========= =========
-Code error, 64 counts, at +10, +250, +490 mV   ≤ 1.5       0.28      0.28      0.28      extracted
-Integrator output, lowest                      ≥ 0.25 V    0.540     0.621     0.421     extracted
-Integrator output, highest                     ≤ 0.95 V    0.915     0.912     0.919     extracted
-Analog power, 64-count conversion              ≤ 0.8 mW    0.557     0.356     0.832     extracted
-Op-amp DC gain with its loads                  ≥ 60 dB     76.6      75.4      76.7      extracted
-Integrator loop phase margin                   ≥ 55°       92.9      97.2      88.5      extracted
-Offset, \|mean\| + 3σ, 30 samples              ≤ 4 mV      2.42                          extracted
-Input-referred noise, 1024 counts              ≤ 40 µV     26.6      26.8      25.6      extracted
-Comparator, 0.5 mV overdrive resolved          ≤ 100 ns    54.1      62.8      42.7      extracted
-Reference start-up, 1 µs and 100 µs ramps      ≤ 10 µs     3.17, 0   5.83, 0   2.13, 0   extracted
-INL, 1024 counts, end-point                    ≤ 1 LSB     0.18      0.22      0.16      model
-DNL, 1024 counts                               ≤ 0.5 LSB   0.14      0.16      0.08      model
-Model against transistors, 64 counts           ≤ 1 count   0         1         0         model
+Code error, 64 counts, at +10, +250, +490 mV   ≤ 1.5       0.28      0.28      0.28      leaves
+The same on the drawn macro                    ≤ 1.5       0.28      0.28      0.28      macro
+Integrator output, lowest                      ≥ 0.25 V    0.546     0.623     0.431     leaves
+Integrator output, highest                     ≤ 0.95 V    0.915     0.912     0.919     leaves
+Analog power, 64-count conversion              ≤ 0.8 mW    0.556     0.357     0.827     leaves
+Op-amp DC gain with its loads                  ≥ 60 dB     76.6      75.4      76.7      leaves
+Integrator loop phase margin                   ≥ 55°       92.9      97.3      88.4      leaves
+Offset, \|mean\| + 3σ, 30 samples              ≤ 4 mV      2.51                          leaves
+Input-referred noise, 1024 counts              ≤ 40 µV     28.1      28.2      27.0      leaves
+Comparator, 0.5 mV overdrive resolved          ≤ 100 ns    54.8      62.9      43.3      leaves
+Reference start-up, 1 µs and 100 µs ramps      ≤ 10 µs     3.21, 0   5.89, 0   2.19, 0   leaves
+Coupling to vg, any clock or control net       ≤ 2 fF      0.57                          macro
+INL, 1024 counts, end-point                    ≤ 1 LSB     0.17      0.22      0.15      model
+DNL, 1024 counts                               ≤ 0.5 LSB   0.13      0.16      0.08      model
+Model against transistors, 64 counts           ≤ 1 count   0         0         0         model
 Controller against the model                   0           0                             RTL
 Unknown outputs after reset                    0           0                             RTL
 Routing, DRC and antenna violations            0           0                             flow
@@ -105,23 +107,22 @@ Setup slack, slow corner, 5 % derate           ≥ 0 ns      77.9               
 Hold slack, fast corner, 5 % derate            ≥ 0 ns      0.118                         flow
 ============================================== =========== ========= ========= ========= =========
 
-Power is specified at typical only. The offset samples had a mean of 0.03 mV
-and a sigma of 0.80 mV. The noise figure is an estimate from .noise, because
-ngspice devices are silent in transient: it sums the string's 4kTR (added by
-hand, because the kit's res_xhigh_po body is silent in .noise), the
+Power is specified at typical only. The offset samples had a mean of
+−0.02 mV and a sigma of 0.83 mV. The noise figure is an estimate from .noise,
+because ngspice devices are silent in transient: it sums the string's 4kTR
+(added by hand, because the kit's res_xhigh_po body is silent in .noise), the
 integrator's noise under the conversion's sinc weighting, reset kT/C and the
 comparator's noise referred through the preamplifier's gain. The stretch goal
-of 33 µV at typical is met (26.6 µV). The op-amp rows are judged from the
-drawn integrator, which holds the op-amp, so they are reported by the project's
-loop_gain and loop_pm rows at the specification's limits (see Still open).
+of 33 µV at typical is met (28.1 µV).
 
 The model's INL is the end-point INL from its 1023 code edges; its best-fit
-INL is 0.12, 0.15 and 0.18 LSB at tt, ss_cold and ff_hot. Run with
+INL is 0.11, 0.14 and 0.17 LSB at tt, ss_cold and ff_hot. Run with
 ``make model1024``, the model bench also compares two 1024-count conversions
 with the transistors at reltol 1e-4: at +100 and +250 mV the model gave 205
-and 513 and the transistors (extracted integrator and preamplifier) 205 and
-513 (run ``make model1024`` at commit "Move the 1024-count comparison",
-folder ``build/model1024``).
+and 513 and the transistors (extracted integrator and preamplifier, with the
+latch and reference then schematics) 205 and 513 (run ``make model1024`` at
+commit "Move the 1024-count comparison", folder ``build/model1024``). It has
+not been run again since the latch and the reference were drawn.
 
 Timing
 ------
@@ -253,16 +254,15 @@ li to met4 over the whole area and vg lies under its upper half.
 Still open
 ----------
 
-The specification's op-amp rows (opamp_gain, opamp_pm) stand open in the
-pending list. The sign-off command judges them only on a cell named opamp,
-and the op-amp is drawn inside the integrator cell, so it reports that the
-loop bench holds no such cell. The project's loop_gain and loop_pm rows take
-the same figures from the same bench with the same limits, and both are met
-at every corner (table above).
+Each latch clock during run-down leaves a little charge on the integrating
+capacitor, through the preamplifier's input pair while it is saturated. The
+kickback bench puts it at −0.05 count at tt, −0.01 at ss_cold and −0.12 at
+ff_hot over a full-scale 1024-count conversion (extracted leaves, and the
+same on the full macro extraction), so 1024-count codes read high by up to
+0.12 count at full scale, a gain error of 1.2e-4. That is within the
+bench's resolution of its 0.1 count target but not below it.
 
 The 1024-count comparison of the model with the transistors runs outside CI,
 because each whole-converter run at the tolerance it needs takes about ten
 minutes. The controller's flow uses one nominal RC extraction at both timing
 corners, and its constraints set no driving cell or load on the macro pins.
-The current reference and the latch are simulated from their schematics; only
-the integrator and the preamplifier are drawn.

@@ -79,6 +79,23 @@ Offset (offset)
    The 30 printed offsets of that run gave a mean of 0.01 mV and a sigma
    of 0.87 mV, so the absolute mean plus 3 sigma was 2.6 mV (schematic, mismatch).
 
+2. With the latch and the reference drawn, sample 23 of a whole sign-off
+   run stopped with "Timestep too small" at 15.55 us, one nanosecond after
+   a clock edge in run-up, on the controller's output bridge. Rerun by
+   hand with the sign-off command's compatibility mode it stopped there
+   three times out of three; with ``method=gear`` it ran but read
+   -10 mV, and with a 1 TOhm shunt on every node (``rshunt``) it ran
+   clean. Fix: the offset bench sets ``rshunt=1e12``, which leaks about
+   1 pA from vg. ``signoff sim signoff/dsadc.toml offset --corner tt``
+   then ran all 30 samples: 2.51 mV, mean -0.02 mV, sigma 0.83 mV.
+
+3. On the extracted latch and reference a sample takes up to 483 s in CI
+   (against 136 to 333 s with both as schematics), so the dsadc rows took
+   1554 s and the whole CI run on a clean clone 45 min 25 s, over the
+   40 minutes it aims at. Its faults took 717 s, most of it the model
+   bench rerun at three corners under the swapped-comparator fault. No
+   change was made to either; both are recorded here.
+
 Comparator (comparator, noise)
 ------------------------------
 

@@ -56,80 +56,101 @@ in 1024-count mode and at 127 in 64-count mode.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone at commit
-"Move the 1024-count comparison with the transistors to its own bench outside
-CI" (2026-12-25, 24 min 46 s in all: the dsadc rows 1095 s, its four faults
-357 s). The integrator (op-amp, string, capacitor array and switches) and the
-comparator preamplifier are simulated from their drawn layout, extracted with
-capacitance only; the current reference and the latch are still schematics
-with estimated wire loads. So a figure marked *extracted* ran on the extracted
-integrator and preamplifier with the other cells as schematics, *model* comes
-from the Python model built at the corner from those netlists, and *RTL* or
-*flow* from the controller in Icarus or after the OpenROAD flow. Where a bench
-prints several values at a corner, the worst is given. doc/datasheet.rst has
-the same table for users.
+"Describe the macro's placement, views and the project's layout in the
+README; add the macro's picture" (2026-12-25, 45 min 25 s in all: the dsadc
+configuration 2272 s, of which its rows took 1554 s and its three faults
+717 s; macro 281 s; integrator 33 s; latch 24 s; bias 14 s; preamp 10 s).
+Every configuration ended in SIGNOFF PASS as a release, with nothing
+pending. All four leaves of the analog macro (integrator, preamplifier, latch
+and current reference) are drawn and extracted with capacitance only. A
+figure marked *leaves* ran on the extracted leaves joined by the routed copy
+of the macro (analog/dsadc_routed.spice), whose wire loads are at least the
+drawn macro's routing; *macro* ran on the full extraction of the drawn macro,
+routing included (signoff/macro.toml); *model* comes from the Python model
+built at the corner from the leaf netlists, and *RTL* or *flow* from the
+controller in Icarus or after the OpenROAD flow. Where a bench prints several
+values at a corner, the worst is given. doc/datasheet.rst has the same table
+for users.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| conversion_tt, code error at +10, +250, +490 mV (64 counts) | ≤ 1.5 counts | 0.28 | | | extracted |
-| conversion, same at every corner | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 | extracted |
-| swing_low, lowest vint | ≥ 0.25 V | 0.540 | 0.621 | 0.421 | extracted |
-| swing_high, highest vint | ≤ 0.95 V | 0.915 | 0.912 | 0.919 | extracted |
-| power, analog supply (judged at tt) | ≤ 0.8 mW | 0.557 | 0.356 | 0.832 | extracted |
-| loop_gain, op-amp DC gain with its loads | ≥ 60 dB | 76.6 | 75.4 | 76.7 | extracted |
-| loop_pm, reset and both run-up modes | ≥ 55° | 92.9 | 97.2 | 88.5 | extracted |
-| offset, \|mean\| + 3σ of 30 mismatch samples | ≤ 4 mV | 2.42 | | | extracted |
-| noise, input-referred estimate (1024 counts) | ≤ 40 µV rms | 26.6 | 26.8 | 25.6 | extracted |
-| noise_stretch | ≤ 33 µV rms | 26.6 | | | extracted |
-| comparator, 0.5 mV overdrive resolved | ≤ 100 ns | 54.1 | 62.8 | 42.7 | extracted |
-| startup after 1 µs and 100 µs supply ramps | ≤ 10 µs | 3.17, 0 | 5.83, 0 | 2.13, 0 | extracted |
-| inl, end-point (best-fit printed beside it) | ≤ 1 LSB | 0.18 | 0.22 | 0.16 | model |
-| dnl | ≤ 0.5 LSB | 0.14 | 0.16 | 0.08 | model |
-| model_agreement, 64 counts | ≤ 1 count | 0 | 1 | 0 | model |
+| conversion_tt, code error at +10, +250, +490 mV (64 counts) | ≤ 1.5 counts | 0.28 | | | leaves |
+| conversion, same at every corner | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 | leaves |
+| macro_conversion, the same on the macro | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 | macro |
+| swing_low, lowest vint | ≥ 0.25 V | 0.546 | 0.623 | 0.431 | leaves |
+| swing_high, highest vint | ≤ 0.95 V | 0.915 | 0.912 | 0.919 | leaves |
+| power, analog supply (judged at tt) | ≤ 0.8 mW | 0.556 | 0.357 | 0.827 | leaves |
+| opamp_gain, op-amp DC gain with its loads | ≥ 60 dB | 76.6 | 75.4 | 76.7 | leaves |
+| opamp_pm, reset and both run-up modes | ≥ 55° | 92.9 | 97.3 | 88.4 | leaves |
+| offset, \|mean\| + 3σ of 30 mismatch samples | ≤ 4 mV | 2.51 | | | leaves |
+| noise, input-referred estimate (1024 counts) | ≤ 40 µV rms | 28.1 | 28.2 | 27.0 | leaves |
+| noise_stretch | ≤ 33 µV rms | 28.1 | | | leaves |
+| comparator, 0.5 mV overdrive resolved | ≤ 100 ns | 54.8 | 62.9 | 43.3 | leaves |
+| startup after 1 µs and 100 µs supply ramps | ≤ 10 µs | 3.21, 0 | 5.89, 0 | 2.19, 0 | leaves |
+| inl, end-point (best-fit printed beside it) | ≤ 1 LSB | 0.17 | 0.22 | 0.15 | model |
+| dnl | ≤ 0.5 LSB | 0.13 | 0.16 | 0.08 | model |
+| model_agreement, 64 counts | ≤ 1 count | 0 | 0 | 0 | model |
 | logic_bench, controller against the model | 0 | 0 | | | RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL |
 | flow_route, violations | 0 | 0 | | | flow |
 | flow_setup, slow corner, 5 % derate | ≥ 0 ns | 77.9 | | | flow |
 | flow_hold, fast corner, 5 % derate | ≥ 0 ns | 0.118 | | | flow |
-| vg_coupling, control to vg capacitance | ≤ 2 fF | 0.59 | | | extracted |
+| vg_coupling, integrator controls to vg | ≤ 2 fF | 0.59 | | | integrator extracted |
+| macro_coupling, every clock, control and latch net to vg | ≤ 2 fF | 0.57 | | | macro |
 
-Power is a row at typical only; at ff_hot a conversion draws 0.832 mW,
-above the typical row's 0.8 mW. The locked rows opamp_gain and opamp_pm
-cannot be judged by the sign-off command while the op-amp is drawn inside the
-integrator cell (it reports that bench loop holds no opamp cell); loop_gain and
-loop_pm take the same figures from the same bench with the same limits, and
-the two locked rows stand in signoff/pending with that reason. The 30 offset
-samples had a mean of 0.03 mV and a sigma of 0.80 mV. The noise estimate comes
-from .noise, because ngspice devices are silent in transient, and it adds the
-string's 4kTR term by hand, because the kit's res_xhigh_po body is silent in
-.noise. At ss_cold the model reads 2 where the transistors read 1 at +10 mV,
-a conversion that sits within 0.001 clock of a code edge in the model. The
-four planted faults (start-up kick undriven, vint via left out, 64-count limit
-one high, comparator inputs swapped) are each caught by their row.
+Power is a row at typical only; at ff_hot a conversion draws 0.827 mW,
+above the typical row's 0.8 mW. On the full macro the lowest vint was
+0.546, 0.623 and 0.431 V, the highest 0.914, 0.912 and 0.919 V and power
+0.556, 0.357 and 0.827 mW at tt, ss_cold and ff_hot, as on the leaves. The
+largest coupling to vg on the macro is the reset switch's inverted control;
+the latch's nets couple less. The 30 offset samples had a mean of −0.02 mV
+and a sigma of 0.83 mV. The noise estimate comes from .noise, because ngspice
+devices are silent in transient, and it adds the string's 4kTR term by hand,
+because the kit's res_xhigh_po body is silent in .noise. The five planted
+faults (start-up kick undriven, vint via left out, 64-count limit one high,
+comparator inputs swapped, the preamplifier's bias line left open at the top
+level) are each caught by their row or by LVS.
 
-In the same CI run the drawn cells pass DRC in KLayout and Magic and LVS in
-their own configurations, signoff/integrator.toml (63644 µm², extracted loop
-phase margin 89.1° at worst, ff_hot) and signoff/preamp.toml (12681 µm²,
-extracted gain with the latch as its load 41.9 at worst, at ss with 1.62 V
-and 85 °C).
+In the same CI run every drawn cell passes DRC in KLayout and Magic and LVS in
+its own configuration, with its row at the three corners:
 
-![integrator layout](doc/integrator.png)
-![preamplifier layout](doc/preamp.png)
+| Configuration | Area | Row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| integrator | 63644 µm² | loop_pm, extracted | 93.4° | 97.8° | 88.9° |
+| preamp | 12681 µm² | preamp_gain with the latch as load | 49.7 | 43.4 | 51.0 |
+| latch | 2445 µm² | latch_decision, 1 mV from the preamplifier's output impedance | 4.44 ns | 7.55 ns | 3.03 ns |
+| bias | 3435 µm² | startup, 1 µs ramp (100 µs: 0) | 3.21 µs | 5.87 µs | 2.19 µs |
+| macro | 122408 µm² | macro_conversion, macro_coupling | 0.28, 0.57 fF | 0.28 | 0.28 |
+
+The preamplifier's gain is 41.9 at ss with 1.62 V and 85 °C, a fourth corner
+of its configuration. The macro's LEF abstract passes the sign-off command's
+LEF check.
+
+The latch's clock leaves a little charge on the integrating capacitor each
+run-down clock. The kickback bench (no row) gives −0.05, −0.01 and
+−0.12 count at full scale in 1024-count mode at tt, ss_cold and ff_hot, on
+the leaves and on the full macro alike (``signoff sim`` runs, design log).
+That is reduced from −0.35 and −0.93 count by a smaller latch input pair, and
+stays just past its 0.1 count target at ff_hot, inside the bench's
+resolution.
+
+![analog macro layout](doc/dsadc.png)
 
 ### Crossings
 
 `make crossings` runs each block's shortest bench at the crossings of the
 supply, temperature and passive ranges (ff at 1.62 V and 85 °C, ss at
 1.98 V and −40 °C, tt with passives low and high, ss at 1.62 V and 85 °C, ff
-at 1.98 V and −40 °C) and conv64 and loop with the string lengthened by 1.18
-at ss_cold and shortened to 0.870 at ff_hot, since ngspice drops the
-res_xhigh_po temperature coefficient. Its recorded run was on the schematic
-before the core was drawn. Every figure was inside its row: conversion error
-0.28 counts, lowest vint 0.322 V (ff_hot with the short string), loop gain at
-least 75.45 dB and phase margin at least 87.4°, start-up at most 3.97 µs,
-comparator at most 59.6 ns and noise at most 30.0 µV. The preamplifier's gain
-fell to 39.95 at ss, 1.62 V and 85 °C and was mended (41.9 extracted); that
-crossing is now a corner of signoff/preamp.toml. doc/design_log.rst has every
-figure.
+at 1.98 V and −40 °C), conv64 there on the full macro extraction too, and
+conv64 and loop with the string lengthened by 1.18 at ss_cold and shortened
+to 0.870 at ff_hot, since ngspice drops the res_xhigh_po temperature
+coefficient. Its recorded run (build/crossings, every leaf drawn and
+extracted, the scaled string on the schematic integrator) kept every figure
+inside its row: conversion error at most 0.72 counts (tt with passives high,
+on the leaves and on the macro), lowest vint 0.332 V (ff_hot with the short
+string), highest 0.924 V, loop gain at least 75.4 dB and phase margin at
+least 87.3°, start-up at most 4.03 µs, comparator at most 65.9 ns and noise
+at most 32.1 µV. doc/design_log.rst has every figure.
 
 ## Using it
 
