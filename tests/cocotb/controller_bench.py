@@ -120,6 +120,13 @@ async def start_phases(dut):
     bench.close()
 
 
+async def hold_start(bench, vin, counts, label):
+    """Raise START for a conversion of vin and leave it high."""
+    bench.prepare(vin, counts, label)
+    await bench.after_edge(20_000)
+    bench.start.set(1)
+
+
 @cocotb.test(timeout_time=2, timeout_unit="ms")
 async def start_held(dut):
     """START held high through a whole conversion and beyond starts exactly one conversion."""
@@ -127,9 +134,7 @@ async def start_held(dut):
     bench, _ = await begin(dut, "start_held")
     for counts in (64, 1024):
         label = f"START held, {counts}"
-        bench.prepare(rng.uniform(AGND, FULL_SCALE), counts, label)
-        await bench.after_edge(20_000)
-        bench.start.set(1)
+        await hold_start(bench, rng.uniform(AGND, FULL_SCALE), counts, label)
         await bench.next_record(counts)
         await bench.quiet(60)
         if dut.eoc.value != 1:
@@ -168,9 +173,7 @@ async def start_through_reset(dut):
 
         # Idle with EOC high, START still high from the conversion it started
         label = f"START held, {counts}"
-        bench.prepare(rng.uniform(AGND, FULL_SCALE), counts, label)
-        await bench.after_edge(20_000)
-        bench.start.set(1)
+        await hold_start(bench, rng.uniform(AGND, FULL_SCALE), counts, label)
         await bench.next_record(counts)
         await bench.quiet(5)
         label = f"reset in idle, {counts}"
@@ -193,9 +196,7 @@ async def start_through_reset(dut):
 
         # RST_N in run-up of a conversion started by the same START
         label = f"START held, reset in run-up, {counts}"
-        bench.prepare(AGND + 0.3, counts, label)
-        await bench.after_edge(20_000)
-        bench.start.set(1)
+        await hold_start(bench, AGND + 0.3, counts, label)
         for _ in range(RESET_CLOCKS + 10):
             await RisingEdge(dut.clk)
         await Timer(30_000, "step")
