@@ -1367,7 +1367,6 @@ def latch(devices):
     plan = dict((name, (low, high)) for name, low, high in channels)
     order = ["ch0", "digital_n", "ch12", "digital_p", "ch23", "core_n", "ch34", "core_p", "ch45", "pair", "ch5"]
     row_by_name = {row[0]: row for row in rows}
-    channel_names = [name for name in order if name.startswith("ch")]
     for index, name in enumerate(order):
         if name.startswith("ch"):
             y = lay_channel(name, *plan[name], y)
@@ -1748,7 +1747,7 @@ def macro(blocks):
     # latch under the preamplifier, centred between its outputs
     outp, outn = at(pre_ports, pre_offset, "outp"), at(pre_ports, pre_offset, "outn")
     pre_bottom = snap(pre_top - pre_height)
-    lat_width, lat_height = size(lat)
+    lat_height = size(lat)[1]
     (lat_left, lat_low), _ = lat.bounding_box()
     inputs_middle = (sum(lat_ports["inp"][1][::2]) + sum(lat_ports["inn"][1][::2])) / 4
     lat_x = snap((outp[0] + outp[2] + outn[0] + outn[2]) / 4 - inputs_middle)
@@ -1763,12 +1762,11 @@ def macro(blocks):
 
     # reference under the op-amp, its op-amp output under the op-amp's bias input
     amp_ib = integ_ports["ib"][1]
-    ref_width, ref_height = size(ref)
+    ref_height = size(ref)[1]
     (ref_left, ref_low), _ = ref.bounding_box()
     ref_ib = ref_ports["ib_opamp"][1]
     ref_x = snap((amp_ib[0] + amp_ib[2]) / 2 - (ref_ib[0] + ref_ib[2]) / 2)
     ref_offset = place(top, ref, ref_x + ref_left, integ_bottom - 5.0 - ref_height)
-    ref_top = snap(integ_bottom - 5.0)
 
     # ib_opamp straight up on met3 across the integrator's supply buses
     source = at(ref_ports, ref_offset, "ib_opamp")
