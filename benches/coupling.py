@@ -8,7 +8,7 @@ import re
 import sys
 
 SWITCHES = {"xsw_in": "phi_in", "xsw_ref": "phi_ref", "xsw_tap": "sel64", "xsw_rst": "phi_rst"}
-# macro nets beside the switches: the clock, enable and reset of the latch and every node inside it
+# macro nets beside the switches: the latch's clock, enable and output, and every node inside it
 MACRO_CONTROLS = {"clk": "clock", "cmp_en": "latch enable", "cmp": "latch output"}
 LATCH_NODES = ["clkn", "mid", "clkg", "clkb", "tail", "xp", "xn", "yp", "yn", "ap", "an", "bp",
                "s1", "s2", "set", "q1", "qi", "q2", "qb"]
