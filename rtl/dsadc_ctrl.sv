@@ -15,10 +15,14 @@ module dsadc_ctrl (
     output logic       cmp_en,
     output logic [9:0] code,
     output logic       busy,
-    output logic       eoc
+    output logic       eoc,
+    input  logic       az,
+    output logic       phi_az,
+    output logic [5:0] trim_plate,
+    output logic [6:0] trim
 );
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         IDLE,
         RESET,
         HOLD,
@@ -26,7 +30,12 @@ module dsadc_ctrl (
         GAP,
         RUNDOWN_FIRST,
         RUNDOWN,
-        DONE
+        DONE,
+        AUTOZERO_RESET,
+        AUTOZERO_HOLD,
+        AUTOZERO_INTEGRATE,
+        AUTOZERO_QUIET,
+        AUTOZERO_EVALUATE
     } state_t;
 
     localparam logic [10:0] RESET_LAST      = 11'd15;
@@ -34,6 +43,9 @@ module dsadc_ctrl (
     localparam logic [10:0] RUNUP_LAST_1024 = 11'd1023;
     localparam logic [10:0] LIMIT_64        = 11'd127;
     localparam logic [10:0] LIMIT_1024      = 11'd1023;
+    localparam logic [10:0] AUTOZERO_LAST   = 11'd63;
+    localparam logic [10:0] QUIET_LAST      = 11'd3;
+    localparam logic [2:0]  SEARCH_LAST     = 3'd6;
 
     logic        reset_meta, reset_sync;
     logic        start_meta, start_sync, start_last;
@@ -41,6 +53,12 @@ module dsadc_ctrl (
     state_t      state, state_next;
     logic [10:0] count, count_next;
     logic [10:0] runup_last, limit;
+    logic        calibrated, calibrated_next, calibrate;
+    logic        sign, sign_next;
+    logic [5:0]  magnitude, magnitude_next;
+    logic [2:0]  step, step_next;
+    logic        moved_next;
+    logic        mode_held;
 
     // Release reset synchronously
     always_ff @(posedge clk or negedge rst_n)
@@ -58,6 +76,9 @@ module dsadc_ctrl (
     assign runup_last = sel64 ? RUNUP_LAST_64 : RUNUP_LAST_1024;
     assign limit      = sel64 ? LIMIT_64 : LIMIT_1024;
 
+    // Calibrate at the first AZ conversion after reset or after an AZ = 0 conversion
+    assign calibrate = az & ~calibrated;
+
     // Sequence the phases
     always_comb begin
         state_next = state;
@@ -65,7 +86,10 @@ module dsadc_ctrl (
         case (state)
             IDLE:
                 if (start_rise) begin
-                    state_next = RESET;
+                    if (calibrate)
+                        state_next = AUTOZERO_RESET;
+                    else
+                        state_next = RESET;
                     count_next = '0;
                 end
             RESET:
@@ -102,43 +126,134 @@ module dsadc_ctrl (
                 end
             DONE:
                 state_next = IDLE;
+            AUTOZERO_RESET:
+                if (count == RESET_LAST) begin
+                    state_next = AUTOZERO_HOLD;
+                    count_next = '0;
+                end else begin
+                    count_next = count + 11'd1;
+                end
+            AUTOZERO_HOLD:
+                state_next = AUTOZERO_INTEGRATE;
+            AUTOZERO_INTEGRATE:
+                if (count == AUTOZERO_LAST) begin
+                    state_next = AUTOZERO_QUIET;
+                    count_next = '0;
+                end else begin
+                    count_next = count + 11'd1;
+                end
+            AUTOZERO_QUIET:
+                if (count == QUIET_LAST) begin
+                    state_next = AUTOZERO_EVALUATE;
+                    count_next = '0;
+                end else begin
+                    count_next = count + 11'd1;
+                end
+            // The latch evaluates as cmp_en rises in the high half of the clock,
+            // so its decision is read at the very next edge.
+            AUTOZERO_EVALUATE:
+                if (step == SEARCH_LAST)
+                    state_next = RESET;
+                else
+                    state_next = AUTOZERO_RESET;
+            default:
+                state_next = IDLE;
         endcase
     end
+
+    // Search the trim word, sign first
+    // The search keeps a magnitude bit while the decision still matches the
+    // first one, which was taken with word 0 and stored inverted as the sign.
+    always_comb begin
+        sign_next       = sign;
+        magnitude_next  = magnitude;
+        step_next       = step;
+        calibrated_next = calibrated;
+        if (state == IDLE && start_rise && !(az && calibrated)) begin
+            sign_next       = 1'b0;
+            magnitude_next  = '0;
+            step_next       = '0;
+            calibrated_next = 1'b0;
+        end else if (state == AUTOZERO_EVALUATE) begin
+            if (step == '0)
+                sign_next = ~cmp;
+            else if (cmp == sign)
+                magnitude_next = magnitude & ~(6'b100000 >> (step - 3'd1));
+            magnitude_next = magnitude_next | (6'b100000 >> step);
+            step_next      = step + 3'd1;
+            if (step == SEARCH_LAST)
+                calibrated_next = 1'b1;
+        end
+    end
+
+    // Move the trim plates with the input phases
+    assign moved_next = state_next == AUTOZERO_INTEGRATE || state_next == AUTOZERO_QUIET ||
+                        state_next == AUTOZERO_EVALUATE || state_next == RUNUP ||
+                        state_next == GAP || state_next == RUNDOWN_FIRST || state_next == RUNDOWN;
 
     // Register state and switch controls
     always_ff @(posedge clk or negedge reset_sync)
         if (!reset_sync) begin
-            state   <= IDLE;
-            count   <= '0;
-            phi_rst <= 1'b1;
-            phi_in  <= 1'b0;
-            phi_ref <= 1'b0;
-            cmp_en  <= 1'b0;
+            state      <= IDLE;
+            count      <= '0;
+            phi_rst    <= 1'b1;
+            phi_in     <= 1'b0;
+            phi_ref    <= 1'b0;
+            cmp_en     <= 1'b0;
+            phi_az     <= 1'b0;
+            trim_plate <= '0;
         end else begin
-            state   <= state_next;
-            count   <= count_next;
-            phi_rst <= state_next == IDLE || state_next == RESET || state_next == DONE;
-            phi_in  <= state_next == RUNUP;
-            phi_ref <= state_next == RUNDOWN_FIRST || state_next == RUNDOWN;
-            cmp_en  <= state_next == RUNDOWN_FIRST || state_next == RUNDOWN;
+            state      <= state_next;
+            count      <= count_next;
+            phi_rst    <= state_next == IDLE || state_next == RESET || state_next == DONE ||
+                          state_next == AUTOZERO_RESET;
+            phi_in     <= state_next == RUNUP;
+            phi_ref    <= state_next == RUNDOWN_FIRST || state_next == RUNDOWN;
+            cmp_en     <= state_next == RUNDOWN_FIRST || state_next == RUNDOWN ||
+                          state_next == AUTOZERO_EVALUATE;
+            phi_az     <= state_next == AUTOZERO_INTEGRATE;
+            trim_plate <= magnitude_next & {6{sign_next ? moved_next : ~moved_next}};
+        end
+
+    // Register the trim word and the search
+    always_ff @(posedge clk or negedge reset_sync)
+        if (!reset_sync) begin
+            calibrated <= 1'b0;
+            sign       <= 1'b0;
+            magnitude  <= '0;
+            step       <= '0;
+        end else begin
+            calibrated <= calibrated_next;
+            sign       <= sign_next;
+            magnitude  <= magnitude_next;
+            step       <= step_next;
         end
 
     // Register mode and results
+    // sel64 stays high through the auto-zero cycles and takes the held mode
+    // inside the conversion's own reset, so it only moves while phi_rst is on.
     always_ff @(posedge clk or negedge reset_sync)
         if (!reset_sync) begin
-            sel64 <= 1'b0;
-            code  <= '0;
-            busy  <= 1'b0;
-            eoc   <= 1'b0;
+            sel64     <= 1'b0;
+            mode_held <= 1'b0;
+            code      <= '0;
+            trim      <= '0;
+            busy      <= 1'b0;
+            eoc       <= 1'b0;
         end else if (state == IDLE && start_rise) begin
-            sel64 <= mode;
-            code  <= '0;
-            busy  <= 1'b1;
-            eoc   <= 1'b0;
+            sel64     <= calibrate ? 1'b1 : mode;
+            mode_held <= mode;
+            code      <= '0;
+            trim      <= '0;
+            busy      <= 1'b1;
+            eoc       <= 1'b0;
+        end else if (state == RESET) begin
+            sel64     <= mode_held;
         end else if (state == DONE) begin
-            code  <= count > 11'd1023 ? 10'd1023 : count[9:0];
-            busy  <= 1'b0;
-            eoc   <= 1'b1;
+            code      <= count > 11'd1023 ? 10'd1023 : count[9:0];
+            trim      <= {sign, magnitude};
+            busy      <= 1'b0;
+            eoc       <= 1'b1;
         end
 
 endmodule

@@ -126,6 +126,7 @@ class Bench:
         self.rst_n = Pin(self, dut.rst_n, 0)
         self.start = Pin(self, dut.start, 0)
         self.mode = Pin(self, dut.mode, 1)
+        self.az = Pin(self, dut.az, 0)
         dut.cmp.value = 0
 
     # Start the clock and the monitors, then reset

@@ -11,8 +11,11 @@ module reset_test;
     logic       start;
     logic       mode;
     logic       cmp;
-    logic       phi_rst, phi_in, phi_ref, sel64, cmp_en, busy, eoc;
+    logic       az;
+    logic       phi_rst, phi_in, phi_ref, sel64, cmp_en, busy, eoc, phi_az;
     logic [9:0] code;
+    logic [5:0] trim_plate;
+    logic [6:0] trim;
     int         failures = 0;
 
     dsadc_ctrl dut (.*);
@@ -21,17 +24,18 @@ module reset_test;
 
     // Compare every output bit with its idle value
     task automatic check_idle(input string label);
-        logic [16:0] seen, want;
+        logic [30:0] seen, want;
         int          unknown;
 
-        seen = {phi_rst, phi_in, phi_ref, cmp_en, code, busy, eoc};
-        want = {1'b1, 1'b0, 1'b0, 1'b0, 10'd0, 1'b0, 1'b0};
+        seen = {phi_rst, phi_in, phi_ref, cmp_en, code, busy, eoc, phi_az, trim_plate, trim};
+        want = {1'b1, 1'b0, 1'b0, 1'b0, 10'd0, 1'b0, 1'b0, 1'b0, 6'd0, 7'd0};
         unknown = $countbits(seen, 1'bx, 1'bz) + $countbits(sel64, 1'bx, 1'bz);
         $display("%t  %s", $time, label);
         $display("unknown_outputs = %0d", unknown);
         if (unknown != 0 || seen !== want || !(sel64 === 1'b0 || sel64 === 1'b1)) begin
             $display("  phi_rst=%b phi_in=%b phi_ref=%b cmp_en=%b sel64=%b code=%b busy=%b eoc=%b",
                      phi_rst, phi_in, phi_ref, cmp_en, sel64, code, busy, eoc);
+            $display("  phi_az=%b trim_plate=%b trim=%b", phi_az, trim_plate, trim);
             failures++;
         end
     endtask
@@ -43,11 +47,12 @@ module reset_test;
 
     initial begin
         $timeformat(-9, 0, " ns", 0);
-        $display("reset test: RST_N low from time 0, START 0, MODE 1, CMP 1");
+        $display("reset test: RST_N low from time 0, START 0, MODE 1, CMP 1, AZ 0");
         rst_n = 1'b0;
         start = 1'b0;
         mode  = 1'b1;
         cmp   = 1'b1;
+        az    = 1'b0;
 
         // Check idle while reset is asserted
         clocks(4);
@@ -82,6 +87,27 @@ module reset_test;
         #1 check_idle("1 ns after second release");
         clocks(4);
         check_idle("after second release");
+
+        // Calibrate with a negative trim and reset in the auto-zero integration
+        // cmp stays low, so every plate under test is set and moved to VREFN.
+        $display("%t  starting an auto-zero conversion with cmp low", $time);
+        cmp   = 1'b0;
+        az    = 1'b1;
+        start = 1'b1;
+        clocks(3);
+        start = 1'b0;
+        repeat (2) @(posedge phi_az);
+        clocks(10);
+        if (trim_plate !== 6'b100000) begin
+            $display("  trim_plate=%b in the second auto-zero integration", trim_plate);
+            failures++;
+        end
+        #13 rst_n = 1'b0;
+        #1 check_idle("1 ns after assert in auto-zero");
+        clocks(3);
+        #10 rst_n = 1'b1;
+        clocks(4);
+        check_idle("after release from auto-zero");
 
         if (failures != 0)
             $fatal(1, "reset test FAILED: %0d checks wrong", failures);

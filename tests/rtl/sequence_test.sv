@@ -13,9 +13,12 @@ module sequence_test;
     logic       start = 1'b0;
     logic       mode = 1'b1;
     logic       cmp = 1'b0;
-    logic       phi_rst, phi_in, phi_ref, sel64, cmp_en, busy, eoc;
+    logic       az = 1'b0;
+    logic       phi_rst, phi_in, phi_ref, sel64, cmp_en, busy, eoc, phi_az;
     logic [9:0] code;
-    logic [16:0] outputs;
+    logic [5:0] trim_plate;
+    logic [6:0] trim;
+    logic [30:0] outputs;
 
     int  failures = 0;
     int  conversions = 0;
@@ -49,7 +52,7 @@ module sequence_test;
     // is known, so the X and Z bits are counted instead.
     always @(negedge clk)
         if (checking) begin
-            outputs = {phi_rst, phi_in, phi_ref, sel64, cmp_en, code, busy, eoc};
+            outputs = {phi_rst, phi_in, phi_ref, sel64, cmp_en, code, busy, eoc, phi_az, trim_plate, trim};
             if ($countbits(outputs, 1'bx, 1'bz) != 0) begin
                 $display("%t  unknown output: %b", $realtime, outputs);
                 failures++;
@@ -61,6 +64,10 @@ module sequence_test;
             end
             if (cmp_en !== phi_ref) begin
                 $display("%t  cmp_en=%b differs from phi_ref=%b", $realtime, cmp_en, phi_ref);
+                failures++;
+            end
+            if (phi_az !== 1'b0 || trim_plate !== 6'd0 || trim !== 7'd0) begin
+                $display("%t  phi_az=%b trim_plate=%b trim=%b with AZ low", $realtime, phi_az, trim_plate, trim);
                 failures++;
             end
         end
