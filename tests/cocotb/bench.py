@@ -18,8 +18,18 @@ PERIOD = 100_000
 CMP_DELAY = 5_000
 RESET_CLOCKS = 16
 RELEASE_CLOCKS = 2
-SIGNALS = ("phi_rst", "phi_in", "phi_ref", "cmp_en", "sel64", "busy", "eoc")
-IDLE = {"phi_rst": 1, "phi_in": 0, "phi_ref": 0, "cmp_en": 0, "busy": 0, "eoc": 0, "code": 0}
+AUTOZERO_CLOCKS = 64
+QUIET_CLOCKS = 4
+CYCLE_CLOCKS = RESET_CLOCKS + 1 + AUTOZERO_CLOCKS + QUIET_CLOCKS + 1
+SEARCH_CYCLES = 7
+CALIBRATION_CLOCKS = SEARCH_CYCLES * CYCLE_CLOCKS
+TRIM_LSB_MV = 0.1
+SIGNALS = ("phi_rst", "phi_in", "phi_ref", "cmp_en", "sel64", "busy", "eoc", "phi_az")
+BUSES = ("code", "trim_plate", "trim")
+TRACKED = SIGNALS + ("trim_plate", "trim")
+IDLE = {"phi_rst": 1, "phi_in": 0, "phi_ref": 0, "cmp_en": 0, "busy": 0, "eoc": 0, "code": 0,
+        "phi_az": 0, "trim_plate": 0, "trim": 0}
+NO_WORD = (0, 0)
 
 assert round(CLOCK_PERIOD * 1e12) == PERIOD
 
@@ -34,6 +44,29 @@ def first_crossed(decision):
     while edge * CLOCK_PERIOD < decision:
         edge += 1
     return edge
+
+
+def plate_word(rest, now):
+    """Signed trim that the plates inject, in LSBs, from their levels when phi_rst opened and now.
+
+    A plate moving from VREFN (1) to AGND (0) acts as a positive input.
+    """
+    return sum((1 << bit) * (((rest >> bit) & 1) - ((now >> bit) & 1)) for bit in range(6))
+
+
+def signed(word):
+    sign, magnitude = word
+    return -magnitude if sign else magnitude
+
+
+def trim_bits(word):
+    sign, magnitude = word
+    return sign << 6 | magnitude
+
+
+def plates(word, moved):
+    sign, magnitude = word
+    return magnitude if moved == bool(sign) else 0
 
 
 class Pin:
@@ -71,6 +104,31 @@ class Pin:
         return any(start < changed <= end and value == 0 for changed, value in self.changes)
 
 
+# Outputs of each phase, and whether the trim plates are moved in it
+PHASES = {"reset": {"phi_rst": 1, "moved": False},
+          "hold": {"moved": False},
+          "runup": {"phi_in": 1, "moved": True},
+          "gap": {"moved": True},
+          "rundown": {"phi_ref": 1, "cmp_en": 1, "moved": True},
+          "done": {"phi_rst": 1, "moved": False},
+          "idle": {"phi_rst": 1, "moved": False},
+          "autozero reset": {"phi_rst": 1, "moved": False},
+          "autozero hold": {"moved": False},
+          "autozero integrate": {"phi_az": 1, "moved": True},
+          "autozero quiet": {"moved": True},
+          "autozero evaluate": {"cmp_en": 1, "moved": True}}
+
+
+def search_words(word):
+    """Words tried in the seven cycles that end in word: zero, then each bit on top of the bits above it."""
+    sign, magnitude = word
+    trials = [NO_WORD]
+    for bit in range(5, -1, -1):
+        above = magnitude & ~((1 << (bit + 1)) - 1)
+        trials.append((sign, above | 1 << bit))
+    return trials
+
+
 @dataclass
 class Conversion:
     label: str
@@ -81,25 +139,57 @@ class Conversion:
     model_code: int
     runup: int
     rundown: int
-    seen: dict = field(default_factory=lambda: {name: [] for name in SIGNALS})
+    calibrates: bool = False
+    word: tuple = NO_WORD
+    seen: dict = field(default_factory=lambda: {name: [] for name in TRACKED})
     code: int | None = None
+    trim: int | None = None
+    decisions: list = field(default_factory=list)
     failures: int = 0
     from_release: bool = False
 
     @property
+    def calibration(self):
+        return CALIBRATION_CLOCKS if self.calibrates else 0
+
+    @property
     def end(self):
-        return RESET_CLOCKS + 1 + self.runup + 1 + self.rundown + 1
+        return self.calibration + RESET_CLOCKS + 1 + self.runup + 1 + self.rundown + 1
+
+    def phases(self):
+        """Phase, word on the plates and sel64 at every clock from the accepting edge to BUSY falling."""
+        sel64 = 1 if self.counts == 64 else 0
+        clocks = []
+        if self.calibrates:
+            for trial in search_words(self.word):
+                for name, length in (("autozero reset", RESET_CLOCKS), ("autozero hold", 1),
+                                     ("autozero integrate", AUTOZERO_CLOCKS), ("autozero quiet", QUIET_CLOCKS),
+                                     ("autozero evaluate", 1)):
+                    clocks += [(name, trial, 1)] * length
+
+        # sel64 takes MODE one clock into the conversion's own reset
+        for name, length in (("reset", RESET_CLOCKS), ("hold", 1), ("runup", self.runup), ("gap", 1),
+                             ("rundown", self.rundown), ("done", 1), ("idle", 1)):
+            clocks += [(name, self.word, sel64)] * length
+        if self.calibrates:
+            name, word, _ = clocks[self.calibration]
+            clocks[self.calibration] = (name, word, 1)
+        return clocks
 
     def expected(self):
-        ref_on = RESET_CLOCKS + 1 + self.runup + 1
-        ref_off = ref_on + self.rundown
-        return {"phi_rst": [(RESET_CLOCKS, 0), (ref_off, 1)],
-                "phi_in": [(RESET_CLOCKS + 1, 1), (RESET_CLOCKS + 1 + self.runup, 0)],
-                "phi_ref": [(ref_on, 1), (ref_off, 0)],
-                "cmp_en": [(ref_on, 1), (ref_off, 0)],
-                "sel64": [],
-                "busy": [(self.end, 0)],
-                "eoc": [(self.end, 1)]}
+        values = []
+        for number, (name, word, sel64) in enumerate(self.phases()):
+            phase = PHASES[name]
+            row = {signal: phase.get(signal, 0) for signal in ("phi_rst", "phi_in", "phi_ref", "cmp_en", "phi_az")}
+            row["sel64"] = sel64
+            row["busy"] = 0 if name == "idle" else 1
+            row["eoc"] = 1 if name == "idle" else 0
+            row["trim_plate"] = plates(word, phase["moved"])
+            row["trim"] = trim_bits(self.word) if name == "idle" else 0
+            values.append(row)
+        return {signal: [(number, row[signal]) for number, row in enumerate(values)
+                         if number > 0 and row[signal] != values[number - 1][signal]]
+                for signal in TRACKED}
 
 
 class Bench:
@@ -123,6 +213,11 @@ class Bench:
         self.evaluation = None
         self.decision = math.inf
         self.crossed = False
+        self.sel64_edges = 0
+        self.offset_mv = 0.0
+        self.held = NO_WORD
+        self.calibrated = False
+        self.rest_plates = 0
         self.rst_n = Pin(self, dut.rst_n, 0)
         self.start = Pin(self, dut.start, 0)
         self.mode = Pin(self, dut.mode, 1)
@@ -147,13 +242,33 @@ class Bench:
         self.failures += 1
         self.log.error("MISMATCH %s", message)
 
+    # Auto-zero decision
+    # The residual offset, input-referred, is the comparator's offset plus 0.1 mV per trim LSB,
+    # and cmp = 1 says it acts as a negative input.
+    def decide(self, word):
+        return self.offset_mv + TRIM_LSB_MV * word <= 0
+
+    def expected_word(self):
+        """The trim word that the calibration must find, as (sign, magnitude).
+
+        The sign opposes the decision with word 0, and the magnitude is the largest one up to 63
+        whose decision still equals that first one.
+        """
+        first = self.decide(0)
+        sign = 0 if first else 1
+        magnitude = max(size for size in range(64) if self.decide(-size if sign else size) == first)
+        return sign, magnitude
+
+    def residual(self, word):
+        return (self.offset_mv + TRIM_LSB_MV * word) * 1e-3
+
     async def after_edge(self, offset):
         await RisingEdge(self.dut.clk)
         await Timer(offset, "step")
 
     def read(self):
         sample = {}
-        for name in SIGNALS + ("code",):
+        for name in SIGNALS + BUSES:
             value = getattr(self.dut, name).value
             sample[name] = int(value) if value.is_resolvable else None
         return sample
@@ -161,13 +276,25 @@ class Bench:
     # Comparator latch
     # It evaluates at the edge that raises phi_ref and at every later edge while cmp_en is high, sets
     # cmp 5 ns after the first evaluation at or past the model's decision time, and phi_rst clears it.
+    # The trim that the plates have injected since phi_rst opened shifts the input. An auto-zero
+    # evaluation (cmp_en without phi_ref) decides once on the residual offset.
     def _comparator(self, previous, sample):
         if sample["phi_rst"] == 1:
             self.evaluation = None
             self.crossed = False
+        if sample["phi_rst"] == 0 and previous["phi_rst"] == 1:
+            self.rest_plates = previous["trim_plate"] or 0
+        word = plate_word(self.rest_plates, sample["trim_plate"] or 0)
+        if sample["cmp_en"] == 1 and previous["cmp_en"] != 1 and sample["phi_ref"] != 1:
+            decision = self.decide(word)
+            if self.open is not None:
+                self.open.decisions.append(int(decision))
+            if decision:
+                start_soon(self._raise_cmp())
+            return
         if sample["phi_ref"] == 1 and previous["phi_ref"] != 1:
             counts = 64 if sample["sel64"] == 1 else 1024
-            self.decision = self.converter.decision_time(self.vin, counts)
+            self.decision = self.converter.decision_time(self.vin + self.residual(word), counts)
             self.evaluation = 0
             self.crossed = False
         if sample["cmp_en"] == 1 and self.evaluation is not None:
@@ -211,23 +338,45 @@ class Bench:
             self.flags.discard(kind)
 
     def _check(self, previous, sample, last_time, now):
-        state = " ".join(f"{name}={sample[name]}" for name in SIGNALS + ("code",))
+        state = " ".join(f"{name}={sample[name]}" for name in SIGNALS + BUSES)
         in_reset = self.rst_n.before(now + 1) == 0
         reset_seen = in_reset or self.rst_n.fell_within(last_time, now)
+        if reset_seen:
+            self.held = NO_WORD
+            self.calibrated = False
 
         # Invariants
         self._flag("unknown", None in sample.values(), f"unknown output at {now / 1000:.0f} ns: {state}")
-        switches = [sample[name] or 0 for name in ("phi_rst", "phi_in", "phi_ref")]
+        switches = [sample[name] or 0 for name in ("phi_rst", "phi_in", "phi_ref", "phi_az")]
         self._flag("overlap", sum(switches) > 1, f"switches overlap at {now / 1000:.0f} ns: {state}")
-        self._flag("cmp_en", sample["cmp_en"] != sample["phi_ref"], f"cmp_en differs from phi_ref at {now / 1000:.0f} ns")
+        evaluating = (sample["cmp_en"] == 1 and sample["phi_ref"] == 0 and self.open is not None
+                      and self.open.calibrates)
+        self._flag("cmp_en", sample["cmp_en"] != sample["phi_ref"] and not evaluating,
+                   f"cmp_en differs from phi_ref at {now / 1000:.0f} ns")
+        calibrating = self.open is not None and self.open.calibrates
+        self._flag("phi_az", sample["phi_az"] == 1 and not calibrating,
+                   f"phi_az high outside a calibration at {now / 1000:.0f} ns")
         self._flag("busy_eoc", sample["busy"] == 1 and sample["eoc"] == 1, f"BUSY and EOC both high at {now / 1000:.0f} ns")
-        idle = {name: sample[name] for name in ("phi_rst", "phi_in", "phi_ref")}
-        self._flag("idle", sample["busy"] == 0 and idle != {"phi_rst": 1, "phi_in": 0, "phi_ref": 0},
+        idle = {name: sample[name] for name in ("phi_rst", "phi_in", "phi_ref", "phi_az")}
+        self._flag("idle", sample["busy"] == 0 and idle != {"phi_rst": 1, "phi_in": 0, "phi_ref": 0, "phi_az": 0},
                    f"switches not idle while BUSY is low at {now / 1000:.0f} ns: {state}")
-        self._flag("code_busy", sample["busy"] == 1 and sample["code"] != 0,
-                   f"CODE {sample['code']} while BUSY at {now / 1000:.0f} ns")
-        self._flag("code_eoc", previous["eoc"] == 1 and sample["eoc"] == 1 and sample["code"] != previous["code"],
-                   f"CODE changed from {previous['code']} to {sample['code']} while EOC was high at {now / 1000:.0f} ns")
+        resting = plates(self.held, False)
+        self._flag("idle_plates", sample["busy"] == 0 and sample["trim_plate"] != resting,
+                   f"trim_plate {sample['trim_plate']} while BUSY is low, at rest for word {signed(self.held)} "
+                   f"it is {resting}, at {now / 1000:.0f} ns")
+        for bus in ("code", "trim"):
+            self._flag(f"{bus}_busy", sample["busy"] == 1 and sample[bus] != 0,
+                       f"{bus.upper()} {sample[bus]} while BUSY at {now / 1000:.0f} ns")
+            self._flag(f"{bus}_eoc", previous["eoc"] == 1 and sample["eoc"] == 1 and sample[bus] != previous[bus],
+                       f"{bus.upper()} changed from {previous[bus]} to {sample[bus]} while EOC was high "
+                       f"at {now / 1000:.0f} ns")
+
+        # sel64 may move only while phi_rst is on, before and after the edge, or by RST_N
+        if sample["sel64"] != previous["sel64"] and not reset_seen:
+            if previous["phi_rst"] != 1 or sample["phi_rst"] != 1:
+                self.fail(f"sel64 moved from {previous['sel64']} to {sample['sel64']} with phi_rst "
+                          f"{previous['phi_rst']} then {sample['phi_rst']} at {now / 1000:.0f} ns")
+            self.sel64_edges += 1
         if in_reset:
             wrong = {name: sample[name] for name, value in IDLE.items() if sample[name] != value}
             self._flag("reset", bool(wrong), f"outputs not idle in reset at {now / 1000:.0f} ns: {wrong}")
@@ -260,11 +409,12 @@ class Bench:
             self._accept(sample, now)
         elif self.open is not None:
             conversion = self.open
-            for name in SIGNALS:
+            for name in TRACKED:
                 if sample[name] != previous[name]:
                     conversion.seen[name].append((self.edge - conversion.accept, sample[name]))
             if sample["busy"] == 0:
                 conversion.code = sample["code"]
+                conversion.trim = sample["trim"]
                 self._finish(conversion, now)
             elif self.edge - conversion.accept > conversion.end + 4:
                 self.fail(f"{conversion.label}: BUSY still high {conversion.end + 4} clocks after START")
@@ -274,13 +424,30 @@ class Bench:
         if self.open is not None:
             self.fail(f"{self.open.label}: a new conversion began before BUSY fell")
         counts = 64 if self.mode.before(now) == 1 else 1024
+
+        # Follow the trim word: AZ = 0 clears it, the first AZ = 1 conversion after that finds it
+        calibrates = False
+        if self.az.before(now) != 1:
+            self.held = NO_WORD
+            self.calibrated = False
+        elif not self.calibrated:
+            calibrates = True
+            self.held = self.expected_word()
+            self.calibrated = True
+        word = self.held
+        resting = plates(NO_WORD if calibrates else word, False)
+        if sample["trim"] != 0 or sample["phi_az"] != 0 or sample["trim_plate"] != resting:
+            self.fail(f"{self.label}: TRIM={sample['trim']} phi_az={sample['phi_az']} "
+                      f"trim_plate={sample['trim_plate']} after START, expected 0, 0 and {resting}")
+
+        vin = self.vin + self.residual(signed(word))
         path = self.converter.p.paths[counts]
-        decision = self.converter.decision_time(self.vin, counts)
+        decision = self.converter.decision_time(vin, counts)
         crossed = first_crossed(decision)
         stop = max(crossed, 1) + 1
         rundown = min(stop, path.limit + 1)
         contract_code = stop - 2 if stop <= path.limit + 1 else path.limit
-        model_code = self.converter.code(self.vin, counts)
+        model_code = self.converter.code(vin, counts)
         if contract_code != model_code:
             self.fail(f"{self.label}: the contract gives code {contract_code} and the model {model_code}")
 
@@ -290,10 +457,11 @@ class Bench:
         from_release = release is not None and (start_time is None or start_time < release)
         if from_release:
             start_time = release
-        self.open = Conversion(self.label, counts, self.vin, self.edge, start_time, model_code, path.runup_counts, rundown,
-                               from_release=from_release)
-        if sample["sel64"] != (1 if counts == 64 else 0):
-            self.fail(f"{self.label}: sel64={sample['sel64']} after START with MODE for {counts} counts")
+        self.open = Conversion(self.label, counts, vin, self.edge, start_time, model_code, path.runup_counts, rundown,
+                               calibrates=calibrates, word=word, from_release=from_release)
+        if sample["sel64"] != (1 if counts == 64 or calibrates else 0):
+            self.fail(f"{self.label}: sel64={sample['sel64']} after START with MODE for {counts} counts"
+                      + (" and a calibration" if calibrates else ""))
         if sample["eoc"] != 0 or sample["code"] != 0:
             self.fail(f"{self.label}: EOC={sample['eoc']} CODE={sample['code']} after START")
 
@@ -301,15 +469,18 @@ class Bench:
         self.open = None
         before = self.failures
         expected = conversion.expected()
-        for name in SIGNALS:
+        for name in TRACKED:
             if conversion.seen[name] != expected[name]:
                 self.fail(f"{conversion.label}: {name} changed at {conversion.seen[name]} clocks after START, "
                           f"expected {expected[name]}")
         if conversion.code != conversion.model_code:
             self.fail(f"{conversion.label}: CODE {conversion.code}, model {conversion.model_code} "
                       f"({conversion.counts} counts, vin {conversion.vin:.7f} V)")
+        if conversion.trim != trim_bits(conversion.word):
+            self.fail(f"{conversion.label}: TRIM {conversion.trim}, expected {trim_bits(conversion.word)} "
+                      f"(word {signed(conversion.word)})")
         clocks = (now - conversion.start_time) / PERIOD if conversion.start_time is not None else math.inf
-        allowed = conversion.runup + conversion.rundown + 22
+        allowed = conversion.calibration + conversion.runup + conversion.rundown + 22
         origin = "START"
         if conversion.from_release:
             allowed += RELEASE_CLOCKS
@@ -326,6 +497,10 @@ class Bench:
             elif conversion.code < ideal:
                 self.directions["down"] += 1
         verdict = "ok" if conversion.failures == 0 else f"{conversion.failures} mismatches"
+        if conversion.calibrates:
+            self.log.info("    %s: search decisions %s, TRIM %s (word %+d, offset %.2f mV)", conversion.label,
+                          "".join(str(decision) for decision in conversion.decisions), conversion.trim,
+                          signed(conversion.word), self.offset_mv)
         self.log.info("    %-28s %4d counts  vin %.6f V  code %4s  model %4d  run-down %4d  START to EOC %6.1f clocks  %s",
                       conversion.label, conversion.counts, conversion.vin, conversion.code, conversion.model_code,
                       conversion.rundown, clocks, verdict)
@@ -356,26 +531,28 @@ class Bench:
         await self.after_edge(40_000)
         await self.reset(3)
 
-    def prepare(self, vin, counts, label):
+    def prepare(self, vin, counts, label, az=None):
         self.vin = vin
         self.label = label
         self.mode.set(1 if counts == 64 else 0)
+        if az is not None:
+            self.az.set(az)
 
     async def pulse(self, width):
         self.start.set(1)
         await Timer(width, "step")
         self.start.set(0)
 
-    async def convert(self, vin, counts, label, offset=30_000, width=2 * PERIOD):
+    async def convert(self, vin, counts, label, offset=30_000, width=2 * PERIOD, az=None):
         """Set the inputs, pulse START after the next edge and wait for the conversion to finish."""
-        self.prepare(vin, counts, label)
+        self.prepare(vin, counts, label, az)
         await self.after_edge(offset)
         await self.pulse(width)
         return await self.next_record(counts)
 
     async def next_record(self, counts=1024):
         limit = self.converter.p.paths[counts]
-        timeout = (limit.runup_counts + limit.limit + 40) * PERIOD
+        timeout = (limit.runup_counts + limit.limit + 40 + CALIBRATION_CLOCKS) * PERIOD
         try:
             record = await with_timeout(self.records.get(), timeout, "step")
         except SimTimeoutError:
@@ -396,8 +573,9 @@ class Bench:
             self.fail(f"unexpected conversion {record.label}")
 
     def close(self):
-        self.log.info("%s: %d conversions compared, %d failures, codes above the ideal %d, below %d",
-                      self.name, self.conversions, self.failures, self.directions["up"], self.directions["down"])
+        self.log.info("%s: %d conversions compared, %d failures, codes above the ideal %d, below %d, "
+                      "%d sel64 edges checked", self.name, self.conversions, self.failures, self.directions["up"],
+                      self.directions["down"], self.sel64_edges)
         tally = os.environ.get("LOGIC_TALLY")
         if tally:
             with open(tally, "a") as handle:

@@ -8,12 +8,18 @@ from cocotb import start_soon
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import RisingEdge, SimTimeoutError, Timer, with_timeout
 
-from bench import PERIOD, RESET_CLOCKS, Bench
+from bench import (AUTOZERO_CLOCKS, CALIBRATION_CLOCKS, CYCLE_CLOCKS, PERIOD, RESET_CLOCKS, Bench, signed,
+                   trim_bits)
 from model.converter import AGND, CLOCK_PERIOD, Converter, Parameters
 
 SEED = 20
 FULL_SCALE = AGND + 0.5
-STATES = ("IDLE", "RESET", "HOLD", "RUNUP", "GAP", "RUNDOWN_FIRST", "RUNDOWN", "DONE")
+STATES = ("IDLE", "RESET", "HOLD", "RUNUP", "GAP", "RUNDOWN_FIRST", "RUNDOWN", "DONE",
+          "AUTOZERO_RESET", "AUTOZERO_HOLD", "AUTOZERO_INTEGRATE", "AUTOZERO_QUIET", "AUTOZERO_EVALUATE")
+
+# Comparator offsets (mV) and the TRIM each must give, worked out by hand from the decision rule
+TRIMS = {2.37: 64 | 23, -4.05: 40, 0.0: 0, 0.05: 64, -0.05: 0, 0.31: 64 | 3, -1.73: 17, -2.66: 26,
+         7.5: 64 | 63, -8.0: 63, 20.0: 64 | 63, -20.0: 63}
 
 
 def parameter_sets():
@@ -46,12 +52,12 @@ async def at(offset):
     await Timer(offset - get_sim_time("step"), "step")
 
 
-async def follow(bench, vin, counts, label, actions):
+async def follow(bench, vin, counts, label, actions, az=None):
     """Start a conversion and run each action at its clock after BUSY rises, 30 ns into that clock.
 
     An action gets the open conversion, so it can place itself by the expected phase lengths.
     """
-    bench.prepare(vin, counts, label)
+    bench.prepare(vin, counts, label, az)
     await bench.after_edge(30_000)
     start_soon(bench.pulse(2 * PERIOD))
     try:
@@ -326,4 +332,230 @@ async def input_range(dut):
         for counts in (64, 1024):
             for vin in vins:
                 await bench.convert(vin, counts, f"{name} range {vin:.6f} V")
+    bench.close()
+
+
+def autozero(cycle, phase):
+    """Clock after BUSY rises of a phase within an auto-zero cycle."""
+    return cycle * CYCLE_CLOCKS + phase
+
+
+def use_offset(bench, offset):
+    bench.offset_mv = offset
+    word = bench.expected_word()
+    if trim_bits(word) != TRIMS[offset]:
+        bench.fail(f"the bench expects TRIM {trim_bits(word)} for {offset} mV, the table {TRIMS[offset]}")
+    bench.log.info("    comparator offset %+.2f mV, expected word %+d, TRIM %d", offset, signed(word), TRIMS[offset])
+
+
+def expect_calibration(bench, record, label, calibrates=True):
+    if record is None:
+        return
+    if record.calibrates != calibrates:
+        bench.fail(f"{label}: the bench expected {'a' if calibrates else 'no'} calibration")
+    want = TRIMS[bench.offset_mv] if calibrates or bench.calibrated else 0
+    if record.trim != want:
+        bench.fail(f"{label}: TRIM {record.trim}, expected {want}")
+
+
+@cocotb.test(timeout_time=10, timeout_unit="ms")
+async def calibration(dut):
+    """The first AZ conversion after RST_N and after an AZ = 0 conversion finds the word, the next holds it."""
+    bench, _ = await begin(dut, "calibration")
+    for offset in (2.37, -4.05, 0.0, 0.05, -0.05, 0.31):
+        use_offset(bench, offset)
+        await bench.after_edge(30_000)
+        await bench.reset(3)
+        label = f"after RST_N, {offset:+.2f} mV"
+        expect_calibration(bench, await bench.convert(AGND + 0.2, 64, label, az=1), label)
+        label = f"held, {offset:+.2f} mV"
+        expect_calibration(bench, await bench.convert(AGND + 0.2, 1024, label, az=1), label, False)
+        label = f"AZ = 0, {offset:+.2f} mV"
+        expect_calibration(bench, await bench.convert(AGND + 0.2, 1024, label, az=0), label, False)
+        label = f"after AZ = 0, {offset:+.2f} mV"
+        expect_calibration(bench, await bench.convert(AGND + 0.2, 1024, label, az=1), label)
+    bench.close()
+
+
+@cocotb.test(timeout_time=5, timeout_unit="ms")
+async def held_word(dut):
+    """Back-to-back AZ conversions of one input give one code and one word in each mode."""
+    bench, _ = await begin(dut, "held_word")
+    use_offset(bench, -1.73)
+    vin = AGND + 0.2137
+    for counts, number in ((64, 10), (1024, 4)):
+        codes, trims = set(), set()
+        for index in range(number):
+            record = await bench.convert(vin, counts, f"constant input, {counts} #{index}", az=1)
+            if record is not None:
+                codes.add(record.code)
+                trims.add(record.trim)
+        bench.log.info("    %d counts: codes %s, TRIM %s", counts, sorted(codes), sorted(trims))
+        if len(codes) != 1 or trims != {TRIMS[-1.73]}:
+            bench.fail(f"{counts} counts: codes {sorted(codes)} and TRIM {sorted(trims)} over one constant input")
+    bench.close()
+
+
+@cocotb.test(timeout_time=4, timeout_unit="ms")
+async def saturation(dut):
+    """Offsets beyond the trim range give a word of +63 or -63."""
+    bench, _ = await begin(dut, "saturation")
+    for offset in (7.5, -8.0, 20.0, -20.0):
+        use_offset(bench, offset)
+        await bench.after_edge(30_000)
+        await bench.reset(3)
+        label = f"saturated, {offset:+.2f} mV"
+        expect_calibration(bench, await bench.convert(AGND + 0.3, 64, label, az=1), label)
+        label = f"saturated and held, {offset:+.2f} mV"
+        expect_calibration(bench, await bench.convert(AGND + 0.3, 64, label, az=1), label, False)
+    bench.close()
+
+
+@cocotb.test(timeout_time=4, timeout_unit="ms")
+async def start_in_calibration(dut):
+    """START pulses during a calibration and its conversion are ignored, and so is START held throughout."""
+    bench, _ = await begin(dut, "start_in_calibration")
+    use_offset(bench, 2.37)
+
+    async def pulse(conversion):
+        start_soon(bench.pulse(2 * PERIOD))
+
+    phases = [(lambda c: autozero(0, 3), pulse),
+              (lambda c: autozero(0, RESET_CLOCKS), pulse),
+              (lambda c: autozero(1, 40), pulse),
+              (lambda c: autozero(2, RESET_CLOCKS + 1 + AUTOZERO_CLOCKS + 1), pulse),
+              (lambda c: autozero(3, CYCLE_CLOCKS - 1), pulse),
+              (lambda c: autozero(6, CYCLE_CLOCKS - 2), pulse),
+              (lambda c: CALIBRATION_CLOCKS + 3, pulse),
+              (lambda c: CALIBRATION_CLOCKS + RESET_CLOCKS + 1 + c.runup // 2, pulse)]
+    for counts in (64, 1024):
+        await bench.after_edge(30_000)
+        await bench.reset(3)
+        label = f"START pulses in calibration, {counts}"
+        await follow(bench, AGND + 0.3, counts, label, phases, az=1)
+        expect_calibration(bench, await bench.next_record(counts), label)
+        await bench.quiet(5)
+
+    # START held high from before the calibration to well after EOC
+    await bench.after_edge(30_000)
+    await bench.reset(3)
+    label = "START held through calibration"
+    bench.prepare(AGND + 0.3, 64, label, 1)
+    await bench.after_edge(20_000)
+    bench.start.set(1)
+    expect_calibration(bench, await bench.next_record(64), label)
+    await bench.quiet(20)
+    await bench.after_edge(45_000)
+    bench.start.set(0)
+    await bench.quiet(5)
+    label = "after START held through calibration"
+    expect_calibration(bench, await bench.convert(AGND + 0.3, 64, label), label, False)
+    bench.close()
+
+
+@cocotb.test(timeout_time=12, timeout_unit="ms")
+async def reset_in_calibration(dut):
+    """RST_N in every auto-zero state and in the conversion that follows, each followed by a new calibration."""
+    bench, _ = await begin(dut, "reset_in_calibration")
+    use_offset(bench, -2.66)
+
+    async def assert_reset(target):
+        seen = dut.state.value
+        name = STATES[int(seen)] if seen.is_resolvable and int(seen) < len(STATES) else str(seen)
+        bench.log.info("    RST_N low in %s", name)
+        if name != target:
+            bench.fail(f"RST_N meant for {target} fell in {name}")
+        await bench.reset(3)
+
+    quiet = RESET_CLOCKS + 1 + AUTOZERO_CLOCKS
+    targets = [("AUTOZERO_RESET", lambda c: autozero(0, 5)),
+               ("AUTOZERO_HOLD", lambda c: autozero(0, RESET_CLOCKS)),
+               ("AUTOZERO_INTEGRATE", lambda c: autozero(0, RESET_CLOCKS + 1 + 30)),
+               ("AUTOZERO_QUIET", lambda c: autozero(0, quiet + 2)),
+               ("AUTOZERO_EVALUATE", lambda c: autozero(0, CYCLE_CLOCKS - 1)),
+               ("AUTOZERO_RESET", lambda c: autozero(2, 0)),
+               ("AUTOZERO_HOLD", lambda c: autozero(3, RESET_CLOCKS)),
+               ("AUTOZERO_INTEGRATE", lambda c: autozero(4, RESET_CLOCKS + 1 + AUTOZERO_CLOCKS - 1)),
+               ("AUTOZERO_QUIET", lambda c: autozero(5, quiet)),
+               ("AUTOZERO_EVALUATE", lambda c: autozero(6, CYCLE_CLOCKS - 1)),
+               ("RESET", lambda c: CALIBRATION_CLOCKS + 1),
+               ("HOLD", lambda c: CALIBRATION_CLOCKS + RESET_CLOCKS),
+               ("RUNUP", lambda c: CALIBRATION_CLOCKS + RESET_CLOCKS + 1 + c.runup // 2),
+               ("GAP", lambda c: CALIBRATION_CLOCKS + RESET_CLOCKS + 1 + c.runup),
+               ("RUNDOWN", lambda c: CALIBRATION_CLOCKS + RESET_CLOCKS + 4 + c.runup),
+               ("DONE", lambda c: c.end - 1)]
+    for counts in (64, 1024):
+        for target, place in targets:
+            if counts == 1024 and target.startswith("AUTOZERO"):
+                continue
+
+            async def action(conversion, target=target):
+                await assert_reset(target)
+
+            await follow(bench, AGND + 0.25, counts, f"reset in {target}, {counts}", [(place, action)], az=1)
+            await bench.quiet(2)
+            label = f"after reset in {target}, {counts}"
+            expect_calibration(bench, await bench.convert(AGND + 0.25, counts, label), label)
+
+            # Clear the word for the next round
+            label = f"clearing after {target}, {counts}"
+            expect_calibration(bench, await bench.convert(AGND + 0.25, counts, label, az=0), label, False)
+            bench.az.set(1)
+    bench.close()
+
+
+@cocotb.test(timeout_time=6, timeout_unit="ms")
+async def mode_and_autozero(dut):
+    """MODE and AZ changed between conversions, and toggled within them, where only START latches them."""
+    bench, _ = await begin(dut, "mode_and_autozero")
+    use_offset(bench, -2.66)
+    sequence = ((1, 64, True), (1, 1024, False), (1, 64, False), (0, 1024, False), (0, 64, False),
+                (1, 1024, True), (1, 1024, False), (0, 64, False), (1, 64, True), (1, 1024, False))
+    for number, (az, counts, calibrates) in enumerate(sequence):
+        label = f"AZ {az}, {counts} #{number}"
+        record = await bench.convert(AGND + 0.17, counts, label, az=az)
+        expect_calibration(bench, record, label, calibrates)
+
+    # Toggle AZ and MODE inside conversions
+    async def toggle(conversion):
+        now = get_sim_time("step") + 1
+        bench.az.set(1 - bench.az.before(now))
+        bench.mode.set(1 - bench.mode.before(now))
+
+    bench.az.set(0)
+    await bench.convert(AGND + 0.17, 64, "clearing before toggles")
+    phases = [(lambda c: autozero(1, 30), toggle),
+              (lambda c: autozero(4, CYCLE_CLOCKS - 1), toggle),
+              (lambda c: CALIBRATION_CLOCKS + 2, toggle),
+              (lambda c: c.end - RESET_CLOCKS, toggle)]
+    for counts in (64, 1024):
+        label = f"AZ and MODE toggled in calibration, {counts}"
+        await follow(bench, AGND + 0.17, counts, label, phases, az=1)
+        expect_calibration(bench, await bench.next_record(counts), label)
+        label = f"AZ and MODE toggled while held, {counts}"
+        await follow(bench, AGND + 0.17, counts, label, [(lambda c: RESET_CLOCKS + 5, toggle),
+                                                           (lambda c: c.end - 2, toggle)], az=1)
+        expect_calibration(bench, await bench.next_record(counts), label, False)
+        label = f"AZ = 0 after toggles, {counts}"
+        expect_calibration(bench, await bench.convert(AGND + 0.17, counts, label, az=0), label, False)
+    bench.close()
+
+
+@cocotb.test(timeout_time=6, timeout_unit="ms")
+async def autozero_off(dut):
+    """With AZ = 0 the conversions see the whole offset, phi_az and the plates stay low and TRIM reads 0."""
+    bench, _ = await begin(dut, "autozero_off")
+    use_offset(bench, 2.37)
+    rng = random.Random(SEED + 7)
+    for counts in (64, 1024):
+        for number in range(3):
+            label = f"AZ = 0, {counts} #{number}"
+            expect_calibration(bench, await bench.convert(rng.uniform(AGND, FULL_SCALE), counts, label, az=0),
+                               label, False)
+
+    # Calibrate, then go back to AZ = 0 at once
+    await bench.convert(AGND + 0.2, 64, "calibrated before AZ = 0", az=1)
+    for counts in (64, 1024):
+        label = f"AZ = 0 after a calibration, {counts}"
+        expect_calibration(bench, await bench.convert(AGND + 0.2, counts, label, az=0), label, False)
     bench.close()
