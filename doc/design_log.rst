@@ -507,6 +507,17 @@ Controller bench (logic_bench)
    the release of RST_N starts one (the second read from the RTL, not
    run).
 
+4. With the auto-zero mode added, Icarus refused the controller's
+   ``state_next = calibrate ? AUTOZERO_RESET : RESET``, asking for an
+   explicit cast, and still refused it with ``state_t'()`` on both arms.
+   Fix: both choices of the next state are written as if/else (two
+   attempts).
+
+5. The new phase lengths added after LIMIT_64 moved the context of the
+   planted run-down limit fault, which then no longer applied. Fix: the
+   patch was made again against the new controller. It still fails the
+   bench (14 mismatches in input_range, one attempt).
+
 Model bench (inl, dnl, model_agreement)
 ---------------------------------------
 
