@@ -29,6 +29,21 @@ xm1b xp inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58
 xm2a xn inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xm2b xn inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
+* input clamp, anti-parallel lvt diodes across the preamplifier outputs
+* While the run-down drives the preamplifier hard, its outputs would split to the rails and leave
+* the vg-side input device in deep triode, whose channel then carries every clock kick of this
+* latch onto vg. The diodes take the loads' unbalanced current and hold the split to about one
+* diode drop, so that device stays nearly saturated. Four 4 um fingers a side halved the kick
+* at tt against one. Near the crossing they are off, and their leakage moves the gain by under 0.01 %.
+* Each diode is four 4/0.15 fingers on its own side of the centre line.
+xd1a inp inp inn vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd1b inp inp inn vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd1c inp inp inn vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd1d inp inp inn vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd2a inn inn inp vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd2b inn inn inp vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd2c inn inn inp vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd2d inn inn inp vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * integration capacitors
 * They stretch the integration to under 1 ns at tt, which holds the latch noise near 400 uV, or 8 uV at
 * the preamp input. The small pair's lower current would have taken the former 8x8 capacitors past the

@@ -66,9 +66,12 @@ xr2c r2b r2c vssa sky130_fd_pr__res_high_po w=0.69 l=55
 xr2d r2c cm vssa sky130_fd_pr__res_high_po w=0.69 l=55
 
 * band limit
-* The MIM generator stops at 30 um, so each 40 x 40 capacitor is two 28.24 um units (3.224 pF at tt).
-xc1a outn vssa sky130_fd_pr__cap_mim_m3_1 w=28.24 l=28.24
-xc1b outn vssa sky130_fd_pr__cap_mim_m3_1 w=28.24 l=28.24
-xc2a outp vssa sky130_fd_pr__cap_mim_m3_1 w=28.24 l=28.24
-xc2b outp vssa sky130_fd_pr__cap_mim_m3_1 w=28.24 l=28.24
+* The output pole lags the run-down ramp by its time constant, and the latch samples on the next
+* rising edge, so a lag near half a clock makes the count round to the nearest code. Two 22.25 um
+* units a side (about 2.0 pF) give about 45 ns at tt with the extracted wiring. 3.2 pF gave 72 ns,
+* which read every code a quarter count high in both modes.
+xc1a outn vssa sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
+xc1b outn vssa sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
+xc2a outp vssa sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
+xc2b outp vssa sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
 .ends

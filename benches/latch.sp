@@ -2,15 +2,15 @@ latch decision time for 1 mV from the preamplifier's output impedance
 .include analog/latch.spice
 
 * The preamplifier at tt, extracted, seen from its outputs: 34.4 kohm differential (17.2 kohm a side)
-* and a band limit of 2.26 MHz, which is 4.1 pF a side with its parasitics (3.22 pF of it drawn MIM).
+* and a band limit of 3.21 MHz, which is 2.9 pF a side with its parasitics (about 2.0 pF of it drawn MIM).
 * Its output common mode is 0.956 V at tt, 0.675 V at ss_cold and 1.21 V at ff_hot.
-.param rside=17.2k cside=4.1p
+.param rside=17.2k cside=2.9p
 .param vcm={vdd < 1.7 ? 0.675 : vdd > 1.9 ? 1.21 : 0.956}
 .param vid_mv=1
 
 vdd vdda 0 {vdd}
 
-* a differential step of vid_mv at 50 ns, through the source impedance, settled (8.6 time constants)
+* a differential step of vid_mv at 50 ns, through the source impedance, settled (12 time constants)
 * by the clock edge at 650 ns
 vinp inps 0 pwl(0 {vcm} 50n {vcm} 51n {vcm+vid_mv*0.5e-3})
 vinn inns 0 pwl(0 {vcm} 50n {vcm} 51n {vcm-vid_mv*0.5e-3})

@@ -91,9 +91,11 @@ echo "current = $&current"
 echo "drop = $&drop"
 """
 
+# A 10 ns ceiling on the step moved the steps between the phases by under 11 uV against 2 ns, and
+# no code or linearity figure, in a sixth of the time.
 CONVERSION = """
 save v(vint) v(vg) v(agnd)
-tran 2n {stop}
+tran 2n {stop} 0 10n
 let vc = v(vint) - v(vg)
 let vos = v(vg) - v(agnd)
 let level = 0

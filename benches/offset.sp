@@ -41,7 +41,9 @@ xctrl clk rst_n start mode cmp phi_rst phi_in phi_ref sel64 cmp_en
 .control
 set num_threads=1
 save v(vddd) v(eoc) v(phi_in) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(xdut.vint) v(xdut.vg)
-tran 5n 112u
+* Steps of up to 20 ns between the clock edges gave the same code and run-up end as 5 ns at tt,
+* in four fifths of the time.
+tran 5n 112u 0 20n
 
 * run-up end voltage across the capacitor
 let half = v(vddd)[0] / 2

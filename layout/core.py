@@ -771,7 +771,7 @@ PREAMP_DEVICES = {
     "preamp_diode": ("nfet_01v8", {"w": 4, "l": 2, "nf": 1, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_load": ("pfet_01v8_lvt", {"w": 16, "l": 2, "nf": 2, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_res": ("res_high_po_0p69", {"l": 55, "nx": 10, "guard": 0}),
-    "preamp_cap": ("cap_mim_m3_1", {"w": 28.24, "l": 28.24}),
+    "preamp_cap": ("cap_mim_m3_1", {"w": 22.25, "l": 22.25}),
 }
 
 
@@ -1168,6 +1168,8 @@ LATCH_DEVICES = {
     "latch_p6": ("pfet_01v8", {"w": 6, "l": 0.15, "guard": 0, "topc": 0, "botc": 1}),
     # the input pair as 2/0.5 units of two 1 um fingers, sources outside and the drain between
     "latch_pair": ("pfet_01v8_lvt", {"w": 1, "l": 0.5, "nf": 2, "guard": 0, "topc": 1, "botc": 0}),
+    # the clamp as single 4/0.15 fingers, since the generator alternates short gates' contacts top and bottom
+    "latch_clamp": ("nfet_01v8_lvt", {"w": 4, "l": 0.15, "guard": 0, "topc": 1, "botc": 0}),
     "latch_cap": ("cap_mim_m3_1", {"w": 4, "l": 4}),
 }
 
@@ -1317,6 +1319,17 @@ def latch(devices):
             ("latch_pair", unit[4], ["tail", "xp", "tail"], "inp"),  # xm1b
             ("latch_pair", unit[5], ["vdda", "vdda", "vdda"], "vdda"),
         ]),
+        # the input clamp's diodes, each gate on its own drain
+        ("clamp", "p", "down", [
+            ("latch_clamp", -4.4, ["inn", "inp"], "inp"),         # xd1a
+            ("latch_clamp", -3.2, ["inp", "inn"], "inp"),         # xd1b
+            ("latch_clamp", -2.0, ["inn", "inp"], "inp"),         # xd1c
+            ("latch_clamp", -0.8, ["inp", "inn"], "inp"),         # xd1d
+            ("latch_clamp", 0.8, ["inn", "inp"], "inn"),          # xd2d
+            ("latch_clamp", 2.0, ["inp", "inn"], "inn"),          # xd2c
+            ("latch_clamp", 3.2, ["inn", "inp"], "inn"),          # xd2b
+            ("latch_clamp", 4.4, ["inp", "inn"], "inn"),          # xd2a
+        ]),
     ]
 
     # channels from the bottom, each with the tracks of the row below it, then of the row above,
@@ -1331,7 +1344,8 @@ def latch(devices):
         ("ch34", [["clkb"], ["yp", "yn"]], [["yp"], [], ["yn"]]),
         # and the tail between xp and xn
         ("ch45", [["ap", "an"], ["xp", "xn"], ["yp", "yn"]], [["xp"], ["tail"], ["xn"]]),
-        ("ch5", [["inn"], ["inp"]], []),
+        ("ch5", [["inn"], ["inp"]], [["inn"], ["inp"]]),
+        ("ch6", [["inp", "inn"]], []),
     ]
     # met3 spines, one x for each net that crosses channels or leaves the cell
     spines = {"en": column[1], "clk": column[2], "clkn": column[3], "clkg": column[4], "clkb": 0.0,
@@ -1365,7 +1379,8 @@ def latch(devices):
         return snap(y - pitch + edge)
 
     plan = dict((name, (low, high)) for name, low, high in channels)
-    order = ["ch0", "digital_n", "ch12", "digital_p", "ch23", "core_n", "ch34", "core_p", "ch45", "pair", "ch5"]
+    order = ["ch0", "digital_n", "ch12", "digital_p", "ch23", "core_n", "ch34", "core_p", "ch45", "pair", "ch5",
+             "clamp", "ch6"]
     row_by_name = {row[0]: row for row in rows}
     for index, name in enumerate(order):
         if name.startswith("ch"):
@@ -1390,7 +1405,7 @@ def latch(devices):
         outer = lring(*inner, well)
         rings.append((name, well, outer))
         implant = "nsdm" if well == "p" else "psdm"
-        layers = [implant] + (["lvtn"] if name == "pair" else [])
+        layers = [implant] + (["lvtn"] if name in ("pair", "clamp") else [])
         for layer in layers:
             shapes = [moved(r, cx, dy + shift) for cell, _, cx, dy, _, _ in placed for r in rects(cell, layer)]
             box(core, layer, *hull(shapes))
