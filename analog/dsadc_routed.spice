@@ -2,9 +2,11 @@
 
 * The drawn macro's schematic (dsadc.spice) holds no wire loads, because LVS reads it. Benches
 * that simulate the extracted leaves take this copy, which adds the routing between the leaves.
-.subckt dsadc vin vrefn agnd clk phi_in phi_ref phi_rst sel64 cmp_en cmp vdda vssa
+.subckt dsadc vin vrefn agnd clk phi_in phi_ref phi_rst sel64 phi_az trim_plate0 trim_plate1
++ trim_plate2 trim_plate3 trim_plate4 trim_plate5 cmp_en cmp vdda vssa
 xbias vdda vssa ib_opamp ib_preamp bias
-xint vin vrefn agnd vint vint vg phi_in phi_ref phi_rst sel64 ib_opamp vdda vssa integrator
+xint vin vrefn agnd vint vint vg phi_in phi_ref phi_rst sel64 phi_az trim_plate0 trim_plate1 trim_plate2
++ trim_plate3 trim_plate4 trim_plate5 ib_opamp vdda vssa integrator
 xpre vint vg outp outn ib_preamp vdda vssa preamp
 xlat outp outn clk cmp_en phi_rst cmp vdda vssa latch
 

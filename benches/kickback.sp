@@ -54,8 +54,18 @@ rphi_ref phi_ref_src phi_ref 50
 vcmp_en cmp_en_src 0 pwl(0 0 {t_rundown} 0 {t_rundown+1n} {latch_on*vddd})
 rcmp_en cmp_en_src cmp_en 50
 
+* auto-zero and trim held off
+vphi_az phi_az 0 0
+vtrim_plate0 trim_plate0 0 0
+vtrim_plate1 trim_plate1 0 0
+vtrim_plate2 trim_plate2 0 0
+vtrim_plate3 trim_plate3 0 0
+vtrim_plate4 trim_plate4 0 0
+vtrim_plate5 trim_plate5 0 0
+
 * macro
-xdut vin vrefn agnd clk phi_in phi_ref phi_rst sel64 cmp_en cmp vdda 0 dsadc
+xdut vin vrefn agnd clk phi_in phi_ref phi_rst sel64 phi_az trim_plate0 trim_plate1 trim_plate2 trim_plate3
++ trim_plate4 trim_plate5 cmp_en cmp vdda 0 dsadc
 
 .control
 set num_threads=1

@@ -34,7 +34,7 @@ cw_ibo ib_opamp 0 20f
 cw_ibp ib_preamp 0 20f
 
 * integrator, its op-amp output brought out as vamp for the probe
-xint vin vrefn agnd vint vamp vg phi_in phi_ref phi_rst sel64 ib_opamp vdda_amp 0 integrator
+xint vin vrefn agnd vint vamp vg phi_in phi_ref phi_rst sel64 0 0 0 0 0 0 0 ib_opamp vdda_amp 0 integrator
 
 * comparator preamp as the load on vint and vg
 xpre vint vg outp outn ib_preamp vdda 0 preamp

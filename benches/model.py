@@ -74,7 +74,7 @@ rsel sel_src sel64 50
 
 * macro parts, the comparator as the integrator's load with its latch not clocked
 xbias vdda 0 ib_opamp ib_preamp bias
-xint vin vrefn agnd vint vint vg phi_in phi_ref phi_rst sel64 ib_opamp vdda 0 integrator
+xint vin vrefn agnd vint vint vg phi_in phi_ref phi_rst sel64 0 0 0 0 0 0 0 ib_opamp vdda 0 integrator
 xcmp vint vg 0 phi_ref phi_rst cmp ib_preamp vdda 0 comparator
 {extra}
 .control

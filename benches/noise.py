@@ -132,7 +132,7 @@ vhold vg 0 dc 0.9
 vvrefn vrefn 0 dc 0.4
 vagnd agnd 0 dc 0.9
 vcap vint 0 dc 0.9 ac 0
-xint vin vrefn agnd vint vint vg vdda 0 0 0 0 vdda 0 integrator
+xint vin vrefn agnd vint vint vg vdda 0 0 0 0 0 0 0 0 0 0 0 vdda 0 integrator
 
 .options sparse
 .control
@@ -177,7 +177,7 @@ ven en 0 0
 
 * macro parts
 xbias vdda 0 ib_opamp ib_preamp bias
-xint vin vrefn agnd vint vint vg phi_in phi_ref phi_rst sel64 ib_opamp vdda 0 integrator
+xint vin vrefn agnd vint vint vg phi_in phi_ref phi_rst sel64 0 0 0 0 0 0 0 ib_opamp vdda 0 integrator
 xcmp vint vg clk en phi_rst cmp ib_preamp vdda 0 comparator
 
 * bench-only inductor holds the DC point, open above 0.03 Hz
