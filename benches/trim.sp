@@ -74,16 +74,17 @@ foreach w $words
   end
   let vc_uv = vc_end * 1e6
   echo "word $w: vc = $&vc_uv uV"
-  let vc_shifted = vc_end + 0.1
+  let vc_shifted = vc_end * 1e6 + 1e4
   set vcs = "$vcs $&vc_shifted"
   destroy all
 end
 
 * Compose reads a minus sign between two values as a subtraction, so both lists are shifted positive.
+* The capacitor voltages go through text with six digits, so they are kept in uV.
 compose word_list values 37 68 84 92 96 98 99 100 101 102 104 108 116 132 163
 let word_list = word_list - 100
 compose vc_list values $vcs
-let vc_list = vc_list - 0.1
+let vc_list = (vc_list - 1e4) * 1e-6
 
 * straight line through every word
 let word_mean = mean(word_list)
@@ -113,7 +114,7 @@ while bit < 6
   let up = (vc_list[8 + bit] - vc_list[7]) * 1e6
   let down = (vc_list[7] - vc_list[6 - bit]) * 1e6
   let up_lsb = up / step_uv
-  echo "bit $&bit: set $&up uV, cleared $&down uV, $&up_lsb LSB"
+  echo "bit $&bit: positive $&up uV, negative $&down uV, $&up_lsb LSB"
   let bit = bit + 1
 end
 
