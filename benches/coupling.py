@@ -7,7 +7,11 @@ import pathlib
 import re
 import sys
 
-SWITCHES = {"xsw_in": "phi_in", "xsw_ref": "phi_ref", "xsw_tap": "sel64", "xsw_rst": "phi_rst"}
+SWITCHES = {"xsw_in": "phi_in", "xsw_ref": "phi_ref", "xsw_az": "phi_az", "xsw_tap": "sel64", "xsw_rst": "phi_rst"}
+TRIM_BITS = 6
+# A trim plate is its capacitors' bottom terminal, so its capacitance to vg adds to the bit's weight
+# and is reported apart from the controls.
+TRIM_LIMIT_FF = 0.2
 # macro nets beside the switches: the latch's clock, enable and output, and every node inside it
 MACRO_CONTROLS = {"clk": "clock", "cmp_en": "latch enable", "cmp": "latch output"}
 LATCH_NODES = ["clkn", "mid", "clkg", "clkb", "tail", "xp", "xn", "yp", "yn", "ap", "an", "bp",
@@ -39,10 +43,18 @@ def watched_nets(cell="integrator"):
         nets[control] = control
         nets[f"{prefix}{instance}_ctlb"] = f"{control} inverted"
         nets[f"{prefix}{instance}_ctlb2"] = f"{control} buffered"
+    for bit in range(TRIM_BITS):
+        nets[f"trim_plate{bit}"] = f"trim control {bit}"
     if cell == "dsadc":
         nets.update(MACRO_CONTROLS)
         nets.update({f"xlat_{node}": f"latch {node}" for node in LATCH_NODES})
     return nets
+
+
+def trim_plates(cell="integrator"):
+    """Each trim bit's plate, the output of its driver."""
+    prefix = "xint_" if cell == "dsadc" else ""
+    return {f"{prefix}xtrim_p{bit}": f"trim plate {bit}" for bit in range(TRIM_BITS)}
 
 
 def subcircuit(text, name):
@@ -103,15 +115,26 @@ def main():
     # read the cell's capacitors
     print(f"reading {args.cell} from {path}")
     nets = watched_nets(args.cell)
-    found = coupling(subcircuit(path.read_text(), args.cell), VIRTUAL_GROUND, nets)
+    plates = trim_plates(args.cell)
+    found = coupling(subcircuit(path.read_text(), args.cell), VIRTUAL_GROUND, {**nets, **plates})
 
     # print each net, then the worst
     for net, what in nets.items():
         print(f"{what}: {net}")
         print(f"coupling_{net}_ff = {found[net] * 1e15:.4f}")
-    worst = max(found, key=found.get)
+    worst = max(nets, key=found.get)
     print(f"worst net: {worst}")
     print(f"coupling_max_ff = {found[worst] * 1e15:.4f}")
+
+    # trim controls against their own limit, then the plates' share of each bit
+    controls = [net for net in nets if net.startswith("trim_plate")]
+    worst = max(controls, key=found.get)
+    verdict = "within" if found[worst] * 1e15 <= TRIM_LIMIT_FF else "over"
+    print(f"worst trim control: {worst}, {verdict} {TRIM_LIMIT_FF} fF")
+    print(f"trim_coupling_max_ff = {found[worst] * 1e15:.4f}")
+    for net, what in plates.items():
+        print(f"{what}: {net}")
+        print(f"plate_{net}_ff = {found[net] * 1e15:.4f}")
 
 
 if __name__ == "__main__":

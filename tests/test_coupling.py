@@ -48,9 +48,16 @@ class Coupling(unittest.TestCase):
 
     def test_every_switch_listed(self):
         nets = coupling.watched_nets()
-        self.assertEqual(len(nets), 12)
-        for control in ("phi_in", "phi_ref", "phi_rst", "sel64"):
+        self.assertEqual(len(nets), 21)
+        for control in ("phi_in", "phi_ref", "phi_az", "phi_rst", "sel64", "trim_plate0", "trim_plate5"):
             self.assertIn(control, nets)
+
+    def test_trim_plates_apart(self):
+        # a plate's own capacitance to vg stays out of the worst control
+        found = figures(run(CASE).stdout)
+        self.assertAlmostEqual(found["plate_xtrim_p5_ff"], 25.0, places=4)
+        self.assertAlmostEqual(found["trim_coupling_max_ff"], 0.05, places=4)
+        self.assertAlmostEqual(found["coupling_max_ff"], 1.2, places=4)
 
     def check_fails(self, text, reason):
         result = run_text(text)

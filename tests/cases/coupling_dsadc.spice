@@ -1,5 +1,6 @@
 * dsadc macro, a small flat netlist for the coupling tests
-.subckt dsadc vin vrefn agnd clk phi_in phi_ref phi_rst sel64 cmp_en cmp vdda vssa
+.subckt dsadc vin vrefn agnd clk phi_in phi_ref phi_rst sel64 phi_az trim_plate0 trim_plate1
++ trim_plate2 trim_plate3 trim_plate4 trim_plate5 cmp_en cmp vdda vssa
 X0 phi_in vssa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X1 xint_xsw_in_ctlb vssa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X2 xint_xsw_in_ctlb2 vssa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -34,6 +35,15 @@ X30 xlat_q1 vssa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X31 xlat_qi vssa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X32 xlat_q2 vssa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X33 xlat_qb vssa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X40 phi_az vssa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X41 xint_xsw_az_ctlb vssa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X42 xint_xsw_az_ctlb2 vssa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X50 xint_xtrim_p0 trim_plate0 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X51 xint_xtrim_p1 trim_plate1 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X52 xint_xtrim_p2 trim_plate2 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X53 xint_xtrim_p3 trim_plate3 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X54 xint_xtrim_p4 trim_plate4 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X55 xint_xtrim_p5 trim_plate5 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X99 vg vint vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
 C0 vg xlat_clkb 0.3f
 C1 xlat_clkb vg 1.1e-15
