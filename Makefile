@@ -26,7 +26,7 @@ layout:
 VIEWS        := build/views
 FLOW_RESULTS := build/flow/results/sky130hd/dsadc_ctrl/base
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-MACRO_PINS   := 12
+MACRO_PINS   := 19
 
 # The macro's LEF abstract, written by Magic from its pin labels
 lef: layout

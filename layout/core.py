@@ -1952,7 +1952,11 @@ def macro(blocks):
     riser = (snap(integ_right + 1.5), snap(integ_right + 2.5))
     via_stack(top, middle - 0.5, source[3] - 1.0, middle + 0.5, source[3], "met2", "met3")
     box(top, "met3", middle - 0.5, source[3] - 1.0, middle + 0.5, lane[1])
-    box(top, "met3", middle - 0.5, lane[0], riser[1], lane[1])
+
+    # The lane crosses the trim controls, so it runs on met4 between two via stacks.
+    via_stack(top, middle - 0.5, lane[0], middle + 0.5, lane[1], "met3", "met4")
+    box(top, "met4", middle - 0.5, lane[0], riser[1], lane[1])
+    via_stack(top, riser[0], lane[0], riser[1], lane[1], "met3", "met4")
     box(top, "met3", riser[0], lane[0], riser[1], sink[3])
     via_stack(top, riser[0], sink[1], riser[1], sink[3], "met2", "met3")
     box(top, "met2", riser[0], sink[1], sink[2], sink[3])
@@ -2006,7 +2010,7 @@ def macro(blocks):
     drop((supply[0], 0, supply[2], landing[1]), "met2")
 
     # controls and the latch's clock, enable and output straight down to the lower edge
-    for name in ("phi_in", "phi_ref", "sel64", "phi_rst"):
+    for name in ("phi_in", "phi_ref", "phi_az", "sel64", "phi_rst", *(f"trim_plate{bit}" for bit in range(6))):
         x0, _, x1, y1 = integ_ports[name][1]
         box(top, "met3", x0, edge_low, x1, y1)
         pins[name] = ("met3", (x0, edge_low, x1, edge_low + pad))
