@@ -574,3 +574,34 @@ Model bench (inl, dnl, model_agreement)
    ``make model1024`` outside CI. CI on a clean clone then took 24 min 46 s
    (spec 1095 s, faults 357 s), with the model bench at 417 to 428 s a
    corner.
+
+Offset trim (trim bench, no row)
+--------------------------------
+
+1. The first extraction of the integrator with the trim drawn failed LVS.
+   The vg and vint port labels were placed with the trim block's offset
+   in place of the capacitor array's, because the drawing reused one
+   variable for both. Fix: the trim block keeps its own offset. LVS then
+   matched.
+
+2. The trim bench's first run gave every capacitor voltage but no step.
+   ngspice has no ``sum`` function, its ``compose`` reads a minus sign
+   between two values as a subtraction, and ``$&`` gives six digits. Fix:
+   the fit uses ``mean``, and the list is passed in uV, shifted positive.
+
+3. The trim step is 66.8 uV of vc per LSB on the schematic at tt, 0.869
+   of the ideal 4 fC / 52 pF, in both signs and for every bit. The plates
+   move in about a nanosecond, so vg jumps before the op-amp answers, and
+   part of the charge leaves through the 160 kOhm string to AGND while
+   phi_az is on. A run-up through the whole string loses 16 times less, so
+   the same word would trim a 1024-count conversion about 13 % harder than
+   the auto-zero cycle measured it. Open after one attempt. The suggested
+   fix is to move the plates at the start of the hold clock, when nin
+   floats and no charge can leave vg, which is a controller change.
+
+4. The extraction gives each trim plate 0.56 to 24.9 fF to vg, about
+   0.7 fF for each unit (the unit's met4 over its own met3 plate outside
+   the capm). The plate is the bit's bottom terminal, so this adds about
+   9 % to every bit and cannot meet the 0.2 fF that the controls are held
+   to. Bit 0 gets 0.56 fF against 0.72 fF a unit for the others, a 2 %
+   low LSB. The controls themselves couple under 0.01 fF.
