@@ -600,8 +600,8 @@ Offset trim (trim bench, no row)
    floats and no charge can leave vg, which is a controller change.
    On the extracted integrator the step is 69.3 uV (0.901 of ideal, the
    plates' own coupling included), monotonic, with the largest deviation
-   from a straight line 0.36 LSB and bit steps from 0.90 to 2.37 LSB per
-   bit weight unit in the worst case (bit 1 set, 2.37 LSB for 2).
+   from a straight line 0.36 LSB. The worst bit step is bit 1's positive
+   one, 2.37 LSB where 2 are meant.
 
 4. The extraction gives each trim plate 0.56 to 24.9 fF to vg, about
    0.7 fF for each unit (the unit's met4 over its own met3 plate outside
