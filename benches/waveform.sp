@@ -26,15 +26,6 @@ rstart start_src start 50
 vmode mode 0 {vddd}
 vaz az 0 0
 
-* auto-zero and trim held off
-vphi_az phi_az 0 0
-vtrim_plate0 trim_plate0 0 0
-vtrim_plate1 trim_plate1 0 0
-vtrim_plate2 trim_plate2 0 0
-vtrim_plate3 trim_plate3 0 0
-vtrim_plate4 trim_plate4 0 0
-vtrim_plate5 trim_plate5 0 0
-
 * macro and controller
 xdut vin vrefn agnd clk phi_in phi_ref phi_rst sel64 phi_az trim_plate0 trim_plate1 trim_plate2 trim_plate3
 + trim_plate4 trim_plate5 cmp_en cmp vdda 0 dsadc

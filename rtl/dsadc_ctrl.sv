@@ -186,10 +186,13 @@ module dsadc_ctrl (
         end
     end
 
-    // Move the trim plates with the input phases
-    assign moved_next = state_next == AUTOZERO_INTEGRATE || state_next == AUTOZERO_QUIET ||
-                        state_next == AUTOZERO_EVALUATE || state_next == RUNUP ||
-                        state_next == GAP || state_next == RUNDOWN_FIRST || state_next == RUNDOWN;
+    // Move the trim plates from the hold clock on
+    // In hold every switch into vg is open, so the op-amp takes the whole plate charge onto the
+    // capacitor. Moved with phi_az, part of it left through the string before the loop answered.
+    assign moved_next = state_next == AUTOZERO_HOLD || state_next == AUTOZERO_INTEGRATE ||
+                        state_next == AUTOZERO_QUIET || state_next == AUTOZERO_EVALUATE ||
+                        state_next == HOLD || state_next == RUNUP || state_next == GAP ||
+                        state_next == RUNDOWN_FIRST || state_next == RUNDOWN;
 
     // Register state and switch controls
     always_ff @(posedge clk or negedge reset_sync)

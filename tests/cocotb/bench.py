@@ -106,14 +106,14 @@ class Pin:
 
 # Outputs of each phase, and whether the trim plates are moved in it
 PHASES = {"reset": {"phi_rst": 1, "moved": False},
-          "hold": {"moved": False},
+          "hold": {"moved": True},
           "runup": {"phi_in": 1, "moved": True},
           "gap": {"moved": True},
           "rundown": {"phi_ref": 1, "cmp_en": 1, "moved": True},
           "done": {"phi_rst": 1, "moved": False},
           "idle": {"phi_rst": 1, "moved": False},
           "autozero reset": {"phi_rst": 1, "moved": False},
-          "autozero hold": {"moved": False},
+          "autozero hold": {"moved": True},
           "autozero integrate": {"phi_az": 1, "moved": True},
           "autozero quiet": {"moved": True},
           "autozero evaluate": {"cmp_en": 1, "moved": True}}
