@@ -96,6 +96,20 @@ Offset (offset)
    bench rerun at three corners under the swapped-comparator fault. No
    change was made to either; both are recorded here.
 
+4. Most of a sample's time went into the 5 ns step ceiling between the
+   clock edges, where the circuit moves slowly. With a 20 ns ceiling
+   (``tran 5n 112u 0 20n``) the nominal sample at tt gave the same code
+   (21) and the same run-up end (-6.3496 mV) in 242 s against 299 s
+   beside other runs (``signoff sim`` of a scratch configuration holding
+   both decks). The bench now uses it. In the model bench the six
+   integrator-only conversions ran at a 2 ns ceiling and took 338 to 622 s
+   each in CI. With 20 ns the steps between the phases moved by up to
+   17 uV, no code changed, and INL and DNL stayed at 0.17 and 0.13 LSB
+   at tt; with 10 ns they moved by
+   up to 11 uV (under 0.03 count in 1024-count mode) and each conversion
+   took under 100 s, so the model bench now waits only for its
+   whole-converter run. It uses 10 ns.
+
 Comparator (comparator, noise)
 ------------------------------
 
@@ -400,6 +414,34 @@ scale. The target is 0.1 count.
    pair out of triode while it is saturated (a clamp across its outputs,
    or a cascode), which changes the drawn preamplifier and was not made.
 
+4. A clamp of two anti-parallel lvt diodes (4/0.15 each) across the
+   preamplifier's outputs takes the loads' unbalanced current while the
+   preamplifier is saturated, so its outputs no longer split to the rails
+   and the vg-side input device stays out of deep triode. Scratch runs
+   with the preamplifier as a schematic and every other leaf extracted
+   (``signoff sim`` of a scratch configuration, bench kickback): ff_hot
+   went from -0.130 to -0.002 count with the 3.2 pF band limit, and tt to
+   -0.027. With the band limit cut to 2.0 pF (quantizer entry 2) the same
+   clamp left -0.105 at tt, because a kick of the same charge moves the
+   smaller output capacitance further. Four 4 um fingers a side in place
+   of one gave -0.048 at tt and -0.004 at ss_cold. The clamp is drawn as a
+   sixth row on top of the latch, where both preamplifier outputs arrive
+   (eight 4/0.15 fingers, four a side of the centre line). The generator
+   alternates the gate contacts of a short multi-finger device top and
+   bottom, and the row's gate bar then shorted inp to inn (LVS, two
+   attempts with nf = 4 and nf = 2); single-finger units fixed it. With
+   every leaf extracted the bench gives -0.040, -0.0037 and -0.0054 count
+   at tt, ss_cold and ff_hot (``signoff sim signoff/dsadc.toml kickback``),
+   and on the full macro extraction -0.030, -0.0037 and -0.0054
+   (``signoff sim signoff/macro.toml kickback``). At ss_cold and ff_hot
+   both extractions print the same kick, 0.001 and 0.0025 uV a clock, which
+   is near the last digit that the bench's two capacitor readings carry, so
+   these two figures say only that the kick is near zero there.
+   The diodes' leakage moves the preamplifier's gain by under 0.01 % (49.66
+   at tt as before, 41.86 at ss with 1.62 V and 85 C), and they shorten
+   the comparator's recovery from a 100 mV overdrive at ss_cold from 277 to
+   173 ns (schematic preamplifier).
+
 Macro layout (drc, lvs, macro_conversion, macro_coupling)
 ---------------------------------------------------------
 
@@ -466,6 +508,41 @@ Macro layout (drc, lvs, macro_conversion, macro_coupling)
    An earlier run of the same bench (before the drawn integrator replaced
    the leaf cells and their estimated wire loads) read 770; this one
    reads 769. What moved it was not traced.
+
+Quantizer rounding (scratch runs, conv1024 bench)
+-------------------------------------------------
+
+The latch evaluates at each rising clock edge during run-down, and the
+controller counts the edges before the first "crossed" decision. The code
+rounds to the nearest count when that decision comes half a clock after
+the capacitor voltage crosses its reset level. A 1024-count conversion was
+reported to read about half a count higher than that, because its capacitor
+voltage moves 16 times less per clock than in 64-count mode.
+
+1. Scratch runs at tt on the drawn leaves (the macro deck of the kickback
+   bench with its run-down started from a 64-count run-up, VIN stepped by
+   0.05 mV in 1024-count mode and 0.8 mV in 64-count mode, the analog
+   crossing of vint - vg against the first edge whose latch evaluation
+   set cmp) did not confirm a difference between the modes: the count
+   stepped when the crossing came 0.7 to 0.8 clock before an edge in
+   both modes (1024 counts between 21.17 and 21.27 clocks into run-down,
+   64 counts between 5.19 and 5.29). The comparator alone, its inputs
+   ramped through a 50 ohm source at each mode's slope, gave the same lag,
+   65 to 75 ns, in both. That is the preamplifier's ramp lag, its output
+   time constant of 72 ns, and it reads every code about a quarter count
+   high in both modes. The earlier half clock in 1024-count mode was not
+   seen again with the drawn latch, whose input pair is eight times
+   smaller than the one it was reported on.
+
+2. Fix at the cause: the band-limit capacitors go from 3.2 to 2.0 pF a
+   side (22.25 um units), which puts the preamplifier's pole at 3.21 MHz
+   (49.6 ns) at tt on the extracted preamplifier, 2.86 and 3.98 MHz at
+   ss_cold and ff_hot. The same 64-count sweep on the extracted leaves
+   then stepped between 5.41 and 5.51 clocks, which rounds. The noise
+   estimate rises from 28.1 to 29.4 uV at tt (schematic preamplifier),
+   inside the 33 uV stretch goal, and the comparator resolves faster.
+   The model follows, because it takes the preamplifier's lag from the
+   same block simulation.
 
 Controller flow (flow_route, flow_setup, flow_hold)
 ---------------------------------------------------
@@ -620,3 +697,16 @@ Offset trim (trim bench, no row)
    9 % to every bit and cannot meet the 0.2 fF that the controls are held
    to. Bit 0 gets 0.56 fF against 0.72 fF a unit for the others, a 2 %
    low LSB. The controls themselves couple under 0.01 fF.
+
+5. The controller now moves the plates at the start of each hold clock,
+   in the auto-zero cycles and in conversions alike, and the trim bench
+   does the same. On the extracted integrator at tt the step became
+   70.1 uV (0.912 of 4 fC / 52 pF) and the largest deviation from a
+   straight line 0.096 LSB, against 69.3 uV and 0.36 LSB with the plates
+   moved with phi_az (``signoff sim`` of a scratch copy of the bench). So
+   little charge had left through the string. Most of the rest of the
+   shortfall is the bench's reference: the extracted array is 54.3 pF at
+   tt (the noise bench's cint_pf), not 52 pF, so the step refers to
+   0.0956 mV at the input through 160.5 kOhm and 6.4 us, inside 5 % of
+   the intended 0.1 mV. The bench still prints its step against the
+   nominal 52 pF and 160 kOhm.

@@ -194,9 +194,12 @@ auto-zero mode, which is not built yet.
        full scale in 1024-count mode at ff_hot, -0.35 at tt.
      - moderate
      - The latch's input pair made eight times smaller, with smaller
-       integration capacitors to keep its decision time. -0.12 count at
-       ff_hot remains, inside the bench's resolution of the 0.1 count
-       target.
+       integration capacitors to keep its decision time, and a clamp of
+       anti-parallel lvt diodes across the preamplifier's outputs, which
+       keeps its vg-side input device out of deep triode while the
+       run-down saturates it: -0.040, -0.004 and -0.005 count at tt,
+       ss_cold and ff_hot on the leaves, -0.030, -0.004 and -0.005 on the
+       full macro.
      - kickback bench on the leaves and on the full macro; latch_decision
        row of signoff/latch.toml; noise row
    * - R7
