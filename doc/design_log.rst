@@ -620,3 +620,25 @@ Offset trim (trim bench, no row)
    9 % to every bit and cannot meet the 0.2 fF that the controls are held
    to. Bit 0 gets 0.56 fF against 0.72 fF a unit for the others, a 2 %
    low LSB. The controls themselves couple under 0.01 fF.
+
+Auto-zero conversions (conversion_az, az_word)
+----------------------------------------------
+
+The conv64_az bench runs the calibration after RST_N and three 64-count
+conversions with AZ = 1. The rows and their bench passed on their first run
+(``signoff sim signoff/dsadc.toml conv64_az``, extracted leaves): codes 1,
+32 and 63 at every corner, 0.28 counts of error, a word of +1, 0 and +2 at
+tt, ss_cold and ff_hot, and a calibration of 60.2 us.
+
+1. The planted fault for the trim search was first written as the sign
+   alone stored uninverted. Run in the cocotb bench on a scratch copy, it
+   gave the search decisions 1111111 and TRIM 64 (negative sign, magnitude
+   0) where saturation was meant. The search reads the first decision back
+   from the stored sign when it keeps or drops a bit, so inverting the sign
+   also inverted that test, and every bit was dropped. A word of 0 leaves
+   the conversion untrimmed, which az_word cannot see. Fix: the patch
+   inverts the test with the sign, so every bit is kept and the word
+   saturates. The conv64_az bench then gave word -63 at the three
+   corners, and az_word failed (one attempt). conversion_az still passed
+   under the fault, at 1.28, 1.28 and 1 counts for tt, ss_cold and ff_hot,
+   because 63 LSB is 6.3 mV, under a count of 7.8 mV.
