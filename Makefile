@@ -7,16 +7,21 @@ IVFLAGS  := -g2012 -Wall
 RTL_BUILD := build/rtl
 CTRL      := rtl/dsadc_ctrl.sv
 
-.PHONY: all rtl layout lef views pictures plots model1024 conv64 crossings flow test test-rtl test-sequence test-cocotb test-logic logic test-scripts clean clean-rtl
+.PHONY: all rtl layout lef views pictures plots model1024 conv64 crossings flow test test-rtl test-sequence test-bisect test-cocotb test-logic logic test-scripts clean clean-rtl
 
 all: rtl layout lef
 
-# Controller image for d_cosim
-rtl: $(RTL_BUILD)/dsadc_ctrl.vvp
+# Controller and offset search images for d_cosim
+rtl: $(RTL_BUILD)/dsadc_ctrl.vvp $(RTL_BUILD)/bisect.vvp
 
 $(RTL_BUILD)/dsadc_ctrl.vvp: rtl/dsadc_ctrl_cosim.sv $(CTRL)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s dsadc_ctrl_cosim -o $@ $^
+
+# The offset bench's search shares the controller's image
+$(RTL_BUILD)/bisect.vvp: benches/bisect.sv $(CTRL)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s bisect_cosim -o $@ $^
 
 # Drawn core, with the devices from Magic's generators
 layout:
@@ -94,11 +99,18 @@ test-rtl: $(RTL_BUILD)/reset_test.vvp
 test-sequence: $(RTL_BUILD)/sequence_test.vvp
 	$(VVP) -n $<
 
+$(RTL_BUILD)/bisect_test.vvp: tests/rtl/bisect_test.sv benches/bisect.sv $(CTRL)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s bisect_test -o $@ $^
+
+test-bisect: $(RTL_BUILD)/bisect_test.vvp
+	$(VVP) -n $<
+
 # Controller bench around the converter model, in Icarus through cocotb
 test-cocotb:
 	python3 tests/cocotb/run.py
 
-test-logic: test-rtl test-sequence test-cocotb
+test-logic: test-rtl test-sequence test-bisect test-cocotb
 
 # Logic rows: the reset test, then the bench, each run even when the other fails
 # The bench's mismatches are left to its failures figure, so that the row judges them.
