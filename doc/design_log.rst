@@ -620,3 +620,34 @@ Offset trim (trim bench, no row)
    9 % to every bit and cannot meet the 0.2 fF that the controls are held
    to. Bit 0 gets 0.56 fF against 0.72 fF a unit for the others, a 2 %
    low LSB. The controls themselves couple under 0.01 fF.
+
+Trimmed offset (offset_az)
+--------------------------
+
+1. The bench first ran its transition search in a second d_cosim instance
+   beside the controller's. ngspice's Icarus library refused the second
+   image ("This VVP simulation has already run and can not be reused"),
+   and with the search built by Verilator instead, ngspice stopped with a
+   segmentation fault, as it also did with two Verilator instances of the
+   search alone (scratch digital decks). Fix: the search is compiled into
+   one Icarus image with the controller, which drives START from it
+   inside the image (two attempts).
+
+2. With the controller's and the search's outputs in one 42-bit vector,
+   the co-simulation hung at its first step: a 5 us digital-only scratch
+   deck had not finished after 60 s. Split into a 31-bit vector for the
+   controller and an 11-bit one for the search, the same deck ran 146 us
+   in 3.4 s (one attempt).
+
+3. The first bench counted the conversions by comparing the whole EOC
+   vector with half the supply, which ngspice does not evaluate to 0 and
+   1, and printed -3644. Fix: the count walks every fourth point of the
+   waveform (one attempt).
+
+4. The residual sits above zero in every run so far: 0.225 mV with word 1
+   on the nominal netlist, and 0.275 mV (word -0) and 0.175 mV (word 10) in
+   mismatch samples 1 and 2 (``signoff sim signoff/dsadc.toml offset_az
+   --corner tt``, extracted). A common +0.2 mV against the row's 0.5 mV
+   leaves a sigma of under 0.1 mV. The term is not yet separated into the
+   64-count quantizer's rounding point and a gain error, which the 1 to 2
+   transition carries 1.5 times. The 30 samples have not been run. Open.
