@@ -644,10 +644,11 @@ Trimmed offset (offset_az)
    1, and printed -3644. Fix: the count walks every fourth point of the
    waveform (one attempt).
 
-4. The residual sits above zero in every run so far: 0.225 mV with word 1
-   on the nominal netlist, and 0.275 mV (word -0) and 0.175 mV (word 10) in
-   mismatch samples 1 and 2 (``signoff sim signoff/dsadc.toml offset_az
-   --corner tt``, extracted). A common +0.2 mV against the row's 0.5 mV
-   leaves a sigma of under 0.1 mV. The term is not yet separated into the
+4. The residual sits above zero in most runs so far: 0.225 mV with word 1
+   on the nominal netlist, and 0.275, 0.175 and -0.025 mV (words -0, 10
+   and 3) in mismatch samples 1 to 3 (``signoff sim signoff/dsadc.toml
+   offset_az --corner tt --samples 3``, extracted), whose |mean| + 3 sigma
+   is 0.60 mV against the row's 0.5 mV. The untrimmed offsets of samples 1
+   and 2 were -0.23 and -1.21 mV. The term is not yet separated into the
    64-count quantizer's rounding point and a gain error, which the 1 to 2
    transition carries 1.5 times. The 30 samples have not been run. Open.
