@@ -648,7 +648,7 @@ Trimmed offset (offset_az)
    on the nominal netlist, and 0.275, 0.175 and -0.025 mV (words -0, 10
    and 3) in mismatch samples 1 to 3 (``signoff sim signoff/dsadc.toml
    offset_az --corner tt --samples 3``, extracted), whose |mean| + 3 sigma
-   is 0.60 mV against the row's 0.5 mV. The untrimmed offsets of samples 1
-   and 2 were -0.23 and -1.21 mV. The term is not yet separated into the
+   is 0.60 mV against the row's 0.5 mV. The untrimmed offsets of the same
+   samples were -0.23, -1.21 and -0.23 mV. The term is not yet separated into the
    64-count quantizer's rounding point and a gain error, which the 1 to 2
    transition carries 1.5 times. The 30 samples have not been run. Open.
