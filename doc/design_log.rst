@@ -737,3 +737,35 @@ tt, ss_cold and ff_hot, and a calibration of 60.2 us.
    sign's effect on the plates, one line of the controller: the search
    is unchanged, every bit it tries adds to the offset, and the word
    saturates. The cocotb bench on a scratch copy counted 816 failures.
+
+Trimmed offset (offset_az)
+--------------------------
+
+1. The bench first ran its transition search in a second d_cosim instance
+   beside the controller's. ngspice's Icarus library refused the second
+   image ("This VVP simulation has already run and can not be reused"),
+   and with the search built by Verilator instead, ngspice stopped with a
+   segmentation fault, as it also did with two Verilator instances of the
+   search alone (scratch digital decks). Fix: the search is compiled into
+   one Icarus image with the controller, which drives START from it
+   inside the image (two attempts).
+
+2. With the controller's and the search's outputs in one 42-bit vector,
+   the co-simulation hung at its first step: a 5 us digital-only scratch
+   deck had not finished after 60 s. Split into a 31-bit vector for the
+   controller and an 11-bit one for the search, the same deck ran 146 us
+   in 3.4 s (one attempt).
+
+3. The first bench counted the conversions by comparing the whole EOC
+   vector with half the supply, which ngspice does not evaluate to 0 and
+   1, and printed -3644. Fix: the count walks every fourth point of the
+   waveform (one attempt).
+
+4. The residual sits above zero in most runs so far: 0.225 mV with word 1
+   on the nominal netlist, and 0.275, 0.175 and -0.025 mV (words -0, 10
+   and 3) in mismatch samples 1 to 3 (``signoff sim signoff/dsadc.toml
+   offset_az --corner tt --samples 3``, extracted), whose |mean| + 3 sigma
+   is 0.60 mV against the row's 0.5 mV. The untrimmed offsets of the same
+   samples were -0.23, -1.21 and -0.23 mV. The term is not yet separated into the
+   64-count quantizer's rounding point and a gain error, which the 1 to 2
+   transition carries 1.5 times. The 30 samples have not been run. Open.
