@@ -2,8 +2,9 @@ conv1024: one 1024-count conversion near three quarters of full scale
 .include analog/dsadc_routed.spice
 .include rtl/dsadc_ctrl.cir
 
-.param vin_mv=375
+.param vin_mv=375 az=0
 .csparam vin_mv={vin_mv}
+.csparam az={az}
 
 * supplies
 vdda vdda 0 {vdd}
@@ -27,7 +28,7 @@ rrst rst_src rst_n 50
 vstart start_src 0 pwl(0 0 1.03u 0 1.031u {vddd} 1.33u {vddd} 1.331u 0)
 rstart start_src start 50
 vmode mode 0 0
-vaz az 0 0
+vaz az 0 {az*vddd}
 
 * macro and controller
 xdut vin vrefn agnd clk phi_in phi_ref phi_rst sel64 phi_az trim_plate0 trim_plate1 trim_plate2 trim_plate3
@@ -44,7 +45,8 @@ xctrl clk rst_n start mode cmp phi_rst phi_in phi_ref sel64 cmp_en
 set num_threads=1
 save v(vddd) v(eoc) v(phi_in) v(phi_ref) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(xdut.vint) v(xdut.vg)
 let vin_v = vin_mv * 1e-3
-let tstop = 3e-6 + (1024 + 1024 * vin_v / 0.5 + 40) * 100e-9
+* With az = 1 the conversion follows its calibration, 602 clocks.
+let tstop = 3e-6 + (1024 + 1024 * vin_v / 0.5 + 40 + 602 * az) * 100e-9
 tran 5n $&tstop
 
 * run-up end voltage across the capacitor
@@ -65,9 +67,11 @@ let trundown = -1
 meas tran trunin when v(phi_in)=$&half rise=1
 meas tran trundown when v(phi_ref)=$&half rise=1
 if trunin > 0 and trundown > trunin
+  * Read the reset level inside reset, because the trim plates move as the hold clock starts.
   let vreset = 0
   let vtrack = v(xdut.vint) - v(xdut.vg)
-  meas tran vreset find vtrack at=$&trunin
+  let treset = trunin - 150e-9
+  meas tran vreset find vtrack at=$&treset
   let tzero = -1
   meas tran tzero when vtrack=$&vreset rise=1 from=$&trundown
   if tzero > trundown

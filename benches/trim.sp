@@ -3,7 +3,7 @@ integrator offset trim step
 .include analog/preamp.spice
 
 * Sign and magnitude: a positive word rests its set plates at VREFN through reset and moves them
-* to AGND as the hold clock starts, a negative word does the reverse.
+* to AGND in the middle of the hold clock, a negative word does the reverse.
 .param word=0
 .param mag={abs(word)} pos={word > 0 ? 1 : 0}
 .param b0={floor(mag) - 2*floor(mag/2)} b1={floor(mag/2) - 2*floor(mag/4)} b2={floor(mag/4) - 2*floor(mag/8)}
@@ -11,7 +11,7 @@ integrator offset trim step
 
 * cycle: reset 16 clocks, hold 1, auto-zero 64 in the 64-count configuration, quiet 4
 .param tclk=100n
-.param t_hold={16*tclk} t_az={17*tclk} t_quiet={81*tclk} t_end={85*tclk}
+.param t_hold={16*tclk} t_plate={16.5*tclk} t_az={17*tclk} t_quiet={81*tclk} t_end={85*tclk}
 
 vdda vdda 0 {vdd}
 
@@ -32,12 +32,12 @@ vphi_ref phi_ref 0 0
 vsel sel64 0 {vdd}
 
 * trim plate controls, 1 for VREFN
-vtp0 trim_plate0 0 pwl(0 {b0*pos*vdd} {t_hold} {b0*pos*vdd} {t_hold+1n} {b0*(1-pos)*vdd})
-vtp1 trim_plate1 0 pwl(0 {b1*pos*vdd} {t_hold} {b1*pos*vdd} {t_hold+1n} {b1*(1-pos)*vdd})
-vtp2 trim_plate2 0 pwl(0 {b2*pos*vdd} {t_hold} {b2*pos*vdd} {t_hold+1n} {b2*(1-pos)*vdd})
-vtp3 trim_plate3 0 pwl(0 {b3*pos*vdd} {t_hold} {b3*pos*vdd} {t_hold+1n} {b3*(1-pos)*vdd})
-vtp4 trim_plate4 0 pwl(0 {b4*pos*vdd} {t_hold} {b4*pos*vdd} {t_hold+1n} {b4*(1-pos)*vdd})
-vtp5 trim_plate5 0 pwl(0 {b5*pos*vdd} {t_hold} {b5*pos*vdd} {t_hold+1n} {b5*(1-pos)*vdd})
+vtp0 trim_plate0 0 pwl(0 {b0*pos*vdd} {t_plate} {b0*pos*vdd} {t_plate+1n} {b0*(1-pos)*vdd})
+vtp1 trim_plate1 0 pwl(0 {b1*pos*vdd} {t_plate} {b1*pos*vdd} {t_plate+1n} {b1*(1-pos)*vdd})
+vtp2 trim_plate2 0 pwl(0 {b2*pos*vdd} {t_plate} {b2*pos*vdd} {t_plate+1n} {b2*(1-pos)*vdd})
+vtp3 trim_plate3 0 pwl(0 {b3*pos*vdd} {t_plate} {b3*pos*vdd} {t_plate+1n} {b3*(1-pos)*vdd})
+vtp4 trim_plate4 0 pwl(0 {b4*pos*vdd} {t_plate} {b4*pos*vdd} {t_plate+1n} {b4*(1-pos)*vdd})
+vtp5 trim_plate5 0 pwl(0 {b5*pos*vdd} {t_plate} {b5*pos*vdd} {t_plate+1n} {b5*(1-pos)*vdd})
 
 * current reference
 xbias vdda 0 ib_opamp ib_preamp bias

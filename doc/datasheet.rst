@@ -19,13 +19,17 @@ Block diagram
               phi_in                      sel64
    VIN  ──[tgate]──┐                       ┌──[tgate]──┐
               phi_ref                      │           │
-   VREFN ─[tgate]──┴─ nin ─[seg 1]─ tap ───┴─[seg 2..16]┴── vg ──┬──||── cint 52 pF ──┐
+   VREFN ─[tgate]──┤                       │           │
+              phi_az                       │           │
+   AGND ──[tgate]──┴─ nin ─[seg 1]─ tap ───┴─[seg 2..16]┴── vg ──┬──||── cint 52 pF ──┐
                                                                  ├─[tgate] phi_rst ───┤
-   AGND ───────────────────────────── (+) opamp (−) ── vg        │             vint ──┤
+   trim_plate[5:0] ─ drivers (AGND or VREFN) ─ 8 fF·2^i ──────────┤             vint ──┤
+   AGND ───────────────────────────── (+) opamp (−) ── vg        │                    │
                                               out ─────────────────────────── vint ───┘
-                  preamp (+) vint, (−) vg ── latch (StrongARM, SR reset by phi_rst) ── cmp
+                  preamp (+) vint, (−) vg ── clamp ── latch (StrongARM, SR reset by phi_rst) ── cmp
    bias (weak-inversion beta multiplier with start-up) ── op-amp and preamp
-   controller: RST_N START MODE CLK cmp → phi_rst phi_in phi_ref sel64 cmp_en CODE BUSY EOC
+   controller: RST_N START MODE AZ CLK cmp → phi_rst phi_in phi_ref phi_az sel64 cmp_en
+               trim_plate[5:0] CODE TRIM BUSY EOC
 
 The integrator is a two-stage Miller op-amp with an nfet_01v8_lvt input pair, a
 2.56 MΩ res_xhigh_po string of sixteen segments and a 52 pF cap_mim_m3_1
@@ -34,7 +38,14 @@ so RC matches the integration time in both modes. The comparator is a
 band-limited lvt preamplifier on vint and vg into a StrongARM latch that is
 clocked only during run-down. Because it compares the capacitor's own two
 plates, the op-amp's offset enters the code once and its wideband noise
-cancels.
+cancels. The preamplifier's output pole lags the run-down by about half a
+clock, so the latch, read at each rising edge, rounds the count to the
+nearest code. Two anti-parallel diodes at the latch input hold the
+preamplifier's outputs within a diode drop of each other while the run-down
+overdrives it, which keeps the latch's clock kick off vg. In the auto-zero
+mode a seventh switch shorts the string's input to AGND, and six binary
+capacitors on vg (8 fF to 256 fF) add a trim charge at the start of each
+integration.
 
 Pins
 ----
@@ -51,7 +62,9 @@ CLK        input     10 MHz                 conversion clock
 RST_N      input     active low             asynchronous reset, synchronous release
 START      input     2 clocks or more       a rising edge starts a conversion
 MODE       input     static                 0 selects 1024 counts, 1 selects 64
+AZ         input     static                 1 selects the auto-zero mode
 CODE[9:0]  output    0 to 1023              result, valid while EOC is high
+TRIM[6:0]  output    ±63                    held trim word, bit 6 the sign (1 negative), 0 with AZ = 0
 BUSY       output                           high from the synchronized START until the code is stored
 EOC        output                           high from the end of a conversion until the next START
 ========== ========= ====================== ==================================================
@@ -155,6 +168,27 @@ done      1 clock      CODE stored, EOC set, BUSY cleared
 CODE changes on the same clock edge as EOC rises, so sample it on a later edge
 or on EOC's rising edge plus a setup margin.
 
+With AZ = 1, the first conversion after RST_N, and the first after an AZ = 0
+conversion, calibrates before its reset. Seven auto-zero cycles of 86 clocks
+(602 clocks, 60.2 µs) run first, so that conversion takes N1 + N2 + 624 clocks
+from the START pin, at most 75.2 µs in 64-count mode. Each cycle is:
+
+========= ============ ============================================================
+Phase     Length       What happens
+========= ============ ============================================================
+reset     16 clocks    reset switch closed, trim plates at rest, sel64 on
+hold      1 clock      all switches open, the plates of the word under test move
+auto-zero 64 clocks    phi_az closed: the string's input at AGND, 64-count string
+quiet     4 clocks     all switches open, the preamplifier settles
+evaluate  1 clock      one latch decision, read at the next edge
+========= ============ ============================================================
+
+The first cycle takes the sign, the next six the magnitude bits from 32 down
+to 1. A bit is kept while the decision stays that of the first cycle. The word
+is then held, TRIM shows it with each CODE, and its plates move at the start
+of every hold clock, in conversions of either mode. sel64 changes only while
+the reset switch is closed.
+
 Application notes
 -----------------
 
@@ -179,6 +213,16 @@ clips at 1023 in 1024-count mode; in 64-count mode the count limit is 127,
 which is reached near AGND + 1 V, so do not rely on 64-count codes above 64.
 The integrator output must stay between 0.25 and 0.95 V, which holds for inputs
 up to AGND + 0.5 V.
+
+AZ. The auto-zero mode takes out the offset of op-amp and comparator that a
+conversion of AGND sees, in steps of about 0.1 mV (0.096 mV at tt on the
+extracted integrator) up to ±6.3 mV. The word is found once and held, so it
+adds no noise from conversion to conversion. Temperature and supply drift
+after the calibration are not tracked: to refresh the word, run one
+conversion with AZ = 0, or pulse RST_N, and the next AZ = 1 conversion
+calibrates again. AZ is read at START, so a change during a conversion takes
+effect at the next one. While the word is held, its set plates rest at their
+idle level between conversions even if AZ is low.
 
 START and RST_N. START is edge-triggered and ignored while BUSY is high. A
 START whose synchronized edge arrives after BUSY falls starts the next
@@ -213,33 +257,40 @@ The four input-referred noise terms of the estimate at each corner.
 Layout
 ------
 
-The analog macro is 365.62 µm wide and 334.80 µm tall. The capacitor array
-fills its upper left, with the string, the switches and the op-amp under it
-and the current reference below the op-amp. The preamplifier sits right of
-the array's lower edge, where vg and vint leave the array side by side, and
-the latch sits under the preamplifier, far from vg.
+The analog macro is 365.62 µm wide and 342.82 µm tall. The capacitor array
+fills its upper left, with the string, the switches, the trim capacitors and
+the op-amp under it and the current reference below the op-amp. The
+preamplifier sits right of the array's lower edge, where vg and vint leave the
+array side by side, and the latch sits under the preamplifier, far from vg.
 
 .. image:: dsadc.png
 
 Pins are labelled on metal at the boundary, measured from the lower-left
 corner:
 
-======= ====== ===== ==============================================
-Pin     Edge   Metal Position (µm)
-======= ====== ===== ==============================================
-vdda    left   met2  y 4.0 to 7.0, a rail along the lower edge
-vssa    left   met1  y 8.0 to 11.0, a rail along the lower edge
-agnd    left   met2  y 204.09 to 205.09
-vin     left   met2  y 206.8 to 208.0
-vrefn   left   met3  y 206.8 to 208.0
-phi_in  bottom met3  x 14.43 to 15.62
-phi_ref bottom met3  x 26.65 to 27.84
-sel64   bottom met3  x 67.35 to 68.55
-phi_rst bottom met3  x 79.57 to 80.77
-cmp_en  bottom met3  x 297.70 to 298.10
-clk     bottom met3  x 299.20 to 299.60
-cmp     bottom met3  x 315.70 to 316.10
-======= ====== ===== ==============================================
+=========== ====== ===== ==============================================
+Pin         Edge   Metal Position (µm)
+=========== ====== ===== ==============================================
+vdda        left   met2  y 4.0 to 7.0, a rail along the lower edge
+vssa        left   met1  y 8.0 to 11.0, a rail along the lower edge
+agnd        left   met2  y 212.12 to 213.12
+vin         left   met2  y 214.82 to 216.02
+vrefn       left   met3  y 214.82 to 216.02
+phi_in      bottom met3  x 14.43 to 15.63
+phi_ref     bottom met3  x 26.65 to 27.85
+phi_az      bottom met3  x 38.87 to 40.07
+sel64       bottom met3  x 79.57 to 80.77
+phi_rst     bottom met3  x 91.79 to 92.99
+trim_plate5 bottom met3  x 216.75 to 217.25
+trim_plate4 bottom met3  x 226.55 to 227.05
+trim_plate3 bottom met3  x 231.45 to 231.95
+trim_plate2 bottom met3  x 236.35 to 236.85
+trim_plate1 bottom met3  x 241.25 to 241.75
+trim_plate0 bottom met3  x 246.15 to 246.65
+cmp_en      bottom met3  x 297.70 to 298.10
+clk         bottom met3  x 299.20 to 299.60
+cmp         bottom met3  x 315.70 to 316.10
+=========== ====== ===== ==============================================
 
 ``make views`` writes the macro's GDS and LEF abstract and the controller's
 GDS and LEF (an 80 µm square block from the OpenROAD flow) into build/views.

@@ -698,18 +698,29 @@ Offset trim (trim bench, no row)
    to. Bit 0 gets 0.56 fF against 0.72 fF a unit for the others, a 2 %
    low LSB. The controls themselves couple under 0.01 fF.
 
-5. The controller now moves the plates at the start of each hold clock,
+5. Moving the plates with phi_az was against the plan's hold clock, and
+   moving them as the hold clock starts puts them on the edge where the
+   reset switch opens. The controller now drives the plates from a
+   falling-edge register, so they move in the middle of the hold clock,
+   after the reset switch has opened and before any input switch closes,
    in the auto-zero cycles and in conversions alike, and the trim bench
-   does the same. On the extracted integrator at tt the step became
-   70.1 uV (0.912 of 4 fC / 52 pF) and the largest deviation from a
-   straight line 0.096 LSB, against 69.3 uV and 0.36 LSB with the plates
-   moved with phi_az (``signoff sim`` of a scratch copy of the bench). So
-   little charge had left through the string. Most of the rest of the
-   shortfall is the bench's reference: the extracted array is 54.3 pF at
-   tt (the noise bench's cint_pf), not 52 pF, so the step refers to
-   0.0956 mV at the input through 160.5 kOhm and 6.4 us, inside 5 % of
-   the intended 0.1 mV. The bench still prints its step against the
-   nominal 52 pF and 160 kOhm.
+   does the same. On the extracted integrator at tt (``signoff sim`` of the
+   bench and of scratch copies):
+
+   ==========================  ==========  =========  ==========
+   Plates move                 step (uV)   of ideal   line (LSB)
+   ==========================  ==========  =========  ==========
+   with phi_az                 69.3        0.901      0.36
+   as the hold clock starts    70.1        0.912      0.096
+   in the middle of hold       70.4        0.915      0.11
+   ==========================  ==========  =========  ==========
+
+   So little charge had left through the string, and the race with the
+   reset switch cost about 0.4 %. Most of the rest of the shortfall is the
+   bench's reference: the extracted array is 54.3 pF at tt (the noise
+   bench's cint_pf), not 52 pF, so the step refers to 0.096 mV at the
+   input through 160.5 kOhm and 6.4 us. The bench still prints its step
+   against the nominal 52 pF and 160 kOhm.
 
 Auto-zero conversions (conversion_az, az_word)
 ----------------------------------------------

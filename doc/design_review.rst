@@ -7,9 +7,9 @@ named in the last column. Severity is either serious (a row would fail or
 pass falsely) or moderate (a margin or a measurement was wrong).
 
 Rows 1 to 13 are the first review. Rows marked R are repairs found later on
-the built design. Rows 19 and 20 come from the review of the plan for the
-whole drawn macro and the auto-zero mode; its rows 14 to 18 belong to the
-auto-zero mode, which is not built yet.
+the built design. Rows 14 to 20 come from the review of the plan for the
+whole drawn macro and the auto-zero mode; rows 14 to 18 and 20 belong to the
+auto-zero mode.
 
 .. list-table::
    :header-rows: 1
@@ -179,15 +179,68 @@ auto-zero mode, which is not built yet.
      - signoff/macro.toml (DRC, LVS, macro_conversion at three corners,
        macro_coupling); analog/dsadc_routed.spice; design log, macro
        layout
+   * - 14
+     - A trim word that moves by one LSB every conversion alternates the
+       offset by 0.05 mV, 50 uV rms between conversions of a constant
+       input, above the 40 uV noise limit, which the noise row (AZ = 0)
+       would not see.
+     - serious
+     - The word is found once by a successive approximation after RST_N
+       or after an AZ = 0 conversion, then held for both modes.
+     - cocotb held_word test (one code and one TRIM over back-to-back
+       conversions of a constant input, in each mode); conv64_az checks
+       that TRIM is the same at every EOC
+   * - 15
+     - The tap switch turned off inside the auto-zero cycle, between its
+       integration and its decision, puts charge into a decision that a
+       1024-count conversion never shares, 0.06 to 0.3 mV.
+     - serious
+     - sel64 changes only while phi_rst is on. It is on through every
+       auto-zero cycle and takes MODE in the conversion's own reset.
+     - cocotb check of every sel64 edge in every test; the offset_az
+       bench's mean (make offset-az, outside CI)
+   * - 16
+     - The conversion rows repeated with AZ = 1 fail in the conv64 deck:
+       the first START runs the calibration, the input steps land inside
+       it and later STARTs come while BUSY is high.
+     - serious
+     - A deck that spaces its STARTs by the conversions' real length,
+       calibration included, and checks that each START follows the
+       previous EOC. The datasheet gives the first conversion's length.
+     - conversion_az and az_word rows (conv64_az bench, three corners)
+   * - 17
+     - A 0.05 mV offset through 1024-count conversions needs several
+       conversions a sample, each after a calibration: 30 samples do not
+       fit in CI.
+     - serious
+     - One calibration, then nine 64-count conversions whose VIN a
+       bisection inside the controller's co-simulation moves to 0.05 mV
+       on the 1 to 2 transition, in one transient a sample. A sample takes
+       about 260 s of CPU, so 30 take about two CPU-hours and still do not
+       fit: the row runs outside CI, and three samples have been run.
+     - offset_az row of extra/offset_az.toml (make offset-az), not in CI;
+       tests/rtl/bisect_test.sv
+   * - 18
+     - The trim budget summed to 0.6 mV in the worst reading: the search
+       truncates, and the static decision cannot see the string delay,
+       the ramp lag or the auto-zero switch against the input switch.
+     - serious
+     - Quantization counted as 0 to 0.1 mV. A fixed word offset for a mode
+       whose trimmed mean exceeds 0.15 mV. Not applied yet: the three
+       samples so far have a mean of +0.14 mV.
+     - offset_az row (outside CI); the model bench's residual offsets
    * - 20
      - With no hold clock in the auto-zero cycle the trim plates move as
        the reset switch opens, and a trim control coupling 2 fF to vg is
        90 % of the 4 fC trim step.
      - moderate
-     - A hold clock in the cycle, and at most 0.2 fF from each trim
-       control to vg.
-     - the macro's coupling row, which takes the trim nets when the
-       auto-zero mode is built (not built yet)
+     - A hold clock in every cycle. The controller moves the plates on the
+       falling edge in the middle of it, after the reset switch has
+       opened and before an input switch closes. Each trim control
+       couples under 0.01 fF to vg.
+     - vg_coupling and macro_coupling rows (trim controls and their
+       drivers watched); trim bench (step and monotonicity); cocotb
+       (plates at every clock)
    * - R6
      - Each latch clock leaves charge on cint through the preamplifier's
        input pair, which sits in triode while saturated: -0.93 count at

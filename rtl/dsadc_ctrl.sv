@@ -57,7 +57,7 @@ module dsadc_ctrl (
     logic        sign, sign_next;
     logic [5:0]  magnitude, magnitude_next;
     logic [2:0]  step, step_next;
-    logic        moved_next;
+    logic        moved;
     logic        mode_held;
 
     // Release reset synchronously
@@ -187,12 +187,9 @@ module dsadc_ctrl (
     end
 
     // Move the trim plates from the hold clock on
-    // In hold every switch into vg is open, so the op-amp takes the whole plate charge onto the
-    // capacitor. Moved with phi_az, part of it left through the string before the loop answered.
-    assign moved_next = state_next == AUTOZERO_HOLD || state_next == AUTOZERO_INTEGRATE ||
-                        state_next == AUTOZERO_QUIET || state_next == AUTOZERO_EVALUATE ||
-                        state_next == HOLD || state_next == RUNUP || state_next == GAP ||
-                        state_next == RUNDOWN_FIRST || state_next == RUNDOWN;
+    assign moved = state == AUTOZERO_HOLD || state == AUTOZERO_INTEGRATE || state == AUTOZERO_QUIET ||
+                   state == AUTOZERO_EVALUATE || state == HOLD || state == RUNUP || state == GAP ||
+                   state == RUNDOWN_FIRST || state == RUNDOWN;
 
     // Register state and switch controls
     always_ff @(posedge clk or negedge reset_sync)
@@ -204,7 +201,6 @@ module dsadc_ctrl (
             phi_ref    <= 1'b0;
             cmp_en     <= 1'b0;
             phi_az     <= 1'b0;
-            trim_plate <= '0;
         end else begin
             state      <= state_next;
             count      <= count_next;
@@ -215,8 +211,14 @@ module dsadc_ctrl (
             cmp_en     <= state_next == RUNDOWN_FIRST || state_next == RUNDOWN ||
                           state_next == AUTOZERO_EVALUATE;
             phi_az     <= state_next == AUTOZERO_INTEGRATE;
-            trim_plate <= magnitude_next & {6{sign_next ? moved_next : ~moved_next}};
         end
+
+    // Drive the trim plates on the falling edge
+    // The plates then move in the middle of the hold clock, after the reset switch has opened and
+    // before an input switch closes, so that their whole charge lands on the capacitor.
+    always_ff @(negedge clk or negedge reset_sync)
+        if (!reset_sync) trim_plate <= '0;
+        else             trim_plate <= magnitude & {6{sign ? moved : ~moved}};
 
     // Register the trim word and the search
     always_ff @(posedge clk or negedge reset_sync)

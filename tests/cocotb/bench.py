@@ -141,6 +141,7 @@ class Conversion:
     rundown: int
     calibrates: bool = False
     word: tuple = NO_WORD
+    held_before: tuple = NO_WORD
     seen: dict = field(default_factory=lambda: {name: [] for name in TRACKED})
     code: int | None = None
     trim: int | None = None
@@ -178,13 +179,16 @@ class Conversion:
 
     def expected(self):
         values = []
-        for number, (name, word, sel64) in enumerate(self.phases()):
+        clocks = self.phases()
+        for number, (name, word, sel64) in enumerate(clocks):
             phase = PHASES[name]
             row = {signal: phase.get(signal, 0) for signal in ("phi_rst", "phi_in", "phi_ref", "cmp_en", "phi_az")}
             row["sel64"] = sel64
             row["busy"] = 0 if name == "idle" else 1
             row["eoc"] = 1 if name == "idle" else 0
-            row["trim_plate"] = plates(word, phase["moved"])
+            # The plates follow on the falling edge, so a rising edge shows the previous clock's phase.
+            previous_name, previous_word, _ = clocks[number - 1] if number > 0 else ("idle", self.held_before, 0)
+            row["trim_plate"] = plates(previous_word, PHASES[previous_name]["moved"])
             row["trim"] = trim_bits(self.word) if name == "idle" else 0
             values.append(row)
         return {signal: [(number, row[signal]) for number, row in enumerate(values)
@@ -426,6 +430,8 @@ class Bench:
         counts = 64 if self.mode.before(now) == 1 else 1024
 
         # Follow the trim word: AZ = 0 clears it, the first AZ = 1 conversion after that finds it
+        # The plates follow on the falling edge, so at the accepting edge they still rest for the word before.
+        before = self.held
         calibrates = False
         if self.az.before(now) != 1:
             self.held = NO_WORD
@@ -435,7 +441,7 @@ class Bench:
             self.held = self.expected_word()
             self.calibrated = True
         word = self.held
-        resting = plates(NO_WORD if calibrates else word, False)
+        resting = plates(before, False)
         if sample["trim"] != 0 or sample["phi_az"] != 0 or sample["trim_plate"] != resting:
             self.fail(f"{self.label}: TRIM={sample['trim']} phi_az={sample['phi_az']} "
                       f"trim_plate={sample['trim_plate']} after START, expected 0, 0 and {resting}")
@@ -458,7 +464,7 @@ class Bench:
         if from_release:
             start_time = release
         self.open = Conversion(self.label, counts, vin, self.edge, start_time, model_code, path.runup_counts, rundown,
-                               calibrates=calibrates, word=word, from_release=from_release)
+                               calibrates=calibrates, word=word, held_before=before, from_release=from_release)
         if sample["sel64"] != (1 if counts == 64 or calibrates else 0):
             self.fail(f"{self.label}: sel64={sample['sel64']} after START with MODE for {counts} counts"
                       + (" and a calibration" if calibrates else ""))

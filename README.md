@@ -17,20 +17,28 @@ Four choices set the design apart:
   the signal.
 - A band-limited lvt preamplifier ahead of a StrongARM latch sets the noise
   bandwidth, and the latch is clocked only during run-down.
-- The latch is read so that the quantizer rounds to the nearest count, after the
-  preamplifier's ramp lag.
+- The preamplifier's band limit makes its ramp lag about half a clock, so the
+  latch, read at each rising edge, rounds the count to the nearest code.
+- An optional auto-zero mode (AZ = 1) finds a trim word once, by a
+  successive approximation with the input shorted to AGND, and holds it. The
+  word moves binary capacitors on vg, which cancel the input-referred offset
+  of op-amp and comparator in steps of about 0.1 mV.
 
 ```
             phi_in                     sel64
  VIN  ──[tgate]──┐                      ┌──[tgate]──┐
             phi_ref                     │           │
- VREFN ─[tgate]──┴─ nin ─[seg 1]─ tap ──┴─[seg 2..16]┴── vg ──┬──||── cint 52 pF ──┐
+ VREFN ─[tgate]──┤                      │           │
+            phi_az                      │           │
+ AGND ──[tgate]──┴─ nin ─[seg 1]─ tap ──┴─[seg 2..16]┴── vg ──┬──||── cint 52 pF ──┐
                                                               ├─[tgate] phi_rst ───┤
- AGND ──────────────────────────── (+) opamp (−) ── vg        │             vint ──┤
+ trim_plate[5:0] ─ drivers (AGND or VREFN) ─ 8 fF·2^i ─────────┤             vint ──┤
+ AGND ──────────────────────────── (+) opamp (−) ── vg        │                    │
                                            out ────────────────────────── vint ───┘
-                preamp (+) vint, (−) vg ── latch (StrongARM, SR reset by phi_rst) ── cmp
+                preamp (+) vint, (−) vg ── clamp ── latch (StrongARM, SR reset by phi_rst) ── cmp
  bias (weak-inversion beta multiplier with start-up) ── op-amp and preamp
- dsadc_ctrl (SystemVerilog): RST_N START MODE CLK cmp → phi_rst phi_in phi_ref sel64 cmp_en CODE BUSY EOC
+ dsadc_ctrl (SystemVerilog): RST_N START MODE AZ CLK cmp → phi_rst phi_in phi_ref phi_az sel64 cmp_en
+                             trim_plate[5:0] CODE TRIM BUSY EOC
 ```
 
 ## Ports
@@ -46,12 +54,18 @@ Four choices set the design apart:
 | RST_N | digital in | active low | asynchronous reset, synchronous release |
 | START | digital in | high for 2 clocks or more | rising edge starts a conversion, ignored while BUSY |
 | MODE | digital in | static | 0 selects 1024 counts, 1 selects 64, latched at START |
+| AZ | digital in | static | 1 selects the auto-zero mode, latched at START |
 | CODE[9:0] | digital out | 0 to 1023 | result, valid while EOC is high |
+| TRIM[6:0] | digital out | ±63 | held trim word, sign (bit 6, 1 for negative) and magnitude, 0 with AZ = 0, valid with CODE |
 | BUSY | digital out | | high from the synchronized START until the code is stored |
 | EOC | digital out | | high from the end of a conversion until the next START |
 
 A conversion takes N1 + N2 + 22 clocks from the START pin. The code clips at 1023
-in 1024-count mode and at 127 in 64-count mode.
+in 1024-count mode and at 127 in 64-count mode. With AZ = 1, the first
+conversion after RST_N, and the first after an AZ = 0 conversion, first
+calibrates: seven auto-zero cycles of 86 clocks (602 clocks, 60.2 µs) find the
+trim word, sign first, while BUSY stays high and START is ignored. Later AZ = 1
+conversions keep that word and take their usual time, in either mode.
 
 ## Results
 
@@ -208,6 +222,11 @@ Run the crossings of the supply, temperature and passive ranges outside CI
 
     make crossings
 
+Run the trimmed offset over its 30 mismatch samples at tt outside CI (about
+two CPU-hours, on every core):
+
+    make offset-az
+
 `.ci/run` installs gdstk if it is missing, builds everything, runs `make
 test`, prints signoff/pending, then runs `signoff run` whole on every
 configuration in signoff/, as a release (`--release`) when nothing is
@@ -215,7 +234,7 @@ pending, and last builds the views.
 
 ## Placing the macro
 
-The analog macro dsadc is 365.62 µm wide and 334.80 µm tall. Its pins are
+The analog macro dsadc is 365.62 µm wide and 342.82 µm tall. Its pins are
 labelled on metal at the boundary, as below, measured from the lower-left
 corner; build/views/dsadc.lef has the same rectangles.
 
@@ -223,13 +242,20 @@ corner; build/views/dsadc.lef has the same rectangles.
 |---|---|---|---|
 | vdda | left | met2 | y 4.0 to 7.0, a rail along the lower edge |
 | vssa | left | met1 | y 8.0 to 11.0, a rail along the lower edge |
-| agnd | left | met2 | y 204.09 to 205.09 |
-| vin | left | met2 | y 206.8 to 208.0 |
-| vrefn | left | met3 | y 206.8 to 208.0 |
-| phi_in | bottom | met3 | x 14.43 to 15.62 |
-| phi_ref | bottom | met3 | x 26.65 to 27.84 |
-| sel64 | bottom | met3 | x 67.35 to 68.55 |
-| phi_rst | bottom | met3 | x 79.57 to 80.77 |
+| agnd | left | met2 | y 212.12 to 213.12 |
+| vin | left | met2 | y 214.82 to 216.02 |
+| vrefn | left | met3 | y 214.82 to 216.02 |
+| phi_in | bottom | met3 | x 14.43 to 15.63 |
+| phi_ref | bottom | met3 | x 26.65 to 27.85 |
+| phi_az | bottom | met3 | x 38.87 to 40.07 |
+| sel64 | bottom | met3 | x 79.57 to 80.77 |
+| phi_rst | bottom | met3 | x 91.79 to 92.99 |
+| trim_plate5 | bottom | met3 | x 216.75 to 217.25 |
+| trim_plate4 | bottom | met3 | x 226.55 to 227.05 |
+| trim_plate3 | bottom | met3 | x 231.45 to 231.95 |
+| trim_plate2 | bottom | met3 | x 236.35 to 236.85 |
+| trim_plate1 | bottom | met3 | x 241.25 to 241.75 |
+| trim_plate0 | bottom | met3 | x 246.15 to 246.65 |
 | cmp_en | bottom | met3 | x 297.70 to 298.10 |
 | clk | bottom | met3 | x 299.20 to 299.60 |
 | cmp | bottom | met3 | x 315.70 to 316.10 |
@@ -237,24 +263,26 @@ corner; build/views/dsadc.lef has the same rectangles.
 The controller dsadc_ctrl comes from the flow as an 80 µm square block
 (build/views/dsadc_ctrl.gds and .lef), whose pins the flow places. Put it
 below the macro's lower edge, where every control pin and cmp leave, and join
-phi_in, phi_ref, sel64, phi_rst, cmp_en, clk and cmp to it. The macro's
-abstract blocks li to met4 over its whole area; route nothing over it,
-because vg and the capacitor array lie under its upper half. Feed VIN, AGND
-and VREFN from the left, with the 1 nF and low source impedance given in the
-datasheet at the pins.
+phi_in, phi_ref, phi_az, sel64, phi_rst, trim_plate[5:0], cmp_en, clk and cmp
+to it. The macro's abstract blocks li to met4 over its whole area; route
+nothing over it, because vg and the capacitor array lie under its upper half.
+Feed VIN, AGND and VREFN from the left, with the 1 nF and low source impedance
+given in the datasheet at the pins. The trim plates draw their charge from
+AGND and VREFN, at most about 0.3 pF over 0.5 V a bit, once a conversion.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| analog/ | one SPICE subcircuit a cell: bias, opamp, rstring, cint, tgate, preamp, latch; integrator (drawn as one cell), comparator, dsadc (the drawn macro, for LVS) and dsadc_routed (the same with its routing loads, for the leaf benches) |
+| analog/ | one SPICE subcircuit a cell: bias, opamp, rstring, cint, ctrim, tgate, preamp, latch; integrator (drawn as one cell), comparator, dsadc (the drawn macro, for LVS) and dsadc_routed (the same with its routing loads, for the leaf benches) |
 | layout/core.py | the gdstk script that draws every leaf and routes the integrator and the macro |
 | layout/lef.tcl | the Magic script that writes the macro's LEF abstract |
 | rtl/ | the controller, its co-simulation wrapper and its ngspice subcircuit |
-| benches/ | every bench that a configuration runs: the ngspice decks conv64, conv1024, loop, offset, comparator, startup, latch, latch_noise, kickback and waveform, and the command benches noise.py, model.py, coupling.py and flow.py |
+| benches/ | every bench that a configuration runs: the ngspice decks conv64, conv64_az, conv1024, loop, offset, offset_az, comparator, startup, latch, latch_noise, kickback, trim and waveform, the command benches noise.py, model.py, coupling.py and flow.py, and the offset_az bench's transition search (bisect.sv, offset_search.cir) |
 | model/ | the converter model (converter.py), which the model bench builds from block simulations at each corner |
 | scripts/ | the tools that draw the docs: datasheet_plots.py and layout_png.py |
 | crossings/ | the scratch configurations of `make crossings` |
+| extra/ | the configuration of `make offset-az`, the trimmed offset over 30 mismatch samples, too long for CI |
 | signoff/ | the sign-off configurations (dsadc, integrator, preamp, latch, bias, macro), the specification's limits and the pending list |
 | tests/ | Icarus tests and the cocotb bench of the controller, unit tests of the model, noise and coupling benches, planted faults |
 | flow/ | the controller's flow configuration, constraints and corner timing script |
