@@ -6,6 +6,7 @@ from dataclasses import dataclass, field, replace
 CLOCK_PERIOD = 100e-9
 AGND = 0.9
 VREFN = 0.4
+TRIM_LIMIT = 63
 
 
 @dataclass(frozen=True)
@@ -54,15 +55,25 @@ class Noise:
 
 @dataclass(frozen=True)
 class Parameters:
+    """The converter's block figures.
+
+    trim_charge is the charge that one trim LSB moves onto the capacitor when the plates move,
+    positive when a positive word lowers vc. autozero_level is vc at the auto-zero cycle's latch
+    evaluation with word 0, which holds the reset level, the op-amp's offset integrated for 64
+    clocks through the 64-count string and the auto-zero switch's own charge.
+    """
+
     capacitance: float
     opamp_gain: float
     opamp_offset: float
     comparator_offset: float
     paths: dict
     noise: Noise = field(default_factory=Noise)
+    trim_charge: float = 0.0
+    autozero_level: float = 0.0
 
     @classmethod
-    def ideal(cls, resistance=2.56e6, capacitance=52e-12):
+    def ideal(cls, resistance=2.56e6, capacitance=52e-12, trim_charge=4e-15):
         """An ideal integrator on the nominal string and capacitor.
 
         The comparator decides half a clock after the crossing, the placement that makes the
@@ -71,7 +82,8 @@ class Parameters:
         half = CLOCK_PERIOD / 2
         return cls(capacitance=capacitance, opamp_gain=math.inf, opamp_offset=0.0, comparator_offset=0.0,
                    paths={1024: Path(1024, 1023, resistance, resistance, comparator_lag=half),
-                          64: Path(64, 127, resistance / 16, resistance / 16, comparator_lag=half)})
+                          64: Path(64, 127, resistance / 16, resistance / 16, comparator_lag=half)},
+                   trim_charge=trim_charge)
 
     def with_path(self, counts, **changes):
         paths = dict(self.paths)
@@ -84,10 +96,48 @@ class Converter:
 
     With vg = AGND + Vos - vc/A, the capacitor voltage vc = vint - vg follows
     dvc/dt = -(u + vc/A) / (R C), u = V - AGND - Vos, for a source V through R.
+
+    A trim word w moves the plates once in the hold clock, so vc starts run-up at
+    reset_level - w q / C, with q the trim charge per LSB. That refers to the input as w q R / T1
+    in both modes.
     """
 
     def __init__(self, parameters):
         self.p = parameters
+
+    # trim
+    def trim_step(self):
+        """Fall of vc for one positive trim LSB."""
+        return self.p.trim_charge / self.p.capacitance
+
+    def trim_input(self, counts):
+        """One trim LSB referred to the input in the given mode."""
+        path = self.p.paths[counts]
+        return self.p.trim_charge * path.r_runup / (path.runup_counts * CLOCK_PERIOD)
+
+    def autozero_end(self, word):
+        """vc at the auto-zero cycle's latch evaluation for a trim word."""
+        return self.p.autozero_level - check_word(word) * self.trim_step()
+
+    def autozero_decision(self, word):
+        """The latch's static decision at the end of an auto-zero cycle, 1 for crossed."""
+        return int(self.autozero_end(word) >= self.p.comparator_offset)
+
+    def autozero_word(self):
+        """The controller's search: sign from the decision at word 0, then magnitude bits 5 to 0.
+
+        A crossed decision says the residual acts as a negative input, so the sign is positive.
+        Each bit is set, one cycle is run, and the bit is kept while the decision still equals the
+        first one. The search truncates towards word 0 and saturates at +-63.
+        """
+        first = self.autozero_decision(0)
+        sign = 1 if first else -1
+        magnitude = 0
+        for bit in reversed(range(6)):
+            trial = magnitude | 1 << bit
+            if self.autozero_decision(sign * trial) == first:
+                magnitude = trial
+        return sign * magnitude
 
     def phase(self, vc0, u, resistance, time):
         """Capacitor voltage after integrating u through resistance for time."""
@@ -110,19 +160,20 @@ class Converter:
             return math.inf
         return gain * tau * math.log(ratio)
 
-    def runup_end(self, vin, counts, time=None):
-        """Capacitor voltage when phi_ref rises, after run-up and the step between the phases."""
+    def runup_end(self, vin, counts, time=None, word=0):
+        """Capacitor voltage when phi_ref rises, after the trim, run-up and the step between the phases."""
         path = self.p.paths[counts]
         u = vin - AGND - self.p.opamp_offset
         if time is None:
             time = path.runup_counts * CLOCK_PERIOD
-        return self.phase(path.reset_level, u, path.r_input(vin - AGND), time) + path.step(vin - AGND)
+        start = path.reset_level - check_word(word) * self.trim_step()
+        return self.phase(start, u, path.r_input(vin - AGND), time) + path.step(vin - AGND)
 
     def rundown_time(self, vc1, counts, threshold):
         path = self.p.paths[counts]
         return self.return_time(vc1, VREFN - AGND - self.p.opamp_offset, path.r_rundown, threshold)
 
-    def decision_time(self, vin, counts):
+    def decision_time(self, vin, counts, word=0):
         """Time after phi_ref rises at which the comparator first decides 'crossed'.
 
         The preamplifier is one pole of time constant tau, settled on vc when run-down starts.
@@ -131,7 +182,7 @@ class Converter:
         then stands for the sampling phase.
         """
         path = self.p.paths[counts]
-        returned = self.rundown_time(self.runup_end(vin, counts), counts, self.p.comparator_offset)
+        returned = self.rundown_time(self.runup_end(vin, counts, word=word), counts, self.p.comparator_offset)
         if returned == 0.0 or math.isinf(returned):
             return returned
         time = returned
@@ -142,7 +193,7 @@ class Converter:
                 time = returned + tau * (1 - math.exp(-time / tau))
         return time + path.comparator_lag
 
-    def code(self, vin, counts):
+    def code(self, vin, counts, word=0):
         """Clock edges counted before the controller sees the comparator's first 'crossed' decision.
 
         The latch evaluates at each rising edge j T after phi_ref rises, and decides 'crossed' once
@@ -150,13 +201,40 @@ class Converter:
         crossed evaluation at edge j leaves the count at j - 1.
         """
         path = self.p.paths[counts]
-        time = self.decision_time(vin, counts)
+        time = self.decision_time(vin, counts, word)
         if math.isinf(time):
             return path.limit
         return min(path.limit, max(0, math.ceil(time / CLOCK_PERIOD) - 1))
 
     def ideal_code(self, vin, counts):
         return self.p.paths[counts].runup_counts * (vin - AGND) / (AGND - VREFN)
+
+
+def check_word(word):
+    """A trim word as the controller holds it, sign and six magnitude bits."""
+    if word != int(word) or abs(word) > TRIM_LIMIT:
+        raise ValueError(f"trim word {word} is not an integer within +-{TRIM_LIMIT}")
+    return int(word)
+
+
+def first_edge(converter, counts, word=0, tolerance=1e-9):
+    """Input voltage of the transition from code 0 to code 1."""
+    low, high = AGND - 0.05, AGND + 0.05
+    if converter.code(low, counts, word) != 0 or converter.code(high, counts, word) < 1:
+        raise ValueError("the first code edge is not within 50 mV of AGND")
+    while high - low > tolerance:
+        middle = 0.5 * (low + high)
+        if converter.code(middle, counts, word) >= 1:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def offset(converter, counts, word=0):
+    """Input shift of the first code edge against its ideal place, half an LSB above AGND."""
+    lsb = (AGND - VREFN) / converter.p.paths[counts].runup_counts
+    return first_edge(converter, counts, word) - (AGND + lsb / 2)
 
 
 def code_edges(converter, counts=1024, tolerance=1e-9):
