@@ -15,7 +15,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import noise  # noqa: E402
-from converter import AGND, CLOCK_PERIOD, VREFN, Converter, Noise, Parameters, Path, code_edges, linearity  # noqa: E402
+from converter import (AGND, CLOCK_PERIOD, VREFN, Converter, Noise, Parameters, Path, code_edges,  # noqa: E402
+                       linearity, offset)
 
 WORKERS = 4
 INPUTS = (0.01, 0.25, 0.49)
@@ -30,6 +31,13 @@ HOLD_VC = -0.2
 CONTROL_DELAY = 1e-9
 # At the default reltol the run-down slope of a 1024-count conversion is off by 0.4 %, almost a count.
 ACCURATE = ".options reltol=1e-4\n"
+
+# auto-zero cycle after the reset, in clocks: hold 1, integration 64, quiet 4, then the evaluation
+AUTOZERO_HOLD = 1
+AUTOZERO_COUNTS = 64
+AUTOZERO_QUIET = 4
+TRIM_PROBE_WORD = 32
+TRIM_BITS = 6
 
 
 class BenchError(RuntimeError):
@@ -74,7 +82,7 @@ rsel sel_src sel64 50
 
 * macro parts, the comparator as the integrator's load with its latch not clocked
 xbias vdda 0 ib_opamp ib_preamp bias
-xint vin vrefn agnd vint vint vg phi_in phi_ref phi_rst sel64 0 0 0 0 0 0 0 ib_opamp vdda 0 integrator
+xint vin vrefn agnd vint vint vg phi_in phi_ref phi_rst sel64 {trim} ib_opamp vdda 0 integrator
 xcmp vint vg 0 phi_ref phi_rst cmp ib_preamp vdda 0 comparator
 {extra}
 .control
@@ -107,6 +115,15 @@ echo "offset = $&shift"
 meas tran cross when vc=$&level rise=1 from={t_ref}
 echo "reset_level = $&level"
 echo "crossing = $&cross"
+"""
+
+AUTOZERO = """
+save v(vint) v(vg)
+tran 2n {stop} 0 10n
+let vc = v(vint) - v(vg)
+let level = 0
+meas tran level find vc at={probe}
+echo "autozero_end = $&level"
 """
 
 GAIN = """
@@ -156,10 +173,10 @@ def pulse_source(on, off):
     return pwl((0, 0), (on, 0), (on + 1e-9, "{vdd}"), (off, "{vdd}"), (off + 1e-9, 0))
 
 
-def macro(vin, analyses, rst=0, phi_in=0, phi_ref=0, counts=1024, extra=""):
+def macro(vin, analyses, rst=0, phi_in=0, phi_ref=0, counts=1024, extra="", trim="0 0 0 0 0 0 0"):
     return MACRO.format(parents=noise.parents("integrator", "comparator"), vin=AGND + vin, agnd=AGND,
                         vrefn=VREFN, rst=rst, phi_in=phi_in, phi_ref=phi_ref,
-                        sel="{vdd}" if counts == 64 else 0, extra=extra, analyses=analyses)
+                        sel="{vdd}" if counts == 64 else 0, extra=extra, analyses=analyses, trim=trim)
 
 
 def held(value):
@@ -191,6 +208,39 @@ def conversion_deck(counts, vin):
     body = macro(vin, analyses, rst=rst, phi_in=pulse_source(t_in, t_in + window),
                  phi_ref=pulse_source(t_ref, stop + 1e-6), counts=counts, extra=ACCURATE)
     return body, window, t_ref
+
+
+def plate_sources(word, moved):
+    """Trim plate controls for a sign-magnitude word, 1 for VREFN, moved at the given time.
+
+    A positive word rests its set plates at VREFN and moves them to AGND, a negative word does the
+    reverse.
+    """
+    lines = []
+    for bit in range(TRIM_BITS):
+        if not abs(word) >> bit & 1:
+            lines.append(f"vplate{bit} trim_plate{bit} 0 0")
+            continue
+        rest, move = ("{vdd}", 0) if word > 0 else (0, "{vdd}")
+        lines.append(f"vplate{bit} plate{bit}_src 0 {pwl((0, rest), (moved, rest), (moved + 1e-9, move))}")
+        lines.append(f"rplate{bit} plate{bit}_src trim_plate{bit} 50")
+    return "\n".join(lines) + "\n"
+
+
+def autozero_deck(word):
+    """Reset, then one auto-zero cycle in the 64-count configuration, with the plates moved as hold starts."""
+    reset_end = RESET_END + CONTROL_DELAY
+    t_az = reset_end + AUTOZERO_HOLD * CLOCK_PERIOD
+    t_quiet = t_az + AUTOZERO_COUNTS * CLOCK_PERIOD
+    # the latch evaluates as the clock after the quiet ones rises
+    probe = t_quiet + AUTOZERO_QUIET * CLOCK_PERIOD
+    stop = probe + CLOCK_PERIOD / 2
+    rst = pwl((0, "{vdd}"), (reset_end, "{vdd}"), (reset_end + 1e-9, 0))
+    controls = f"* auto-zero switch and trim plates\nvaz az_src 0 {pulse_source(t_az, t_quiet)}\nraz az_src phi_az 50\n"
+    analyses = AUTOZERO.format(stop=f"{stop:.9g}", probe=f"{probe:.9g}")
+    trim = "phi_az " + " ".join(f"trim_plate{bit}" for bit in range(TRIM_BITS))
+    return macro(0, analyses, rst=rst, counts=64, trim=trim,
+                 extra=ACCURATE + controls + plate_sources(word, reset_end))
 
 
 def comparator_deck(slope, lead):
@@ -234,6 +284,19 @@ def conversion(workdir, counts, vin):
             "rundown": crossing - t_ref}
 
 
+def autozero(workdir, word):
+    """vc at the latch evaluation of one auto-zero cycle."""
+    return figure(run_deck(workdir, f"autozero_{word}", autozero_deck(word)), "autozero_end")
+
+
+def trim_charge(level_zero, level_probe, capacitance):
+    """Charge per trim LSB from the auto-zero cycles at word 0 and at the probe word."""
+    step = (level_zero - level_probe) / TRIM_PROBE_WORD
+    if step <= 0:
+        raise BenchError(f"a positive trim word moved vc by {-step * 1e6:+.4g} uV per LSB, not down")
+    return step * capacitance
+
+
 def comparator_lag(workdir, name, slope, lead):
     body, crossing = comparator_deck(slope, lead)
     log = run_deck(workdir, name, body)
@@ -251,14 +314,27 @@ def quadratic(xs, ys):
     return y0 - b * x0 - c * x0 * x0, b, c
 
 
-def transistor_code(workdir, name, replacements=()):
-    """Codes of a whole-converter deck from benches/, run in its own folder."""
+def transistor_figures(workdir, name, deck, quantity, replacements=()):
+    """One figure's values from a whole-converter deck in benches/, run in its own folder."""
     folder = workdir / name
     folder.mkdir(exist_ok=True)
-    body = noise.bench_body(name.split("_")[0], replacements)
+    body = noise.bench_body(deck, replacements)
     if replacements and replacements[0][1] not in body:
         raise BenchError(f"{name}: the deck no longer holds '{replacements[0][0]}'")
-    return figures(run_deck(folder, name, body), "code")
+    return figures(run_deck(folder, name, body), quantity)
+
+
+def transistor_code(workdir, name, replacements=()):
+    """Codes of a whole-converter deck from benches/."""
+    return transistor_figures(workdir, name, name.split("_")[0], "code", replacements)
+
+
+def transistor_word(workdir):
+    """The trim word that the controller finds on transistors, from the auto-zero converter deck."""
+    words = transistor_figures(workdir, "conv64_az", "conv64_az", "word")
+    if len(words) != 1 or words[0] != int(words[0]):
+        raise BenchError(f"conv64_az printed {len(words)} words, not one integer")
+    return int(words[0])
 
 
 def agreement(model_codes, transistor_codes):
@@ -282,7 +358,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--compare-1024", action="store_true",
                         help="also convert at +100 and +250 mV in 1024-count mode on transistors, about ten minutes")
-    compare_1024 = parser.parse_args().compare_1024
+    parser.add_argument("--compare-word", action="store_true",
+                        help="also calibrate on transistors with benches/conv64_az.sp and compare its trim word")
+    arguments = parser.parse_args()
+    compare_1024 = arguments.compare_1024
     workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     modes = ((1024, 1023), (64, 127))
@@ -294,6 +373,10 @@ def main():
         if compare_1024:
             codes1024 = {mv: pool.submit(transistor_code, workdir, f"conv1024_{mv}",
                                          [(".param vin_mv=375", f".param vin_mv={mv}")]) for mv in CONV1024_INPUTS_MV}
+        word_run = pool.submit(transistor_word, workdir) if arguments.compare_word else None
+
+        # The noise terms and the array run in the pool too, which keeps four ngspice runs at most.
+        terms = pool.submit(noise.estimate, workdir, temp_c)
 
         # integrator blocks
         gain = pool.submit(lambda: figure(run_deck(workdir, "gain", gain_deck()), "opamp_gain"))
@@ -301,9 +384,10 @@ def main():
         r_up = {(c, v): pool.submit(current, workdir, c, v, "runup") for c, _ in modes for v in INPUTS}
         r_down = {c: pool.submit(current, workdir, c, INPUTS[1], "rundown") for c, _ in modes}
         short = {(c, v): pool.submit(conversion, workdir, c, v) for c, _ in modes for v in INPUTS}
+        cycles = {w: pool.submit(autozero, workdir, w) for w in (0, TRIM_PROBE_WORD)}
 
         # noise terms and the array, printed as they come
-        terms = noise.estimate(workdir, temp_c)
+        terms = terms.result()
         capacitance = terms["cint_f"]
 
         # comparator lag at both run-down slopes
@@ -321,6 +405,8 @@ def main():
         short = {key: job.result() for key, job in short.items()}
         codes64 = codes64.result()
         codes1024 = {mv: job.result() for mv, job in codes1024.items()}
+        cycles = {w: job.result() for w, job in cycles.items()}
+        word_transistors = word_run.result() if word_run else None
 
     # op-amp
     if gain <= 0:
@@ -388,6 +474,23 @@ def main():
     print(f"inl_bestfit_lsb = {result['inl_bestfit_lsb']:.4g}")
     print(f"inl_lsb = {result['inl_endpoint_lsb']:.4g}")
     print(f"dnl_lsb = {result['dnl_lsb']:.4g}")
+
+    # trim from the auto-zero cycles
+    parameters = dataclasses.replace(parameters, autozero_level=cycles[0],
+                                     trim_charge=trim_charge(cycles[0], cycles[TRIM_PROBE_WORD], capacitance))
+    model = Converter(parameters)
+    word = model.autozero_word()
+    print(f"autozero_end_uv = {cycles[0] * 1e6:.4g}")
+    print(f"trim_step_uv = {model.trim_step() * 1e6:.4g}")
+    print("trim_input_uv = {}".format(", ".join(f"{model.trim_input(c) * 1e6:.4g}" for c, _ in modes)))
+    print(f"model_word = {word}")
+    if word_transistors is not None:
+        print(f"transistor_word = {word_transistors}")
+        print(f"word_agreement_lsb = {abs(word - word_transistors)}")
+    print("note: residuals are the shift of the first code edge from half an LSB above AGND")
+    for counts, _ in modes:
+        print(f"untrimmed_{counts}_mv = {offset(model, counts) * 1e3:.4g}")
+        print(f"residual_{counts}_mv = {offset(model, counts, word) * 1e3:.4g}")
 
     # parameters and curves for the datasheet's plots
     record = {"corner": os.environ["SIGNOFF_CORNER"], "parameters": dataclasses.asdict(parameters),

@@ -9,7 +9,7 @@ import unittest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
-from converter import AGND, CLOCK_PERIOD, Converter, Parameters, code_edges, linearity  # noqa: E402
+from converter import AGND, CLOCK_PERIOD, Converter, Parameters, code_edges, linearity, offset  # noqa: E402
 
 LSB = 0.5 / 1024
 
@@ -77,6 +77,78 @@ class ComparatorPole(unittest.TestCase):
                                tau, delta=1e-3 * tau)
         t0 = plain.decision_time(short_input, 1024)
         self.assertAlmostEqual(model.decision_time(short_input, 1024), math.sqrt(2 * t0 * tau), delta=0.05 * tau)
+
+
+class Trim(unittest.TestCase):
+    """An ideal integrator whose op-amp offset the auto-zero cycle integrates through R/16 for 64 clocks."""
+
+    def trimmed(self, opamp_offset, comparator_offset=0.0):
+        ideal = Parameters.ideal()
+        path = ideal.paths[64]
+        level = opamp_offset * 64 * CLOCK_PERIOD / (path.r_runup * ideal.capacitance)
+        return Converter(Parameters(ideal.capacitance, ideal.opamp_gain, opamp_offset, comparator_offset,
+                                    ideal.paths, trim_charge=ideal.trim_charge, autozero_level=level))
+
+    def test_one_lsb_is_a_tenth_of_a_millivolt(self):
+        model = self.trimmed(0.0)
+        for counts in (1024, 64):
+            self.assertAlmostEqual(model.trim_input(counts), 1e-4, delta=1e-9)
+
+    def test_known_offset_gives_known_word(self):
+        # The search truncates, so 1.03 mV takes ten LSB and leaves 0.03 mV. The offset also
+        # shortens the reference by Vos, which moves the first edge by another Vos / 2 N1.
+        for millivolts, word in ((1.03, 10), (-1.03, -10), (0.03, 0), (-0.03, 0)):
+            model = self.trimmed(millivolts * 1e-3)
+            print(f"offset {millivolts:+} mV: word {model.autozero_word()}")
+            self.assertEqual(model.autozero_word(), word)
+            for counts in (1024, 64):
+                with self.subTest(millivolts=millivolts, counts=counts):
+                    reference = millivolts / (2 * counts)
+                    self.assertAlmostEqual(offset(model, counts) * 1e3, millivolts + reference, delta=1e-4)
+                    residual = millivolts - 0.1 * word + reference
+                    self.assertAlmostEqual(offset(model, counts, word) * 1e3, residual, delta=1e-4)
+
+    def test_comparator_offset_takes_its_share(self):
+        # 0.3 mV on vc at the threshold is 3.9 steps of 76.9 uV, so the word is -3
+        model = self.trimmed(0.0, comparator_offset=0.3e-3)
+        self.assertEqual(model.autozero_word(), -3)
+
+    def test_saturates(self):
+        self.assertEqual(self.trimmed(10e-3).autozero_word(), 63)
+        self.assertEqual(self.trimmed(-10e-3).autozero_word(), -63)
+
+    def test_zero_word_leaves_codes(self):
+        untrimmed = Converter(Parameters.ideal(trim_charge=0.0).with_path(64, reset_level=-1e-3))
+        model = Converter(Parameters.ideal().with_path(64, reset_level=-1e-3))
+        for counts in (1024, 64):
+            for volts in (0.0013, 0.01, 0.2504, 0.49):
+                with self.subTest(counts=counts, volts=volts):
+                    code = untrimmed.code(AGND + volts, counts)
+                    self.assertEqual(model.code(AGND + volts, counts), code)
+                    self.assertEqual(model.code(AGND + volts, counts, 0), code)
+
+    def test_wrong_sign_doubles_the_offset(self):
+        model = self.trimmed(1.03e-3)
+        self.assertAlmostEqual(offset(model, 1024, -10) * 1e3, 2.03, delta=2e-3)
+
+    def test_word_out_of_range_fails(self):
+        model = self.trimmed(0.0)
+        for word in (64, -64, 2.5):
+            with self.subTest(word=word):
+                with self.assertRaises(ValueError):
+                    model.code(AGND + 0.1, 64, word)
+
+    def test_upward_trim_step_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.trim_charge(1e-3, 1e-3 + 32 * 70e-6, 52e-12)
+        self.assertAlmostEqual(bench.trim_charge(1e-3, 1e-3 - 32 * 70e-6, 52e-12), 70e-6 * 52e-12)
+
+    def test_plates_follow_sign_and_magnitude(self):
+        # bit 5 of +32 rests at VREFN, bit 0 of -1 rests at AGND, unset bits stay at AGND
+        positive, negative = bench.plate_sources(32, 1e-6), bench.plate_sources(-1, 1e-6)
+        self.assertIn("vplate5 plate5_src 0 pwl(0 {vdd} 1e-06 {vdd} 1.001e-06 0)", positive)
+        self.assertIn("vplate0 trim_plate0 0 0", positive)
+        self.assertIn("vplate0 plate0_src 0 pwl(0 0 1e-06 0 1.001e-06 {vdd})", negative)
 
 
 class WorstPicks(unittest.TestCase):
