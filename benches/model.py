@@ -16,7 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import noise  # noqa: E402
 from converter import (AGND, CLOCK_PERIOD, VREFN, Converter, Noise, Parameters, Path, code_edges,  # noqa: E402
-                       linearity, offset)
+                       line_offset, linearity, offset)
 
 WORKERS = 4
 INPUTS = (0.01, 0.25, 0.49)
@@ -487,10 +487,13 @@ def main():
     if word_transistors is not None:
         print(f"transistor_word = {word_transistors}")
         print(f"word_agreement_lsb = {abs(word - word_transistors)}")
-    print("note: residuals are the shift of the first code edge from half an LSB above AGND")
+    print("note: residual_N_mv is the first code edge's shift from half an LSB above AGND, "
+          "residual_line_N_mv the line through edges 4 and 8 extended back to it")
     for counts, _ in modes:
         print(f"untrimmed_{counts}_mv = {offset(model, counts) * 1e3:.4g}")
         print(f"residual_{counts}_mv = {offset(model, counts, word) * 1e3:.4g}")
+        print(f"untrimmed_line_{counts}_mv = {line_offset(model, counts) * 1e3:.4g}")
+        print(f"residual_line_{counts}_mv = {line_offset(model, counts, word) * 1e3:.4g}")
 
     # parameters and curves for the datasheet's plots
     record = {"corner": os.environ["SIGNOFF_CORNER"], "parameters": dataclasses.asdict(parameters),

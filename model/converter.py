@@ -217,14 +217,14 @@ def check_word(word):
     return int(word)
 
 
-def first_edge(converter, counts, word=0, tolerance=1e-9):
-    """Input voltage of the transition from code 0 to code 1."""
-    low, high = AGND - 0.05, AGND + 0.05
-    if converter.code(low, counts, word) != 0 or converter.code(high, counts, word) < 1:
-        raise ValueError("the first code edge is not within 50 mV of AGND")
+def code_edge(converter, counts, k, word=0, tolerance=1e-9):
+    """Input voltage of the transition from code k - 1 to code k."""
+    low, high = AGND - 0.05, AGND + 0.6
+    if converter.code(low, counts, word) >= k or converter.code(high, counts, word) < k:
+        raise ValueError(f"the edge to code {k} is not between its search limits")
     while high - low > tolerance:
         middle = 0.5 * (low + high)
-        if converter.code(middle, counts, word) >= 1:
+        if converter.code(middle, counts, word) >= k:
             high = middle
         else:
             low = middle
@@ -234,7 +234,18 @@ def first_edge(converter, counts, word=0, tolerance=1e-9):
 def offset(converter, counts, word=0):
     """Input shift of the first code edge against its ideal place, half an LSB above AGND."""
     lsb = (AGND - VREFN) / converter.p.paths[counts].runup_counts
-    return first_edge(converter, counts, word) - (AGND + lsb / 2)
+    return code_edge(converter, counts, 1, word) - (AGND + lsb / 2)
+
+
+def line_offset(converter, counts, word=0, first=4, last=8):
+    """Offset of the line through two code edges, extended back to the first edge's ideal place.
+
+    The preamplifier's lag has not settled on the short run-down of the first codes, which moves
+    their edges and not the others. Edges 4 and 8 come six of its time constants or more into
+    run-down at every corner.
+    """
+    low, high = (code_edge(converter, counts, k, word) for k in (first, last))
+    return low - (first - 0.5) * (high - low) / (last - first) - AGND
 
 
 def code_edges(converter, counts=1024, tolerance=1e-9):

@@ -9,7 +9,8 @@ import unittest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
-from converter import AGND, CLOCK_PERIOD, Converter, Parameters, code_edges, linearity, offset  # noqa: E402
+from converter import (AGND, CLOCK_PERIOD, Converter, Parameters, code_edges, line_offset, linearity,  # noqa: E402
+                       offset)
 
 LSB = 0.5 / 1024
 
@@ -107,6 +108,20 @@ class Trim(unittest.TestCase):
                     self.assertAlmostEqual(offset(model, counts) * 1e3, millivolts + reference, delta=1e-4)
                     residual = millivolts - 0.1 * word + reference
                     self.assertAlmostEqual(offset(model, counts, word) * 1e3, residual, delta=1e-4)
+
+    def test_line_offset_leaves_the_reference(self):
+        model = self.trimmed(1.03e-3)
+        for counts in (1024, 64):
+            with self.subTest(counts=counts):
+                self.assertAlmostEqual(line_offset(model, counts) * 1e3, 1.03, delta=1e-4)
+                self.assertAlmostEqual(line_offset(model, counts, 10) * 1e3, 0.03, delta=1e-4)
+
+    def test_short_lag_moves_the_first_edge_alone(self):
+        # a pole of half a clock rounds like the ideal delay once settled, but not on the first code
+        model = Converter(Parameters.ideal().with_path(64, comparator_lag=0.0, comparator_tau=CLOCK_PERIOD / 2))
+        print(f"first edge {offset(model, 64) * 1e3:.3f} mV, line {line_offset(model, 64) * 1e3:.4f} mV")
+        self.assertGreater(offset(model, 64), 0.3e-3)
+        self.assertAlmostEqual(line_offset(model, 64), 0.0, delta=1e-5)
 
     def test_comparator_offset_takes_its_share(self):
         # 0.3 mV on vc at the threshold is 3.9 steps of 76.9 uV, so the word is -3
