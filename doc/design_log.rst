@@ -663,6 +663,33 @@ Model bench (inl, dnl, model_agreement)
    (spec 1095 s, faults 357 s), with the model bench at 417 to 428 s a
    corner.
 
+8. The noise decks ran in the bench's own thread beside its four workers,
+   so five ngspice runs could overlap. Fix: the noise estimate is one more
+   job in the pool. One attempt.
+
+9. The model now takes the trim from two auto-zero cycles (word 0 and
+   +32) and searches the word as the controller does. The first test of
+   a known op-amp offset expected the first 64-count edge to move by the
+   offset alone and missed by 8 uV. The offset also shortens the
+   reference by Vos, which moves edge k by another (k - 0.5) Vos / N1.
+   Fix: the test expects that term. One attempt.
+
+10. The first trimmed run at tt read 0.59 mV for the first 64-count code
+    edge against 0.026 mV in 1024-count mode, with word 0. The
+    preamplifier's pole (50.8 ns) starts settled on vc, so on the short
+    run-down of the first code it trails by about 44 ns instead of
+    51 ns, and at 7.8 mV a clock that moves the first edge by about
+    0.5 mV. The static auto-zero decision cannot see this. Fix: the bench
+    also prints the offset of the line through edges 4 and 8, extended
+    back to the first edge's ideal place, which reads 0.034 mV at tt.
+    One attempt. Note that the settled lag itself moves every 64-count
+    edge by 78 uV a nanosecond away from the half clock (4.9 uV in
+    1024-count mode). At ss_cold and ff_hot (56.9 and 40.2 ns) the line
+    offsets in 64-count mode are -0.60 and +0.93 mV untrimmed, and a
+    single word for both modes leaves them in place. A fixed word offset
+    per mode cannot follow a term that changes sign across corners, so
+    this remains open for the AZ = 1 conversion rows.
+
 Offset trim (trim bench, no row)
 --------------------------------
 
