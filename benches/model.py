@@ -329,12 +329,16 @@ def transistor_code(workdir, name, replacements=()):
     return transistor_figures(workdir, name, name.split("_")[0], "code", replacements)
 
 
+def one_word(words):
+    """The single trim word that a calibration printed."""
+    if len(words) != 1 or words[0] != int(words[0]) or abs(words[0]) > 63:
+        raise BenchError(f"expected one integer word within +-63, found {words}")
+    return int(words[0])
+
+
 def transistor_word(workdir):
     """The trim word that the controller finds on transistors, from the auto-zero converter deck."""
-    words = transistor_figures(workdir, "conv64_az", "conv64_az", "word")
-    if len(words) != 1 or words[0] != int(words[0]):
-        raise BenchError(f"conv64_az printed {len(words)} words, not one integer")
-    return int(words[0])
+    return one_word(transistor_figures(workdir, "conv64_az", "conv64_az", "word"))
 
 
 def agreement(model_codes, transistor_codes):

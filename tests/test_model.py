@@ -194,6 +194,13 @@ class BadOutput(unittest.TestCase):
         with self.assertRaises(bench.BenchError):
             bench.figures("no codes here\n", "code")
 
+    def test_word_must_be_one_integer(self):
+        self.assertEqual(bench.one_word(bench.figures("word = -3\n", "word")), -3)
+        for log in ("word = 1\nword = 2\n", "word = 2.5\n", "word = 64\n"):
+            with self.subTest(log=log):
+                with self.assertRaises(bench.BenchError):
+                    bench.one_word(bench.figures(log, "word"))
+
     def test_agreement_needs_three_codes(self):
         with self.assertRaises(bench.BenchError):
             bench.agreement([1, 32, 63], [1, 32])
