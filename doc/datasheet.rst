@@ -305,13 +305,17 @@ li to met4 over the whole area and vg lies under its upper half.
 Still open
 ----------
 
-Each latch clock during run-down leaves a little charge on the integrating
-capacitor, through the preamplifier's input pair while it is saturated. The
-kickback bench puts it at −0.05 count at tt, −0.01 at ss_cold and −0.12 at
-ff_hot over a full-scale 1024-count conversion (extracted leaves, and the
-same on the full macro extraction), so 1024-count codes read high by up to
-0.12 count at full scale, a gain error of 1.2e-4. That is within the
-bench's resolution of its 0.1 count target but not below it.
+The trimmed offset has been measured on three mismatch samples at tt, not
+yet on the thirty that its row takes, because thirty take about two CPU-hours
+(``make offset-az``, outside CI). The three gave +0.275, +0.175 and −0.025 mV
+(words 0, +10 and +3), whose |mean| + 3σ of 0.60 mV is above the row's
+0.5 mV, and the nominal circuit gave +0.225 mV with word +1. These runs moved
+the trim plates as the hold clock started, half a clock earlier than the
+controller now does (``signoff sim signoff/dsadc.toml offset_az --corner tt
+--samples 3``, extracted leaves). The common part
+near +0.15 mV is not yet separated into the 64-count quantizer's rounding
+point and a gain error. A fixed word offset for that mode, which the design
+allows for, has not been applied.
 
 The 1024-count comparison of the model with the transistors runs outside CI,
 because each whole-converter run at the tolerance it needs takes about ten
