@@ -93,49 +93,61 @@ from the controller in Icarus or after the OpenROAD flow. Where a bench
 prints several values at a corner, the worst is given. tt is 1.8 V and
 27 °C; ss_cold is the slow corner at 1.62 V and −40 °C with high resistance
 and capacitance; ff_hot is the fast corner at 1.98 V and 85 °C with low
-resistance and capacitance.
+resistance and capacitance. Every figure is taken with AZ = 0 unless its line
+says AZ = 1.
 
 ============================================== =========== ========= ========= ========= =========
 Characteristic                                 Limit       tt        ss_cold   ff_hot    From
 ============================================== =========== ========= ========= ========= =========
 Code error, 64 counts, at +10, +250, +490 mV   ≤ 1.5       0.28      0.28      0.28      leaves
 The same on the drawn macro                    ≤ 1.5       0.28      0.28      0.28      macro
-Integrator output, lowest                      ≥ 0.25 V    0.546     0.623     0.431     leaves
-Integrator output, highest                     ≤ 0.95 V    0.915     0.912     0.919     leaves
-Analog power, 64-count conversion              ≤ 0.8 mW    0.556     0.357     0.827     leaves
-Op-amp DC gain with its loads                  ≥ 60 dB     76.6      75.4      76.7      leaves
-Integrator loop phase margin                   ≥ 55°       92.9      97.3      88.4      leaves
-Offset, \|mean\| + 3σ, 30 samples              ≤ 4 mV      2.51                          leaves
-Input-referred noise, 1024 counts              ≤ 40 µV     28.1      28.2      27.0      leaves
-Comparator, 0.5 mV overdrive resolved          ≤ 100 ns    54.8      62.9      43.3      leaves
-Reference start-up, 1 µs and 100 µs ramps      ≤ 10 µs     3.21, 0   5.89, 0   2.19, 0   leaves
+The same with AZ = 1, after the calibration    ≤ 1.5       0.28      0.28      0.28      leaves
+Trim word after the calibration, \|TRIM\|       ≤ 50        0         0         1         leaves
+Trim word predicted by the model                           0         0         1         model
+Integrator output, lowest                      ≥ 0.25 V    0.528     0.613     0.410     leaves
+Integrator output, highest                     ≤ 0.95 V    0.913     0.911     0.917     leaves
+Analog power, 64-count conversion              ≤ 0.8 mW    0.557     0.357     0.829     leaves
+Op-amp DC gain with its loads                  ≥ 60 dB     76.7      75.5      76.9      leaves
+Integrator loop phase margin                   ≥ 55°       91.7      96.6      87.2      leaves
+Offset, \|mean\| + 3σ, 30 samples              ≤ 4 mV      2.97                          leaves
+Input-referred noise, 1024 counts              ≤ 40 µV     29.1      29.4      27.8      leaves
+Comparator, 0.5 mV overdrive resolved          ≤ 100 ns    39.5      47.3      33.0      leaves
+Reference start-up, 1 µs and 100 µs ramps      ≤ 10 µs     3.22, 0   5.89, 0   2.19, 0   leaves
 Coupling to vg, any clock or control net       ≤ 2 fF      0.57                          macro
-INL, 1024 counts, end-point                    ≤ 1 LSB     0.17      0.22      0.15      model
-DNL, 1024 counts                               ≤ 0.5 LSB   0.13      0.16      0.08      model
+INL, 1024 counts, end-point                    ≤ 1 LSB     0.09      0.09      0.15      model
+DNL, 1024 counts                               ≤ 0.5 LSB   0.06      0.08      0.03      model
 Model against transistors, 64 counts           ≤ 1 count   0         0         0         model
 Controller against the model                   0           0                             RTL
 Unknown outputs after reset                    0           0                             RTL
 Routing, DRC and antenna violations            0           0                             flow
-Setup slack, slow corner, 5 % derate           ≥ 0 ns      77.9                          flow
-Hold slack, fast corner, 5 % derate            ≥ 0 ns      0.118                         flow
+Setup slack, slow corner, 5 % derate           ≥ 0 ns      28.3                          flow
+Hold slack, fast corner, 5 % derate            ≥ 0 ns      0.157                         flow
 ============================================== =========== ========= ========= ========= =========
 
 Power is specified at typical only. The offset samples had a mean of
-−0.02 mV and a sigma of 0.83 mV. The noise figure is an estimate from .noise,
++0.08 mV and a sigma of 0.96 mV. The noise figure is an estimate from .noise,
 because ngspice devices are silent in transient: it sums the string's 4kTR
 (added by hand, because the kit's res_xhigh_po body is silent in .noise), the
 integrator's noise under the conversion's sinc weighting, reset kT/C and the
 comparator's noise referred through the preamplifier's gain. The stretch goal
-of 33 µV at typical is met (28.1 µV).
+of 33 µV at typical is met (29.1 µV). The setup slack is that of the trim
+plates' falling-edge register, which has half a clock.
 
 The model's INL is the end-point INL from its 1023 code edges; its best-fit
-INL is 0.11, 0.14 and 0.17 LSB at tt, ss_cold and ff_hot. Run with
-``make model1024``, the model bench also compares two 1024-count conversions
-with the transistors at reltol 1e-4: at +100 and +250 mV the model gave 205
-and 513 and the transistors (extracted integrator and preamplifier, with the
-latch and reference then schematics) 205 and 513 (run ``make model1024`` at
-commit "Move the 1024-count comparison", folder ``build/model1024``). It has
-not been run again since the latch and the reference were drawn.
+INL is 0.09, 0.10 and 0.16 LSB at tt, ss_cold and ff_hot.
+
+In 1024-count mode at tt a conversion read 205 at +100 mV and 820 at
++400 mV, against 204.68 and 819.62 counts of analog run-down, so the codes
+round to the nearest count. From the two points the analog offset error is
+−0.30 count (−0.15 mV) and the gain error +0.09 % (benches/conv1024.sp at
+reltol 1e-4 on the extracted leaves, run by ``signoff sim`` of a scratch
+configuration with a longer time limit). One trim step refers to the input as 96,
+136 and 65 µV at tt, ss_cold and ff_hot (model), so the ±63 range covers
+±6.0, ±8.6 and ±4.1 mV. The model puts the trimmed offset of the 1024-count
+mode within ±0.1 mV at every corner. In 64-count mode it is 0.03 mV at tt,
+but −0.60 and +0.86 mV at ss_cold and ff_hot, where the preamplifier's lag
+(56.9 and 40.2 ns) differs from half a clock by more than the auto-zero
+cycle can see.
 
 Timing
 ------

@@ -774,7 +774,7 @@ tt, ss_cold and ff_hot, and a calibration of 60.2 us.
 2. Two lines changed are not one slip. The fault now inverts only the
    sign's effect on the plates, one line of the controller: the search
    is unchanged, every bit it tries adds to the offset, and the word
-   saturates. The cocotb bench on a scratch copy counted 816 failures.
+   saturates. The cocotb bench on a scratch copy counted 874 failures.
 
 Trimmed offset (offset_az)
 --------------------------

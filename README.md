@@ -69,84 +69,114 @@ conversions keep that word and take their usual time, in either mode.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone at commit
-"Describe the macro's placement, views and the project's layout in the
-README; add the macro's picture" (2026-12-25, 45 min 25 s in all: the dsadc
-configuration 2272 s, of which its rows took 1554 s and its three faults
-717 s; macro 281 s; integrator 33 s; latch 24 s; bias 14 s; preamp 10 s).
-Every configuration ended in SIGNOFF PASS as a release, with nothing
-pending. All four leaves of the analog macro (integrator, preamplifier, latch
-and current reference) are drawn and extracted with capacitance only. A
-figure marked *leaves* ran on the extracted leaves joined by the routed copy
-of the macro (analog/dsadc_routed.spice), whose wire loads are at least the
-drawn macro's routing; *macro* ran on the full extraction of the drawn macro,
-routing included (signoff/macro.toml); *model* comes from the Python model
-built at the corner from the leaf netlists, and *RTL* or *flow* from the
-controller in Icarus or after the OpenROAD flow. Where a bench prints several
-values at a corner, the worst is given. doc/datasheet.rst has the same table
-for users.
+Every figure below comes from one run of `.ci/run` on a clean clone of the
+commit that adds these results, named with its time in the design log
+("CI"), unless a line names another run. Every configuration ended in
+SIGNOFF PASS as a release, with nothing pending. All four leaves of the
+analog macro (integrator, preamplifier, latch and current reference) are
+drawn and extracted with capacitance only. A figure marked *leaves* ran on
+the extracted leaves joined by the routed copy of the macro
+(analog/dsadc_routed.spice), whose wire loads are at least the drawn macro's
+routing; *macro* ran on the full extraction of the drawn macro, routing
+included (signoff/macro.toml); *model* comes from the Python model built at
+the corner from the leaf netlists, and *RTL* or *flow* from the controller in
+Icarus or after the OpenROAD flow. Where a bench prints several values at a
+corner, the worst is given. doc/datasheet.rst has the same table for users.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
 | conversion_tt, code error at +10, +250, +490 mV (64 counts) | ≤ 1.5 counts | 0.28 | | | leaves |
 | conversion, same at every corner | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 | leaves |
 | macro_conversion, the same on the macro | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 | macro |
-| swing_low, lowest vint | ≥ 0.25 V | 0.546 | 0.623 | 0.431 | leaves |
-| swing_high, highest vint | ≤ 0.95 V | 0.915 | 0.912 | 0.919 | leaves |
-| power, analog supply (judged at tt) | ≤ 0.8 mW | 0.556 | 0.357 | 0.827 | leaves |
-| opamp_gain, op-amp DC gain with its loads | ≥ 60 dB | 76.6 | 75.4 | 76.7 | leaves |
-| opamp_pm, reset and both run-up modes | ≥ 55° | 92.9 | 97.3 | 88.4 | leaves |
-| offset, \|mean\| + 3σ of 30 mismatch samples | ≤ 4 mV | 2.51 | | | leaves |
-| noise, input-referred estimate (1024 counts) | ≤ 40 µV rms | 28.1 | 28.2 | 27.0 | leaves |
-| noise_stretch | ≤ 33 µV rms | 28.1 | | | leaves |
-| comparator, 0.5 mV overdrive resolved | ≤ 100 ns | 54.8 | 62.9 | 43.3 | leaves |
-| startup after 1 µs and 100 µs supply ramps | ≤ 10 µs | 3.21, 0 | 5.89, 0 | 2.19, 0 | leaves |
-| inl, end-point (best-fit printed beside it) | ≤ 1 LSB | 0.17 | 0.22 | 0.15 | model |
-| dnl | ≤ 0.5 LSB | 0.13 | 0.16 | 0.08 | model |
+| swing_low, lowest vint | ≥ 0.25 V | 0.528 | 0.613 | 0.410 | leaves |
+| swing_high, highest vint | ≤ 0.95 V | 0.913 | 0.911 | 0.917 | leaves |
+| power, analog supply (judged at tt) | ≤ 0.8 mW | 0.557 | 0.357 | 0.829 | leaves |
+| opamp_gain, op-amp DC gain with its loads | ≥ 60 dB | 76.7 | 75.5 | 76.9 | leaves |
+| opamp_pm, reset and both run-up modes | ≥ 55° | 91.7 | 96.6 | 87.2 | leaves |
+| offset, \|mean\| + 3σ of 30 mismatch samples (AZ = 0) | ≤ 4 mV | 2.97 | | | leaves |
+| noise, input-referred estimate (1024 counts) | ≤ 40 µV rms | 29.1 | 29.4 | 27.8 | leaves |
+| noise_stretch | ≤ 33 µV rms | 29.1 | | | leaves |
+| comparator, 0.5 mV overdrive resolved | ≤ 100 ns | 39.5 | 47.3 | 33.0 | leaves |
+| startup after 1 µs and 100 µs supply ramps | ≤ 10 µs | 3.22, 0 | 5.89, 0 | 2.19, 0 | leaves |
+| inl, end-point (best-fit printed beside it) | ≤ 1 LSB | 0.09 | 0.09 | 0.15 | model |
+| dnl | ≤ 0.5 LSB | 0.06 | 0.08 | 0.03 | model |
 | model_agreement, 64 counts | ≤ 1 count | 0 | 0 | 0 | model |
 | logic_bench, controller against the model | 0 | 0 | | | RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL |
 | flow_route, violations | 0 | 0 | | | flow |
-| flow_setup, slow corner, 5 % derate | ≥ 0 ns | 77.9 | | | flow |
-| flow_hold, fast corner, 5 % derate | ≥ 0 ns | 0.118 | | | flow |
-| vg_coupling, integrator controls to vg | ≤ 2 fF | 0.59 | | | integrator extracted |
-| macro_coupling, every clock, control and latch net to vg | ≤ 2 fF | 0.57 | | | macro |
+| flow_setup, slow corner, 5 % derate | ≥ 0 ns | 28.3 | | | flow |
+| flow_hold, fast corner, 5 % derate | ≥ 0 ns | 0.157 | | | flow |
+| vg_coupling, integrator controls to vg | ≤ 2 fF | 0.57 | | | integrator extracted |
+| macro_coupling, every clock, control, latch and trim net to vg | ≤ 2 fF | 0.57 | | | macro |
+| conversion_az, code error as above with AZ = 1 after the calibration | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 | leaves |
+| az_word, \|TRIM\| after the calibration | ≤ 50 | 0 | 0 | 1 | leaves |
 
-Power is a row at typical only; at ff_hot a conversion draws 0.827 mW,
-above the typical row's 0.8 mW. On the full macro the lowest vint was
-0.546, 0.623 and 0.431 V, the highest 0.914, 0.912 and 0.919 V and power
-0.556, 0.357 and 0.827 mW at tt, ss_cold and ff_hot, as on the leaves. The
-largest coupling to vg on the macro is the reset switch's inverted control;
-the latch's nets couple less. The 30 offset samples had a mean of −0.02 mV
-and a sigma of 0.83 mV. The noise estimate comes from .noise, because ngspice
-devices are silent in transient, and it adds the string's 4kTR term by hand,
-because the kit's res_xhigh_po body is silent in .noise. The five planted
-faults (start-up kick undriven, vint via left out, 64-count limit one high,
-comparator inputs swapped, the preamplifier's bias line left open at the top
-level) are each caught by their row or by LVS.
+The last two rows are the project's own, for the auto-zero mode; the others
+are the specification's. Power is a row at typical only; at ff_hot a
+conversion draws 0.829 mW, above the typical row's 0.8 mW. On the full macro
+the lowest vint was 0.528, 0.613 and 0.410 V, the highest 0.913, 0.911 and
+0.917 V and power 0.557, 0.357 and 0.829 mW at tt, ss_cold and ff_hot, as on
+the leaves. The largest coupling to vg on the macro is the reset switch's
+inverted control; the trim controls couple under 0.01 fF. The 30 offset
+samples had a mean of +0.08 mV and a sigma of 0.96 mV. The noise estimate
+comes from .noise, because ngspice devices are silent in transient, and it
+adds the string's 4kTR term by hand, because the kit's res_xhigh_po body is
+silent in .noise. The setup slack is that of the trim plates' falling-edge
+register, which has half a clock. The six planted faults (start-up kick
+undriven, vint via left out, 64-count limit one high, comparator inputs
+swapped, the preamplifier's bias line left open at the top level, the trim
+plates' polarity inverted) are each caught by their row or by LVS.
 
 In the same CI run every drawn cell passes DRC in KLayout and Magic and LVS in
 its own configuration, with its row at the three corners:
 
 | Configuration | Area | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| integrator | 63644 µm² | loop_pm, extracted | 93.4° | 97.8° | 88.9° |
-| preamp | 12681 µm² | preamp_gain with the latch as load | 49.7 | 43.4 | 51.0 |
-| latch | 2445 µm² | latch_decision, 1 mV from the preamplifier's output impedance | 4.44 ns | 7.55 ns | 3.03 ns |
-| bias | 3435 µm² | startup, 1 µs ramp (100 µs: 0) | 3.21 µs | 5.87 µs | 2.19 µs |
-| macro | 122408 µm² | macro_conversion, macro_coupling | 0.28, 0.57 fF | 0.28 | 0.28 |
+| integrator | 63644 µm² | loop_pm, extracted | 91.3° | 95.6° | 87.0° |
+| preamp | 12588 µm² | preamp_gain with the latch as load | 49.7 | 43.4 | 51.0 |
+| latch | 2873 µm² | latch_decision, 1 mV from the preamplifier's output impedance | 4.44 ns | 7.55 ns | 3.03 ns |
+| bias | 3435 µm² | startup, 1 µs ramp (100 µs: 0) | 3.22 µs | 5.89 µs | 2.19 µs |
+| macro | 125340 µm² | macro_conversion, macro_coupling | 0.28, 0.57 fF | 0.28 | 0.28 |
 
 The preamplifier's gain is 41.9 at ss with 1.62 V and 85 °C, a fourth corner
 of its configuration. The macro's LEF abstract passes the sign-off command's
 LEF check.
 
+### Auto-zero
+
+With AZ = 1 the calibration takes 60.2 µs at every corner, and the whole
+converter found the words 0, 0 and +1 at tt, ss_cold and ff_hot, where the
+model, built from two auto-zero cycles of the integrator alone, predicts 0,
+0 and +1 (conv64_az and model benches of the CI run). One trim step refers
+to the input as 96, 136 and 65 µV at tt, ss_cold and ff_hot (model). The
+trimmed offset over mismatch is measured through 64-count conversions after
+one calibration, with VIN moved by a bisection to 0.05 mV on the 1 to 2
+transition (benches/offset_az.sp). Its thirty samples take about two
+CPU-hours, so its row runs by `make offset-az` and not in CI. Three samples
+have been run (`signoff sim signoff/dsadc.toml offset_az --corner tt
+--samples 3`, extracted leaves, with the plates then moved as the hold clock
+started): +0.275, +0.175 and −0.025 mV, whose |mean| + 3σ of 0.60 mV is over
+the row's 0.5 mV. The model puts the residual of the 1024-count mode within
+±0.1 mV at every corner, and that of the 64-count mode at 0.03 mV at tt but
+−0.60 and +0.86 mV at ss_cold and ff_hot, because there the preamplifier's
+lag (56.9 and 40.2 ns) leaves half a clock by more than the trim can see.
+
+### Kickback and quantizer
+
 The latch's clock leaves a little charge on the integrating capacitor each
-run-down clock. The kickback bench (no row) gives −0.05, −0.01 and
-−0.12 count at full scale in 1024-count mode at tt, ss_cold and ff_hot, on
-the leaves and on the full macro alike (``signoff sim`` runs, design log).
-That is reduced from −0.35 and −0.93 count by a smaller latch input pair, and
-stays just past its 0.1 count target at ff_hot, inside the bench's
-resolution.
+run-down clock. The kickback bench (no row) gives −0.040, −0.004 and −0.005
+count at full scale in 1024-count mode at tt, ss_cold and ff_hot on the
+leaves, and −0.030, −0.004 and −0.005 on the full macro (`signoff sim`
+runs, design log). A smaller latch input pair and a clamp across the
+preamplifier's outputs brought it down from −0.35 and −0.93 count.
+
+The preamplifier's band limit sets the comparator's lag near half a clock,
+so that the count rounds: a 1024-count conversion at tt read 205 at +100 mV
+and 820 at +400 mV, against 204.68 and 819.62 counts of analog run-down
+(benches/conv1024.sp at reltol 1e-4 on the extracted leaves, run by
+`signoff sim` of a scratch configuration with a longer time limit). That is
+an analog offset error of −0.30 count (−0.15 mV) and a gain error of +0.09 %
+from the two points.
 
 ![analog macro layout](doc/dsadc.png)
 
