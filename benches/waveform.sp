@@ -38,11 +38,11 @@ xctrl clk rst_n start mode cmp phi_rst phi_in phi_ref sel64 cmp_en
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vddd) v(phi_rst) v(phi_in) v(phi_ref) v(cmp) v(eoc) v(busy) v(start) v(xdut.vint) v(xdut.vg) v(xdut.xcmp.outp) v(xdut.xcmp.outn)
+save v(vddd) v(phi_rst) v(phi_in) v(phi_ref) v(cmp) v(eoc) v(busy) v(start) v(xdut.vint) v(xdut.vg) v(xdut.outp) v(xdut.outn)
 tran 5n 14u
 
 * waveforms for the plot script
-wrdata waveform.dat v(start) v(busy) v(eoc) v(phi_rst) v(phi_in) v(phi_ref) v(cmp) v(xdut.vint) v(xdut.vg) v(xdut.xcmp.outp) v(xdut.xcmp.outn)
+wrdata waveform.dat v(start) v(busy) v(eoc) v(phi_rst) v(phi_in) v(phi_ref) v(cmp) v(xdut.vint) v(xdut.vg) v(xdut.outp) v(xdut.outn)
 
 * end of conversion, so that a broken run shows
 let half = v(vddd)[0] / 2

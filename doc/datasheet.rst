@@ -252,15 +252,16 @@ model bench of the CI run above and from one run of the waveform bench at tt
 
 The model's INL and DNL over the 1024-count transfer at each corner. The
 largest DNL is the width of code 1, where the capacitor crosses before the
-preamplifier has reached its full ramp lag. At tt and ss_cold the end-point
-INL peaks a few codes later for the same reason, since the end-point line
-passes through that first edge; at ff_hot it peaks near code 167.
+preamplifier has reached its full ramp lag. The end-point INL is a smooth bow
+from the string's voltage coefficient, under 0.1 LSB at tt and ss_cold, and
+0.15 LSB near code 800 at ff_hot.
 
 .. image:: conversion.png
 
 One 64-count conversion at AGND + 250 mV: the integrator output falls during
-run-up and returns during run-down, the preamplifier outputs cross when vint
-passes vg, and the latch's output cmp ends the run-down.
+run-up and returns during run-down, the preamplifier outputs stay about 0.7 V
+apart, held by the clamp, until vint nears vg, then cross, and the latch's
+output cmp ends the run-down.
 
 .. image:: noise.png
 

@@ -110,6 +110,13 @@ Offset (offset)
    took under 100 s, so the model bench now waits only for its
    whole-converter run. It uses 10 ns.
 
+5. With both ceilings, the auto-zero rows and their fault added, and the
+   smaller configurations run beside the dsadc one (.ci/run), CI on a clean
+   clone took 33 min 38 s (commit "Follow the trim polarity fault to the
+   falling-edge plate register"): dsadc 1962 s, of which rows 1387 s and
+   four faults 574 s, and beside it macro 341 s, latch 38 s, integrator
+   32 s, bias 13 s and preamp 12 s.
+
 Comparator (comparator, noise)
 ------------------------------
 
@@ -464,6 +471,12 @@ Macro layout (drc, lvs, macro_conversion, macro_coupling)
    the preamplifier: 9 fF on vg beside the 2.5 pF there (0.4 %) cannot move
    its 33 deg of phase margin by a tenth.
 
+3. The waveform bench, which has no row, still saved the preamplifier
+   outputs under the comparator instance that the macro no longer has, so
+   ``make plots`` stopped with "no such vector". It was not run between the
+   macro's assembly and the plots of the later CI run. Fix: the bench and
+   the plot script read the macro's own outp and outn (one attempt).
+
 1024-count transfer (conv1024 bench, not a row)
 -----------------------------------------------
 
@@ -756,7 +769,10 @@ The conv64_az bench runs the calibration after RST_N and three 64-count
 conversions with AZ = 1. The rows and their bench passed on their first run
 (``signoff sim signoff/dsadc.toml conv64_az``, extracted leaves): codes 1,
 32 and 63 at every corner, 0.28 counts of error, a word of +1, 0 and +2 at
-tt, ss_cold and ff_hot, and a calibration of 60.2 us.
+tt, ss_cold and ff_hot, and a calibration of 60.2 us. Those runs moved the
+plates as the hold clock started. With the plates on the falling edge in the
+middle of the hold clock, a whole ``signoff run signoff/dsadc.toml`` beside
+other runs gave the words 0, 0 and +1, which are also the model's.
 
 1. The planted fault for the trim search was first written as the sign
    alone stored uninverted. Run in the cocotb bench on a scratch copy, it
@@ -774,7 +790,11 @@ tt, ss_cold and ff_hot, and a calibration of 60.2 us.
 2. Two lines changed are not one slip. The fault now inverts only the
    sign's effect on the plates, one line of the controller: the search
    is unchanged, every bit it tries adds to the offset, and the word
-   saturates. The cocotb bench on a scratch copy counted 874 failures.
+   saturates. The conv64_az bench on the patched copy gave word 63 at tt
+   and az_word failed. When the plates moved to the falling-edge register,
+   the patch no longer applied in that whole run (its context was the old
+   line) and the sign-off command failed the fault as it should; the
+   patch was regenerated against the new line. The cocotb bench on a scratch copy counted 874 failures.
 
 Trimmed offset (offset_az)
 --------------------------

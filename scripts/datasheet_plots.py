@@ -69,8 +69,8 @@ def plot_conversion(wave, output, start=2e-6):
     analog.set_ylabel("V")
     analog.legend(fontsize=8)
     analog.set_title("64-count conversion at AGND + 250 mV, tt")
-    preamp.plot(time, wave["v(xdut.xcmp.outp)"], label="preamp outp", linewidth=1)
-    preamp.plot(time, wave["v(xdut.xcmp.outn)"], label="preamp outn", linewidth=1)
+    preamp.plot(time, wave["v(xdut.outp)"], label="preamp outp", linewidth=1)
+    preamp.plot(time, wave["v(xdut.outn)"], label="preamp outn", linewidth=1)
     preamp.set_ylabel("V")
     preamp.legend(fontsize=8)
     for offset, name in enumerate(("v(phi_rst)", "v(phi_in)", "v(phi_ref)", "v(cmp)", "v(eoc)")):

@@ -69,10 +69,13 @@ conversions keep that word and take their usual time, in either mode.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of the
-commit that adds these results, named with its time in the design log
-("CI"), unless a line names another run. Every configuration ended in
-SIGNOFF PASS as a release, with nothing pending. All four leaves of the
+Every figure below comes from one run of `.ci/run` on a clean clone at
+commit "Follow the trim polarity fault to the falling-edge plate register"
+(2026-12-25, 33 min 38 s in all: the dsadc configuration 1962 s, of which its
+rows took 1387 s and its four faults 574 s, with the other configurations run
+beside it: macro 341 s, latch 38 s, integrator 32 s, bias 13 s, preamp
+12 s), unless a line names another run. Every configuration ended in SIGNOFF
+PASS as a release, with nothing pending. All four leaves of the
 analog macro (integrator, preamplifier, latch and current reference) are
 drawn and extracted with capacitance only. A figure marked *leaves* ran on
 the extracted leaves joined by the routed copy of the macro
@@ -194,7 +197,9 @@ inside its row: conversion error at most 0.72 counts (tt with passives high,
 on the leaves and on the macro), lowest vint 0.332 V (ff_hot with the short
 string), highest 0.924 V, loop gain at least 75.4 dB and phase margin at
 least 87.3°, start-up at most 4.03 µs, comparator at most 65.9 ns and noise
-at most 32.1 µV. doc/design_log.rst has every figure.
+at most 32.1 µV. doc/design_log.rst has every figure. That run predates the
+output clamp, the smaller band limit and the trim, and has not been repeated
+since.
 
 ## Using it
 
@@ -256,6 +261,11 @@ Run the trimmed offset over its 30 mismatch samples at tt outside CI (about
 two CPU-hours, on every core):
 
     make offset-az
+
+Compare the model's auto-zero word with the one that the whole converter
+finds, at one corner:
+
+    signoff sim signoff/dsadc.toml model_word --corner tt
 
 `.ci/run` installs gdstk if it is missing, builds everything, runs `make
 test`, prints signoff/pending, then runs `signoff run` whole on every
