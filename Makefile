@@ -7,7 +7,7 @@ IVFLAGS  := -g2012 -Wall
 RTL_BUILD := build/rtl
 CTRL      := rtl/dsadc_ctrl.sv
 
-.PHONY: all rtl layout lef views pictures plots model1024 offset-az conv64 crossings flow test test-rtl test-sequence test-bisect test-cocotb test-logic logic test-scripts clean clean-rtl
+.PHONY: all rtl layout lef views pictures plots offset-plot model1024 offset-az conv64 crossings flow test test-rtl test-sequence test-bisect test-cocotb test-logic logic test-scripts clean clean-rtl
 
 all: rtl layout lef
 
@@ -65,6 +65,13 @@ plots: rtl
 	signoff sim signoff/dsadc.toml waveform --corner tt --out build/plots/waveform
 	python3 scripts/datasheet_plots.py --models $(MODEL_RUN) --waveform build/plots/waveform/spec/waveform/tt/waveform.dat
 
+# The offsets over mismatch with and without auto-zero, from a whole sign-off run and make offset-az
+OFFSET_RUN    ?= build/signoff/dsadc/spec/offset
+OFFSET_AZ_RUN ?= build/offset_az/spec/offset_az
+
+offset-plot:
+	python3 scripts/datasheet_plots.py --offsets $(OFFSET_RUN) $(OFFSET_AZ_RUN)
+
 # The model bench with its 1024-count comparison on transistors, outside CI
 model1024: rtl
 	signoff sim signoff/dsadc.toml model1024 --corner tt --out build/model1024
@@ -82,8 +89,8 @@ crossings: rtl layout
 	@mkdir -p build/crossings
 	sed 's/l=50.72/l={50.72*string_scale}/' analog/rstring.spice > build/crossings/rstring.spice
 	@grep -q string_scale build/crossings/rstring.spice || { echo "the string's segment length was not found"; exit 1; }
-	sed -E 's#^\.include (tgate|cint|opamp)\.spice#.include ../../analog/\1.spice#' analog/integrator.spice > build/crossings/integrator.spice
-	@test $$(grep -c '^\.include \.\./\.\./analog/' build/crossings/integrator.spice) -eq 3 || { echo "the integrator's includes were not found"; exit 1; }
+	sed -E 's#^\.include (tgate|cint|ctrim|opamp)\.spice#.include ../../analog/\1.spice#' analog/integrator.spice > build/crossings/integrator.spice
+	@test $$(grep -c '^\.include \.\./\.\./analog/' build/crossings/integrator.spice) -eq 4 || { echo "the integrator's includes were not found"; exit 1; }
 	signoff sim crossings/crossings.toml startup loop comparator noise conv64 --corner $(CROSSING_CORNERS) -j $(CROSSING_CORES) --out build/crossings/blocks
 	signoff sim crossings/string.toml conv64 loop --corner $(STRING_CORNERS) -j $(CROSSING_CORES) --out build/crossings/string
 	signoff sim crossings/macro.toml conv64 --corner $(CROSSING_CORNERS) -j $(CROSSING_CORES) --out build/crossings/macro

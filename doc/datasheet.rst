@@ -110,6 +110,7 @@ Analog power, 64-count conversion              ≤ 0.8 mW    0.557     0.357    
 Op-amp DC gain with its loads                  ≥ 60 dB     76.7      75.5      76.9      leaves
 Integrator loop phase margin                   ≥ 55°       91.7      96.6      87.2      leaves
 Offset, \|mean\| + 3σ, 30 samples              ≤ 4 mV      2.97                          leaves
+The same with AZ = 1 (make offset-az)          ≤ 0.5 mV    0.43                          leaves
 Input-referred noise, 1024 counts              ≤ 40 µV     29.1      29.4      27.8      leaves
 Comparator, 0.5 mV overdrive resolved          ≤ 100 ns    39.5      47.3      33.0      leaves
 Reference start-up, 1 µs and 100 µs ramps      ≤ 10 µs     3.22, 0   5.89, 0   2.19, 0   leaves
@@ -125,7 +126,9 @@ Hold slack, fast corner, 5 % derate            ≥ 0 ns      0.157              
 ============================================== =========== ========= ========= ========= =========
 
 Power is specified at typical only. The offset samples had a mean of
-+0.08 mV and a sigma of 0.96 mV. The noise figure is an estimate from .noise,
++0.08 mV and a sigma of 0.96 mV without auto-zero, and +0.13 mV and 0.10 mV
+with it. The trimmed offset comes from ``make offset-az``, run after the CI
+run on the same design, because its thirty samples are too long for CI. The noise figure is an estimate from .noise,
 because ngspice devices are silent in transient: it sums the string's 4kTR
 (added by hand, because the kit's res_xhigh_po body is silent in .noise), the
 integrator's noise under the conversion's sinc weighting, reset kT/C and the
@@ -134,13 +137,20 @@ of 33 µV at typical is met (29.1 µV). The setup slack is that of the trim
 plates' falling-edge register, which has half a clock.
 
 The model's INL is the end-point INL from its 1023 code edges; its best-fit
-INL is 0.09, 0.10 and 0.16 LSB at tt, ss_cold and ff_hot.
+INL is 0.09, 0.10 and 0.16 LSB at tt, ss_cold and ff_hot. Run with
+``make model1024`` after that CI run, on the same design, the model bench
+also compared two 1024-count conversions with the transistors at reltol
+1e-4: the model gave 205 and 512 at +100 and +250 mV, and so did the
+transistors (folder ``build/model1024``).
 
-In 1024-count mode at tt a conversion read 205 at +100 mV and 820 at
-+400 mV, against 204.68 and 819.62 counts of analog run-down, so the codes
-round to the nearest count. From the two points the analog offset error is
-−0.30 count (−0.15 mV) and the gain error +0.09 % (benches/conv1024.sp at
-reltol 1e-4 on the extracted leaves, run by ``signoff sim`` of a scratch
+In 1024-count mode at tt, with AZ = 0, a conversion read 205 at +100 mV and
+820 at +400 mV, against 204.85 and 819.76 counts of analog run-down from the
+reset level, so the codes round to the nearest count. From the two points
+the offset error is −0.12 count (−0.06 mV) and the gain error +0.08 %. With
+AZ = 1, whose calibration found word 0 at tt, the same conversions read 205
+and 820 against 205.20 and 820.05 counts: +0.25 count (+0.12 mV) and
++0.07 %. The 0.3 count between the two has not been traced (benches/conv1024.sp
+at reltol 1e-4 on the extracted leaves, run by ``signoff sim`` of a scratch
 configuration with a longer time limit). One trim step refers to the input as 96,
 136 and 65 µV at tt, ss_cold and ff_hot (model), so the ±63 range covers
 ±6.0, ±8.6 and ±4.1 mV. The model puts the trimmed offset of the 1024-count
@@ -267,6 +277,14 @@ output cmp ends the run-down.
 
 The four input-referred noise terms of the estimate at each corner.
 
+.. image:: offsets.png
+
+The input-referred offset of thirty mismatch samples at tt, untrimmed from
+the locked offset row's 1024-count conversions (quantized to half a count)
+and trimmed from the 1 to 2 transition of 64-count conversions after one
+calibration, to 0.05 mV (``make offset-plot`` from the offset samples of the
+CI run and the samples of ``make offset-az``).
+
 Layout
 ------
 
@@ -318,17 +336,13 @@ li to met4 over the whole area and vg lies under its upper half.
 Still open
 ----------
 
-The trimmed offset has been measured on three mismatch samples at tt, not
-yet on the thirty that its row takes, because thirty take about two CPU-hours
-(``make offset-az``, outside CI). The three gave +0.275, +0.175 and −0.025 mV
-(words 0, +10 and +3), whose |mean| + 3σ of 0.60 mV is above the row's
-0.5 mV, and the nominal circuit gave +0.225 mV with word +1. These runs moved
-the trim plates as the hold clock started, half a clock earlier than the
-controller now does (``signoff sim signoff/dsadc.toml offset_az --corner tt
---samples 3``, extracted leaves). The common part
-near +0.15 mV is not yet separated into the 64-count quantizer's rounding
-point and a gain error. A fixed word offset for that mode, which the design
-allows for, has not been applied.
+The trimmed offset's row of thirty samples runs outside CI, by
+``make offset-az``, because the samples take about two CPU-hours. Run after
+the CI run on the same design it gave |mean| + 3σ = 0.43 mV against 0.5 mV,
+a mean of +0.13 mV and a sigma of 0.10 mV, with words from −19 to +19. The
+model puts the 64-count mode's trimmed offset at −0.60 and +0.86 mV at
+ss_cold and ff_hot, where the preamplifier's lag differs from half a clock;
+no transistor run at those corners has measured it.
 
 The 1024-count comparison of the model with the transistors runs outside CI,
 because each whole-converter run at the tolerance it needs takes about ten

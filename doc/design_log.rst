@@ -235,6 +235,37 @@ by 1.18 at ss_cold and shortened to 0.870 at ff_hot the conversion error was
 0.924 V, power 0.357 and 0.826 mW, and the loop 75.4 dB and 100 deg, 76.7 dB
 and 91.5 deg. Every figure is inside its row.
 
+Crossings after the clamp, the band limit and the trim (make crossings)
+-----------------------------------------------------------------------
+
+``make crossings`` ran again on the final design of that day (folder
+``build/crossings``, after the CI run named in the README, four runs at a
+time beside the offset_az samples). Its copy of the integrator first kept
+the new ctrim include relative, which the scaled-string run could not
+find; the rule now rewrites that include too (one attempt). Worst value at
+each crossing:
+
+======================  ========  ========  =======  ======  ==========  =====  ==========
+crossing                conv64    conv64    lowest   start-  comparator  noise  loop gain,
+                        leaves    macro     vint V   up us   ns          uV     pm deg
+======================  ========  ========  =======  ======  ==========  =====  ==========
+ff, 1.62 V, 85 C        0.28      0.28      0.528    3.65    35.8        33.5   75.5, 90.3
+ss, 1.98 V, -40 C       0.28      0.28      0.529    2.87    40.6        24.8   76.3, 92.2
+tt, passives low        0.28      0.28      0.411    3.09    33.8        25.3   76.6, 85.5
+tt, passives high       0.28      0.28      0.609    3.33    49.9        33.2   76.7, 95.3
+ss, 1.62 V, 85 C        0.28      0.28      0.532    4.03    35.4        33.3   76.1, 91.0
+ff, 1.98 V, -40 C       0.28      0.28      0.528    2.59    43.8        24.9   75.8, 90.2
+======================  ========  ========  =======  ======  ==========  =====  ==========
+
+The highest vint was 0.916 V and power 0.488 to 0.656 mW. With passives high
+at tt the +10 mV conversion now reads 1, the rounding of quantizer entry 2.
+Noise rose by up to 1.4 uV with the smaller band limit, and the comparator
+resolves 10 to 20 ns faster. With the string lengthened by 1.18 at ss_cold
+and shortened to 0.870 at ff_hot the conversion error was 0.28 and 0.72
+counts, the lowest vint 0.648 and 0.310 V, the highest 0.910 and 0.920 V,
+power 0.358 and 0.829 mW, and the loop 75.4 dB and 98.0 deg, 76.7 dB and
+89.9 deg. Every figure is inside its row.
+
 Comparator bench at the crossings (comparator)
 ----------------------------------------------
 
@@ -557,6 +588,24 @@ voltage moves 16 times less per clock than in 64-count mode.
    The model follows, because it takes the preamplifier's lag from the
    same block simulation.
 
+3. 1024-count conversions at tt at reltol 1e-4 (benches/conv1024.sp, by
+   ``signoff sim`` of a scratch configuration with a 40 minute limit,
+   extracted leaves), before and after the change: 205 and 820 at +100
+   and +400 mV in both, against 204.67 and 819.57 counts of analog
+   run-down before and 204.68 and 819.62 after. Both codes are the
+   nearest integers either way, so these two inputs do not show the
+   quarter count; the sweeps of entries 1 and 2 do. The trim plates move
+   in the hold clock, so the bench now reads the reset level inside reset
+   rather than as run-up starts, which also counts the reset switch's own
+   step as error. So read, AZ = 0 gave 204.85 and 819.76 counts (offset
+   -0.12 count, gain +0.08 %), and AZ = 1, whose calibration found word 0,
+   gave 205.20 and 820.05 (+0.25 count, +0.07 %), with the same codes.
+   With word 0 no plate moves, so the 0.3 count between the two runs
+   should not be there. Its run-up ends differ by 77 uV (0.1 %); the
+   cause has not been traced. ``make model1024`` on the changed design
+   gave 205 and 512 at +100 and +250 mV from the model and the
+   transistors alike.
+
 Controller flow (flow_route, flow_setup, flow_hold)
 ---------------------------------------------------
 
@@ -827,3 +876,14 @@ Trimmed offset (offset_az)
    samples were -0.23, -1.21 and -0.23 mV. The term is not yet separated into the
    64-count quantizer's rounding point and a gain error, which the 1 to 2
    transition carries 1.5 times. The 30 samples have not been run. Open.
+
+5. Those three samples moved the plates as the hold clock started. With
+   the plates on the falling edge in the middle of the hold clock, the
+   30 samples of ``make offset-az`` (four at a time beside other runs,
+   238 to 320 s each) gave |mean| + 3 sigma = 0.43 mV, a mean of
+   +0.13 mV and a sigma of 0.10 mV, with words from -19 to +19 (sigma
+   8.2). The row is met, and the mean stays under the 0.15 mV at which the
+   design would add a fixed word offset for the 64-count mode, so none was
+   added. The thirty samples take about two CPU-hours, which does not fit
+   beside the specification's rows in CI, so the row stays in
+   extra/offset_az.toml.

@@ -217,7 +217,7 @@ auto-zero mode.
        bisection inside the controller's co-simulation moves to 0.05 mV
        on the 1 to 2 transition, in one transient a sample. A sample takes
        about 260 s of CPU, so 30 take about two CPU-hours and still do not
-       fit: the row runs outside CI, and three samples have been run.
+       fit: the row runs outside CI. Its 30 samples gave 0.43 mV.
      - offset_az row of extra/offset_az.toml (make offset-az), not in CI;
        tests/rtl/bisect_test.sv
    * - 18
@@ -226,8 +226,11 @@ auto-zero mode.
        the ramp lag or the auto-zero switch against the input switch.
      - serious
      - Quantization counted as 0 to 0.1 mV. A fixed word offset for a mode
-       whose trimmed mean exceeds 0.15 mV. Not applied yet: the three
-       samples so far have a mean of +0.14 mV.
+       whose trimmed mean exceeds 0.15 mV. Not needed at tt: the 30
+       samples have a mean of +0.13 mV in 64-count mode, and the model
+       puts the 1024-count mode within 0.1 mV. The model puts the 64-count
+       mode at -0.60 and +0.86 mV at ss_cold and ff_hot, which no fixed
+       offset can follow.
      - offset_az row (outside CI); the model bench's residual offsets
    * - 20
      - With no hold clock in the auto-zero cycle the trim plates move as

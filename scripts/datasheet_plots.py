@@ -101,18 +101,58 @@ def plot_noise(models, output):
     figure.savefig(output, dpi=80)
 
 
+def load_offsets(root):
+    """offset_mv of every mismatch sample folder under root, in sample order."""
+    folders = sorted(root.glob("*sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not folders:
+        sys.exit(f"datasheet plots: {root} holds no sample folders")
+    values = []
+    for folder in folders:
+        lines = [line for line in (folder / "run.log").read_text().splitlines() if line.startswith("offset_mv = ")]
+        if not lines:
+            sys.exit(f"datasheet plots: {folder / 'run.log'} gives no offset_mv")
+        values.append(float(lines[-1].split("=")[1]))
+    return values
+
+
+def plot_offsets(runs, output):
+    untrimmed, trimmed = runs
+    figure, axis = plt.subplots(figsize=(6.4, 3.2))
+    axis.plot(range(1, len(untrimmed) + 1), untrimmed, "o", label="AZ = 0, 1024 counts", markersize=4)
+    axis.plot(range(1, len(trimmed) + 1), trimmed, "s", label="AZ = 1, 64-count transition", markersize=4)
+    axis.axhline(0, color="black", linewidth=0.5)
+    axis.set_xlabel("mismatch sample")
+    axis.set_ylabel("input-referred offset (mV)")
+    axis.set_title("Offset over 30 mismatch samples at tt")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--models", type=pathlib.Path, required=True,
-                        help="folder holding CORNER/model.json from a model bench run")
-    parser.add_argument("--waveform", type=pathlib.Path, required=True, help="waveform.dat of the waveform bench")
+    parser.add_argument("--models", type=pathlib.Path, help="folder holding CORNER/model.json from a model bench run")
+    parser.add_argument("--waveform", type=pathlib.Path, help="waveform.dat of the waveform bench")
+    parser.add_argument("--offsets", type=pathlib.Path, nargs=2, metavar=("UNTRIMMED", "TRIMMED"),
+                        help="sample folders of the offset and offset_az benches")
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc"))
     args = parser.parse_args()
+    if (args.models is None) != (args.waveform is None):
+        parser.error("--models and --waveform go together")
+    if args.models is None and args.offsets is None:
+        parser.error("nothing to plot")
 
-    models = load_models(args.models)
-    wave = load_waveform(args.waveform)
-    plots = (("transfer.png", plot_transfer, models), ("conversion.png", plot_conversion, wave),
-             ("noise.png", plot_noise, models))
+    # collect the plots asked for
+    plots = []
+    if args.models is not None:
+        models = load_models(args.models)
+        wave = load_waveform(args.waveform)
+        plots += [("transfer.png", plot_transfer, models), ("conversion.png", plot_conversion, wave),
+                  ("noise.png", plot_noise, models)]
+    if args.offsets is not None:
+        plots.append(("offsets.png", plot_offsets, [load_offsets(folder) for folder in args.offsets]))
+
     for name, plot, data in plots:
         plot(data, args.out / name)
         print(f"wrote {args.out / name}")

@@ -9,7 +9,7 @@ comparator sees the capacitor voltage vint − vg cross zero (run-down). The
 controller counts run-down clocks, so the code is N1·(VIN − AGND)/0.5 V. MODE
 selects N1 = 1024 (product mode, 0.488 mV a count) or N1 = 64 (7.81 mV a count).
 
-Four choices set the design apart:
+Five choices set the design apart:
 
 - The comparator senses the capacitor itself, vint against vg, so the op-amp's
   offset enters the code once and its wideband noise cancels.
@@ -155,14 +155,16 @@ to the input as 96, 136 and 65 µV at tt, ss_cold and ff_hot (model). The
 trimmed offset over mismatch is measured through 64-count conversions after
 one calibration, with VIN moved by a bisection to 0.05 mV on the 1 to 2
 transition (benches/offset_az.sp). Its thirty samples take about two
-CPU-hours, so its row runs by `make offset-az` and not in CI. Three samples
-have been run (`signoff sim signoff/dsadc.toml offset_az --corner tt
---samples 3`, extracted leaves, with the plates then moved as the hold clock
-started): +0.275, +0.175 and −0.025 mV, whose |mean| + 3σ of 0.60 mV is over
-the row's 0.5 mV. The model puts the residual of the 1024-count mode within
-±0.1 mV at every corner, and that of the 64-count mode at 0.03 mV at tt but
-−0.60 and +0.86 mV at ss_cold and ff_hot, because there the preamplifier's
-lag (56.9 and 40.2 ns) leaves half a clock by more than the trim can see.
+CPU-hours, so its row runs by `make offset-az` and not in CI. Run after the
+CI run on the same design (build/offset_az, extracted leaves), it met its
+row: |mean| + 3σ 0.43 mV against 0.5 mV, with a mean of +0.13 mV and a sigma
+of 0.10 mV, and the words of the thirty samples spread from −19 to +19
+(sigma 8.2). Thirty samples without auto-zero, in the locked offset
+row of the CI run, have a mean of +0.08 mV and a sigma of 0.96 mV. The model
+puts the trimmed offset of the 1024-count mode within ±0.1 mV at every
+corner, and that of the 64-count mode at 0.03 mV at tt but −0.60 and
++0.86 mV at ss_cold and ff_hot, because there the preamplifier's lag (56.9
+and 40.2 ns) leaves half a clock by more than the trim can see.
 
 ### Kickback and quantizer
 
@@ -174,12 +176,17 @@ runs, design log). A smaller latch input pair and a clamp across the
 preamplifier's outputs brought it down from −0.35 and −0.93 count.
 
 The preamplifier's band limit sets the comparator's lag near half a clock,
-so that the count rounds: a 1024-count conversion at tt read 205 at +100 mV
-and 820 at +400 mV, against 204.68 and 819.62 counts of analog run-down
-(benches/conv1024.sp at reltol 1e-4 on the extracted leaves, run by
-`signoff sim` of a scratch configuration with a longer time limit). That is
-an analog offset error of −0.30 count (−0.15 mV) and a gain error of +0.09 %
-from the two points.
+so that the count rounds: with AZ = 0 a 1024-count conversion at tt read 205
+at +100 mV and 820 at +400 mV, against 204.85 and 819.76 counts of analog
+run-down from the reset level. From the two points that is an offset error
+of −0.12 count (−0.06 mV) and a gain error of +0.08 %. With AZ = 1, whose
+calibration found word 0 at tt, the same conversions read 205 and 820
+against 205.20 and 820.05 counts, +0.25 count (+0.12 mV) and +0.07 %; the
+0.3 count between the two runs has not been traced (benches/conv1024.sp at
+reltol 1e-4 on the extracted leaves, run by `signoff sim` of a scratch
+configuration with a longer time limit). `make model1024`, run after the CI
+run on the same design, gave 205 and 512 at +100 and +250 mV from the model
+and from the transistors alike.
 
 ![analog macro layout](doc/dsadc.png)
 
@@ -191,15 +198,15 @@ supply, temperature and passive ranges (ff at 1.62 V and 85 °C, ss at
 at 1.98 V and −40 °C), conv64 there on the full macro extraction too, and
 conv64 and loop with the string lengthened by 1.18 at ss_cold and shortened
 to 0.870 at ff_hot, since ngspice drops the res_xhigh_po temperature
-coefficient. Its recorded run (build/crossings, every leaf drawn and
-extracted, the scaled string on the schematic integrator) kept every figure
-inside its row: conversion error at most 0.72 counts (tt with passives high,
-on the leaves and on the macro), lowest vint 0.332 V (ff_hot with the short
-string), highest 0.924 V, loop gain at least 75.4 dB and phase margin at
-least 87.3°, start-up at most 4.03 µs, comparator at most 65.9 ns and noise
-at most 32.1 µV. doc/design_log.rst has every figure. That run predates the
-output clamp, the smaller band limit and the trim, and has not been repeated
-since.
+coefficient. Its run on this design, after the CI run above (build/crossings,
+every leaf drawn and extracted, the scaled string on the schematic
+integrator), kept every figure inside its row: conversion error at most 0.28
+counts at every crossing on the leaves and on the macro, and 0.72 with the
+short string at ff_hot; lowest vint 0.411 V (tt with passives low) and
+0.310 V with the short string, highest 0.920 V; loop gain at least 75.4 dB
+and phase margin at least 85.5°; start-up at most 4.03 µs; comparator at
+most 49.9 ns; noise at most 33.5 µV; power 0.488 to 0.656 mW (0.829 mW
+with the short string). doc/design_log.rst has every figure.
 
 ## Using it
 
@@ -261,6 +268,11 @@ Run the trimmed offset over its 30 mismatch samples at tt outside CI (about
 two CPU-hours, on every core):
 
     make offset-az
+
+Plot the offsets of the thirty samples with and without auto-zero
+(doc/offsets.png) from a whole sign-off run and `make offset-az`:
+
+    make offset-plot
 
 Compare the model's auto-zero word with the one that the whole converter
 finds, at one corner:
