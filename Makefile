@@ -7,9 +7,23 @@ IVFLAGS  := -g2012 -Wall
 RTL_BUILD := build/rtl
 CTRL      := rtl/dsadc_ctrl.sv
 
-.PHONY: all rtl layout lef views pictures plots offset-plot model1024 offset-az conv64 crossings flow test test-rtl test-sequence test-bisect test-cocotb test-logic logic test-scripts clean clean-rtl
+# Python packages in a virtual environment, first on the PATH of every recipe and bench
+# A copy of the project (a planted fault's) reaches the original's environment through VENV.
+VENV            ?= build/venv
+VENV_PACKAGES   := gdstk cocotb pyyaml
+export PATH     := $(abspath $(VENV))/bin:$(PATH)
 
-all: rtl layout lef
+.PHONY: all venv rtl layout lef views pictures plots offset-plot model1024 offset-az conv64 crossings flow test test-rtl test-sequence test-bisect test-cocotb test-logic logic test-scripts clean clean-rtl
+
+all: venv rtl layout lef
+
+# Create the environment once; make clean keeps it
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet $(VENV_PACKAGES)
+	touch $@
 
 # Controller and offset search images for d_cosim
 rtl: $(RTL_BUILD)/dsadc_ctrl.vvp $(RTL_BUILD)/bisect.vvp
@@ -24,7 +38,7 @@ $(RTL_BUILD)/bisect.vvp: benches/bisect.sv $(CTRL)
 	$(IVERILOG) $(IVFLAGS) -s bisect_cosim -o $@ $^
 
 # Drawn core, with the devices from Magic's generators
-layout:
+layout: venv
 	python3 layout/core.py
 
 # Views for placing the macro and the controller
@@ -96,7 +110,7 @@ crossings: rtl layout
 	signoff sim crossings/macro.toml conv64 --corner $(CROSSING_CORNERS) -j $(CROSSING_CORES) --out build/crossings/macro
 
 # Controller through the stock OpenROAD flow, timed at the slow and fast corners
-flow:
+flow: venv
 	python3 benches/flow.py
 
 # Controller tests in Icarus
@@ -118,14 +132,14 @@ test-bisect: $(RTL_BUILD)/bisect_test.vvp
 	$(VVP) -n $<
 
 # Controller bench around the converter model, in Icarus through cocotb
-test-cocotb:
+test-cocotb: venv
 	python3 tests/cocotb/run.py
 
 test-logic: test-rtl test-sequence test-bisect test-cocotb
 
 # Logic rows: the reset test, then the bench, each run even when the other fails
 # The bench's mismatches are left to its failures figure, so that the row judges them.
-logic: $(RTL_BUILD)/reset_test.vvp
+logic: venv $(RTL_BUILD)/reset_test.vvp
 	@status=0; \
 	$(VVP) -n $< || status=1; \
 	python3 tests/cocotb/run.py --figures || status=1; \
@@ -135,13 +149,13 @@ clean-rtl:
 	rm -rf $(RTL_BUILD)
 
 # Measurement script tests
-test-scripts:
+test-scripts: venv
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 test: test-logic test-scripts
 
 clean: clean-rtl
-	rm -rf build
+	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} + 2>/dev/null || true
 
 # Four 64-count conversions at typical, printing their codes
 conv64: rtl
