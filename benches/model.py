@@ -228,7 +228,11 @@ def plate_sources(word, moved):
 
 
 def autozero_deck(word):
-    """Reset, then one auto-zero cycle in the 64-count configuration, with the plates moved as hold starts."""
+    """Reset, then one auto-zero cycle in the 64-count configuration.
+
+    The controller drives the plates from a falling-edge register, so they move half a clock after
+    the reset switch opens, in the middle of the hold clock, and the deck moves them there too.
+    """
     reset_end = RESET_END + CONTROL_DELAY
     t_az = reset_end + AUTOZERO_HOLD * CLOCK_PERIOD
     t_quiet = t_az + AUTOZERO_COUNTS * CLOCK_PERIOD
@@ -240,7 +244,7 @@ def autozero_deck(word):
     analyses = AUTOZERO.format(stop=f"{stop:.9g}", probe=f"{probe:.9g}")
     trim = "phi_az " + " ".join(f"trim_plate{bit}" for bit in range(TRIM_BITS))
     return macro(0, analyses, rst=rst, counts=64, trim=trim,
-                 extra=ACCURATE + controls + plate_sources(word, reset_end))
+                 extra=ACCURATE + controls + plate_sources(word, reset_end + CLOCK_PERIOD / 2))
 
 
 def comparator_deck(slope, lead):
