@@ -39,7 +39,7 @@ $(RTL_BUILD)/bisect.vvp: benches/bisect.sv $(CTRL)
 
 # Drawn core, with the devices from Magic's generators
 layout: venv
-	python3 layout/core.py
+	python3 layout/draw.py
 
 # Views for placing the macro and the controller
 VIEWS        := build/views

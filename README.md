@@ -327,7 +327,9 @@ AGND and VREFN, at most about 0.3 pF over 0.5 V a bit, once a conversion.
 | Path | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit a cell: bias, opamp, rstring, cint, ctrim, tgate, preamp, latch; integrator (drawn as one cell), comparator, dsadc (the drawn macro, for LVS) and dsadc_routed (the same with its routing loads, for the leaf benches) |
-| layout/core.py | the gdstk script that draws every leaf and routes the integrator and the macro |
+| layout/ | one gdstk module a cell, as in analog/: the leaves bias, opamp, rstring, cint, ctrim, tgate, preamp and latch, and the two assemblies, integrator and dsadc (the macro) |
+| layout/primitives.py | the shapes, cut arrays, via stacks and tap rings that every cell is drawn with, Magic's device generator and the GDS writer |
+| layout/draw.py | the script that `make layout` runs, which draws every cell, or the cells named on its command line, into build/gds |
 | layout/lef.tcl | the Magic script that writes the macro's LEF abstract |
 | rtl/ | the controller, its co-simulation wrapper and its ngspice subcircuit |
 | benches/ | every bench that a configuration runs: the ngspice decks conv64, conv64_az, conv1024, loop, offset, offset_az, comparator, startup, latch, latch_noise, kickback, trim and waveform, the command benches noise.py, model.py, coupling.py and flow.py, and the offset_az bench's transition search (bisect.sv, offset_search.cir) |
