@@ -508,6 +508,60 @@ Macro layout (drc, lvs, macro_conversion, macro_coupling)
    macro's assembly and the plots of the later CI run. Fix: the bench and
    the plot script read the macro's own outp and outn (one attempt).
 
+Layout script split (make layout, make lef)
+-------------------------------------------
+
+1. The layout script was split into one gdstk module a cell, as analog/
+   holds one subcircuit a cell. The shapes, vias, rings, Magic's device
+   generator and the writer are in primitives.py, each leaf and each of
+   the two assemblies has its own module, and draw.py draws them all for
+   ``make layout``. The code was moved without change, apart from the
+   imports and each file's title line. Before the split,
+   ``make layout`` and ``make lef`` were run at commit "Install the
+   project's Python packages into a virtual environment under build/"
+   and every GDS and the LEF were copied outside build/. After it, the
+   same targets drew every cell again, and each cell was compared with
+   KLayout's XOR. Every cell is unchanged:
+
+   ==========  =======================================================================  ====================
+   Cell        Command                                                                  Result
+   ==========  =======================================================================  ====================
+   bias        ``strmxor /work/wt-layout-ref/bias.gds build/gds/bias.gds``              No differences found
+   cint        ``strmxor /work/wt-layout-ref/cint.gds build/gds/cint.gds``              No differences found
+   ctrim       ``strmxor /work/wt-layout-ref/ctrim.gds build/gds/ctrim.gds``            No differences found
+   dsadc       ``strmxor /work/wt-layout-ref/dsadc.gds build/gds/dsadc.gds``            No differences found
+   integrator  ``strmxor /work/wt-layout-ref/integrator.gds build/gds/integrator.gds``  No differences found
+   latch       ``strmxor /work/wt-layout-ref/latch.gds build/gds/latch.gds``            No differences found
+   opamp       ``strmxor /work/wt-layout-ref/opamp.gds build/gds/opamp.gds``            No differences found
+   preamp      ``strmxor /work/wt-layout-ref/preamp.gds build/gds/preamp.gds``          No differences found
+   rstring     ``strmxor /work/wt-layout-ref/rstring.gds build/gds/rstring.gds``        No differences found
+   tgate       ``strmxor /work/wt-layout-ref/tgate.gds build/gds/tgate.gds``            No differences found
+   ==========  =======================================================================  ====================
+
+   Every command exited with 0. build/views/dsadc.lef is unchanged
+   (``diff /work/wt-layout-ref/dsadc.lef build/views/dsadc.lef`` printed
+   nothing), and a scratch script that reads every GDS record found the
+   two builds of each cell equal apart from the dates in the library and
+   cell headers.
+
+2. The three layout faults now patch the module that holds their code,
+   with their comments and their change as before. Each passes ``git
+   apply --check``. Applied to a scratch copy of the tree before the split
+   and to one after it, and redrawn by ``make layout`` in each, every
+   fault changes the same cells on the same layers (``strmxor`` of the
+   unpatched cell against the patched one):
+
+   =====================  ====================  =================  =============================
+   Fault                  Module                Cells that differ  Layers that differ (shapes)
+   =====================  ====================  =================  =============================
+   startup_kick_undriven  layout/bias.py        bias, dsadc        met1 68/20 (1), via 68/44 (9)
+   vint_via_missing       layout/integrator.py  integrator, dsadc  via2 69/44 (6)
+   preamp_bias_open       layout/dsadc.py       dsadc              via2 69/44 (6)
+   =====================  ====================  =================  =============================
+
+   The patched cells from before and after the split gave no differences
+   in ``strmxor`` against each other. No step of the split failed.
+
 1024-count transfer (conv1024 bench, not a row)
 -----------------------------------------------
 
