@@ -34,7 +34,8 @@ Block diagram
 The integrator is a two-stage Miller op-amp with an nfet_01v8_lvt input pair, a
 2.56 MΩ res_xhigh_po string of sixteen segments and a 52 pF cap_mim_m3_1
 array. In 64-count mode a switch at the virtual ground shorts fifteen segments,
-so RC matches the integration time in both modes. The comparator is a
+so RC is the same multiple of the integration time in both modes. The
+comparator is a
 band-limited lvt preamplifier on vint and vg into a StrongARM latch that is
 clocked only during run-down. Because it compares the capacitor's own two
 plates, the op-amp's offset enters the code once and its wideband noise
@@ -46,6 +47,22 @@ overdrives it, which keeps the latch's clock kick off vg. In the auto-zero
 mode a seventh switch shorts the string's input to AGND, and six binary
 capacitors on vg (8 fF to 256 fF) add a trim charge at the start of each
 integration.
+
+The specification names a 40 pF capacitor, with which RC equals the
+integration time (2.56 MΩ · 40 pF = 102.4 µs in the product mode). The design
+uses 52 pF, so RC is 133 µs, 1.3 times the integration time in both modes,
+and a full-scale run-up moves vint 0.5 V/1.3 below AGND instead of 0.5 V.
+This is needed at ff_hot, where the string and the capacitor are both low:
+with a 40 pF array (a scratch run of conv64 on the schematic integrator with
+the other leaves extracted, folder ``build/cap40``), the lowest vint there
+was 0.238 V, below the integrator's 0.25 V floor, where the 52 pF design
+gives 0.410 V (CI run, swing_low row). The ratio costs noise, because the
+comparator's noise and the reset kT/C are referred to the input multiplied
+by RC/T1. At tt the noise bench gave 29.1 µV rms with the drawn array
+(extracted, 54.3 pF with its parasitics, k = 1.36), of which 11.9 µV is
+reset noise and 16.7 µV the comparator's, against 26.4 µV, 10.2 µV and
+12.9 µV with the 40 pF schematic array (k = 1.00), from ``signoff sim`` runs
+of the noise bench in ``build/noise52`` and ``build/cap40/noise``.
 
 Pins
 ----

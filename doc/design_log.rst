@@ -660,6 +660,34 @@ voltage moves 16 times less per clock than in 64-count mode.
    gave 205 and 512 at +100 and +250 mV from the model and the
    transistors alike.
 
+4. The 0.3 count of entry 3 was traced with scratch decks at tt on the
+   extracted leaves, at reltol 1e-4, each converting +100 mV twice with
+   the controller co-simulated (``signoff sim`` of a scratch configuration,
+   folder ``build/trace``). AZ = 0 read 204.852 and 204.852 counts of
+   analog run-down. AZ = 1 read 205.198 in the conversion after the
+   calibration and 205.197 in the next one, which has no calibration and
+   no sel64 move before it. With the conversion's reset lengthened from 16
+   to 160 clocks in a scratch copy of the controller, AZ = 1 read 205.198
+   and 205.197 again. At the end of every reset vg sat 75.5 uV above AGND.
+   The string's input and tap had not yet settled after sel64 opened in
+   the first AZ = 1 conversion (428 uV below vg, against 74.6 uV in the
+   others), yet its count matched the second conversion's, so sel64 is
+   ruled out. The cause is the trim word. The calibration of this deck
+   found +1, not 0 (plate 0 rests at VREFN in reset and moves to AGND in
+   the hold clock). Entry 3's word 0 came from the 64-count bench's
+   calibration, not from this deck's. In the hold clock vc moved by
+   -133.4 uV with AZ = 1 against -56.1 uV with AZ = 0. With the controls
+   from sources instead of the controller, one plate moved in the hold
+   clock raised a 1024-count conversion at +100 mV from 204.918 to 205.134
+   counts (0.216 count, 0.105 mV at the input), and after 1 us of run-up
+   at VIN = AGND it had moved vc by 68.3 uV in the 1024-count
+   configuration and 69.4 uV in the 64-count one. So the trim's charge is
+   the same in both modes. The remaining 0.13 count of the 0.35 is not
+   traced. The decks driven by sources and by the controller differ by
+   +-0.065 count at the same word, which is of that size. No fix is due,
+   because the shift is the trim doing its work. The offset_1024_az row
+   judges the mode's trimmed offset.
+
 Controller flow (flow_route, flow_setup, flow_hold)
 ---------------------------------------------------
 
