@@ -9,7 +9,10 @@ pass falsely) or moderate (a margin or a measurement was wrong).
 Rows 1 to 13 are the first review. Rows marked R are repairs found later on
 the built design. Rows 14 to 20 come from the review of the plan for the
 whole drawn macro and the auto-zero mode; rows 14 to 18 and 20 belong to the
-auto-zero mode.
+auto-zero mode. Rows 23 and 24 come from the review of the plan that puts the
+product mode into CI; the other findings of that review (21, 22 and 25 to 29)
+belong to the enable pin and to a trim that holds on every mismatch draw,
+which are not built yet, and are not listed here.
 
 .. list-table::
    :header-rows: 1
@@ -244,6 +247,30 @@ auto-zero mode.
      - vg_coupling and macro_coupling rows (trim controls and their
        drivers watched); trim bench (step and monotonicity); cocotb
        (plates at every clock)
+   * - 23
+     - A 1024-count conversion at reltol 1e-4 took 567 to 814 s under CI
+       load and a trimmed-offset sample 238 to 320 s, so conversion_1024
+       and offset_az would add about 200 CPU-minutes to CI, past its
+       budget.
+     - serious
+     - One conversion a deck, so the two inputs of conversion_1024 and
+       offset_1024_az run side by side. A trimmed-offset sample brackets
+       +-1.55 mV with six conversions after its calibration. CI must end
+       within 60 minutes on 8 cores.
+     - CI run time, given in the README with each bench's time
+   * - 24
+     - No row gated the product mode's trimmed offset. offset_az bisects
+       64-count conversions, and a 1024-count code row's window is too
+       coarse for 0.5 mV. The one transistor run of the shipped mode read
+       0.35 count (0.17 mV) higher with AZ = 1 than with AZ = 0.
+     - serious
+     - The 0.35 count was traced to the trim word, +1 in that run and not
+       0 as first read. sel64's opening was ruled out (design log,
+       quantizer rounding, entry 4). The offset_1024_az row reads the
+       mode's offset from two inputs, each as its code plus the fraction of
+       a clock at which the preamplifier's output crossed, within the
+       0.15 mV at which a fixed word offset for the mode would be added.
+     - offset_1024_az and conversion_1024 rows; the design log's trace
    * - R6
      - Each latch clock leaves charge on cint through the preamplifier's
        input pair, which sits in triode while saturated: -0.93 count at

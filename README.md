@@ -212,9 +212,18 @@ with the short string). doc/design_log.rst has every figure.
 
 You need these tools on the PATH: ngspice 45 with XSPICE and its Icarus
 co-simulation library (ivlng.so), Icarus Verilog 13, GNU make, Python 3 with
-cocotb 2 and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from
-`signoff run` is signed off; SIGNOFF OPEN means that what failed is all on
-signoff/pending.
+its venv module (python3-venv on Debian) and `signoff`, the sign-off command.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN
+means that what failed is all on signoff/pending.
+
+The first make target you run creates a virtual environment in build/venv
+with gdstk, cocotb and pyyaml from the package registry, and every make recipe
+finds its Python there. `make clean` keeps it. The sign-off configurations
+call `python3` for their command benches, so put the environment first on
+your PATH before you run `signoff` by hand:
+
+    make venv
+    export PATH=$PWD/build/venv/bin:$PATH
 
 Run four 64-count conversions at typical and print their codes:
 
@@ -279,8 +288,8 @@ finds, at one corner:
 
     signoff sim signoff/dsadc.toml model_word --corner tt
 
-`.ci/run` installs gdstk if it is missing, builds everything, runs `make
-test`, prints signoff/pending, then runs `signoff run` whole on every
+`.ci/run` installs python3-venv if it is missing, creates the virtual
+environment, builds everything, runs `make test`, prints signoff/pending, then runs `signoff run` whole on every
 configuration in signoff/, as a release (`--release`) when nothing is
 pending, and last builds the views.
 
