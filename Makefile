@@ -33,7 +33,7 @@ $(RTL_BUILD)/dsadc_ctrl.vvp: rtl/dsadc_ctrl_cosim.sv $(CTRL)
 	$(IVERILOG) $(IVFLAGS) -s dsadc_ctrl_cosim -o $@ $^
 
 # The offset bench's search shares the controller's image
-$(RTL_BUILD)/bisect.vvp: benches/bisect.sv $(CTRL)
+$(RTL_BUILD)/bisect.vvp: benches/bisect.sv rtl/dsadc_ctrl_cosim.sv $(CTRL)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s bisect_cosim -o $@ $^
 
@@ -124,7 +124,7 @@ test-rtl: $(RTL_BUILD)/reset_test.vvp
 test-sequence: $(RTL_BUILD)/sequence_test.vvp
 	$(VVP) -n $<
 
-$(RTL_BUILD)/bisect_test.vvp: tests/rtl/bisect_test.sv benches/bisect.sv $(CTRL)
+$(RTL_BUILD)/bisect_test.vvp: tests/rtl/bisect_test.sv benches/bisect.sv rtl/dsadc_ctrl_cosim.sv $(CTRL)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s bisect_test -o $@ $^
 

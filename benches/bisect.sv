@@ -91,8 +91,8 @@ endmodule
 // ngspice's Icarus library runs one image a process, and this build of ngspice
 // stops with a segmentation fault when a deck holds two d_cosim instances of any kind.
 // The outputs are split in two vectors, because one of 42 bits hung the co-simulation.
-// The controller's outputs keep the order of its own wrapper, and the first net in a
-// d_cosim list is the MSB.
+// The controller's outputs come from its own wrapper, whose input vector takes START
+// from the search, and the first net in a d_cosim list is the MSB.
 module bisect_cosim (
     input  logic [4:0]  in,
     output logic [30:0] out,
@@ -101,29 +101,18 @@ module bisect_cosim (
 
     logic       start, busy, eoc;
     logic [9:0] code;
-    logic [5:0] trim_plate;
-    logic [6:0] trim;
     logic [8:0] word;
 
-    dsadc_ctrl ctrl (
-        .clk        (in[4]),
-        .rst_n      (in[3]),
-        .start      (start),
-        .mode       (in[2]),
-        .cmp        (in[1]),
-        .phi_rst    (out[30]),
-        .phi_in     (out[29]),
-        .phi_ref    (out[28]),
-        .sel64      (out[27]),
-        .cmp_en     (out[26]),
-        .code       (code),
-        .busy       (busy),
-        .eoc        (eoc),
-        .az         (in[0]),
-        .phi_az     (out[13]),
-        .trim_plate (trim_plate),
-        .trim       (trim)
+    dsadc_ctrl_cosim ctrl (
+        .in  ({in[4:3], start, in[2:0]}),
+        .out (out)
     );
+
+    // Take the controller's results back in bit order
+    assign busy = out[15];
+    assign eoc  = out[14];
+    assign code = {out[16], out[17], out[18], out[19], out[20],
+                   out[21], out[22], out[23], out[24], out[25]};
 
     bisect search (
         .clk   (in[4]),
@@ -136,15 +125,8 @@ module bisect_cosim (
         .word  (word)
     );
 
-    // Reverse the buses so that bit 0 comes first in the d_cosim list
-    assign out[25:16] = {code[0], code[1], code[2], code[3], code[4],
-                         code[5], code[6], code[7], code[8], code[9]};
-    assign out[15]    = busy;
-    assign out[14]    = eoc;
-    assign out[12:7]  = {trim_plate[0], trim_plate[1], trim_plate[2],
-                         trim_plate[3], trim_plate[4], trim_plate[5]};
-    assign out[6:0]   = {trim[0], trim[1], trim[2], trim[3], trim[4], trim[5], trim[6]};
-    assign found[10]  = start;
+    // Reverse the word so that bit 0 comes first in the d_cosim list
+    assign found[10] = start;
     assign found[8:0] = {word[0], word[1], word[2], word[3], word[4], word[5], word[6], word[7], word[8]};
 
 endmodule
