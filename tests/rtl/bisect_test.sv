@@ -116,7 +116,16 @@ module bisect_test;
         search_once(13.0, 1'b0);
         search_once(-13.0, 1'b0);
         $display("failures = %0d", failures);
+        if (failures != 0)
+            $fatal(1, "bisect test FAILED: %0d searches wrong", failures);
+        $display("bisect test PASSED");
         $finish;
+    end
+
+    // Stop a hung run
+    initial begin
+        #5ms;
+        $fatal(1, "bisect test FAILED: timed out");
     end
 
 endmodule
