@@ -2,12 +2,15 @@
 
 `timescale 1ns / 1ps
 
+// The search starts from the middle word and moves FIRST_STEP words first, so it
+// reaches FIRST_STEP * 2 - 1 words either way in log2(FIRST_STEP) + 2 conversions.
 module bisect #(
-    parameter int          WIDTH  = 9,
-    parameter logic [9:0]  TARGET = 10'd2,
-    parameter int          LEAD   = 8,
-    parameter int          GAP    = 1,
-    parameter int          PULSE  = 3
+    parameter int          WIDTH      = 9,
+    parameter int          FIRST_STEP = 16,
+    parameter logic [9:0]  TARGET     = 10'd2,
+    parameter int          LEAD       = 8,
+    parameter int          GAP        = 1,
+    parameter int          PULSE      = 3
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -40,7 +43,7 @@ module bisect #(
         if (!rst_n) begin
             state    <= WAIT;
             count    <= '0;
-            step     <= WIDTH'(1) << (WIDTH - 2);
+            step     <= WIDTH'(FIRST_STEP);
             word     <= WIDTH'(1) << (WIDTH - 1);
             first    <= 1'b1;
             eoc_last <= 1'b0;

@@ -3,6 +3,8 @@ offset_az: trimmed offset from a bisection over 64-count conversions
 .include benches/offset_search.cir
 
 * search grid, VIN = AGND + v0 + word * step, centred on the 1 to 2 transition
+* The search starts at word 256 and reaches words 225 to 287, so it brackets a transition
+* within +-1.55 mV of the ideal one. A trimmed residual stays under 1 mV.
 .param lsb=0.0078125 step=50u
 .param v0={1.5*lsb - 256*step}
 
@@ -45,8 +47,9 @@ xctrl clk rst_n mode cmp az phi_rst phi_in phi_ref sel64 cmp_en
 set num_threads=1
 save v(vddd) v(eoc) v(done) v(vin_src) v(agnd_src) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(code6) v(code7) v(code8) v(code9) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
-* The calibration and its conversion end near 70 us and each further conversion takes 9.2 us.
-tran 5n 146u 0 20n
+* The calibration and its conversion end near 70.4 us and each of the five further
+* conversions takes 9.3 us, so the last EOC comes near 117 us.
+tran 5n 118u 0 20n
 
 * count the conversions from the EOC edges
 * Every fourth point is enough, because EOC stays high for about five clocks and a step is
@@ -158,21 +161,31 @@ if done_level < half
   echo "the search did not finish"
   let valid = 0
 end
+if conversions <> 6
+  echo "the search took $&conversions conversions, not 6"
+  let valid = 0
+end
 if word_first <> word_last
   echo "the held trim word moved from $&word_first to $&word_last"
   let valid = 0
 end
 if below = -1
-  echo "no conversion read below code 2"
+  echo "no conversion read below code 2, so the transition lies below the search's span"
   let valid = 0
 end
 if above = 1
-  echo "no conversion read code 2 or more"
+  echo "no conversion read code 2 or more, so the transition lies above the search's span"
   let valid = 0
 end
 if below >= above
   echo "the codes do not rise with the input"
   let valid = 0
+end
+if valid = 1
+  if above - below > 1.5 * 50e-6
+    echo "the bracket is wider than one step of the search"
+    let valid = 0
+  end
 end
 if valid = 1
   let bracket_mv = (above - below) * 1e3
