@@ -13,7 +13,7 @@ VENV            ?= build/venv
 VENV_PACKAGES   := gdstk cocotb pyyaml
 export PATH     := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv rtl layout lef views pictures plots offset-plot model1024 offset-az conv64 crossings flow test test-rtl test-sequence test-bisect test-cocotb test-logic logic test-scripts clean clean-rtl
+.PHONY: all venv rtl layout lef views pictures plots offset-plot model1024 conv64 crossings flow test test-rtl test-sequence test-bisect test-cocotb test-logic logic test-scripts clean clean-rtl
 
 all: venv rtl layout lef
 
@@ -79,9 +79,9 @@ plots: rtl
 	signoff sim signoff/dsadc.toml waveform --corner tt --out build/plots/waveform
 	python3 scripts/datasheet_plots.py --models $(MODEL_RUN) --waveform build/plots/waveform/spec/waveform/tt/waveform.dat
 
-# The offsets over mismatch with and without auto-zero, from a whole sign-off run and make offset-az
+# The offsets over mismatch with and without auto-zero, from a whole sign-off run
 OFFSET_RUN    ?= build/signoff/dsadc/spec/offset
-OFFSET_AZ_RUN ?= build/offset_az/spec/offset_az
+OFFSET_AZ_RUN ?= build/signoff/dsadc/spec/offset_az
 
 offset-plot:
 	python3 scripts/datasheet_plots.py --offsets $(OFFSET_RUN) $(OFFSET_AZ_RUN)
@@ -89,10 +89,6 @@ offset-plot:
 # The model bench with its 1024-count comparison on transistors, outside CI
 model1024: rtl
 	signoff sim signoff/dsadc.toml model1024 --corner tt --out build/model1024
-
-# The trimmed offset over 30 mismatch samples at tt, outside CI
-offset-az: rtl layout
-	signoff sim extra/offset_az.toml offset_az --out build/offset_az
 
 # Crossings of the supply, temperature and passive ranges, outside CI
 CROSSING_CORNERS := ff_low_supply_hot,ss_high_supply_cold,tt_passives_low,tt_passives_high,ss_low_supply_hot,ff_high_supply_cold

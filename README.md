@@ -154,8 +154,8 @@ model, built from two auto-zero cycles of the integrator alone, predicts 0,
 to the input as 96, 136 and 65 µV at tt, ss_cold and ff_hot (model). The
 trimmed offset over mismatch is measured through 64-count conversions after
 one calibration, with VIN moved by a bisection to 0.05 mV on the 1 to 2
-transition (benches/offset_az.sp). Its thirty samples take about two
-CPU-hours, so its row runs by `make offset-az` and not in CI. Run after the
+transition (benches/offset_az.sp). Its row, offset_az, runs its thirty
+samples in CI with the other rows of the dsadc configuration. Run after the
 CI run on the same design (build/offset_az, extracted leaves), it met its
 row: |mean| + 3σ 0.43 mV against 0.5 mV, with a mean of +0.13 mV and a sigma
 of 0.10 mV, and the words of the thirty samples spread from −19 to +19
@@ -264,13 +264,14 @@ Run the crossings of the supply, temperature and passive ranges outside CI
 
     make crossings
 
-Run the trimmed offset over its 30 mismatch samples at tt outside CI (about
-two CPU-hours, on every core):
+Run the trimmed offset's row alone, its 30 mismatch samples at tt, three at a
+time:
 
-    make offset-az
+    signoff sim signoff/dsadc.toml offset_az --corner tt --samples 30 -j 3
 
 Plot the offsets of the thirty samples with and without auto-zero
-(doc/offsets.png) from a whole sign-off run and `make offset-az`:
+(doc/offsets.png) from a whole sign-off run, whose offset and offset_az rows
+leave their samples in build/signoff/dsadc/spec:
 
     make offset-plot
 
@@ -334,7 +335,6 @@ AGND and VREFN, at most about 0.3 pF over 0.5 V a bit, once a conversion.
 | model/ | the converter model (converter.py), which the model bench builds from block simulations at each corner |
 | scripts/ | the tools that draw the docs: datasheet_plots.py and layout_png.py |
 | crossings/ | the scratch configurations of `make crossings` |
-| extra/ | the configuration of `make offset-az`, the trimmed offset over 30 mismatch samples, too long for CI |
 | signoff/ | the sign-off configurations (dsadc, integrator, preamp, latch, bias, macro), the specification's limits and the pending list |
 | tests/ | Icarus tests and the cocotb bench of the controller, unit tests of the model, noise and coupling benches, planted faults |
 | flow/ | the controller's flow configuration, constraints and corner timing script |
