@@ -887,3 +887,41 @@ Trimmed offset (offset_az)
    added. The thirty samples take about two CPU-hours, which does not fit
    beside the specification's rows in CI, so the row stays in
    extra/offset_az.toml.
+
+6. A sample simulated 146 us. The calibration and the first conversion
+   end at 70.4 us, and the other eight conversions of the search took
+   74 us, although the trimmed residual stays under 1 mV. The search now
+   starts its moves 16 words from the middle word instead of 128, so it
+   reaches words 225 to 287 (-1.55 to +1.55 mV about the ideal
+   transition) in six conversions, and the transient ends at 118 us. The
+   0.05 mV grid, the 20 ns step limit and the calibration are unchanged.
+   The bench also withholds offset_mv when the search did not take six
+   conversions or its bracket is wider than one step, and names the side
+   on which the transition left the span. With the grid moved by +2 mV
+   and by -2 mV (scratch copies of the deck run by ``signoff sim``,
+   nominal netlist, extracted leaves), it printed no offset_mv, but "no
+   conversion read below code 2" and "no conversion read code 2 or
+   more". The nominal netlist gave 0.225 mV with word 1, and mismatch
+   samples 1 and 2 gave 0.275 mV (word -0) and 0.075 mV (word 10), both
+   before and after the change (build/oaz_before_nominal and
+   build/oaz_nominal, build/oaz_before_s2 and build/oaz_s2, tt,
+   extracted leaves). The search's image, which now instantiates the
+   controller's co-simulation wrapper in place of a copy of its port
+   map, gave the same nominal result (build/oaz_step1_nominal). Run side
+   by side as scratch copies of the nominal deck, a sample took 260 s
+   before and 223 s after, with 63579 and 51130 accepted time points.
+
+   The 30 samples of ``signoff sim signoff/dsadc.toml offset_az --corner
+   tt --samples 30 -j 3`` (build/oaz_30, extracted leaves), three at a
+   time beside other runs, took 174 to 272 s each and 34 min 49 s in
+   all. They gave |mean| + 3 sigma = 0.43 mV against 0.5 mV, a mean of
+   +0.135 mV and a sigma of 0.099 mV, with words from -19 to +19 (sigma
+   8.2), as in entry 5. The row now sits in the dsadc configuration and
+   runs in CI. Its bench's limit of 18 minutes is four times the longest
+   sample (one attempt).
+
+7. The bisect test printed its failure count but ended with $finish, so
+   ``make test-bisect`` passed even when a search missed its bracket.
+   Fix: the test stops with $fatal on any failure or after 5 ms, as the
+   reset and sequence tests do. Built with the old first move of 128
+   words, the search now fails the test (one attempt).
