@@ -8,7 +8,7 @@ module bisect_test;
     localparam real LSB_MV = 500.0 / 64;
     localparam real STEP_MV = 0.05;
     localparam real V0_MV = 1.5 * LSB_MV - 256 * STEP_MV;
-    localparam int  CONVERSIONS = 9;
+    localparam int  CONVERSIONS = 6;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -108,15 +108,25 @@ module bisect_test;
         search_once(0.0, 1'b1);
         search_once(0.013, 1'b1);
         search_once(-0.377, 1'b1);
-        search_once(2.5, 1'b1);
-        search_once(-8.0, 1'b1);
-        search_once(8.0, 1'b1);
-        search_once(12.7, 1'b1);
-        search_once(-12.7, 1'b1);
-        search_once(13.0, 1'b0);
-        search_once(-13.0, 1'b0);
+        search_once(0.96, 1'b1);
+        search_once(-0.96, 1'b1);
+        search_once(1.54, 1'b1);
+        search_once(-1.54, 1'b1);
+        search_once(1.56, 1'b0);
+        search_once(-1.56, 1'b0);
+        search_once(8.0, 1'b0);
+        search_once(-8.0, 1'b0);
         $display("failures = %0d", failures);
+        if (failures != 0)
+            $fatal(1, "bisect test FAILED: %0d searches wrong", failures);
+        $display("bisect test PASSED");
         $finish;
+    end
+
+    // Stop a hung run
+    initial begin
+        #5ms;
+        $fatal(1, "bisect test FAILED: timed out");
     end
 
 endmodule
