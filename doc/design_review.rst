@@ -201,7 +201,7 @@ which are not built yet, and are not listed here.
      - sel64 changes only while phi_rst is on. It is on through every
        auto-zero cycle and takes MODE in the conversion's own reset.
      - cocotb check of every sel64 edge in every test; the offset_az
-       bench's mean (make offset-az, outside CI)
+       row's mean
    * - 16
      - The conversion rows repeated with AZ = 1 fail in the conv64 deck:
        the first START runs the calibration, the input steps land inside
@@ -216,13 +216,11 @@ which are not built yet, and are not listed here.
        conversions a sample, each after a calibration: 30 samples do not
        fit in CI.
      - serious
-     - One calibration, then nine 64-count conversions whose VIN a
+     - One calibration, then six 64-count conversions whose VIN a
        bisection inside the controller's co-simulation moves to 0.05 mV
-       on the 1 to 2 transition, in one transient a sample. A sample takes
-       about 260 s of CPU, so 30 take about two CPU-hours and still do not
-       fit: the row runs outside CI. Its 30 samples gave 0.43 mV.
-     - offset_az row of extra/offset_az.toml (make offset-az), not in CI;
-       tests/rtl/bisect_test.sv
+       on the 1 to 2 transition within +-1.55 mV of the ideal, in one
+       transient a sample of 174 to 272 s. The row runs in CI (row 23).
+     - offset_az row (30 samples, CI); tests/rtl/bisect_test.sv
    * - 18
      - The trim budget summed to 0.6 mV in the worst reading: the search
        truncates, and the static decision cannot see the string delay,
@@ -234,7 +232,8 @@ which are not built yet, and are not listed here.
        puts the 1024-count mode within 0.1 mV. The model puts the 64-count
        mode at -0.60 and +0.86 mV at ss_cold and ff_hot, which no fixed
        offset can follow.
-     - offset_az row (outside CI); the model bench's residual offsets
+     - offset_az and offset_1024_az rows; the model bench's residual
+       offsets
    * - 20
      - With no hold clock in the auto-zero cycle the trim plates move as
        the reset switch opens, and a trim control coupling 2 fF to vg is
