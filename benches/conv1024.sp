@@ -44,6 +44,7 @@ xctrl clk rst_n start mode cmp phi_rst phi_in phi_ref sel64 cmp_en
 .control
 set num_threads=1
 save v(vddd) v(eoc) v(phi_in) v(phi_ref) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(xdut.vint) v(xdut.vg)
++ v(clk) v(cmp) v(xdut.outp) v(xdut.outn) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 let vin_v = vin_mv * 1e-3
 * With az = 1 the conversion follows its calibration, 602 clocks.
 let tstop = 3e-6 + (1024 + 1024 * vin_v / 0.5 + 40 + 602 * az) * 100e-9
@@ -66,6 +67,10 @@ let trunin = -1
 let trundown = -1
 meas tran trunin when v(phi_in)=$&half rise=1
 meas tran trundown when v(phi_ref)=$&half rise=1
+if trunin > 0
+  let runup_start_us = trunin * 1e6
+  echo "runup_start_us = $&runup_start_us"
+end
 if trunin > 0 and trundown > trunin
   * Read the reset level inside reset, because the trim plates move as the hold clock starts.
   let vreset = 0
@@ -83,6 +88,7 @@ if trunin > 0 and trundown > trunin
 end
 
 * code at EOC against 1024 * (VIN - AGND) / 0.5 V
+let code = -1
 let teoc = -1
 meas tran teoc when v(eoc)=$&half rise=1
 if teoc > 0
@@ -106,8 +112,62 @@ if teoc > 0
     let code_error_counts = code - 1024 * vin_v / 0.5
     echo "code_error_counts = $&code_error_counts"
   end
+
+  * held trim word, sign and magnitude
+  let magnitude = 0
+  let weight = 1
+  let valid = 1
+  foreach bit 0 1 2 3 4 5 6
+    let level = -1
+    meas tran level find v(trim$bit) at=$&tread
+    if level < 0
+      let valid = 0
+    end
+    if level > half
+      let magnitude = magnitude + weight
+    end
+    let weight = weight * 2
+  end
+  if valid = 1
+    let word = magnitude
+    if magnitude >= 64
+      let word = 64 - magnitude
+    end
+    echo "word = $&word"
+  end
 else
   echo "the conversion gave no EOC"
+end
+
+* continuous count from the preamplifier's zero crossing
+* The controller stores one count less than the number of the deciding edge in run-down, the last
+* clock edge before cmp rises. With the lead of the preamplifier's crossing ahead of that edge,
+* code + 0.5 - lead is the count of a converter whose lag is exactly half a clock, and it rounds
+* to the code.
+let tcmp = -1
+let tedge = -1
+let tpre = -1
+if trundown > 0
+  meas tran tcmp when v(cmp)=$&half rise=1 from=$&trundown
+end
+if tcmp > trundown
+  let tfrom = tcmp - 100e-9
+  meas tran tedge when v(clk)=$&half rise=last from=$&tfrom to=$&tcmp
+end
+if tedge > trundown
+  * Search two clocks back, because a latch that misses a small overdrive decides one edge later.
+  let vpre = v(xdut.outp) - v(xdut.outn)
+  let tfrom = tedge - 200e-9
+  meas tran tpre when vpre=0 rise=last from=$&tfrom to=$&tedge
+end
+let edge = floor((tedge - trundown) / 100e-9 + 0.5)
+if tpre > trundown and code >= 0 and edge = code + 1
+  let crossing_lead_clocks = (tedge - tpre) / 100e-9
+  let continuous_counts = code + 0.5 - crossing_lead_clocks
+  echo "crossing_lead_clocks = $&crossing_lead_clocks"
+  echo "continuous_counts = $&continuous_counts"
+else
+  echo "no preamplifier crossing ahead of a deciding edge that matches the code"
 end
 .endc
 .end
