@@ -251,9 +251,9 @@ def comparator_deck(slope, lead):
                              end=f"{AGND + slope * (stop - crossing):.9g}"), crossing
 
 
-def run_deck(workdir, name, body):
+def run_deck(workdir, name, body, timeout=1200):
     try:
-        return noise.run_deck(workdir, name, body, quiet=True)
+        return noise.run_deck(workdir, name, body, quiet=True, timeout=timeout)
     except noise.NoiseError as error:
         raise BenchError(str(error)) from None
 
@@ -314,14 +314,14 @@ def quadratic(xs, ys):
     return y0 - b * x0 - c * x0 * x0, b, c
 
 
-def transistor_figures(workdir, name, deck, quantity, replacements=()):
+def transistor_figures(workdir, name, deck, quantity, replacements=(), timeout=1200):
     """One figure's values from a whole-converter deck in benches/, run in its own folder."""
     folder = workdir / name
     folder.mkdir(exist_ok=True)
     body = noise.bench_body(deck, replacements)
     if replacements and replacements[0][1] not in body:
         raise BenchError(f"{name}: the deck no longer holds '{replacements[0][0]}'")
-    return figures(run_deck(folder, name, body), quantity)
+    return figures(run_deck(folder, name, body, timeout), quantity)
 
 
 def transistor_code(workdir, name, replacements=()):

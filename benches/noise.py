@@ -107,7 +107,7 @@ def read_figure(log, name):
     return value
 
 
-def run_deck(workdir, name, body, quiet=False):
+def run_deck(workdir, name, body, quiet=False, timeout=1200):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     deck = workdir / f"{name}.sp"
@@ -115,7 +115,7 @@ def run_deck(workdir, name, body, quiet=False):
     if not quiet:
         print(f"running {deck.name}", flush=True)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
-                            capture_output=True, text=True, timeout=1200)
+                            capture_output=True, text=True, timeout=timeout)
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*Error|simulation aborted|Fatal", log, re.M | re.I):

@@ -16,6 +16,8 @@ INPUTS_MV = (100, 400)
 LSB_MV = 500 / 1024
 DECK_PARAMETERS = ".param vin_mv=375 az=0"
 CALIBRATION_US = 60.2
+# A calibrated conversion at +400 mV ran past the helpers' 20 minutes beside other runs.
+TIMEOUT_S = 55 * 60
 
 
 def read_conversion(log):
@@ -34,7 +36,7 @@ def conversion(workdir, millivolts):
     name = f"conv1024_az_{millivolts}"
     print(f"running {name}", flush=True)
     replacements = [(DECK_PARAMETERS, f".param vin_mv={millivolts} az=1")]
-    model.transistor_figures(workdir, name, "conv1024", "continuous_counts", replacements)
+    model.transistor_figures(workdir, name, "conv1024", "continuous_counts", replacements, TIMEOUT_S)
     return read_conversion((workdir / name / f"{name}.log").read_text())
 
 
