@@ -76,7 +76,7 @@ def main():
         raise model.BenchError(f"the two calibrations found different words: {sorted(words)}")
     print(f"word = {words.pop():g}")
 
-    # offset and gain from the line through both
+    # fit the line through both inputs
     offset_mv, gain_pct = offset_and_gain([(mv, figures["continuous_counts"]) for mv, figures in results.items()])
     print("note: offset_mv is where the line through the continuous counts reaches the 0 to 1 transition, "
           "less 0.5 LSB, and is positive when the converter reads low")
