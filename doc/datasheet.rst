@@ -104,6 +104,8 @@ The same on the drawn macro                    ≤ 1.5       0.28      0.28     
 The same with AZ = 1, after the calibration    ≤ 1.5       0.28      0.28      0.28      leaves
 Trim word after the calibration, \|TRIM\|       ≤ 50        0         0         1         leaves
 Trim word predicted by the model                           0         0         1         model
+Code error, 1024 counts, at +100, +400 mV      ≤ 1.5       0.8       0.8       0.2       leaves
+Offset, 1024 counts, AZ = 1, 0 to 1 transition ≤ 0.15 mV   −0.087                        leaves
 Integrator output, lowest                      ≥ 0.25 V    0.528     0.613     0.410     leaves
 Integrator output, highest                     ≤ 0.95 V    0.913     0.911     0.917     leaves
 Analog power, 64-count conversion              ≤ 0.8 mW    0.557     0.357     0.829     leaves
@@ -143,17 +145,18 @@ also compared two 1024-count conversions with the transistors at reltol
 1e-4: the model gave 205 and 512 at +100 and +250 mV, and so did the
 transistors (folder ``build/model1024``).
 
-In 1024-count mode at tt, with AZ = 0, a conversion read 205 at +100 mV and
-820 at +400 mV, against 204.85 and 819.76 counts of analog run-down from the
-reset level, so the codes round to the nearest count. From the two points
-the offset error is −0.12 count (−0.06 mV) and the gain error +0.08 %. With
-AZ = 1, whose calibration found word 0 at tt, the same conversions read 205
-and 820 against 205.20 and 820.05 counts: +0.25 count (+0.12 mV) and
-+0.07 %. The 0.3 count between the two has not been traced (benches/conv1024.sp
-at reltol 1e-4 on the extracted leaves, run by ``signoff sim`` of a scratch
-configuration with a longer time limit). One trim step refers to the input as 96,
-136 and 65 µV at tt, ss_cold and ff_hot (model), so the ±63 range covers
-±6.0, ±8.6 and ±4.1 mV. The model puts the trimmed offset of the 1024-count
+In 1024-count mode with AZ = 0, conversions at +100 and +400 mV read 205 and
+820 at tt and ss_cold and 205 and 819 at ff_hot, so the codes round to the
+nearest count (``signoff sim`` runs of the conv1024 bench after the CI run,
+on the same design). Its continuous count, the code less the fraction of a
+clock by which the preamplifier's output crossed zero before the deciding
+edge, plus half a count, gives the offset at the 0 to 1 transition from the
+line through both inputs: +0.012, −0.082 and +0.138 mV at tt, ss_cold and
+ff_hot, with gain errors of +0.083, +0.096 and +0.050 %. A positive offset
+means that the code steps late. With AZ = 1 the calibration found word +1 at
+tt, and the offset was −0.087 mV with a gain error of +0.086 % (offset1024
+bench). One trim step refers to the input as 96, 136 and 65 µV at tt,
+ss_cold and ff_hot (model), so the ±63 range covers ±6.0, ±8.6 and ±4.1 mV. The model puts the trimmed offset of the 1024-count
 mode within ±0.1 mV at every corner. In 64-count mode it is 0.03 mV at tt,
 but −0.60 and +0.86 mV at ss_cold and ff_hot, where the preamplifier's lag
 (56.9 and 40.2 ns) differs from half a clock by more than the auto-zero

@@ -887,3 +887,66 @@ Trimmed offset (offset_az)
    added. The thirty samples take about two CPU-hours, which does not fit
    beside the specification's rows in CI, so the row stays in
    extra/offset_az.toml.
+
+1024-count rows (conversion_1024, offset_1024_az)
+-------------------------------------------------
+
+Two rows of the project's own judge the product mode on transistors.
+conversion_1024 takes the code error of the conv1024 bench at +100 and
++400 mV with AZ = 0 at every corner. offset_1024_az takes the offset1024
+bench at tt, which runs the same deck with AZ = 1 at both inputs side by
+side and draws a line through their continuous counts. The continuous count
+is code + 0.5 − lead, where the lead is the fraction of a clock by which
+the preamplifier's output (outp − outn) crossed zero before the deciding
+edge, the last clock edge before cmp rises. The controller stores one count
+less than that edge's number in run-down, so a converter with no offset, no
+gain error and a lag of exactly half a clock gives 1024 (VIN − AGND)/0.5 V,
+and its line reaches the 0 to 1 transition (0.5 count) at 0.244 mV, where
+the bench's offset is 0.
+
+1. A step limit of 20 ns between the clock edges, as in the offset bench,
+   was tried to shorten the deck. At tt (``--at vin_mv=100`` and ``400``,
+   extracted leaves) it gave the same codes, but moved rundown_counts by
+   0.003 count at +100 mV and by 0.020 count at +400 mV (819.743 against
+   819.763), over the 0.01 count allowed, and it saved little, 532 and
+   1249 s of ngspice against 553 and 1334 s beside other runs. By those
+   runs most of the time goes into run-down, where the latch decides every
+   clock, about 1.3 s a clock against 0.3 s a run-up clock. The deck keeps
+   its default step (one attempt).
+
+2. The first offset1024 run stopped after 20 minutes, when the deck
+   helpers' fixed time-out ended the +400 mV conversion, whose calibration
+   adds 602 clocks, beside other runs. Fix: the helpers take a time-out,
+   the bench gives each conversion 55 minutes and its own limit is 60
+   minutes. The next run passed in 1247 s (one attempt).
+
+3. Results, ``signoff sim signoff/dsadc.toml conv1024 --corner CORNER
+   --at vin_mv=100`` and ``400`` and ``signoff sim signoff/dsadc.toml
+   offset1024 --corner tt``, extracted leaves, on the design of the last
+   CI run:
+
+   ==========================  ===  ================  ================  ================
+   1024 counts, +100, +400 mV  AZ   tt                ss_cold           ff_hot
+   ==========================  ===  ================  ================  ================
+   code                        0    205, 820          205, 820          205, 819
+   continuous count            0    204.947, 819.860  205.163, 820.152  204.619, 819.323
+   analog run-down             0    204.852, 819.763  205.065, 820.050  204.615, 819.437
+   offset, gain error          0    +0.012, +0.083    −0.082, +0.096    +0.138, +0.050
+   code                        1    205, 820
+   continuous count            1    205.154, 820.081
+   analog run-down             1    205.198, 820.053
+   offset, gain error          1    −0.087, +0.086
+   ==========================  ===  ================  ================  ================
+
+   (offset in mV at the 0 to 1 transition, positive when the converter
+   reads low, gain error in %). Both rows are met: the code error is at
+   most 0.8 count, and the trimmed offset is −0.087 mV against ±0.15 mV.
+   Both calibrations found word +1 at tt, where the conv64_az bench of
+   the CI run found 0. In continuous counts AZ = 1 reads 0.21 and 0.22
+   count higher than AZ = 0, about one trim step (96 uV, 0.197 count, from
+   the model at tt), while the analog run-down differs by 0.35 and 0.29
+   count. The continuous count less the analog run-down, the lag beyond
+   half a clock, was 0.095 and 0.097 count at tt with AZ = 0, −0.044 and
+   +0.028 count with AZ = 1, and +0.004 and −0.114 count at ff_hot. The
+   line takes that lag as the same at both inputs, so the offset it gives
+   is uncertain by about 0.035 mV at tt with AZ = 1 and 0.06 mV at ff_hot.

@@ -113,10 +113,15 @@ corner, the worst is given. doc/datasheet.rst has the same table for users.
 | macro_coupling, every clock, control, latch and trim net to vg | ≤ 2 fF | 0.57 | | | macro |
 | conversion_az, code error as above with AZ = 1 after the calibration | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 | leaves |
 | az_word, \|TRIM\| after the calibration | ≤ 50 | 0 | 0 | 1 | leaves |
+| conversion_1024, code error at +100, +400 mV (1024 counts, AZ = 0) | −1.5 to +1.5 counts | +0.2, +0.8 | +0.2, +0.8 | +0.2, −0.2 | leaves |
+| offset_1024_az, offset at the 0 to 1 transition (1024 counts, AZ = 1) | −0.15 to +0.15 mV | −0.087 | | | leaves |
 
-The last two rows are the project's own, for the auto-zero mode; the others
-are the specification's. Power is a row at typical only; at ff_hot a
-conversion draws 0.829 mW, above the typical row's 0.8 mW. On the full macro
+The last four rows are the project's own, two for the auto-zero mode and two
+for the product mode on transistors; the others are the specification's. The
+two product-mode rows come from `signoff sim` runs on the design of the CI
+run, made after it and named under "Kickback and quantizer". Power is a row
+at typical only; at ff_hot a conversion draws 0.829 mW, above the typical
+row's 0.8 mW. On the full macro
 the lowest vint was 0.528, 0.613 and 0.410 V, the highest 0.913, 0.911 and
 0.917 V and power 0.557, 0.357 and 0.829 mW at tt, ss_cold and ff_hot, as on
 the leaves. The largest coupling to vg on the macro is the reset switch's
@@ -176,17 +181,39 @@ runs, design log). A smaller latch input pair and a clamp across the
 preamplifier's outputs brought it down from −0.35 and −0.93 count.
 
 The preamplifier's band limit sets the comparator's lag near half a clock,
-so that the count rounds: with AZ = 0 a 1024-count conversion at tt read 205
-at +100 mV and 820 at +400 mV, against 204.85 and 819.76 counts of analog
-run-down from the reset level. From the two points that is an offset error
-of −0.12 count (−0.06 mV) and a gain error of +0.08 %. With AZ = 1, whose
-calibration found word 0 at tt, the same conversions read 205 and 820
-against 205.20 and 820.05 counts, +0.25 count (+0.12 mV) and +0.07 %; the
-0.3 count between the two runs has not been traced (benches/conv1024.sp at
-reltol 1e-4 on the extracted leaves, run by `signoff sim` of a scratch
-configuration with a longer time limit). `make model1024`, run after the CI
-run on the same design, gave 205 and 512 at +100 and +250 mV from the model
-and from the transistors alike.
+so that the count rounds. The conv1024 bench reads the lag finer than a code.
+Beside the code it prints the lead, the fraction of a clock by which the
+preamplifier's output (outp − outn) crossed zero before the deciding edge,
+and the continuous count, code + 0.5 − lead, which rounds to the code. A
+converter with no offset, no gain error and a lag of exactly half a clock has
+a continuous count of 1024·(VIN − AGND)/0.5 V. The line through the continuous
+counts of two inputs gives the gain error and the offset, which is the input
+at which the line reaches 0.5 count (the 0 to 1 transition) less the ideal
+0.244 mV, so it is positive when the converter reads low.
+
+| 1024 counts, +100 and +400 mV | AZ | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| code | 0 | 205, 820 | 205, 820 | 205, 819 |
+| continuous count | 0 | 204.947, 819.860 | 205.163, 820.152 | 204.619, 819.323 |
+| analog run-down from the reset level | 0 | 204.852, 819.763 | 205.065, 820.050 | 204.615, 819.437 |
+| offset, gain error | 0 | +0.012 mV, +0.083 % | −0.082 mV, +0.096 % | +0.138 mV, +0.050 % |
+| code, trim word | 1 | 205, 820, +1 | | |
+| continuous count | 1 | 205.154, 820.081 | | |
+| offset, gain error | 1 | −0.087 mV, +0.086 % | | |
+
+The AZ = 0 codes are the conversion_1024 row and the AZ = 1 offset is the
+offset_1024_az row (`signoff sim signoff/dsadc.toml conv1024 --corner CORNER
+--at vin_mv=100` and `400`, folders build/c1024_CORNER_100 and _400, and
+`signoff sim signoff/dsadc.toml offset1024 --corner tt`, folder
+build/o1024_tt, on the extracted leaves). At tt the calibration found word +1
+at both inputs, where the conv64_az bench of the CI run found 0. With it the
+continuous counts read 0.21 and 0.22 count higher than with AZ = 0, about one
+trim step (0.197 count, 96 µV, model), while the analog run-down reads 0.35
+and 0.29 count higher. The line takes the lag as the same at both inputs. It
+moved by 0.07 count between them at tt with AZ = 1 and by 0.12 count at
+ff_hot, so the offset is uncertain by about 0.035 and 0.06 mV there.
+`make model1024`, run after the CI run on the same design, gave 205 and 512
+at +100 and +250 mV from the model and from the transistors alike.
 
 ![analog macro layout](doc/dsadc.png)
 
@@ -330,7 +357,7 @@ AGND and VREFN, at most about 0.3 pF over 0.5 V a bit, once a conversion.
 | layout/core.py | the gdstk script that draws every leaf and routes the integrator and the macro |
 | layout/lef.tcl | the Magic script that writes the macro's LEF abstract |
 | rtl/ | the controller, its co-simulation wrapper and its ngspice subcircuit |
-| benches/ | every bench that a configuration runs: the ngspice decks conv64, conv64_az, conv1024, loop, offset, offset_az, comparator, startup, latch, latch_noise, kickback, trim and waveform, the command benches noise.py, model.py, coupling.py and flow.py, and the offset_az bench's transition search (bisect.sv, offset_search.cir) |
+| benches/ | every bench that a configuration runs: the ngspice decks conv64, conv64_az, conv1024, loop, offset, offset_az, comparator, startup, latch, latch_noise, kickback, trim and waveform, the command benches noise.py, model.py, offset1024.py, coupling.py and flow.py, and the offset_az bench's transition search (bisect.sv, offset_search.cir) |
 | model/ | the converter model (converter.py), which the model bench builds from block simulations at each corner |
 | scripts/ | the tools that draw the docs: datasheet_plots.py and layout_png.py |
 | crossings/ | the scratch configurations of `make crossings` |
