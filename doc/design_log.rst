@@ -684,9 +684,15 @@ voltage moves 16 times less per clock than in 64-count mode.
    configuration and 69.4 uV in the 64-count one. So the trim's charge is
    the same in both modes. The remaining 0.13 count of the 0.35 is not
    traced. The decks driven by sources and by the controller differ by
-   +-0.065 count at the same word, which is of that size. No fix is due,
-   because the shift is the trim doing its work. The offset_1024_az row
-   judges the mode's trimmed offset.
+   +-0.065 count at the same word, which is of that size. The comparator
+   does not see it either. Read as continuous counts from the
+   preamplifier's zero crossing (section "1024-count rows" below), the
+   AZ = 1 conversions at +100 and +400 mV sit 0.21 and 0.22 count above
+   the AZ = 0 ones, one trim step, while their analog run-downs sit 0.35
+   and 0.29 count above. No fix is due, because the shift is the trim
+   doing its work. The offset_1024_az row judges the mode's trimmed
+   offset. Before and after this trace the two modes read the same, since
+   nothing was changed.
 
 Controller flow (flow_route, flow_setup, flow_hold)
 ---------------------------------------------------
