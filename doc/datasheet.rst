@@ -129,7 +129,7 @@ Analog power, 64-count conversion              ≤ 0.8 mW    0.557     0.357    
 Op-amp DC gain with its loads                  ≥ 60 dB     76.7      75.5      76.9      leaves
 Integrator loop phase margin                   ≥ 55°       91.7      96.6      87.2      leaves
 Offset, \|mean\| + 3σ, 30 samples              ≤ 4 mV      2.97                          leaves
-The same with AZ = 1 (make offset-az)          ≤ 0.5 mV    0.43                          leaves
+The same with AZ = 1, 64 counts                ≤ 0.5 mV    0.43                          leaves
 Input-referred noise, 1024 counts              ≤ 40 µV     29.1      29.4      27.8      leaves
 Comparator, 0.5 mV overdrive resolved          ≤ 100 ns    39.5      47.3      33.0      leaves
 Reference start-up, 1 µs and 100 µs ramps      ≤ 10 µs     3.22, 0   5.89, 0   2.19, 0   leaves
@@ -146,8 +146,7 @@ Hold slack, fast corner, 5 % derate            ≥ 0 ns      0.157              
 
 Power is specified at typical only. The offset samples had a mean of
 +0.08 mV and a sigma of 0.96 mV without auto-zero, and +0.13 mV and 0.10 mV
-with it. The trimmed offset comes from ``make offset-az``, run after the CI
-run on the same design, because its thirty samples are too long for CI. The noise figure is an estimate from .noise,
+with it. The noise figure is an estimate from .noise,
 because ngspice devices are silent in transient: it sums the string's 4kTR
 (added by hand, because the kit's res_xhigh_po body is silent in .noise), the
 integrator's noise under the conversion's sinc weighting, reset kT/C and the
@@ -302,8 +301,8 @@ The four input-referred noise terms of the estimate at each corner.
 The input-referred offset of thirty mismatch samples at tt, untrimmed from
 the locked offset row's 1024-count conversions (quantized to half a count)
 and trimmed from the 1 to 2 transition of 64-count conversions after one
-calibration, to 0.05 mV (``make offset-plot`` from the offset samples of the
-CI run and the samples of ``make offset-az``).
+calibration, to 0.05 mV (``make offset-plot`` from the offset and offset_az
+samples of the CI run).
 
 Layout
 ------
@@ -356,11 +355,7 @@ li to met4 over the whole area and vg lies under its upper half.
 Still open
 ----------
 
-The trimmed offset's row of thirty samples runs outside CI, by
-``make offset-az``, because the samples take about two CPU-hours. Run after
-the CI run on the same design it gave |mean| + 3σ = 0.43 mV against 0.5 mV,
-a mean of +0.13 mV and a sigma of 0.10 mV, with words from −19 to +19. The
-model puts the 64-count mode's trimmed offset at −0.60 and +0.86 mV at
+The model puts the 64-count mode's trimmed offset at −0.60 and +0.86 mV at
 ss_cold and ff_hot, where the preamplifier's lag differs from half a clock;
 no transistor run at those corners has measured it.
 
