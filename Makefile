@@ -135,7 +135,8 @@ test-logic: test-rtl test-sequence test-bisect test-cocotb
 
 # Logic rows: the reset test, then the bench, each run even when the other fails
 # The bench's mismatches are left to its failures figure, so that the row judges them.
-logic: venv $(RTL_BUILD)/reset_test.vvp
+# The reset test's image comes first, because the recipe runs $<.
+logic: $(RTL_BUILD)/reset_test.vvp venv
 	@status=0; \
 	$(VVP) -n $< || status=1; \
 	python3 tests/cocotb/run.py --figures || status=1; \

@@ -7,6 +7,7 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+ESCAPED_BAR = "\0"
 
 
 class TableError(Exception):
@@ -49,7 +50,8 @@ def statistics(table_md, rows):
     by_about = {spec.get("about"): name for name, spec in rows.items()}
     found = {}
     for line in table_md.read_text().splitlines():
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        cells = [cell.strip().replace(ESCAPED_BAR, "|")
+                 for cell in line.strip().replace("\\|", ESCAPED_BAR).strip("|").split("|")]
         if len(cells) >= 3 and cells[0] in by_about:
             found[by_about[cells[0]]] = cells[2]
     return found

@@ -32,12 +32,12 @@ max = 4
 samples = 30
 statistic = "3sigma"
 unit = "mV"
-about = "spread over samples"
+about = "|spread| over samples"
 """
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| spread over samples | -4 to 4 | 2.97 | mV | tt | -1 | 1 | met |
+| \\|spread\\| over samples | -4 to 4 | 2.97 | mV | tt | -1 | 1 | met |
 """
 
 
