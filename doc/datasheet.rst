@@ -126,8 +126,8 @@ Offset, 1024 counts, AZ = 1, 0 to 1 transition ≤ 0.15 mV   −0.087           
 Integrator output, lowest                      ≥ 0.25 V    0.528     0.613     0.410     leaves
 Integrator output, highest                     ≤ 0.95 V    0.913     0.911     0.917     leaves
 Analog power, 64-count conversion              ≤ 0.8 mW    0.557     0.357     0.829     leaves
-Op-amp DC gain with its loads                  ≥ 60 dB     76.7      75.5      76.9      leaves
-Integrator loop phase margin                   ≥ 55°       91.7      96.6      87.2      leaves
+Op-amp DC gain with its loads                  ≥ 60 dB     76.6      75.4      76.7      leaves
+Integrator loop phase margin                   ≥ 55°       90.8      95.2      86.5      leaves
 Offset, \|mean\| + 3σ, 30 samples              ≤ 4 mV      2.97                          leaves
 The same with AZ = 1, 64 counts                ≤ 0.5 mV    0.43                          leaves
 Input-referred noise, 1024 counts              ≤ 40 µV     29.1      29.4      27.8      leaves

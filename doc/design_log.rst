@@ -745,6 +745,15 @@ Controller bench (logic_bench)
    patch was made again against the new controller. It still fails the
    bench (14 mismatches in input_range, one attempt).
 
+6. The first whole CI run with the project's Python packages in a virtual
+   environment printed no figure for logic_bench and logic_reset, so the
+   dsadc configuration could not pass. The make logic rule had gained the
+   environment as its first prerequisite, and its recipe runs ``$<``, so
+   vvp was given "venv" and the reset test never ran. make test does not
+   run that rule, so it stayed green. Fix: the reset test's image is the
+   first prerequisite again (one attempt). That run was stopped in its
+   faults, and CI was run again whole.
+
 Model bench (inl, dnl, model_agreement)
 ---------------------------------------
 

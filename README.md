@@ -86,54 +86,34 @@ the corner from the leaf netlists, and *RTL* or *flow* from the controller in
 Icarus or after the OpenROAD flow. Where a bench prints several values at a
 corner, the worst is given. doc/datasheet.rst has the same table for users.
 
-| Row | Limit | tt | ss_cold | ff_hot | From |
-|---|---|---|---|---|---|
-| conversion_tt, code error at +10, +250, +490 mV (64 counts) | ≤ 1.5 counts | 0.28 | | | leaves |
-| conversion, same at every corner | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 | leaves |
-| macro_conversion, the same on the macro | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 | macro |
-| swing_low, lowest vint | ≥ 0.25 V | 0.528 | 0.613 | 0.410 | leaves |
-| swing_high, highest vint | ≤ 0.95 V | 0.913 | 0.911 | 0.917 | leaves |
-| power, analog supply (judged at tt) | ≤ 0.8 mW | 0.557 | 0.357 | 0.829 | leaves |
-| opamp_gain, op-amp DC gain with its loads | ≥ 60 dB | 76.7 | 75.5 | 76.9 | leaves |
-| opamp_pm, reset and both run-up modes | ≥ 55° | 91.7 | 96.6 | 87.2 | leaves |
-| offset, \|mean\| + 3σ of 30 mismatch samples (AZ = 0) | ≤ 4 mV | 2.97 | | | leaves |
-| noise, input-referred estimate (1024 counts) | ≤ 40 µV rms | 29.1 | 29.4 | 27.8 | leaves |
-| noise_stretch | ≤ 33 µV rms | 29.1 | | | leaves |
-| comparator, 0.5 mV overdrive resolved | ≤ 100 ns | 39.5 | 47.3 | 33.0 | leaves |
-| startup after 1 µs and 100 µs supply ramps | ≤ 10 µs | 3.22, 0 | 5.89, 0 | 2.19, 0 | leaves |
-| inl, end-point (best-fit printed beside it) | ≤ 1 LSB | 0.09 | 0.09 | 0.15 | model |
-| dnl | ≤ 0.5 LSB | 0.06 | 0.08 | 0.03 | model |
-| model_agreement, 64 counts | ≤ 1 count | 0 | 0 | 0 | model |
-| logic_bench, controller against the model | 0 | 0 | | | RTL |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | RTL |
-| flow_route, violations | 0 | 0 | | | flow |
-| flow_setup, slow corner, 5 % derate | ≥ 0 ns | 28.3 | | | flow |
-| flow_hold, fast corner, 5 % derate | ≥ 0 ns | 0.157 | | | flow |
-| vg_coupling, integrator controls to vg | ≤ 2 fF | 0.57 | | | integrator extracted |
-| macro_coupling, every clock, control, latch and trim net to vg | ≤ 2 fF | 0.57 | | | macro |
-| conversion_az, code error as above with AZ = 1 after the calibration | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 | leaves |
-| az_word, \|TRIM\| after the calibration | ≤ 50 | 0 | 0 | 1 | leaves |
-| conversion_1024, code error at +100, +400 mV (1024 counts, AZ = 0) | −1.5 to +1.5 counts | +0.2, +0.8 | +0.2, +0.8 | +0.2, −0.2 | leaves |
-| offset_1024_az, offset at the 0 to 1 transition (1024 counts, AZ = 1) | −0.15 to +0.15 mV | −0.087 | | | leaves |
+TABLE_HERE
 
-The last four rows are the project's own, two for the auto-zero mode and two
-for the product mode on transistors; the others are the specification's. The
-two product-mode rows come from `signoff sim` runs on the design of the CI
-run, made after it and named under "Kickback and quantizer". Power is a row
-at typical only; at ff_hot a conversion draws 0.829 mW, above the typical
-row's 0.8 mW. On the full macro
-the lowest vint was 0.528, 0.613 and 0.410 V, the highest 0.913, 0.911 and
-0.917 V and power 0.557, 0.357 and 0.829 mW at tt, ss_cold and ff_hot, as on
-the leaves. The largest coupling to vg on the macro is the reset switch's
-inverted control; the trim controls couple under 0.01 fF. The 30 offset
-samples had a mean of +0.08 mV and a sigma of 0.96 mV. The noise estimate
-comes from .noise, because ngspice devices are silent in transient, and it
-adds the string's 4kTR term by hand, because the kit's res_xhigh_po body is
-silent in .noise. The setup slack is that of the trim plates' falling-edge
-register, which has half a clock. The six planted faults (start-up kick
-undriven, vint via left out, 64-count limit one high, comparator inputs
-swapped, the preamplifier's bias line left open at the top level, the trim
-plates' polarity inverted) are each caught by their row or by LVS.
+The table is printed by `python3 scripts/results_table.py signoff/dsadc.toml
+build/signoff/dsadc` from the run's spec/values.csv and spec/table.md, with
+the worst value of each row at each corner (for a row over mismatch samples,
+its |mean| + 3σ). inl, dnl and model_agreement come from the model,
+logic_bench and logic_reset from the controller in Icarus, the three flow
+rows from the flow, vg_coupling from the extracted integrator, and every
+other row from the extracted leaves. The last five rows are the project's
+own: conversion_az, az_word and offset_az for the auto-zero mode, and
+conversion_1024 (AZ = 0, at +100 and +400 mV) and offset_1024_az (AZ = 1,
+at tt) for the product mode on transistors. The others are the
+specification's, and doc/datasheet.rst says what each one measures.
+
+Power is a row at typical only. At ff_hot a conversion draws 0.829 mW, above
+the typical row's 0.8 mW. The full macro's own configuration (signoff/macro.toml)
+gives the 64-count code error MACRO_CONV counts at tt, ss_cold and ff_hot and the
+largest coupling to vg, MACRO_COUPLING fF, from the reset switch's inverted control.
+The trim controls couple under 0.01 fF. The 30 untrimmed offset samples had a mean of
++0.08 mV and a sigma of 0.96 mV, and the 30 trimmed ones a mean of +0.135 mV
+and a sigma of 0.099 mV. The noise estimate comes from .noise, because
+ngspice devices are silent in transient, and it adds the string's 4kTR term
+by hand, because the kit's res_xhigh_po body is silent in .noise. The setup
+slack is that of the trim plates' falling-edge register, which has half a
+clock. The six planted faults (start-up kick undriven, vint via left out,
+64-count limit one high, comparator inputs swapped, the preamplifier's bias
+line left open at the top level, the trim plates' polarity inverted) are
+each caught by their row or by LVS.
 
 In the same CI run every drawn cell passes DRC in KLayout and Magic and LVS in
 its own configuration, with its row at the three corners:
@@ -160,16 +140,16 @@ to the input as 96, 136 and 65 µV at tt, ss_cold and ff_hot (model). The
 trimmed offset over mismatch is measured through 64-count conversions after
 one calibration, with VIN moved by a bisection to 0.05 mV on the 1 to 2
 transition (benches/offset_az.sp). Its row, offset_az, runs its thirty
-samples in CI with the other rows of the dsadc configuration. Run after the
-CI run on the same design (build/offset_az, extracted leaves), it met its
-row: |mean| + 3σ 0.43 mV against 0.5 mV, with a mean of +0.13 mV and a sigma
-of 0.10 mV, and the words of the thirty samples spread from −19 to +19
-(sigma 8.2). Thirty samples without auto-zero, in the locked offset
-row of the CI run, have a mean of +0.08 mV and a sigma of 0.96 mV. The model
-puts the trimmed offset of the 1024-count mode within ±0.1 mV at every
-corner, and that of the 64-count mode at 0.03 mV at tt but −0.60 and
-+0.86 mV at ss_cold and ff_hot, because there the preamplifier's lag (56.9
-and 40.2 ns) leaves half a clock by more than the trim can see.
+samples in CI with the other rows of the dsadc configuration, six
+64-count conversions a sample after its calibration. In the CI run it met
+its row: |mean| + 3σ 0.433 mV against 0.5 mV, with a mean of +0.135 mV and a
+sigma of 0.099 mV, and the words of the thirty samples spread from −19 to
++19. Thirty samples without auto-zero, in the locked offset row of the same
+run, have a mean of +0.08 mV and a sigma of 0.96 mV. The model puts the
+trimmed offset of the 1024-count mode at MODEL_1024 mV at tt, ss_cold and
+ff_hot, and that of the 64-count mode at MODEL_64 mV, because at ss_cold and
+ff_hot the preamplifier's lag leaves half a clock by more than the trim can
+see (model bench of the CI run).
 
 ### Kickback and quantizer
 
