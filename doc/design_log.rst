@@ -849,6 +849,17 @@ Model bench (inl, dnl, model_agreement)
     per mode cannot follow a term that changes sign across corners, so
     this remains open for the AZ = 1 conversion rows.
 
+11. The model's auto-zero deck moved the trim plates as the hold clock
+    started, half a clock before the controller's falling-edge register
+    moves them. Fix: the deck moves them half a clock after the reset
+    switch opens. In the model bench of the CI run after the change the
+    trim step on vc was 70.66, 78.08 and 64.26 uV at tt, ss_cold and
+    ff_hot (70.1 uV at tt before, 70.4 uV from the trim bench), the words
+    were 0, 0 and +1 as before, and the residual line offsets were
+    +0.034, -0.599 and +0.861 mV in 64-count mode and -0.008, -0.099 and
+    +0.067 mV in 1024-count mode, against +0.03, -0.60 and +0.86 mV and
+    within 0.1 mV before (one attempt).
+
 Offset trim (trim bench, no row)
 --------------------------------
 

@@ -86,7 +86,34 @@ the corner from the leaf netlists, and *RTL* or *flow* from the controller in
 Icarus or after the OpenROAD flow. Where a bench prints several values at a
 corner, the worst is given. doc/datasheet.rst has the same table for users.
 
-TABLE_HERE
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| conversion_tt | ≤ 1.5 counts | 0.28 |  |  |
+| conversion | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 |
+| swing_low | ≥ 0.25 V | 0.5284 | 0.6134 | 0.4102 |
+| swing_high | ≤ 0.95 V | 0.9129 | 0.9111 | 0.9168 |
+| power | ≤ 0.8 mW | 0.5573 |  |  |
+| opamp_gain | ≥ 60 dB | 76.63 | 75.42 | 76.73 |
+| opamp_pm | ≥ 55 deg | 90.8 | 95.2 | 86.48 |
+| offset | -4 to 4 mV | 2.966 |  |  |
+| noise | ≤ 40 uV rms | 29.1 | 29.44 | 27.84 |
+| noise_stretch | ≤ 33 uV rms | 29.1 |  |  |
+| comparator | ≤ 100 ns | 39.45 | 47.33 | 32.98 |
+| startup | ≤ 10 us | 3.222 | 5.89 | 2.19 |
+| inl | ≤ 1 LSB | 0.09288 | 0.09432 | 0.1456 |
+| dnl | ≤ 0.5 LSB | 0.06099 | 0.08102 | 0.03217 |
+| model_agreement | ≤ 1 counts | 0 | 0 | 0 |
+| logic_bench | ≤ 0 | 0 |  |  |
+| logic_reset | ≤ 0 | 0 |  |  |
+| flow_route | ≤ 0 | 0 |  |  |
+| flow_setup | ≥ 0 ns | 28.25 |  |  |
+| flow_hold | ≥ 0 ns | 0.1565 |  |  |
+| vg_coupling | ≤ 2 fF | 0.5745 | 0.5745 | 0.5745 |
+| conversion_az | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 |
+| az_word | ≤ 50 LSB | 0 | 0 | 1 |
+| offset_az | -0.5 to 0.5 mV | 0.43344 |  |  |
+| conversion_1024 | -1.5 to 1.5 counts | 0.8 | 0.8 | 0.2 |
+| offset_1024_az | -0.15 to 0.15 mV | -0.0872 |  |  |
 
 The table is printed by `python3 scripts/results_table.py signoff/dsadc.toml
 build/signoff/dsadc` from the run's spec/values.csv and spec/table.md, with
@@ -102,8 +129,8 @@ specification's, and doc/datasheet.rst says what each one measures.
 
 Power is a row at typical only. At ff_hot a conversion draws 0.829 mW, above
 the typical row's 0.8 mW. The full macro's own configuration (signoff/macro.toml)
-gives the 64-count code error MACRO_CONV counts at tt, ss_cold and ff_hot and the
-largest coupling to vg, MACRO_COUPLING fF, from the reset switch's inverted control.
+gives the 64-count code error 0.28, 0.28 and 0.28 counts at tt, ss_cold and ff_hot and the
+largest coupling to vg, 0.57 fF, from the reset switch's inverted control.
 The trim controls couple under 0.01 fF. The 30 untrimmed offset samples had a mean of
 +0.08 mV and a sigma of 0.96 mV, and the 30 trimmed ones a mean of +0.135 mV
 and a sigma of 0.099 mV. The noise estimate comes from .noise, because
@@ -146,10 +173,11 @@ its row: |mean| + 3σ 0.433 mV against 0.5 mV, with a mean of +0.135 mV and a
 sigma of 0.099 mV, and the words of the thirty samples spread from −19 to
 +19. Thirty samples without auto-zero, in the locked offset row of the same
 run, have a mean of +0.08 mV and a sigma of 0.96 mV. The model puts the
-trimmed offset of the 1024-count mode at MODEL_1024 mV at tt, ss_cold and
-ff_hot, and that of the 64-count mode at MODEL_64 mV, because at ss_cold and
-ff_hot the preamplifier's lag leaves half a clock by more than the trim can
-see (model bench of the CI run).
+trimmed offset of the 1024-count mode at −0.01, −0.10 and +0.07 mV at tt,
+ss_cold and ff_hot, and that of the 64-count mode at +0.03 mV at tt but
+−0.60 and +0.86 mV at ss_cold and ff_hot, because there the preamplifier's
+lag leaves half a clock by more than the trim can see (each the line through
+code edges 4 and 8, model bench of the CI run).
 
 ### Kickback and quantizer
 
