@@ -210,10 +210,9 @@ at which the line reaches 0.5 count (the 0 to 1 transition) less the ideal
 | offset, gain error | 1 | −0.087 mV, +0.086 % | | |
 
 The AZ = 0 codes are the conversion_1024 row and the AZ = 1 offset is the
-offset_1024_az row (`signoff sim signoff/dsadc.toml conv1024 --corner CORNER
---at vin_mv=100` and `400`, folders build/c1024_CORNER_100 and _400, and
-`signoff sim signoff/dsadc.toml offset1024 --corner tt`, folder
-build/o1024_tt, on the extracted leaves). At tt the calibration found word +1
+offset_1024_az row, on the extracted leaves. The CI run gave these figures,
+and so did `signoff sim` runs of the conv1024 and offset1024 benches made
+on the same design before it. At tt the calibration found word +1
 at both inputs, where the conv64_az bench of the CI run found 0. With it the
 continuous counts read 0.21 and 0.22 count higher than with AZ = 0, about one
 trim step (0.197 count, 96 µV, model), while the analog run-down reads 0.35
