@@ -163,15 +163,14 @@ transistors (folder ``build/model1024``).
 
 In 1024-count mode with AZ = 0, conversions at +100 and +400 mV read 205 and
 820 at tt and ss_cold and 205 and 819 at ff_hot, so the codes round to the
-nearest count (``signoff sim`` runs of the conv1024 bench after the CI run,
-on the same design). Its continuous count, the code less the fraction of a
+nearest count (conversion_1024 row of the CI run). Its continuous count, the code less the fraction of a
 clock by which the preamplifier's output crossed zero before the deciding
 edge, plus half a count, gives the offset at the 0 to 1 transition from the
 line through both inputs: +0.012, −0.082 and +0.138 mV at tt, ss_cold and
 ff_hot, with gain errors of +0.083, +0.096 and +0.050 %. A positive offset
 means that the code steps late. With AZ = 1 the calibration found word +1 at
-tt, and the offset was −0.087 mV with a gain error of +0.086 % (offset1024
-bench). One trim step refers to the input as 96, 136 and 65 µV at tt,
+tt, and the offset was −0.087 mV with a gain error of +0.086 %
+(offset_1024_az row of the CI run). One trim step refers to the input as 96, 136 and 65 µV at tt,
 ss_cold and ff_hot (model), so the ±63 range covers ±6.0, ±8.6 and ±4.1 mV. The model puts the trimmed offset of the 1024-count
 mode within ±0.1 mV at every corner. In 64-count mode it is 0.03 mV at tt,
 but −0.60 and +0.86 mV at ss_cold and ff_hot, where the preamplifier's lag
