@@ -13,7 +13,7 @@ VENV            ?= build/venv
 VENV_PACKAGES   := gdstk cocotb pyyaml
 export PATH     := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv rtl layout lef views pictures plots offset-plot model1024 conv64 crossings flow test test-rtl test-sequence test-bisect test-cocotb test-logic logic test-scripts clean clean-rtl
+.PHONY: all venv plot-packages rtl layout lef views pictures plots offset-plot model1024 conv64 crossings flow test test-rtl test-sequence test-bisect test-cocotb test-logic logic test-scripts clean clean-rtl
 
 all: venv rtl layout lef
 
@@ -72,10 +72,14 @@ pictures: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/integrator.gds doc/integrator.png build/gds/preamp.gds doc/preamp.png \
 	  build/gds/dsadc.gds doc/dsadc.png
 
+# matplotlib joins the environment only for the plots, which CI does not draw
+plot-packages: venv
+	@python3 -c 'import matplotlib' 2>/dev/null || $(VENV)/bin/python3 -m pip install --quiet matplotlib
+
 # Datasheet plots from the model bench of a whole sign-off run and one waveform run
 MODEL_RUN ?= build/signoff/dsadc/spec/model
 
-plots: rtl
+plots: rtl plot-packages
 	signoff sim signoff/dsadc.toml waveform --corner tt --out build/plots/waveform
 	python3 scripts/datasheet_plots.py --models $(MODEL_RUN) --waveform build/plots/waveform/spec/waveform/tt/waveform.dat
 
@@ -83,7 +87,7 @@ plots: rtl
 OFFSET_RUN    ?= build/signoff/dsadc/spec/offset
 OFFSET_AZ_RUN ?= build/signoff/dsadc/spec/offset_az
 
-offset-plot:
+offset-plot: plot-packages
 	python3 scripts/datasheet_plots.py --offsets $(OFFSET_RUN) $(OFFSET_AZ_RUN)
 
 # The model bench with its 1024-count comparison on transistors, outside CI
