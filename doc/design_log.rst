@@ -1096,3 +1096,11 @@ the bench's offset is 0.
    +0.028 count with AZ = 1, and +0.004 and −0.114 count at ff_hot. The
    line takes that lag as the same at both inputs, so the offset it gives
    is uncertain by about 0.035 mV at tt with AZ = 1 and 0.06 mV at ff_hot.
+
+CI with the product mode's rows took 62 minutes on a clean clone (dsadc
+3632 s: rows 3111 s, faults 520 s), against 33 minutes before, so it misses
+the 60-minute aim by about two minutes. The 1024-count conversions and the
+trimmed offset's samples started about half an hour into the dsadc run,
+behind the specification's rows. Moving their benches to the head of the
+configuration did not change that, because the runs follow the order of
+the rows. The rows are kept.

@@ -70,11 +70,14 @@ conversions keep that word and take their usual time, in either mode.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone at
-commit "Follow the trim polarity fault to the falling-edge plate register"
-(2026-12-25, 33 min 38 s in all: the dsadc configuration 1962 s, of which its
-rows took 1387 s and its four faults 574 s, with the other configurations run
-beside it: macro 341 s, latch 38 s, integrator 32 s, bias 13 s, preamp
-12 s), unless a line names another run. Every configuration ended in SIGNOFF
+commit "Run the reset test's image in make logic" (2026-12-25, 62 min in
+all, with Debian's python3 first on the PATH: the dsadc configuration
+3632 s, of which its rows took 3111 s and its four faults 520 s, with the
+other configurations run beside it: macro 327 s, integrator 36 s, latch
+31 s, bias 15 s, preamp 12 s), unless a line names another run. The 60-minute
+aim for CI is missed by about two minutes. The 1024-count conversions,
+about 20 minutes each under load, started about half an hour into the dsadc
+run, behind the specification's rows. Every configuration ended in SIGNOFF
 PASS as a release, with nothing pending. All four leaves of the
 analog macro (integrator, preamplifier, latch and current reference) are
 drawn and extracted with capacitance only. A figure marked *leaves* ran on
