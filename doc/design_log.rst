@@ -1102,5 +1102,5 @@ CI with the product mode's rows took 62 minutes on a clean clone (dsadc
 the 60-minute aim by about two minutes. The 1024-count conversions and the
 trimmed offset's samples started about half an hour into the dsadc run,
 behind the specification's rows. Moving their benches to the head of the
-configuration did not change that, because the runs follow the order of
+configuration did not change that in this run, whose runs followed the order of
 the rows. The rows are kept.
