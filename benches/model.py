@@ -27,6 +27,9 @@ RUNUP_WINDOW = {1024: 1024 * CLOCK_PERIOD, 64: 64 * CLOCK_PERIOD}
 RESET_END = 2e-6
 HOLD = 0.3e-6
 GAP = CLOCK_PERIOD
+# The controller closes the reference switch half a clock into the 64-count run-down, so that
+# the count rounds with the short lag of the preamplifier whose band limit is then off.
+REFERENCE_DELAY = {1024: 0.0, 64: CLOCK_PERIOD / 2}
 HOLD_VC = -0.2
 CONTROL_DELAY = 1e-9
 # At the default reltol the run-down slope of a 1024-count conversion is off by 0.4 %, almost a count.
@@ -42,6 +45,16 @@ TRIM_BITS = 6
 
 class BenchError(RuntimeError):
     pass
+
+
+def controller_constant(name):
+    """A signed decimal constant of the controller's RTL, such as -7 or -7'sd7."""
+    text = (ROOT / "rtl" / "dsadc_ctrl.sv").read_text()
+    found = re.findall(rf"\b{name}\s*=\s*(-?)\s*(?:\d+'s?d)?(\d+)\s*;", text)
+    if len(found) != 1:
+        raise BenchError(f"expected one decimal {name} in rtl/dsadc_ctrl.sv, found {len(found)}")
+    sign, digits = found[0]
+    return -int(digits) if sign else int(digits)
 
 
 def figure(log, name):
@@ -201,7 +214,7 @@ def conversion_deck(counts, vin):
     # controls change just after the clock's rising edges, as the controller's registers do
     reset_end = RESET_END + CONTROL_DELAY
     t_in = reset_end + HOLD
-    t_ref = t_in + window + GAP
+    t_ref = t_in + window + GAP + REFERENCE_DELAY[counts]
     stop = t_ref + 1.3 * window * vin / (AGND - VREFN) + 1e-6
     analyses = CONVERSION.format(stop=f"{stop:.9g}", probe=f"{RESET_END - 0.1e-6:.9g}", t_ref=f"{t_ref:.9g}")
     rst = pwl((0, "{vdd}"), (reset_end, "{vdd}"), (reset_end + 1e-9, 0))
@@ -373,6 +386,7 @@ def main():
     workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     modes = ((1024, 1023), (64, 127))
+    lag_trim = {1024: 0, 64: controller_constant("LAG_TRIM_64")}
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         # whole converter first, since it takes longest
@@ -438,7 +452,8 @@ def main():
     paths = {}
     for counts, limit in modes:
         r0, r1, r2 = quadratic(INPUTS, [r_up[(counts, v)] for v in INPUTS])
-        paths[counts] = Path(counts, limit, r0, r_down[counts], r1 / r0, r2 / r0, comparator_tau=comparator_tau)
+        paths[counts] = Path(counts, limit, r0, r_down[counts], r1 / r0, r2 / r0, comparator_tau=comparator_tau,
+                             reference_delay=REFERENCE_DELAY[counts], word_offset=lag_trim[counts])
     terms_v = Noise(string=terms["string_added_uv"] * 1e-6, integrator=terms["integrator_uv"] * 1e-6,
                     reset=terms["reset_uv"] * 1e-6, comparator=terms["comparator_uv"] * 1e-6)
     parameters = Parameters(capacitance, gain, opamp_offset, comparator_offset, paths, terms_v)
@@ -502,6 +517,7 @@ def main():
         print(f"residual_{counts}_mv = {offset(model, counts, word) * 1e3:.4g}")
         print(f"untrimmed_line_{counts}_mv = {line_offset(model, counts) * 1e3:.4g}")
         print(f"residual_line_{counts}_mv = {line_offset(model, counts, word) * 1e3:.4g}")
+    print(f"residual_edge2_64_mv = {offset(model, 64, word, k=2) * 1e3:.4g}")
 
     # parameters and curves for the datasheet's plots
     record = {"corner": os.environ["SIGNOFF_CORNER"], "parameters": dataclasses.asdict(parameters),

@@ -1034,6 +1034,31 @@ Trimmed offset (offset_az)
    reset and sequence tests do. Built with the old first move of 128
    words, the search now fails the test (one attempt).
 
+8. The trimmed offset's spread was traced on eight of the row's samples
+   (1, 2, 3, 4, 13, 14, 16 and 30 of seed 1, picked across its range) by
+   rerunning the decks that ``signoff sim`` had written, with the probes
+   below added and signoff's own ``.spiceinit`` in place (folder
+   ``build/i16/lagtrace``, tt, extracted leaves). Without that file the
+   same decks drew other mismatch, because it sets ``ngbehavior=hsa``;
+   with it the eight words and offsets matched the CI run's exactly. The
+   comparator's static threshold comes from a line through the preamplifier
+   output and vc at the seven calibration decisions, and the lag is the time
+   from vc crossing that threshold to the preamplifier output crossing zero
+   in each run-down. It was 47.8 to 50.9 ns across the eight samples (sigma
+   1.1 ns), and at 0.078 mV a ns against half a clock that is a term of
+   +0.05 mV mean and 0.089 mV sigma, with a correlation of 0.84 against the
+   offsets themselves (offsets -0.075 to +0.325 mV). The rest, which holds
+   the search's truncation toward word 0 (step / sqrt 3, 0.055 mV at tt),
+   the 0.05 mV grid, the reference switch's start about 4 ns after its
+   clock edge and the latch's sampling about 4.6 ns after it, had a mean of
+   +0.095 mV. So the preamplifier's lag carries most of the spread.
+   Without mismatch the bench gave -0.275 mV at ss_cold (word 0), +0.225 mV
+   at tt (word 1) and +1.025 mV at ff_hot (word 1), where the model's lag is
+   56.8, 50.8 and 40.1 ns. The model (CI run's parameters) put the same 1 to
+   2 transition at -0.469, +0.108 and +0.882 mV, within 0.2 mV. The ff_hot
+   figure is over the 0.5 mV that offset_az_corners allows (one attempt,
+   the design as it stood).
+
 1024-count rows (conversion_1024, offset_1024_az)
 -------------------------------------------------
 

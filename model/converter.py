@@ -18,6 +18,9 @@ class Path:
     The switches' charge and the string's own delay leave a step on vc between the phases,
     step(u) = gap_step + gap_linear u + gap_square u^2. The comparator adds its preamplifier's
     pole (comparator_tau) and a fixed delay (comparator_lag).
+
+    The reference switch closes reference_delay after the clock edge that starts run-down, and
+    the controller adds word_offset to the trim word in every conversion of this mode.
     """
 
     runup_counts: int
@@ -32,6 +35,8 @@ class Path:
     gap_square: float = 0.0
     comparator_lag: float = 0.0
     comparator_tau: float = 0.0
+    reference_delay: float = 0.0
+    word_offset: int = 0
 
     def r_input(self, u):
         return self.r_runup * (1 + self.linear * u + self.square * u * u)
@@ -193,18 +198,24 @@ class Converter:
                 time = returned + tau * (1 - math.exp(-time / tau))
         return time + path.comparator_lag
 
+    def conversion_word(self, word, counts):
+        """The word the plates apply in a conversion, the mode's offset added and saturated."""
+        total = check_word(word) + self.p.paths[counts].word_offset
+        return max(-TRIM_LIMIT, min(TRIM_LIMIT, total))
+
     def code(self, vin, counts, word=0):
         """Clock edges counted before the controller sees the comparator's first 'crossed' decision.
 
-        The latch evaluates at each rising edge j T after phi_ref rises, and decides 'crossed' once
-        j T reaches the decision time. The controller skips the first edge's output, so the first
-        crossed evaluation at edge j leaves the count at j - 1.
+        The latch evaluates at each rising edge j T after the edge that starts run-down, and
+        decides 'crossed' once j T reaches the reference delay plus the decision time. The
+        controller skips the first edge's output, so the first crossed evaluation at edge j leaves
+        the count at j - 1.
         """
         path = self.p.paths[counts]
-        time = self.decision_time(vin, counts, word)
+        time = self.decision_time(vin, counts, self.conversion_word(word, counts))
         if math.isinf(time):
             return path.limit
-        return min(path.limit, max(0, math.ceil(time / CLOCK_PERIOD) - 1))
+        return min(path.limit, max(0, math.ceil((time + path.reference_delay) / CLOCK_PERIOD) - 1))
 
     def ideal_code(self, vin, counts):
         return self.p.paths[counts].runup_counts * (vin - AGND) / (AGND - VREFN)
@@ -231,10 +242,13 @@ def code_edge(converter, counts, k, word=0, tolerance=1e-9):
     return high
 
 
-def offset(converter, counts, word=0):
-    """Input shift of the first code edge against its ideal place, half an LSB above AGND."""
+def offset(converter, counts, word=0, k=1):
+    """Input shift of code edge k against its ideal place, k - 1/2 LSB above AGND.
+
+    The offset bench of the transistors reads edge 2 of the 64-count mode.
+    """
     lsb = (AGND - VREFN) / converter.p.paths[counts].runup_counts
-    return code_edge(converter, counts, 1, word) - (AGND + lsb / 2)
+    return code_edge(converter, counts, k, word) - (AGND + (k - 0.5) * lsb)
 
 
 def line_offset(converter, counts, word=0, first=4, last=8):

@@ -166,6 +166,32 @@ class Trim(unittest.TestCase):
         self.assertIn("vplate0 plate0_src 0 pwl(0 0 1e-06 0 1.001e-06 {vdd})", negative)
 
 
+class ShortLag(unittest.TestCase):
+    def test_half_clock_reference_delay_rounds_a_short_lag(self):
+        # a 64-count run-down started half a clock late, with no lag, rounds like the ideal
+        model = Converter(Parameters.ideal().with_path(64, comparator_lag=0.0, reference_delay=CLOCK_PERIOD / 2))
+        for volts in (0.0013, 0.2504, 0.4985):
+            with self.subTest(volts=volts):
+                self.assertEqual(model.code(AGND + volts, 64), round(64 * volts / 0.5))
+
+    def test_word_offset_cancels_a_fixed_lag(self):
+        # 9.6 ns of lag is 0.75 mV at the input in 64-count mode, 7.5 steps of 0.1 mV
+        lag = 9.6e-9
+        plain = Converter(Parameters.ideal().with_path(64, comparator_lag=lag, reference_delay=CLOCK_PERIOD / 2))
+        trimmed = Converter(Parameters.ideal().with_path(64, comparator_lag=lag, reference_delay=CLOCK_PERIOD / 2,
+                                                         word_offset=-8))
+        print(f"edge 2: {offset(plain, 64, k=2) * 1e3:.3f} mV plain, {offset(trimmed, 64, k=2) * 1e3:.3f} mV trimmed")
+        self.assertAlmostEqual(offset(plain, 64, k=2), -0.75e-3, delta=1e-6)
+        self.assertAlmostEqual(offset(trimmed, 64, k=2), 0.05e-3, delta=1e-6)
+        self.assertAlmostEqual(offset(trimmed, 1024), offset(plain, 1024), delta=1e-9)
+
+    def test_word_offset_saturates(self):
+        model = Converter(Parameters.ideal().with_path(64, word_offset=-8))
+        self.assertEqual(model.conversion_word(-60, 64), -63)
+        self.assertEqual(model.conversion_word(60, 64), 52)
+        self.assertEqual(model.conversion_word(60, 1024), 60)
+
+
 class WorstPicks(unittest.TestCase):
     def edges_with_wide_code(self, k):
         return [AGND + (i + 0.5 + (0.4 if i >= k else 0)) * LSB for i in range(1023)]
