@@ -47,6 +47,11 @@ module dsadc_ctrl (
     localparam logic [10:0] QUIET_LAST      = 11'd3;
     localparam logic [2:0]  SEARCH_LAST     = 3'd6;
 
+    // Lag trim of the 64-count run-down, in signed trim LSBs
+    // It cancels the fixed part of the comparator's short lag there, and its value comes from
+    // transistor runs, so it must stay within +-64 to fit the plates' sum.
+    localparam int          LAG_TRIM_64     = -7;
+
     logic        reset_meta, reset_sync;
     logic        start_meta, start_sync, start_last;
     logic        start_rise;
@@ -59,6 +64,11 @@ module dsadc_ctrl (
     logic [2:0]  step, step_next;
     logic        moved;
     logic        mode_held;
+    logic        lag_trimmed;
+    logic signed [7:0] plate_word;
+    logic        plate_sign;
+    logic [5:0]  plate_magnitude;
+    logic        reference, reference_late;
 
     // Release reset synchronously
     always_ff @(posedge clk or negedge rst_n)
@@ -198,7 +208,7 @@ module dsadc_ctrl (
             count      <= '0;
             phi_rst    <= 1'b1;
             phi_in     <= 1'b0;
-            phi_ref    <= 1'b0;
+            reference  <= 1'b0;
             cmp_en     <= 1'b0;
             phi_az     <= 1'b0;
         end else begin
@@ -207,18 +217,45 @@ module dsadc_ctrl (
             phi_rst    <= state_next == IDLE || state_next == RESET || state_next == DONE ||
                           state_next == AUTOZERO_RESET;
             phi_in     <= state_next == RUNUP;
-            phi_ref    <= state_next == RUNDOWN_FIRST || state_next == RUNDOWN;
+            reference  <= state_next == RUNDOWN_FIRST || state_next == RUNDOWN;
             cmp_en     <= state_next == RUNDOWN_FIRST || state_next == RUNDOWN ||
                           state_next == AUTOZERO_EVALUATE;
             phi_az     <= state_next == AUTOZERO_INTEGRATE;
         end
+
+    // Delay the run-down's start by half a clock in 64-count mode
+    // The comparator's lag there is short, so the controller supplies the half clock after the
+    // crossing that makes the count round. phi_ref rises with the falling-edge copy and falls with
+    // the rising-edge register, and sel64 only moves while phi_rst is on, so the gate cannot glitch.
+    always_ff @(negedge clk or negedge reset_sync)
+        if (!reset_sync) reference_late <= 1'b0;
+        else             reference_late <= reference;
+
+    assign phi_ref = reference & (reference_late | ~sel64);
+
+    // Add the lag trim to the held word in 64-count conversions
+    // The auto-zero cycles keep the search's trial words alone.
+    assign lag_trimmed = mode_held && (state == RESET || state == HOLD || state == RUNUP || state == GAP ||
+                                       state == RUNDOWN_FIRST || state == RUNDOWN);
+
+    always_comb begin
+        plate_word = sign ? -$signed({2'b00, magnitude}) : $signed({2'b00, magnitude});
+        if (lag_trimmed)
+            plate_word = plate_word + 8'(LAG_TRIM_64);
+        if (plate_word > 8'sd63)
+            plate_word = 8'sd63;
+        else if (plate_word < -8'sd63)
+            plate_word = -8'sd63;
+        plate_sign      = plate_word < 0;
+        plate_magnitude = plate_sign ? 6'(-plate_word) : 6'(plate_word);
+    end
 
     // Drive the trim plates on the falling edge
     // The plates then move in the middle of the hold clock, after the reset switch has opened and
     // before an input switch closes, so that their whole charge lands on the capacitor.
     always_ff @(negedge clk or negedge reset_sync)
         if (!reset_sync) trim_plate <= '0;
-        else             trim_plate <= magnitude & {6{sign ? moved : ~moved}};
+        else             trim_plate <= plate_magnitude & {6{plate_sign ? moved : ~moved}};
 
     // Register the trim word and the search
     always_ff @(posedge clk or negedge reset_sync)

@@ -23,6 +23,7 @@ module sequence_test;
     int  failures = 0;
     int  conversions = 0;
     int  trip_at = NEVER;
+    int  lag_trim;
     int  decisions = 0;
     bit  stale = 1'b0;
     bit  checking = 1'b0;
@@ -49,9 +50,11 @@ module sequence_test;
 
     // Check switch overlap and unknowns mid-cycle
     // Icarus 13 gives $isunknown of a concatenation as 1 even when every bit
-    // is known, so the X and Z bits are counted instead.
+    // is known, so the X and Z bits are counted instead. The check waits 1 ns
+    // past the falling edge, where phi_ref rises in 64-count mode.
     always @(negedge clk)
         if (checking) begin
+            #1;
             outputs = {phi_rst, phi_in, phi_ref, sel64, cmp_en, code, busy, eoc, phi_az, trim_plate, trim};
             if ($countbits(outputs, 1'bx, 1'bz) != 0) begin
                 $display("%t  unknown output: %b", $realtime, outputs);
@@ -66,19 +69,19 @@ module sequence_test;
                 $display("%t  cmp_en=%b differs from phi_ref=%b", $realtime, cmp_en, phi_ref);
                 failures++;
             end
-            if (phi_az !== 1'b0 || trim_plate !== 6'd0 || trim !== 7'd0) begin
+            if (phi_az !== 1'b0 || trim_plate !== (sel64 && !phi_rst ? 6'(-lag_trim) : 6'd0) || trim !== 7'd0) begin
                 $display("%t  phi_az=%b trim_plate=%b trim=%b with AZ low", $realtime, phi_az, trim_plate, trim);
                 failures++;
             end
         end
 
     task automatic expect_clocks(input string phase, input realtime from, input realtime till,
-                                 input int want);
+                                 input real want);
         realtime length;
 
         length = till - from;
         if (length != want * PERIOD) begin
-            $display("    %s lasted %0.1f clocks, expected %0d", phase, length / PERIOD, want);
+            $display("    %s lasted %0.1f clocks, expected %0.1f", phase, length / PERIOD, want);
             failures++;
         end
     endtask
@@ -90,10 +93,13 @@ module sequence_test;
         int      runup, limit, want_code, want_rundown;
         int      previous_code;
         bit      previous_eoc;
+        real     late;
         realtime t_pin, t_sample, t_busy, t_hold, t_in_on, t_in_off, t_ref_on, t_ref_off, t_eoc;
+        realtime t_enable_on, t_enable_off;
         logic    mode_seen;
 
         runup        = mode_bit ? 64 : 1024;
+        late         = mode_bit ? 0.5 : 0.0;
         limit        = mode_bit ? 127 : 1023;
         want_code    = trip - 1 < limit ? trip - 1 : limit;
         want_rundown = trip - 1 < limit ? trip + 1 : limit + 1;
@@ -150,12 +156,20 @@ module sequence_test;
         end
 
         @(negedge phi_in) t_in_off = $realtime;
-        @(posedge phi_ref) t_ref_on = $realtime;
-        if (stale_latch && cmp !== 1'b1) begin
-            $display("    cmp was not stale at run-down");
-            failures++;
-        end
-        @(negedge phi_ref) t_ref_off = $realtime;
+        fork
+            begin
+                @(posedge phi_ref) t_ref_on = $realtime;
+                if (stale_latch && cmp !== 1'b1) begin
+                    $display("    cmp was not stale at run-down");
+                    failures++;
+                end
+                @(negedge phi_ref) t_ref_off = $realtime;
+            end
+            begin
+                @(posedge cmp_en) t_enable_on = $realtime;
+                @(negedge cmp_en) t_enable_off = $realtime;
+            end
+        join
         stale = 1'b0;
         @(posedge eoc) t_eoc = $realtime;
         #1;
@@ -164,8 +178,10 @@ module sequence_test;
         expect_clocks("reset", t_busy, t_hold, 16);
         expect_clocks("hold", t_hold, t_in_on, 1);
         expect_clocks("run-up", t_in_on, t_in_off, runup);
-        expect_clocks("gap", t_in_off, t_ref_on, 1);
-        expect_clocks("run-down", t_ref_on, t_ref_off, want_rundown);
+        expect_clocks("gap", t_in_off, t_ref_on, 1.0 + late);
+        expect_clocks("run-down", t_ref_on, t_ref_off, want_rundown - late);
+        expect_clocks("latch gap", t_in_off, t_enable_on, 1);
+        expect_clocks("latch enable", t_enable_on, t_enable_off, want_rundown);
         expect_clocks("done", t_ref_off, t_eoc, 1);
         if (t_eoc - t_pin > (runup + want_rundown + 22) * PERIOD) begin
             $display("    conversion took %0.1f clocks from START", (t_eoc - t_pin) / PERIOD);
@@ -179,7 +195,7 @@ module sequence_test;
             $display("    code %0d, expected %0d", code, want_code);
             failures++;
         end
-        $display("%t    code %0d, run-up %0.0f, run-down %0.0f, START to EOC %0.1f clocks",
+        $display("%t    code %0d, run-up %0.0f, run-down %0.1f, START to EOC %0.1f clocks",
                  $realtime, code, (t_in_off - t_in_on) / PERIOD, (t_ref_off - t_ref_on) / PERIOD,
                  (t_eoc - t_pin) / PERIOD);
         conversions++;
@@ -200,6 +216,14 @@ module sequence_test;
     initial begin
         $timeformat(-9, 0, " ns", 12);
         $display("sequence test: 10 MHz clock");
+
+        // Take the lag trim from the controller
+        // With AZ low the plates then rest at AGND and move by the trim alone, which
+        // holds for a trim that is not positive.
+        lag_trim = dut.LAG_TRIM_64;
+        $display("lag trim %0d LSB in 64-count mode", lag_trim);
+        if (lag_trim > 0 || lag_trim < -63)
+            $fatal(1, "sequence test FAILED: a lag trim of %0d is outside this test's range", lag_trim);
 
         // Reset
         repeat (3) @(posedge clk);
