@@ -9,9 +9,9 @@ from cocotb import start_soon
 from cocotb.clock import Clock
 from cocotb.queue import Queue
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import ReadOnly, RisingEdge, SimTimeoutError, Timer, with_timeout
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, SimTimeoutError, Timer, with_timeout
 
-from model.converter import CLOCK_PERIOD, Converter
+from model.converter import CLOCK_PERIOD, TRIM_LIMIT, Converter
 
 # Times are in simulator steps of 1 ps
 PERIOD = 100_000
@@ -31,19 +31,34 @@ IDLE = {"phi_rst": 1, "phi_in": 0, "phi_ref": 0, "cmp_en": 0, "busy": 0, "eoc": 
         "phi_az": 0, "trim_plate": 0, "trim": 0}
 NO_WORD = (0, 0)
 
+# phi_ref rises this fraction of a clock after the first run-down edge
+LATE = {64: 0.5, 1024: 0.0}
+
 assert round(CLOCK_PERIOD * 1e12) == PERIOD
 
 
-def first_crossed(decision):
-    """Index of the first rising edge after phi_ref rises whose evaluation decides 'crossed'."""
+def first_crossed(decision, late=0.0):
+    """Index of the first rising edge from the first run-down edge on whose evaluation decides 'crossed'.
+
+    phi_ref rises late clocks after the first run-down edge, and the decision time counts from there.
+    """
     if math.isinf(decision):
         return math.inf
-    edge = max(0, math.ceil(decision / CLOCK_PERIOD))
-    while edge > 0 and (edge - 1) * CLOCK_PERIOD >= decision:
+    edge = max(0, math.ceil(decision / CLOCK_PERIOD + late))
+    while edge > 0 and (edge - 1 - late) * CLOCK_PERIOD >= decision:
         edge -= 1
-    while edge * CLOCK_PERIOD < decision:
+    while (edge - late) * CLOCK_PERIOD < decision:
         edge += 1
     return edge
+
+
+def model_code(converter, vin, counts):
+    """The model's code, with its edges counted from the first run-down edge rather than from phi_ref."""
+    path = converter.p.paths[counts]
+    time = converter.decision_time(vin, counts)
+    if math.isinf(time):
+        return path.limit
+    return min(path.limit, max(0, math.ceil(time / CLOCK_PERIOD + LATE[counts]) - 1))
 
 
 def plate_word(rest, now):
@@ -67,6 +82,13 @@ def trim_bits(word):
 def plates(word, moved):
     sign, magnitude = word
     return magnitude if moved == bool(sign) else 0
+
+
+def applied(word, counts, lag_trim):
+    """The word on the plates through a conversion: the held word, and the lag trim in 64-count mode."""
+    value = signed(word) + (lag_trim if counts == 64 else 0)
+    value = max(-TRIM_LIMIT, min(TRIM_LIMIT, value))
+    return (1 if value < 0 else 0, abs(value))
 
 
 class Pin:
@@ -109,6 +131,7 @@ PHASES = {"reset": {"phi_rst": 1, "moved": False},
           "hold": {"moved": True},
           "runup": {"phi_in": 1, "moved": True},
           "gap": {"moved": True},
+          "rundown first": {"phi_ref": 1, "cmp_en": 1, "moved": True},
           "rundown": {"phi_ref": 1, "cmp_en": 1, "moved": True},
           "done": {"phi_rst": 1, "moved": False},
           "idle": {"phi_rst": 1, "moved": False},
@@ -148,6 +171,8 @@ class Conversion:
     decisions: list = field(default_factory=list)
     failures: int = 0
     from_release: bool = False
+    lag_trim: int = 0
+    accept_time: int = 0
 
     @property
     def calibration(self):
@@ -169,9 +194,13 @@ class Conversion:
                     clocks += [(name, trial, 1)] * length
 
         # sel64 takes MODE one clock into the conversion's own reset
-        for name, length in (("reset", RESET_CLOCKS), ("hold", 1), ("runup", self.runup), ("gap", 1),
-                             ("rundown", self.rundown), ("done", 1), ("idle", 1)):
-            clocks += [(name, self.word, sel64)] * length
+        # The lag trim joins the word from the reset on and leaves it in the done clock.
+        word = applied(self.word, self.counts, self.lag_trim)
+        for name, length, plated in (("reset", RESET_CLOCKS, word), ("hold", 1, word), ("runup", self.runup, word),
+                                     ("gap", 1, word), ("rundown first", 1, word),
+                                     ("rundown", self.rundown - 1, word), ("done", 1, self.word),
+                                     ("idle", 1, self.word)):
+            clocks += [(name, plated, sel64)] * length
         if self.calibrates:
             name, word, _ = clocks[self.calibration]
             clocks[self.calibration] = (name, word, 1)
@@ -183,6 +212,8 @@ class Conversion:
         for number, (name, word, sel64) in enumerate(clocks):
             phase = PHASES[name]
             row = {signal: phase.get(signal, 0) for signal in ("phi_rst", "phi_in", "phi_ref", "cmp_en", "phi_az")}
+            if name == "rundown first" and LATE[self.counts]:
+                row["phi_ref"] = 0
             row["sel64"] = sel64
             row["busy"] = 0 if name == "idle" else 1
             row["eoc"] = 1 if name == "idle" else 0
@@ -194,6 +225,13 @@ class Conversion:
         return {signal: [(number, row[signal]) for number, row in enumerate(values)
                          if number > 0 and row[signal] != values[number - 1][signal]]
                 for signal in TRACKED}
+
+    def reference_edges(self):
+        """Times at which phi_ref must rise and fall, in steps."""
+        names = [name for name, _, _ in self.phases()]
+        rise = self.accept_time + names.index("rundown first") * PERIOD + round(LATE[self.counts] * PERIOD)
+        fall = self.accept_time + names.index("done") * PERIOD
+        return [(rise, 1), (fall, 0)]
 
 
 class Bench:
@@ -214,9 +252,14 @@ class Bench:
         self.label = ""
         self.reset_ok = []
         self.start_samples = []
-        self.evaluation = None
+        self.rundown = False
+        self.integrated = None
         self.decision = math.inf
         self.crossed = False
+        self.lag_trim = 0
+        self.reference_rise = None
+        self.reference_log = []
+        self.reference_checks = {64: 0, 1024: 0}
         self.sel64_edges = 0
         self.offset_mv = 0.0
         self.held = NO_WORD
@@ -231,12 +274,28 @@ class Bench:
     # Start the clock and the monitors, then reset
     async def begin(self, parameter_name):
         self.log.info("%s: parameters %s", self.name, parameter_name)
+        self.lag_trim = self.read_lag_trim()
         await Timer(10, "ns")
         self.origin = get_sim_time("step")
         Clock(self.dut.clk, PERIOD, unit="step").start(start_high=True)
         start_soon(self._watch())
         start_soon(self._clear_cmp())
+        start_soon(self._watch_reference(RisingEdge, 1))
+        start_soon(self._watch_reference(FallingEdge, 0))
         await self.release(3)
+
+    # Take the lag trim from the controller, so that its value stays in one place
+    def read_lag_trim(self):
+        try:
+            value = self.dut.LAG_TRIM_64.value
+        except AttributeError:
+            self.fail("the controller has no LAG_TRIM_64 to read")
+            raise
+        value = int(value)
+        if value >= 1 << 31:
+            value -= 1 << 32
+        self.log.info("%s: lag trim %+d LSB in 64-count conversions", self.name, value)
+        return value
 
     def use(self, parameters, parameter_name):
         self.converter = Converter(parameters)
@@ -251,6 +310,10 @@ class Bench:
     # and cmp = 1 says it acts as a negative input.
     def decide(self, word):
         return self.offset_mv + TRIM_LSB_MV * word <= 0
+
+    def expected_code(self, vin, counts, word):
+        """Model code of vin, with the residual offset of the word on the plates."""
+        return model_code(self.converter, vin + self.residual(signed(applied(word, counts, self.lag_trim))), counts)
 
     def expected_word(self):
         """The trim word that the calibration must find, as (sign, magnitude).
@@ -278,34 +341,48 @@ class Bench:
         return sample
 
     # Comparator latch
-    # It evaluates at the edge that raises phi_ref and at every later edge while cmp_en is high, sets
-    # cmp 5 ns after the first evaluation at or past the model's decision time, and phi_rst clears it.
-    # The trim that the plates have injected since phi_rst opened shifts the input. An auto-zero
-    # evaluation (cmp_en without phi_ref) decides once on the residual offset.
-    def _comparator(self, previous, sample):
+    # It evaluates at every rising edge while cmp_en is high, sets cmp 5 ns after the first
+    # evaluation at or past the model's decision time, counted from phi_ref's own rise, and phi_rst
+    # clears it. The trim that the plates have injected since phi_rst opened shifts the input. An
+    # auto-zero evaluation, cmp_en after phi_az rather than phi_in, decides once on the residual offset.
+    def _comparator(self, previous, sample, now):
         if sample["phi_rst"] == 1:
-            self.evaluation = None
+            self.rundown = False
             self.crossed = False
+            self.integrated = None
+            self.reference_rise = None
         if sample["phi_rst"] == 0 and previous["phi_rst"] == 1:
             self.rest_plates = previous["trim_plate"] or 0
+        if sample["phi_in"] == 1:
+            self.integrated = "input"
+        if sample["phi_az"] == 1:
+            self.integrated = "autozero"
         word = plate_word(self.rest_plates, sample["trim_plate"] or 0)
-        if sample["cmp_en"] == 1 and previous["cmp_en"] != 1 and sample["phi_ref"] != 1:
-            decision = self.decide(word)
-            if self.open is not None:
-                self.open.decisions.append(int(decision))
-            if decision:
-                start_soon(self._raise_cmp())
-            return
-        if sample["phi_ref"] == 1 and previous["phi_ref"] != 1:
+        if sample["cmp_en"] == 1 and previous["cmp_en"] != 1:
+            if self.integrated == "autozero":
+                decision = self.decide(word)
+                if self.open is not None:
+                    self.open.decisions.append(int(decision))
+                if decision:
+                    start_soon(self._raise_cmp())
+                return
             counts = 64 if sample["sel64"] == 1 else 1024
             self.decision = self.converter.decision_time(self.vin + self.residual(word), counts)
-            self.evaluation = 0
+            self.rundown = True
             self.crossed = False
-        if sample["cmp_en"] == 1 and self.evaluation is not None:
-            if not self.crossed and self.evaluation * CLOCK_PERIOD >= self.decision:
+        if sample["cmp_en"] == 1 and self.rundown and not self.crossed and self.reference_rise is not None:
+            if (now - self.reference_rise) / PERIOD * CLOCK_PERIOD >= self.decision:
                 self.crossed = True
                 start_soon(self._raise_cmp())
-            self.evaluation += 1
+
+    # Log phi_ref's edges with their times, off the clock's edges too
+    async def _watch_reference(self, trigger, value):
+        while True:
+            await trigger(self.dut.phi_ref)
+            now = get_sim_time("step")
+            self.reference_log.append((now, value))
+            if value == 1:
+                self.reference_rise = now
 
     async def _raise_cmp(self):
         await Timer(CMP_DELAY, "step")
@@ -328,7 +405,7 @@ class Bench:
             now = get_sim_time("step")
             self.edge += 1
             sample = self.read()
-            self._comparator(previous, sample)
+            self._comparator(previous, sample, now)
             self._check(previous, sample, last_time, now)
             previous = sample
             last_time = now
@@ -355,7 +432,9 @@ class Bench:
         self._flag("overlap", sum(switches) > 1, f"switches overlap at {now / 1000:.0f} ns: {state}")
         evaluating = (sample["cmp_en"] == 1 and sample["phi_ref"] == 0 and self.open is not None
                       and self.open.calibrates)
-        self._flag("cmp_en", sample["cmp_en"] != sample["phi_ref"] and not evaluating,
+        late = (sample["cmp_en"] == 1 and previous["cmp_en"] == 0 and sample["phi_ref"] == 0
+                and sample["sel64"] == 1 and self.integrated == "input")
+        self._flag("cmp_en", sample["cmp_en"] != sample["phi_ref"] and not evaluating and not late,
                    f"cmp_en differs from phi_ref at {now / 1000:.0f} ns")
         calibrating = self.open is not None and self.open.calibrates
         self._flag("phi_az", sample["phi_az"] == 1 and not calibrating,
@@ -446,16 +525,16 @@ class Bench:
             self.fail(f"{self.label}: TRIM={sample['trim']} phi_az={sample['phi_az']} "
                       f"trim_plate={sample['trim_plate']} after START, expected 0, 0 and {resting}")
 
-        vin = self.vin + self.residual(signed(word))
+        vin = self.vin + self.residual(signed(applied(word, counts, self.lag_trim)))
         path = self.converter.p.paths[counts]
         decision = self.converter.decision_time(vin, counts)
-        crossed = first_crossed(decision)
+        crossed = first_crossed(decision, LATE[counts])
         stop = max(crossed, 1) + 1
         rundown = min(stop, path.limit + 1)
         contract_code = stop - 2 if stop <= path.limit + 1 else path.limit
-        model_code = self.converter.code(vin, counts)
-        if contract_code != model_code:
-            self.fail(f"{self.label}: the contract gives code {contract_code} and the model {model_code}")
+        code = self.expected_code(self.vin, counts, word)
+        if contract_code != code:
+            self.fail(f"{self.label}: the contract gives code {contract_code} and the model {code}")
 
         # A START already high when RST_N rose is timed from the release, whose synchronizer adds two clocks
         start_time = self.start.last_rise(now)
@@ -463,8 +542,10 @@ class Bench:
         from_release = release is not None and (start_time is None or start_time < release)
         if from_release:
             start_time = release
-        self.open = Conversion(self.label, counts, vin, self.edge, start_time, model_code, path.runup_counts, rundown,
-                               calibrates=calibrates, word=word, held_before=before, from_release=from_release)
+        self.open = Conversion(self.label, counts, vin, self.edge, start_time, code, path.runup_counts, rundown,
+                               calibrates=calibrates, word=word, held_before=before, from_release=from_release,
+                               lag_trim=self.lag_trim, accept_time=now)
+        self.reference_log = [(time, value) for time, value in self.reference_log if time >= now]
         if sample["sel64"] != (1 if counts == 64 or calibrates else 0):
             self.fail(f"{self.label}: sel64={sample['sel64']} after START with MODE for {counts} counts"
                       + (" and a calibration" if calibrates else ""))
@@ -479,6 +560,12 @@ class Bench:
             if conversion.seen[name] != expected[name]:
                 self.fail(f"{conversion.label}: {name} changed at {conversion.seen[name]} clocks after START, "
                           f"expected {expected[name]}")
+        seen = [(time, value) for time, value in self.reference_log if time >= conversion.accept_time]
+        want = conversion.reference_edges()
+        if seen != want:
+            self.fail(f"{conversion.label}: phi_ref moved at {self.reference_times(seen, conversion)}, "
+                      f"expected {self.reference_times(want, conversion)} clocks after START")
+        self.reference_checks[conversion.counts] += 1
         if conversion.code != conversion.model_code:
             self.fail(f"{conversion.label}: CODE {conversion.code}, model {conversion.model_code} "
                       f"({conversion.counts} counts, vin {conversion.vin:.7f} V)")
@@ -511,6 +598,10 @@ class Bench:
                       conversion.label, conversion.counts, conversion.vin, conversion.code, conversion.model_code,
                       conversion.rundown, clocks, verdict)
         self.records.put_nowait(conversion)
+
+    @staticmethod
+    def reference_times(edges, conversion):
+        return [("rise" if value else "fall", (time - conversion.accept_time) / PERIOD) for time, value in edges]
 
     # Drive the inputs
     async def reset(self, clocks, offset=40_000):
@@ -582,6 +673,9 @@ class Bench:
         self.log.info("%s: %d conversions compared, %d failures, codes above the ideal %d, below %d, "
                       "%d sel64 edges checked", self.name, self.conversions, self.failures, self.directions["up"],
                       self.directions["down"], self.sel64_edges)
+        self.log.info("%s: phi_ref timed in %d conversions of 64 counts (rise at the falling edge) and %d of "
+                      "1024 counts (rise at the rising edge)", self.name, self.reference_checks[64],
+                      self.reference_checks[1024])
         tally = os.environ.get("LOGIC_TALLY")
         if tally:
             with open(tally, "a") as handle:

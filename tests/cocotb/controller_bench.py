@@ -8,9 +8,9 @@ from cocotb import start_soon
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import RisingEdge, SimTimeoutError, Timer, with_timeout
 
-from bench import (AUTOZERO_CLOCKS, CALIBRATION_CLOCKS, CYCLE_CLOCKS, PERIOD, RESET_CLOCKS, Bench, signed,
-                   trim_bits)
-from model.converter import AGND, CLOCK_PERIOD, Converter, Parameters
+from bench import (AUTOZERO_CLOCKS, CALIBRATION_CLOCKS, CYCLE_CLOCKS, NO_WORD, PERIOD, RESET_CLOCKS, Bench,
+                   plate_word, signed, trim_bits)
+from model.converter import AGND, CLOCK_PERIOD, TRIM_LIMIT, Parameters
 
 SEED = 20
 FULL_SCALE = AGND + 0.5
@@ -19,22 +19,30 @@ STATES = ("IDLE", "RESET", "HOLD", "RUNUP", "GAP", "RUNDOWN_FIRST", "RUNDOWN", "
 
 # Comparator offsets (mV) and the TRIM each must give, worked out by hand from the decision rule
 TRIMS = {2.37: 64 | 23, -4.05: 40, 0.0: 0, 0.05: 64, -0.05: 0, 0.31: 64 | 3, -1.73: 17, -2.66: 26,
-         7.5: 64 | 63, -8.0: 63, 20.0: 64 | 63, -20.0: 63}
+         7.5: 64 | 63, -8.0: 63, 20.0: 64 | 63, -20.0: 63, 6.05: 64 | 60, -6.05: 60}
+
+# Offsets whose words sit at and near the trim's limits
+LIMIT_OFFSETS = (7.5, 6.05, 0.0, -6.05, -8.0)
 
 
 def parameter_sets():
-    ideal = Parameters.ideal()
+    """The comparator's lags: half a clock in 1024-count mode, and a short one in 64-count mode.
+
+    The controller supplies the half clock of the 64-count mode, so the ideal set has no lag there.
+    """
+    ideal = Parameters.ideal().with_path(64, comparator_lag=0.0)
     lag = 0.7 * CLOCK_PERIOD
-    lagged = replace(ideal, opamp_gain=1000.0).with_path(1024, comparator_lag=lag).with_path(64, comparator_lag=lag)
+    short = 0.1 * CLOCK_PERIOD
+    lagged = replace(ideal, opamp_gain=1000.0).with_path(1024, comparator_lag=lag).with_path(64, comparator_lag=short)
     return [("ideal", ideal), ("lagged", lagged)]
 
 
-def code_edge(converter, counts, code):
-    """Input at which the model's code steps from code - 1 to code, by bisection."""
+def code_edge(bench, counts, code):
+    """Input at which the expected code with AZ = 0 steps from code - 1 to code, by bisection."""
     low, high = AGND - 0.1, AGND + 0.6
     for _ in range(60):
         middle = 0.5 * (low + high)
-        if converter.code(middle, counts) >= code:
+        if bench.expected_code(middle, counts, NO_WORD) >= code:
             high = middle
         else:
             low = middle
@@ -87,13 +95,12 @@ async def back_to_back(dut):
         if index:
             bench.use(parameters, name)
         before = dict(bench.directions)
-        converter = Converter(parameters)
         for counts, randoms, pairs in ((64, 16, 8), (1024, 4, 3)):
             vins = [rng.uniform(AGND, FULL_SCALE) for _ in range(randoms)]
 
             # Straddle some of the model's code steps by 1 uV
             for code in rng.sample(range(1, counts), pairs):
-                edge = code_edge(converter, counts, code)
+                edge = code_edge(bench, counts, code)
                 vins += [edge - 1e-6, edge + 1e-6]
             rng.shuffle(vins)
             for number, vin in enumerate(vins):
@@ -558,4 +565,46 @@ async def autozero_off(dut):
     for counts in (64, 1024):
         label = f"AZ = 0 after a calibration, {counts}"
         expect_calibration(bench, await bench.convert(AGND + 0.2, counts, label, az=0), label, False)
+    bench.close()
+
+
+@cocotb.test(timeout_time=8, timeout_unit="ms")
+async def lag_trim(dut):
+    """The plates carry the held word and the lag trim in 64-count conversions, and the word alone in 1024-count ones."""
+    bench, _ = await begin(dut, "lag_trim")
+    readings = {}
+
+    async def read_rest(conversion):
+        readings["rest"] = int(dut.trim_plate.value)
+
+    async def read_moved(conversion):
+        readings["moved"] = int(dut.trim_plate.value)
+
+    places = [(lambda c: c.calibration + 5, read_rest),
+              (lambda c: c.calibration + RESET_CLOCKS + 1 + c.runup // 2, read_moved)]
+    for offset in LIMIT_OFFSETS:
+        use_offset(bench, offset)
+        word = signed(bench.expected_word())
+        await bench.after_edge(30_000)
+        await bench.reset(3)
+        for counts, az, calibrates in ((64, 1, True), (1024, 1, False), (64, 1, False), (64, 0, False),
+                                       (1024, 0, False)):
+            held = word if az else 0
+            label = f"word {held:+d}, {counts} counts" if az else f"AZ = 0 after word {word:+d}, {counts} counts"
+            readings.clear()
+            await follow(bench, AGND + 0.2, counts, label, places, az=az)
+            expect_calibration(bench, await bench.next_record(counts), label, calibrates)
+
+            # Compare the plates in reset and in run-up with the word and the lag trim
+            want = max(-TRIM_LIMIT, min(TRIM_LIMIT, held + (bench.lag_trim if counts == 64 else 0)))
+            want_rest, want_moved = (want, 0) if want > 0 else (0, -want)
+            rest, moved = readings.get("rest"), readings.get("moved")
+            if rest is None or moved is None:
+                bench.fail(f"{label}: the plates were not read")
+                continue
+            bench.log.info("    %s: plates rest at %d and move to %d, a word of %+d (expected %+d)", label, rest,
+                           moved, plate_word(rest, moved), want)
+            if (rest, moved) != (want_rest, want_moved):
+                bench.fail(f"{label}: plates rest at {rest} and move to {moved}, expected {want_rest} and "
+                           f"{want_moved} for word {held:+d} and lag trim {bench.lag_trim:+d}")
     bench.close()
