@@ -65,7 +65,7 @@ module dsadc_ctrl (
     logic        moved;
     logic        mode_held;
     logic        lag_trimmed;
-    logic signed [7:0] plate_word;
+    logic signed [7:0] plate_sum;
     logic        plate_sign;
     logic [5:0]  plate_magnitude;
     logic        reference, reference_late;
@@ -234,20 +234,18 @@ module dsadc_ctrl (
     assign phi_ref = reference & (reference_late | ~sel64);
 
     // Add the lag trim to the held word in 64-count conversions
-    // The auto-zero cycles keep the search's trial words alone.
+    // The auto-zero cycles keep the search's trial words alone. The trim is added to the magnitude
+    // with its sign turned by the word's, so that one adder serves both signs and the block still
+    // fits its core.
     assign lag_trimmed = mode_held && (state == RESET || state == HOLD || state == RUNUP || state == GAP ||
                                        state == RUNDOWN_FIRST || state == RUNDOWN);
 
     always_comb begin
-        plate_word = sign ? -$signed({2'b00, magnitude}) : $signed({2'b00, magnitude});
-        if (lag_trimmed)
-            plate_word = plate_word + 8'(LAG_TRIM_64);
-        if (plate_word > 8'sd63)
-            plate_word = 8'sd63;
-        else if (plate_word < -8'sd63)
-            plate_word = -8'sd63;
-        plate_sign      = plate_word < 0;
-        plate_magnitude = plate_sign ? 6'(-plate_word) : 6'(plate_word);
+        plate_sum       = $signed({2'b00, magnitude}) +
+                          (lag_trimmed ? (sign ? -8'(LAG_TRIM_64) : 8'(LAG_TRIM_64)) : 8'sd0);
+        plate_sign      = sign ^ (plate_sum < 0);
+        plate_magnitude = plate_sum < 0 ? (plate_sum < -8'sd63 ? 6'd63 : 6'(-plate_sum))
+                                        : (plate_sum > 8'sd63 ? 6'd63 : 6'(plate_sum));
     end
 
     // Drive the trim plates on the falling edge
