@@ -197,6 +197,13 @@ run-down  N2 clocks    VREFN switch closed, latch clocked, stops at the first cr
 done      1 clock      CODE stored, EOC set, BUSY cleared
 ========= ============ ============================================================
 
+In 64-count mode the VREFN switch closes half a clock late, at the falling
+edge in the middle of the first run-down clock, and opens with the others.
+The comparator's lag is short in that mode, so the controller itself places
+the latch's decisions half a clock after the crossing, which makes the count
+round. The latch is still clocked from the first run-down edge, and CODE, EOC
+and BUSY keep their timing.
+
 ::
 
    CLK    _|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_|‾|_|‾|_
@@ -228,6 +235,12 @@ to 1. A bit is kept while the decision stays that of the first cycle. The word
 is then held, TRIM shows it with each CODE, and its plates move at the start
 of every hold clock, in conversions of either mode. sel64 changes only while
 the reset switch is closed.
+
+In 64-count conversions the plates carry the held word plus a fixed lag trim
+(LAG_TRIM_64 in the controller, now −7 LSB), limited to ±63, which cancels
+the fixed part of the comparator's short lag. The trim is applied with AZ = 0 too, where the held word is 0.
+TRIM still shows the held word, and the auto-zero cycles try their words
+without the lag trim.
 
 Application notes
 -----------------
