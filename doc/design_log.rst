@@ -716,6 +716,24 @@ written, on the controller's RTL.
 3. The bench first read the final odb as text to check that it existed and
    stopped on a decode error; it now checks only that the file exists.
 
+4. The 64-count run-down phase and its lag trim (section "Controller
+   bench", entry 7) first added the trim to a signed copy of the word and
+   turned the sum back into sign and magnitude. Synthesis gave 3837 um^2 of
+   cells, 81 % of the 70 um core at floorplan against 3268 um^2 (69 %)
+   before, and ``make flow`` stopped in CTS, where detailed placement
+   failed on five CODE registers (DPL-0036). Fix: the trim is added to the
+   magnitude with its sign turned by the word's, so that one adder serves
+   both signs, which gives 3650 um^2 (77 %). ``make flow`` on the
+   controller's RTL (build/flow, 3 min 28 s) then met its rows: 0
+   violations of every kind, setup slack 27.45 ns at the slow corner and
+   hold slack 0.207 ns at the fast corner, with 481 cells and 4340 um^2,
+   91 % of the core (two attempts). The worst setup path is now phi_ref's
+   falling-edge copy to its pin, which has half a clock less the output
+   delay. The area moves with the trim's value. Synthesis alone gave 3510
+   to 3800 um^2 for values from -20 to +5, and a scratch copy of the flow
+   bench with -9, the largest of the values near -7 at 3772 um^2, met the
+   rows at 95 % of the core. The core has little room left for logic.
+
 Controller bench (logic_bench)
 ------------------------------
 
@@ -753,6 +771,33 @@ Controller bench (logic_bench)
    run that rule, so it stayed green. Fix: the reset test's image is the
    first prerequisite again (one attempt). That run was stopped in its
    faults, and CI was run again whole.
+
+7. The comparator's lag in 64-count mode is now short, so the controller
+   supplies the half clock itself: phi_ref rises at the falling edge in
+   the middle of the first run-down clock, through a falling-edge copy of
+   its register gated in by sel64, and falls as before. cmp_en, the count
+   and EOC keep their timing. In 64-count conversions the plates carry the
+   held word plus LAG_TRIM_64 (now -7 LSB), limited to +-63, also with
+   AZ = 0, while the auto-zero cycles and 1024-count conversions use the
+   word alone. The bench reads LAG_TRIM_64 from the controller, so that
+   its value is set in the RTL alone. It times phi_ref's rise and fall in
+   every conversion, and its latch counts the decision time from phi_ref's
+   own rise. Its ideal parameter set has no comparator lag in 64-count
+   mode and the lagged set 10 ns. A new test, lag_trim, calibrates words
+   -63, -60, 0, +60 and +63 and reads the plates in reset and in run-up in
+   both modes and with AZ = 0. The sequence test expects the late phi_ref
+   and the plates' move by the trim with AZ low. All of them passed on the
+   first run, the bench with 16 tests and 364 conversions. On scratch
+   copies the bench counted failures for the old controller (16, since it
+   has no LAG_TRIM_64), for the sum without its limit (30), for phi_ref at
+   the rising edge in 64-count mode (1309), late in both modes (724) or
+   falling late (920), and for the trim added in 1024-count conversions
+   (994) or in the auto-zero cycles (38). The trim sign fault no longer
+   applied, because its context was the old plate line, and was made again
+   against the new one. On a scratch copy with it applied the bench counted
+   1576 failures (one attempt). The converter model still counts its
+   64-count edges from phi_ref and leaves the trim out, so the bench adds
+   both itself.
 
 Model bench (inl, dnl, model_agreement)
 ---------------------------------------
