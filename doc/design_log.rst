@@ -730,7 +730,7 @@ written, on the controller's RTL.
    91 % of the core (two attempts). The worst setup path is now phi_ref's
    falling-edge copy to its pin, which has half a clock less the output
    delay. The area moves with the trim's value. Synthesis alone gave 3510
-   to 3800 um^2 for values from -20 to +5, and a scratch copy of the flow
+   to 3800 um^2 for ten values from -20 to +5, and a scratch copy of the flow
    bench with -9, the largest of the values near -7 at 3772 um^2, met the
    rows at 95 % of the core. The core has little room left for logic.
 
@@ -796,8 +796,8 @@ Controller bench (logic_bench)
    applied, because its context was the old plate line, and was made again
    against the new one. On a scratch copy with it applied the bench counted
    1576 failures (one attempt). The converter model still counts its
-   64-count edges from phi_ref and leaves the trim out, so the bench adds
-   both itself.
+   64-count edges as if phi_ref rose at the first run-down edge, and leaves
+   the trim out, so the bench adds both itself.
 
 Model bench (inl, dnl, model_agreement)
 ---------------------------------------
