@@ -48,8 +48,8 @@ module dsadc_ctrl (
     localparam logic [2:0]  SEARCH_LAST     = 3'd6;
 
     // Lag trim of the 64-count run-down, in signed trim LSBs
-    // It cancels the fixed part of the comparator's short lag there, and its value comes from
-    // transistor runs, so it must stay within +-64 to fit the plates' sum.
+    // It cancels the fixed part of the comparator's short lag there, and transistor runs will set
+    // its value. Keep it within +-64 so that the plates' sum fits in eight bits.
     localparam int          LAG_TRIM_64     = -7;
 
     logic        reset_meta, reset_sync;
