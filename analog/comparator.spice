@@ -1,11 +1,11 @@
 * zero-crossing comparator
-.subckt comparator vint vg clk en rst cmp ib vdda vssa
+.subckt comparator vint vg clk en rst cmp ib sel64 phi_ref vdda vssa
 
 * preamplifier into the latch
-xpre vint vg outp outn ib vdda vssa preamp
+xpre vint vg outp outn ib sel64 phi_ref vdda vssa preamp
 xlat outp outn clk en rst cmp vdda vssa latch
 
-* estimated wire loads, small beside the 3.2 pF band limit
+* estimated wire loads
 cw_outp outp vssa 5f
 cw_outn outn vssa 5f
 .ends

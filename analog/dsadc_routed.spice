@@ -7,7 +7,7 @@
 xbias vdda vssa ib_opamp ib_preamp bias
 xint vin vrefn agnd vint vint vg phi_in phi_ref phi_rst sel64 phi_az trim_plate0 trim_plate1 trim_plate2
 + trim_plate3 trim_plate4 trim_plate5 ib_opamp vdda vssa integrator
-xpre vint vg outp outn ib_preamp vdda vssa preamp
+xpre vint vg outp outn ib_preamp sel64 phi_ref vdda vssa preamp
 xlat outp outn clk cmp_en phi_rst cmp vdda vssa latch
 
 * routing loads, estimated

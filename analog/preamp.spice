@@ -1,5 +1,5 @@
 * comparator preamplifier
-.subckt preamp inp inn outp outn ib vdda vssa
+.subckt preamp inp inn outp outn ib sel64 phi_ref vdda vssa
 
 * input pair, 480 um2 each for sigma(Vos) near 0.25 mV, held in weak inversion for gm/Id
 * Each side is sixteen 60/0.5 units of four fingers, interleaved with the other side in the layout.
@@ -70,8 +70,23 @@ xr2d r2c cm vssa sky130_fd_pr__res_high_po w=0.69 l=55
 * rising edge, so a lag near half a clock makes the count round to the nearest code. Two 22.25 um
 * units a side (about 2.0 pF) give about 45 ns at tt with the extracted wiring. 3.2 pF gave 72 ns,
 * which read every code a quarter count high in both modes.
-xc1a outn vssa sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
-xc1b outn vssa sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
-xc2a outp vssa sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
-xc2b outp vssa sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
+* The bottom plates sit on their own side's node, so that a switch can let them float.
+xc1a outn botn sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
+xc1b outn botn sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
+xc2a outp botp sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
+xc2b outp botp sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
+
+* band-limit switches, open only in the 64-count run-down
+* In that mode tau moves by 17 ns over the corners, 1.3 mV at the input, which the static
+* auto-zero cannot see, so only the preamplifier's own parasitic pole is left. Minimum length and
+* 4 um give near 0.2 ns against 2 pF when closed. The standard threshold keeps a floating bottom
+* plate from turning its switch back on as it follows its output below vssa.
+xs1 botn band_on vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2 botp band_on vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* switch drive, band_on = nand(sel64, phi_ref), minimum size for two small gates
+xg1p band_on sel64 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2p band_on phi_ref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg1n band_on sel64 mid vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2n mid phi_ref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

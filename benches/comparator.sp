@@ -28,8 +28,8 @@ ren ensrc en 50
 vrst rstsrc 0 pwl(0 {vdd} 250n {vdd} 251n 0)
 rrst rstsrc rst 50
 
-* comparator with the controller input as its load
-xcmp vint vg clk en rst cmp ibpre vdda 0 comparator
+* comparator with the controller input as its load, band limit on as in 1024-count mode
+xcmp vint vg clk en rst cmp ibpre 0 0 vdda 0 comparator
 ccmp cmp 0 20f
 
 * Tighten reltol because the latch must resolve a few hundred uV on nodes near 1 V, which

@@ -27,7 +27,8 @@ ren ensrc en 50
 vrst rstsrc 0 {vdd}
 rrst rstsrc rst 50
 
-xcmp vint vg clk en rst cmp ibpre vdda 0 comparator
+* band limit on, as in 1024-count mode
+xcmp vint vg clk en rst cmp ibpre 0 0 vdda 0 comparator
 ccmp cmp 0 20f
 
 * input pair of the latch at the start of evaluation

@@ -37,7 +37,7 @@ cw_ibp ib_preamp 0 20f
 xint vin vrefn agnd vint vamp vg phi_in phi_ref phi_rst sel64 0 0 0 0 0 0 0 ib_opamp vdda_amp 0 integrator
 
 * comparator preamp as the load on vint and vg
-xpre vint vg outp outn ib_preamp vdda 0 preamp
+xpre vint vg outp outn ib_preamp sel64 phi_ref vdda 0 preamp
 
 * Tian probe at the op-amp output
 vprobe vamp vint dc 0 ac {probe_v}

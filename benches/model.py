@@ -81,9 +81,10 @@ vsel sel_src 0 {sel}
 rsel sel_src sel64 50
 
 * macro parts, the comparator as the integrator's load with its latch not clocked
+* Its band limit is held on in both modes; only the comparator deck below opens it.
 xbias vdda 0 ib_opamp ib_preamp bias
 xint vin vrefn agnd vint vint vg phi_in phi_ref phi_rst sel64 {trim} ib_opamp vdda 0 integrator
-xcmp vint vg 0 phi_ref phi_rst cmp ib_preamp vdda 0 comparator
+xcmp vint vg 0 phi_ref phi_rst cmp ib_preamp 0 phi_ref vdda 0 comparator
 {extra}
 .control
 set num_threads=1
@@ -149,8 +150,12 @@ ven en 0 {{vdd}}
 vrst rst_src 0 pwl(0 {{vdd}} 1u {{vdd}} 1.001u 0)
 rrst rst_src rst 50
 
+* mode and run-down controls, which open the band limit in the 64-count run-down
+vsel64 sel64 0 {band_off}
+vphi_ref phi_ref 0 {band_off}
+
 xbias vdda 0 ib_opamp ib_preamp bias
-xcmp vint vg clk en rst cmp ib_preamp vdda 0 comparator
+xcmp vint vg clk en rst cmp ib_preamp sel64 phi_ref vdda 0 comparator
 
 .control
 set num_threads=1
@@ -247,12 +252,13 @@ def autozero_deck(word):
                  extra=ACCURATE + controls + plate_sources(word, reset_end + CLOCK_PERIOD / 2))
 
 
-def comparator_deck(slope, lead):
+def comparator_deck(slope, lead, counts):
     crossing = lead + 1e-6
     stop = crossing + 1e-6
     return COMPARATOR.format(parents=noise.parents("comparator"), agnd=AGND,
                              start=f"{AGND - slope * crossing:.9g}", stop=f"{stop:.9g}",
-                             end=f"{AGND + slope * (stop - crossing):.9g}"), crossing
+                             end=f"{AGND + slope * (stop - crossing):.9g}",
+                             band_off="{vdd}" if counts == 64 else 0), crossing
 
 
 def run_deck(workdir, name, body, timeout=1200):
@@ -301,8 +307,8 @@ def trim_charge(level_zero, level_probe, capacitance):
     return step * capacitance
 
 
-def comparator_lag(workdir, name, slope, lead):
-    body, crossing = comparator_deck(slope, lead)
+def comparator_lag(workdir, name, slope, lead, counts):
+    body, crossing = comparator_deck(slope, lead, counts)
     log = run_deck(workdir, name, body)
     cross = figure(log, "preamp_cross")
     if cross <= crossing - 1e-6:
@@ -406,7 +412,7 @@ def main():
         for counts, _ in modes:
             slope = (AGND - VREFN) / (r_down[counts] * capacitance)
             lead = 10e-6 if counts == 1024 else 2e-6
-            lags[counts] = (slope, pool.submit(comparator_lag, workdir, f"comparator{counts}", slope, lead))
+            lags[counts] = (slope, pool.submit(comparator_lag, workdir, f"comparator{counts}", slope, lead, counts))
         lags = {counts: (slope, job.result()) for counts, (slope, job) in lags.items()}
 
         gain = gain.result()

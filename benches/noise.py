@@ -178,7 +178,7 @@ ven en 0 0
 * macro parts
 xbias vdda 0 ib_opamp ib_preamp bias
 xint vin vrefn agnd vint vint vg phi_in phi_ref phi_rst sel64 0 0 0 0 0 0 0 ib_opamp vdda 0 integrator
-xcmp vint vg clk en phi_rst cmp ib_preamp vdda 0 comparator
+xcmp vint vg clk en phi_rst cmp ib_preamp sel64 phi_ref vdda 0 comparator
 
 * bench-only inductor holds the DC point, open above 0.03 Hz
 lhold vint vg 1e12

@@ -16,7 +16,7 @@ xbias vdda 0 ib_opamp ib_preamp bias
 vmeas_opamp ib_opamp ib_opamp_load 0
 vmeas_preamp ib_preamp ib_preamp_load 0
 xint agnd agnd agnd vint vint vg 0 0 vdda 0 0 0 0 0 0 0 0 ib_opamp_load vdda 0 integrator
-xpre vint vg outp outn ib_preamp_load vdda 0 preamp
+xpre vint vg outp outn ib_preamp_load 0 0 vdda 0 preamp
 
 * routing of the bias lines in the drawn macro, rounded up
 cw_ibo ib_opamp_load 0 5f

@@ -47,7 +47,7 @@ cw_ibp ib_preamp 0 20f
 * integrator with the comparator preamplifier as its load
 xint vin vrefn agnd vint vint vg phi_in phi_ref phi_rst sel64 phi_az trim_plate0 trim_plate1 trim_plate2
 + trim_plate3 trim_plate4 trim_plate5 ib_opamp vdda 0 integrator
-xpre vint vg outp outn ib_preamp vdda 0 preamp
+xpre vint vg outp outn ib_preamp sel64 phi_ref vdda 0 preamp
 
 .options gminsteps=0
 
