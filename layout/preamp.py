@@ -11,6 +11,10 @@ PREAMP_DEVICES = {
     "preamp_load": ("pfet_01v8_lvt", {"w": 16, "l": 2, "nf": 2, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_res": ("res_high_po_0p69", {"l": 55, "nx": 10, "guard": 0}),
     "preamp_cap": ("cap_mim_m3_1", {"w": 22.25, "l": 22.25}),
+    # band-limit switches with the gate contact below, and the nand that drives them
+    "preamp_switch": ("nfet_01v8", {"w": 4, "l": 0.15, "guard": 0, "topc": 0, "botc": 1}),
+    "preamp_nand_n": ("nfet_01v8", {"w": 1, "l": 0.15, "guard": 0, "topc": 1, "botc": 0}),
+    "preamp_nand_p": ("pfet_01v8", {"w": 1, "l": 0.15, "guard": 0, "topc": 0, "botc": 1}),
 }
 
 
@@ -96,9 +100,6 @@ def preamp(devices):
     box(core, "met4", upper_left[0] + stub, middle_channel[0], upper_left[0] + 2 * stub, upper_left[1] + 1)
     box(core, "met4", lower_right[0] + stub, lower_right[3] - 1, lower_right[0] + 2 * stub, middle_channel[1])
 
-    # join the bottom plates across the gap
-    gap = (snap(columns[0] + cap_width - 0.5), snap(columns[1] + 0.5))
-    box(core, "met3", gap[0], rows[0], gap[1], rows[1] + cap_height)
     cap_top = top_channel[1]
 
     # drop the output trunks to met3
@@ -157,12 +158,6 @@ def preamp(devices):
     box(core, "met2", res_ring[2] - ring_width, ring_tie[0], vssa_x[1], ring_tie[1])
     stack(vssa_x[0], ring_tie[0], vssa_x[1], ring_tie[1], "met2", "met3")
 
-    # tie the bottom plates to the resistor ring
-    plate_tie = (rows[0] + 3, rows[0] + 4)
-    stack(columns[0] + cap_width + 0.4, plate_tie[0], columns[1] - 0.4, plate_tie[1], "met2", "met3")
-    box(core, "met2", gap[0], plate_tie[0], res_ring[0] + ring_width, plate_tie[1])
-    stack(res_ring[0], plate_tie[0], res_ring[0] + ring_width, plate_tie[1], "met1", "met2")
-
     # place the loads in one n-well, dummies at the ends
     load_diff, load_box = rects(load, "diff")[0], load.bounding_box()
     load_strips = [r for r in rects(load, "met1") if r[3] - r[1] > 2]
@@ -215,6 +210,174 @@ def preamp(devices):
     edge = snap(vssa_x[1] + space + pad_height)
     box(core, "met1", load_ring[2] - ring_width, load_ring[1], edge, load_ring[1] + pad_height)
     vdda_pad = (edge - pad_height, load_ring[1], edge, load_ring[1] + pad_height)
+
+    switch, nand_n, nand_p = (devices[f"preamp_{name}"] for name in ("switch", "nand_n", "nand_p"))
+    gap = (snap(columns[0] + cap_width), columns[1])
+    mid_x = snap((gap[0] + gap[1]) / 2)
+    capm = rects(cap, "capm")[0]
+
+    def via1(x, y):
+        box(core, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        box(core, "met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+        box(core, "met2", x - 0.16, y - 0.145, x + 0.16, y + 0.145)
+
+    def lane(x0, x1, y):
+        box(core, "met2", x0, y - 0.16, x1, y + 0.16)
+
+    def li_ring(x0, y0, x1, y1, well):
+        """Tap ring on li only, so that met1 can cross it; returns its outer box."""
+        w = 0.29
+        ox0, oy0, ox1, oy1 = snap(x0 - w), snap(y0 - w), snap(x1 + w), snap(y1 + w)
+        sides = [(ox0, oy0, ox1, y0), (ox0, y1, ox1, oy1), (ox0, y0, x0, y1), (x1, y0, ox1, y1)]
+        for sx0, sy0, sx1, sy1 in sides:
+            box(core, "tap", sx0, sy0, sx1, sy1)
+            box(core, "li", sx0, sy0, sx1, sy1)
+            box(core, "psdm" if well == "p" else "nsdm", sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
+        for horizontal, (sx0, sy0, sx1, sy1) in zip((1, 1, 0, 0), sides):
+            if horizontal:
+                cuts(core, "licon", *even(sx0 + w + 0.2, sy0, sx1 - w - 0.2, sy1))
+            else:
+                cuts(core, "licon", *even(sx0, sy0 + 0.2, sx1, sy1 - 0.2))
+        if well == "n":
+            box(core, "nwell", ox0 - 0.18, oy0 - 0.18, ox1 + 0.18, oy1 + 0.18)
+        return (ox0, oy0, ox1, oy1)
+
+    def ring_pad(x0, y0, x1, y1, side):
+        """A met1 landing on an li ring side, with its contacts where the two overlap."""
+        box(core, "met1", x0, y0, x1, y1)
+        cuts(core, "mcon", *even(max(x0, side[0]), max(y0, side[1]), min(x1, side[2]), min(y1, side[3])))
+
+    # The bottom plates of each side sit on the diagonal (lower left and upper right for outp), so
+    # the upper plates reach the switches straight across the gap and the lower ones by met1 risers.
+    # The left plates end 1.66 um past their capm and take their vias there; the right ones are cut
+    # back to 0.2 um and take theirs in the gap.
+    lower_stub = (snap(rows[0] + cap_height - 1.25), snap(rows[0] + cap_height - 0.65))
+    direct = (snap(rows[1] + 0.12), snap(rows[1] + 0.72))
+    direct_y = snap((direct[0] + direct[1]) / 2)
+    low_y = {"n": snap(rows[1] - 1.38), "p": snap(rows[1] - 0.68)}
+    margin = (snap(moved(capm, *units[0, 0])[2] + 0.3), snap(gap[0] - 0.16))
+    left_riser = (snap(gap[0] + 0.74), snap(gap[0] + 1.14))
+    right_riser = (snap(gap[1] - 1.18), snap(gap[1] - 0.78))
+    right_stack = (snap(gap[1] - 0.68), snap(gap[1] + 0.02))
+
+    # place the switches, outn's on the left, sources inward
+    diff_top = snap(rows[1] - 1.73)
+    switch_y = snap(diff_top - rects(switch, "diff")[0][3])
+    switch_x = {"n": snap(mid_x - 2.0), "p": snap(mid_x + 2.0)}
+    for x in switch_x.values():
+        core.add(gdstk.Reference(switch, (x, switch_y)))
+    strips = sorted(rects(switch, "met1"), key=lambda r: (r[1], r[0]))
+    gate_pad, strip_left, strip_right = strips[0], strips[1], strips[2]
+    drain = {"n": moved(strip_left, switch_x["n"], switch_y), "p": moved(strip_right, switch_x["p"], switch_y)}
+    source = {"n": moved(strip_right, switch_x["n"], switch_y), "p": moved(strip_left, switch_x["p"], switch_y)}
+    switch_ring = tap_ring(snap(left_riser[1] + 0.8), snap(switch_y + rects(switch, "poly")[0][1] - 0.55),
+                           snap(right_riser[0] - 0.8), snap(direct[1] + 0.35), "p")
+
+    # drains up to their tracks, sources up to the ring
+    for side, r in drain.items():
+        x = snap((r[0] + r[2]) / 2)
+        box(core, "met1", r[0], r[3], r[2], direct[1])
+        via1(x, low_y[side])
+        via1(x, direct_y)
+    for r in source.values():
+        box(core, "met1", r[0], r[3], r[2], switch_ring[3] - ring_width)
+
+    # upper plates straight to the far switch
+    stack(margin[0], direct[0], margin[1], direct[1], "met2", "met3")
+    box(core, "met2", margin[0], direct[0], drain["n"][2], direct[1])
+    box(core, "met3", right_stack[0], direct[0], snap(gap[1] + 0.5), direct[1])
+    stack(right_stack[0], direct[0], right_stack[1], direct[1], "met2", "met3")
+    box(core, "met2", drain["p"][0], direct[0], right_stack[1], direct[1])
+
+    # lower plates up their risers to the far switch
+    stack(margin[0], lower_stub[0], margin[1], lower_stub[1], "met1", "met3")
+    box(core, "met1", margin[1], lower_stub[0], left_riser[1], lower_stub[1])
+    box(core, "met1", left_riser[0], lower_stub[0], left_riser[1], low_y["p"] + 0.16)
+    via1(snap((left_riser[0] + left_riser[1]) / 2), low_y["p"])
+    lane(left_riser[0], drain["p"][2], low_y["p"])
+    box(core, "met3", right_riser[0], lower_stub[0], snap(gap[1] + 0.5), lower_stub[1])
+    stack(right_riser[0], lower_stub[0], snap(right_riser[0] + 0.6), lower_stub[1], "met1", "met3")
+    box(core, "met1", right_riser[0], lower_stub[0], right_riser[1], low_y["n"] + 0.16)
+    via1(snap((right_riser[0] + right_riser[1]) / 2), low_y["n"])
+    lane(drain["n"][0], right_riser[1], low_y["n"])
+
+    # tie the switch ring to the resistor ring between the capacitor rows
+    tie = (snap(rows[1] - 0.93), snap(rows[1] - 0.43))
+    stack(switch_ring[2] - ring_width, tie[0], switch_ring[2], tie[1], "met1", "met2")
+    box(core, "met2", switch_ring[2] - ring_width, tie[0], res_ring[0] + ring_width, tie[1])
+    stack(res_ring[0], tie[0], res_ring[0] + ring_width, tie[1], "met1", "met2")
+
+    # join the switch gates under the row
+    pads = [moved(gate_pad, x, switch_y) for x in switch_x.values()]
+    gate_y = snap((pads[0][1] + pads[0][3]) / 2)
+    box(core, "met1", pads[0][0], pads[0][1], pads[1][2], pads[0][3])
+    via1(mid_x, gate_y)
+
+    # nand: nfets in a p ring at the bottom of the gap, pfets in an n ring above, gates facing
+    nand_x = {"sel64": snap(mid_x - 1.0), "phi_ref": snap(mid_x + 1.0)}
+    n_diff, p_diff = rects(nand_n, "diff")[0], rects(nand_p, "diff")[0]
+    n_strips = sorted(r for r in rects(nand_n, "met1") if r[1] < n_diff[3])
+    n_pad = [r for r in rects(nand_n, "met1") if r[1] >= n_diff[3]][0]
+    p_strips = sorted(r for r in rects(nand_p, "met1") if r[3] > p_diff[1])
+    p_pad = [r for r in rects(nand_p, "met1") if r[3] <= p_diff[1]][0]
+    n_li = sorted(r for r in rects(nand_n, "li") if r[1] < n_diff[3])
+    p_li = sorted(r for r in rects(nand_p, "li") if r[3] > p_diff[1])
+    n_y = snap(4.3 - n_diff[1])
+    p_y = snap(8.6 - p_pad[1])
+    for x in nand_x.values():
+        core.add(gdstk.Reference(nand_n, (x, n_y)))
+        core.add(gdstk.Reference(nand_p, (x, p_y)))
+    n_ring = li_ring(snap(mid_x - 2.0), 2.49, snap(mid_x + 2.0), 6.2, "p")
+    p_ring = li_ring(snap(mid_x - 2.0), 8.19, snap(mid_x + 2.0), 11.4, "n")
+
+    # band_on from the nfet drain under the row and the pfet drains over theirs, up to the switch gates
+    a, b = nand_x["sel64"], nand_x["phi_ref"]
+    drain_n = moved(n_strips[0], a, n_y)
+    box(core, "met1", drain_n[0], 2.84, drain_n[2], drain_n[1])
+    via1(snap((drain_n[0] + drain_n[2]) / 2), 3.0)
+    lane(snap((drain_n[0] + drain_n[2]) / 2), mid_x + 0.16, 3.0)
+    inner = moved(n_strips[1], a, n_y), moved(n_strips[0], b, n_y)
+    for r in inner:
+        box(core, "met1", r[0], 3.6, r[2], r[1])
+    box(core, "met1", inner[0][0], 3.6, inner[1][2], 3.9)
+    inner = moved(p_strips[1], a, p_y), moved(p_strips[0], b, p_y)
+    for r in inner:
+        box(core, "met1", r[0], r[3], r[2], 10.8)
+    box(core, "met1", inner[0][0], 10.5, inner[1][2], 10.8)
+    via1(mid_x, 10.65)
+    box(core, "met2", mid_x - 0.16, 2.855, mid_x + 0.16, gate_y + 0.145)
+
+    # outer strips to the rings: vssa under the nfets, vdda over the pfets
+    r = moved(n_li[1], b, n_y)
+    box(core, "li", r[0], n_ring[1], r[2], r[1])
+    for x, r in ((a, p_li[0]), (b, p_li[1])):
+        r = moved(r, x, p_y)
+        box(core, "li", r[0], r[3], r[2], p_ring[3])
+
+    # gates joined across the channel and fed from the inputs
+    gate_channel_y = 7.2
+    inputs = {"sel64": (snap(mid_x - 2.35), snap(mid_x - 2.05), (1.0, 1.5)),
+              "phi_ref": (snap(mid_x + 2.05), snap(mid_x + 2.35), (0.2, 0.7))}
+    for name, x in nand_x.items():
+        low, high = moved(n_pad, x, n_y), moved(p_pad, x, p_y)
+        box(core, "met1", low[0], low[1], low[2], high[3])
+        via1(x, gate_channel_y)
+        x0, x1, line = inputs[name]
+        box(core, "met2", 0, line[0], x1, line[1])
+        box(core, "met2", x0, line[0], x1, gate_channel_y + 0.145)
+        box(core, "met2", min(x0, x), gate_channel_y - 0.145, max(x1, x), gate_channel_y + 0.145)
+
+    # nand rings to the supplies: vssa up to the switch ring, vdda down from the load ring on met3
+    ring_pad(snap(mid_x - 3.35), 3.4, n_ring[0] + 0.29, 3.8, (n_ring[0], n_ring[1], n_ring[0] + 0.29, n_ring[3]))
+    via1(snap(mid_x - 3.2), 3.6)
+    via1(snap(mid_x - 3.2), snap(switch_ring[1] + ring_width / 2))
+    box(core, "met2", snap(mid_x - 3.36), 3.6, snap(mid_x - 3.04), snap(switch_ring[1] + ring_width / 2))
+    ring_pad(snap(mid_x + 1.2), snap(p_ring[3] - 0.39), snap(mid_x + 2.2), snap(p_ring[3] + 0.21),
+             (p_ring[0], p_ring[3] - 0.29, p_ring[2], p_ring[3]))
+    stack(snap(mid_x + 1.2), snap(p_ring[3] - 0.39), snap(mid_x + 2.2), snap(p_ring[3] + 0.21), "met1", "met3")
+    box(core, "met3", mid_x - 0.3, snap(p_ring[3] - 0.39), mid_x + 2.2, snap(p_ring[3] + 0.21))
+    box(core, "met3", mid_x - 0.3, snap(p_ring[3] - 0.39), mid_x + 0.3, load_ring[1] + ring_width)
+    stack(mid_x - 0.3, load_ring[1], mid_x + 0.3, load_ring[1] + ring_width, "met1", "met3")
 
     # place the tail halves around the diode, dummies at the ends
     tail_strips = [r for r in rects(tail, "met1") if r[3] - r[1] > 2]
@@ -388,5 +551,7 @@ def preamp(devices):
         "ib": ("met2", ib_pad),
         "vdda": ("met1", vdda_pad),
         "vssa": ("met3", (vssa_x[0], 0, vssa_x[1], pad_height)),
+        "sel64": ("met2", (0, 1.0, pad_height, 1.5)),
+        "phi_ref": ("met2", (0, 0.2, pad_height, 0.7)),
     }
     return core, ports
