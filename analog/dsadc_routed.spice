@@ -24,8 +24,8 @@ cw_cmp cmp vssa 20f
 cw_cmp_en cmp_en vssa 20f
 cw_phi_rst phi_rst vssa 35f
 cw_phi_in phi_in vssa 20f
-cw_phi_ref phi_ref vssa 20f
-cw_sel64 sel64 vssa 20f
+cw_phi_ref phi_ref vssa 60f
+cw_sel64 sel64 vssa 50f
 cw_vin vin vssa 20f
 cw_vrefn vrefn vssa 20f
 cw_agnd agnd vssa 30f

@@ -157,6 +157,22 @@ def macro(blocks):
     via_stack(top, control[0], link[0], control[2], link[1], "met3", "met4")
     box(top, "met4", control[0], link[0], middle + 0.5, link[1])
 
+    # sel64 and phi_ref to the preamplifier's band-limit switches: met4 lanes over the two rails, then up
+    # on met3 between the integrator and the preamplifier, and into its left edge on met2
+    lanes = {"phi_ref": (snap(vdda_rail[0] + 0.6), snap(vdda_rail[0] + 1.4)),
+             "sel64": (snap(vssa_rail[0] + 0.6), snap(vssa_rail[0] + 1.4))}
+    risers = {"sel64": (snap(integ_right + 3.0), snap(integ_right + 3.8)),
+              "phi_ref": (snap(integ_right + 4.4), snap(integ_right + 5.2))}
+    for name, lane in lanes.items():
+        control, riser = integ_ports[name][1], risers[name]
+        sink = at(pre_ports, pre_offset, name)
+        via_stack(top, control[0], lane[0], control[2], lane[1], "met3", "met4")
+        box(top, "met4", control[0], lane[0], riser[1], lane[1])
+        via_stack(top, riser[0], lane[0], riser[1], lane[1], "met3", "met4")
+        box(top, "met3", riser[0], lane[0], riser[1], sink[3])
+        via_stack(top, riser[0], sink[1], riser[1], sink[3], "met2", "met3")
+        box(top, "met2", riser[0], sink[1], sink[2], sink[3])
+
     # analog inputs out to the left edge: vin on met2, vrefn on met3, agnd on met2 below them
     x0, y0, x1, y1 = integ_ports["vin"][1]
     box(top, "met2", edge_left, y0, x1, y1)
