@@ -12,10 +12,12 @@ TRIM_BITS = 6
 # A trim plate is its capacitors' bottom terminal, so its capacitance to vg adds to the bit's weight
 # and is reported apart from the controls.
 TRIM_LIMIT_FF = 0.2
-# macro nets beside the switches: the latch's clock, enable and output, and every node inside it
+# macro nets beside the switches: the latch's clock, enable and output, every node inside it, and
+# the preamplifier's band-limit switch drive
 MACRO_CONTROLS = {"clk": "clock", "cmp_en": "latch enable", "cmp": "latch output"}
 LATCH_NODES = ["clkn", "mid", "clkg", "clkb", "tail", "xp", "xn", "yp", "yn", "ap", "an", "bp",
                "s1", "s2", "set", "q1", "qi", "q2", "qb"]
+PREAMP_NODES = ["band_on", "mid"]
 VIRTUAL_GROUND = "vg"
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 
@@ -35,7 +37,7 @@ def watched_nets(cell="integrator"):
     """Each control and the two inverter outputs that drive its switch, keyed by net.
 
     In the macro's flat extraction the integrator's nets carry its instance name, and the latch's
-    clock, enable, output and inner nodes are watched too.
+    clock, enable, output and inner nodes and the preamplifier's switch drive are watched too.
     """
     prefix = "xint_" if cell == "dsadc" else ""
     nets = {}
@@ -48,6 +50,7 @@ def watched_nets(cell="integrator"):
     if cell == "dsadc":
         nets.update(MACRO_CONTROLS)
         nets.update({f"xlat_{node}": f"latch {node}" for node in LATCH_NODES})
+        nets.update({f"xpre_{node}": f"preamplifier {node}" for node in PREAMP_NODES})
     return nets
 
 

@@ -99,6 +99,13 @@ class Coupling(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("coupling_max_ff", result.stdout)
 
+    def test_macro_missing_switch_drive_fails(self):
+        text = MACRO_CASE.read_text().replace("xpre_band_on ", "xpre_other ")
+        result = run_text(text, "--cell", "dsadc")
+        print(f"renamed switch drive: {result.stderr.strip()}")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("coupling_max_ff", result.stdout)
+
     def test_integrator_netlist_is_not_a_macro(self):
         result = run(CASE, "--cell", "dsadc")
         self.assertNotEqual(result.returncode, 0)

@@ -44,6 +44,8 @@ X52 xint_xtrim_p2 trim_plate2 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X53 xint_xtrim_p3 trim_plate3 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X54 xint_xtrim_p4 trim_plate4 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X55 xint_xtrim_p5 trim_plate5 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X60 xpre_band_on vssa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X61 xpre_mid vssa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X99 vg vint vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
 C0 vg xlat_clkb 0.3f
 C1 xlat_clkb vg 1.1e-15
