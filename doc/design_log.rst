@@ -326,6 +326,13 @@ Preamplifier layout (drc, lvs of preamp)
    last helper run and ``signoff run signoff/preamp.toml`` pass DRC, LVS
    and the gain row; how many runs lay in between was not recorded.
 
+2. With the band-limit switches and their nand added, the first ``signoff
+   run signoff/preamp.toml`` failed DRC (ct.4, m1.5, li.3, li.6, li.c2 and
+   met1.5). The contacts of the two met1 landings on the nand's li-only
+   tap rings filled the whole landing, part of it off the li. They now
+   fill only the landing's overlap with the ring, and the next run passed
+   DRC, LVS and the gain row (one attempt). LVS matched on the first run.
+
 Integrator layout (drc, lvs, vg_coupling)
 -----------------------------------------
 
@@ -693,6 +700,95 @@ voltage moves 16 times less per clock than in 64-count mode.
    doing its work. The offset_1024_az row judges the mode's trimmed
    offset. Before and after this trace the two modes read the same, since
    nothing was changed.
+
+5. In 64-count mode one nanosecond of the band limit's lag is 0.078 mV at
+   the input, and the lag moves from 40 ns at ff_hot to 57 ns at ss_cold
+   (model bench entry 10), which the static auto-zero decision cannot see.
+   The band limit now stays for the 1024-count mode, where the noise row is
+   judged, and is switched out for the 64-count run-down. Each capacitor
+   keeps its top plate on outp or outn, and its bottom plate sits on a node
+   of its own side (botp, botn), which a 4/0.15 nfet_01v8 ties to vssa. A
+   nand of sel64 and phi_ref on VDDA drives both switch gates (band_on), so
+   the capacitors are connected except while sel64 and phi_ref are both
+   high. The switches and the nand are drawn in the gap between the
+   capacitor columns, and sel64 and phi_ref reach the preamplifier's left
+   edge on met4 lanes over the supply rails. The controller is to start
+   the 64-count run-down half a clock later, so that the count rounds. That
+   change is not part of this entry, so the 64-count codes below truncate.
+
+   The preamplifier's ramp lag was taken with the model bench's comparator
+   deck (``comparator_lag``) at the model's run-down slopes, 3.60 and
+   57.4 mV/us at tt, from a scratch command bench run by ``signoff sim`` at
+   each corner (folder ``build/preamp16/lag_ext``, extracted leaves):
+
+   ==========================  =====  =======  ======
+   Ramp lag (ns)               tt     ss_cold  ff_hot
+   ==========================  =====  =======  ======
+   1024 counts, band limit on  51.6   57.5     42.1
+   64 counts, band limit on    50.8   56.9     40.2
+   64 counts, band limit off   16.4   17.4     14.3
+   ==========================  =====  =======  ======
+
+   With the band limit off the lag moves by 3.1 ns over the corners
+   (0.24 mV at the input) against 16.6 ns with it on. The lag itself is
+   14 to 17 ns, about twice the 7 to 9.5 ns that an earlier schematic
+   estimate gave, and the same deck on the schematic gave 11.0 ns at tt
+   (``build/preamp16/lag_sch_tt``). Each extracted output carries about
+   310 fF of wiring, 110 fF of it to the tail, beyond the devices. Worked
+   by hand, not simulated, the half clock that the controller is to add
+   then reads the 64-count codes 0.14 to 0.17 count (1.1 to 1.4 mV) high,
+   which the auto-zero cannot see either. The trimmed offset row (offset_az) was not
+   run on this design.
+
+   A scratch deck of one 64-count conversion at full scale (VIN = AGND +
+   0.5 V, the controller co-simulated, folder ``build/preamp16/bottom_ext``,
+   extracted leaves) checked the floating bottom plates. Run-down started
+   with outn 0.65 to 0.75 V above outp, and until the preamplifier's output
+   crossed zero, 6.4 us later, botn fell to -0.346, -0.372 and -0.313 V at
+   tt, ss_cold and ff_hot while botp stayed between -0.015 and +0.36 V. On
+   the schematic (``build/preamp16/bottom_sch``) botn fell to -0.345,
+   -0.377 and -0.315 V, where the switch's threshold was 0.63, 0.69 and
+   0.58 V. From the start of run-down to the crossing the outn switch
+   passed 1.9, 0.9 and 4.4 fC, its turn-off charge included, against about
+   700 fC that the floating plate moved on its capacitors, so neither
+   switch turns back on. By the end of run-down, 0.2 us after the crossing,
+   botn had reached -0.48, -0.50 and -0.44 V (extracted).
+
+   The other figures, on the changed design:
+
+   ======================================  ===================  ======================================
+   Figure                                  tt, ss_cold, ff_hot  Run
+   ======================================  ===================  ======================================
+   preamp_gain                             49.66, 43.36, 51.02  ``signoff run signoff/preamp.toml``
+   comparator (ns)                         39.46, 47.37, 32.98  ``signoff sim signoff/dsadc.toml
+                                                                comparator``
+   noise at tt (uV rms)                    29.13                ``signoff sim signoff/dsadc.toml
+                                                                noise --corner tt``
+   macro_conversion (counts)               0.72, 0.28, 0.72     ``signoff run signoff/macro.toml``
+   macro_coupling (fF)                     0.57                 ``signoff run signoff/macro.toml``
+   ======================================  ===================  ======================================
+
+   All are on extracted cells. The gain is 41.86 at ss, 1.62 V and 85 C.
+   The gain and the noise are those of the CI run named in the README, and
+   the comparator is within 0.04 ns of it. The macro passed DRC, LVS and its LEF check. Its +490 mV conversion now
+   reads 62 at tt and ff_hot (62.72 ideal, 63 before), the truncation
+   above, and the coupling bench now also watches band_on and the nand's
+   inner node, at 0.00 fF to vg. The extracted routing of sel64 and phi_ref
+   in the macro, less the leaves' own, rose from about 9.5 fF to 39.9 and
+   49.1 fF, so the routed copy carries 50 and 60 fF. The lanes first ran
+   0.6 um apart under the rails, where they coupled 24 fF to each other and
+   phi_ref 14 fF to phi_rst, and over the rails these are 13.7 and 7.2 fF
+   (one attempt). The model bench still splits its two lags into one time
+   constant and one offset, which no longer holds now that the 64-count
+   lag has its own pole. That part of the model was not changed or run.
+
+   The trim bench (``signoff sim signoff/dsadc.toml trim --corner tt``,
+   band limit on) gave a line deviation of 0.46 LSB against 0.11 on a copy
+   of the tree at commit "Say what the bench order did in the CI run",
+   before the change, from word -8 alone (622 against 654 uV), with every other
+   word within 0.3 uV. Scratch copies of the bench at reltol 1e-4 gave
+   70.38 uV and 0.105 to 0.106 LSB on both designs, so the default
+   tolerance, not the change, moved that word.
 
 Controller flow (flow_route, flow_setup, flow_hold)
 ---------------------------------------------------
