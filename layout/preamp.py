@@ -19,7 +19,10 @@ PREAMP_DEVICES = {
 
 
 def preamp(devices):
-    """Capacitors and resistors at the bottom, then the loads, the tail and the pair, with met3 trunks at the sides."""
+    """Capacitors and resistors at the bottom, then the loads, the tail and the pair, with met3 trunks at the sides.
+
+    The band-limit switches and their nand sit in the gap between the capacitor columns.
+    """
     core = gdstk.Cell("preamp_core")
     pair, tail, diode, load = (devices[f"preamp_{name}"] for name in ("pair", "tail", "diode", "load"))
     res, cap = devices["preamp_res"], devices["preamp_cap"]
@@ -211,6 +214,7 @@ def preamp(devices):
     box(core, "met1", load_ring[2] - ring_width, load_ring[1], edge, load_ring[1] + pad_height)
     vdda_pad = (edge - pad_height, load_ring[1], edge, load_ring[1] + pad_height)
 
+    # band-limit switches and their nand in the gap between the capacitor columns
     switch, nand_n, nand_p = (devices[f"preamp_{name}"] for name in ("switch", "nand_n", "nand_p"))
     gap = (snap(columns[0] + cap_width), columns[1])
     mid_x = snap((gap[0] + gap[1]) / 2)
@@ -327,8 +331,8 @@ def preamp(devices):
     for x in nand_x.values():
         core.add(gdstk.Reference(nand_n, (x, n_y)))
         core.add(gdstk.Reference(nand_p, (x, p_y)))
-    n_ring = li_ring(snap(mid_x - 2.0), 2.49, snap(mid_x + 2.0), 6.2, "p")
-    p_ring = li_ring(snap(mid_x - 2.0), 8.19, snap(mid_x + 2.0), 11.4, "n")
+    nfet_ring = li_ring(snap(mid_x - 2.0), 2.49, snap(mid_x + 2.0), 6.2, "p")
+    pfet_ring = li_ring(snap(mid_x - 2.0), 8.19, snap(mid_x + 2.0), 11.4, "n")
 
     # band_on from the nfet drain under the row and the pfet drains over theirs, up to the switch gates
     a, b = nand_x["sel64"], nand_x["phi_ref"]
@@ -349,10 +353,10 @@ def preamp(devices):
 
     # outer strips to the rings: vssa under the nfets, vdda over the pfets
     r = moved(n_li[1], b, n_y)
-    box(core, "li", r[0], n_ring[1], r[2], r[1])
+    box(core, "li", r[0], nfet_ring[1], r[2], r[1])
     for x, r in ((a, p_li[0]), (b, p_li[1])):
         r = moved(r, x, p_y)
-        box(core, "li", r[0], r[3], r[2], p_ring[3])
+        box(core, "li", r[0], r[3], r[2], pfet_ring[3])
 
     # gates joined across the channel and fed from the inputs
     gate_channel_y = 7.2
@@ -368,15 +372,16 @@ def preamp(devices):
         box(core, "met2", min(x0, x), gate_channel_y - 0.145, max(x1, x), gate_channel_y + 0.145)
 
     # nand rings to the supplies: vssa up to the switch ring, vdda down from the load ring on met3
-    ring_pad(snap(mid_x - 3.35), 3.4, n_ring[0] + 0.29, 3.8, (n_ring[0], n_ring[1], n_ring[0] + 0.29, n_ring[3]))
+    ring_pad(snap(mid_x - 3.35), 3.4, nfet_ring[0] + 0.29, 3.8,
+             (nfet_ring[0], nfet_ring[1], nfet_ring[0] + 0.29, nfet_ring[3]))
     via1(snap(mid_x - 3.2), 3.6)
     via1(snap(mid_x - 3.2), snap(switch_ring[1] + ring_width / 2))
     box(core, "met2", snap(mid_x - 3.36), 3.6, snap(mid_x - 3.04), snap(switch_ring[1] + ring_width / 2))
-    ring_pad(snap(mid_x + 1.2), snap(p_ring[3] - 0.39), snap(mid_x + 2.2), snap(p_ring[3] + 0.21),
-             (p_ring[0], p_ring[3] - 0.29, p_ring[2], p_ring[3]))
-    stack(snap(mid_x + 1.2), snap(p_ring[3] - 0.39), snap(mid_x + 2.2), snap(p_ring[3] + 0.21), "met1", "met3")
-    box(core, "met3", mid_x - 0.3, snap(p_ring[3] - 0.39), mid_x + 2.2, snap(p_ring[3] + 0.21))
-    box(core, "met3", mid_x - 0.3, snap(p_ring[3] - 0.39), mid_x + 0.3, load_ring[1] + ring_width)
+    ring_pad(snap(mid_x + 1.2), snap(pfet_ring[3] - 0.39), snap(mid_x + 2.2), snap(pfet_ring[3] + 0.21),
+             (pfet_ring[0], pfet_ring[3] - 0.29, pfet_ring[2], pfet_ring[3]))
+    stack(snap(mid_x + 1.2), snap(pfet_ring[3] - 0.39), snap(mid_x + 2.2), snap(pfet_ring[3] + 0.21), "met1", "met3")
+    box(core, "met3", mid_x - 0.3, snap(pfet_ring[3] - 0.39), mid_x + 2.2, snap(pfet_ring[3] + 0.21))
+    box(core, "met3", mid_x - 0.3, snap(pfet_ring[3] - 0.39), mid_x + 0.3, load_ring[1] + ring_width)
     stack(mid_x - 0.3, load_ring[1], mid_x + 0.3, load_ring[1] + ring_width, "met1", "met3")
 
     # place the tail halves around the diode, dummies at the ends
