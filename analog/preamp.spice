@@ -79,8 +79,8 @@ xc2b outp botp sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
 * band-limit switches, open only in the 64-count run-down
 * In that mode tau moves by 17 ns over the corners, 1.3 mV at the input, which the static
 * auto-zero cannot see, so only the preamplifier's own parasitic pole is left. Minimum length and
-* 4 um give near 0.2 ns against 2 pF when closed. The standard threshold keeps a floating bottom
-* plate from turning its switch back on as it follows its output below vssa.
+* 4 um give about 190 ohm when closed, 0.4 ns with 2 pF. The standard threshold keeps a floating
+* bottom plate from turning its switch back on as it follows its output below vssa.
 xs1 botn band_on vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2 botp band_on vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -81,7 +81,7 @@ vsel sel_src 0 {sel}
 rsel sel_src sel64 50
 
 * macro parts, the comparator as the integrator's load with its latch not clocked
-* Its band limit is held on in both modes; only the comparator deck below opens it.
+* Its band limit is held on in both modes, and only the comparator deck below opens it.
 xbias vdda 0 ib_opamp ib_preamp bias
 xint vin vrefn agnd vint vint vg phi_in phi_ref phi_rst sel64 {trim} ib_opamp vdda 0 integrator
 xcmp vint vg 0 phi_ref phi_rst cmp ib_preamp 0 phi_ref vdda 0 comparator
