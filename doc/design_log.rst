@@ -710,7 +710,9 @@ voltage moves 16 times less per clock than in 64-count mode.
    of its own side (botp, botn), which a 4/0.15 nfet_01v8 ties to vssa. A
    nand of sel64 and phi_ref on VDDA drives both switch gates (band_on), so
    the capacitors are connected except while sel64 and phi_ref are both
-   high. The switches and the nand are drawn in the gap between the
+   high. Closed, a switch measures 192 ohm at each corner (scratch
+   operating point, folder ``build/preamp16/ron``, schematic), 0.4 ns with
+   2 pF. The switches and the nand are drawn in the gap between the
    capacitor columns, and sel64 and phi_ref reach the preamplifier's left
    edge on met4 lanes over the supply rails. The controller is to start
    the 64-count run-down half a clock later, so that the count rounds. That
