@@ -7,7 +7,7 @@
 xbias vdda vssa ib_opamp ib_preamp bias
 xint vin vrefn agnd vint vint vg phi_in phi_ref phi_rst sel64 phi_az trim_plate0 trim_plate1 trim_plate2
 + trim_plate3 trim_plate4 trim_plate5 ib_opamp vdda vssa integrator
-xpre vint vg outp outn ib_preamp vdda vssa preamp
+xpre vint vg outp outn ib_preamp sel64 phi_ref vdda vssa preamp
 xlat outp outn clk cmp_en phi_rst cmp vdda vssa latch
 
 * routing loads, estimated
@@ -24,8 +24,8 @@ cw_cmp cmp vssa 20f
 cw_cmp_en cmp_en vssa 20f
 cw_phi_rst phi_rst vssa 35f
 cw_phi_in phi_in vssa 20f
-cw_phi_ref phi_ref vssa 20f
-cw_sel64 sel64 vssa 20f
+cw_phi_ref phi_ref vssa 60f
+cw_sel64 sel64 vssa 50f
 cw_vin vin vssa 20f
 cw_vrefn vrefn vssa 20f
 cw_agnd agnd vssa 30f
