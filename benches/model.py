@@ -423,11 +423,13 @@ def main():
         leak = {c: job.result()[0] for c, job in leak.items()}
         r_up = {key: resistance(job.result(), leak[key[0]]) for key, job in r_up.items()}
         r_down = {c: resistance(job.result(), leak[c]) for c, job in r_down.items()}
-        for counts, _ in modes:
-            slope = (AGND - VREFN) / (r_down[counts] * capacitance)
-            lead = 10e-6 if counts == 1024 else 2e-6
-            lags[counts] = (slope, pool.submit(comparator_lag, workdir, f"comparator{counts}", slope, lead, counts))
-        lags = {counts: (slope, job.result()) for counts, (slope, job) in lags.items()}
+        slopes = {counts: (AGND - VREFN) / (r_down[counts] * capacitance) for counts, _ in modes}
+        leads = {1024: 10e-6, 64: 2e-6}
+        # The 64-count band limit is also ramped at the 1024-count slope, which separates its pole from the offset.
+        for counts, ramp in ((1024, 1024), (64, 64), (64, 1024)):
+            lags[(counts, ramp)] = (slopes[ramp], pool.submit(comparator_lag, workdir, f"comparator{counts}_{ramp}",
+                                                             slopes[ramp], leads[ramp], counts))
+        lags = {key: (slope, job.result()) for key, (slope, job) in lags.items()}
 
         gain = gain.result()
         short = {key: job.result() for key, job in short.items()}
@@ -445,21 +447,24 @@ def main():
     print(f"opamp_offset_uv = {opamp_offset * 1e6:.4g}")
     print("leakage_pa = {}".format(", ".join(f"{leak[c] * 1e12:.4g}" for c, _ in modes)))
 
-    # comparator: lag = tau + Vos / slope at the two slopes
-    (slope_a, lag_a), (slope_b, lag_b) = lags[1024], lags[64]
-    comparator_offset = (lag_a - lag_b) / (1 / slope_a - 1 / slope_b)
-    comparator_tau = lag_a - comparator_offset / slope_a
-    print(f"comparator_lag_1024_ns = {lag_a * 1e9:.4g}")
-    print(f"comparator_lag_64_ns = {lag_b * 1e9:.4g}")
-    print(f"comparator_tau_ns = {comparator_tau * 1e9:.4g}")
+    # comparator: lag = tau + Vos / slope, the 64-count pole at two slopes
+    (slope_slow, lag_slow), (slope_fast, lag_fast) = lags[(64, 1024)], lags[(64, 64)]
+    comparator_offset = (lag_slow - lag_fast) / (1 / slope_slow - 1 / slope_fast)
+    slope_1024, lag_1024 = lags[(1024, 1024)]
+    comparator_tau = {1024: lag_1024 - comparator_offset / slope_1024, 64: lag_fast - comparator_offset / slope_fast}
+    print(f"comparator_lag_1024_ns = {lag_1024 * 1e9:.4g}")
+    print(f"comparator_lag_64_ns = {lag_fast * 1e9:.4g}")
+    print(f"comparator_tau_1024_ns = {comparator_tau[1024] * 1e9:.4g}")
+    print(f"comparator_tau_64_ns = {comparator_tau[64] * 1e9:.4g}")
     print(f"comparator_offset_uv = {comparator_offset * 1e6:.4g}")
 
     # resistor paths
     paths = {}
     for counts, limit in modes:
         r0, r1, r2 = quadratic(INPUTS, [r_up[(counts, v)] for v in INPUTS])
-        paths[counts] = Path(counts, limit, r0, r_down[counts], r1 / r0, r2 / r0, comparator_tau=comparator_tau,
-                             reference_delay=REFERENCE_DELAY[counts], word_offset=lag_trim[counts])
+        paths[counts] = Path(counts, limit, r0, r_down[counts], r1 / r0, r2 / r0,
+                             comparator_tau=comparator_tau[counts], reference_delay=REFERENCE_DELAY[counts],
+                             word_offset=lag_trim[counts])
     terms_v = Noise(string=terms["string_added_uv"] * 1e-6, integrator=terms["integrator_uv"] * 1e-6,
                     reset=terms["reset_uv"] * 1e-6, comparator=terms["comparator_uv"] * 1e-6)
     parameters = Parameters(capacitance, gain, opamp_offset, comparator_offset, paths, terms_v)

@@ -10,8 +10,8 @@ export SYNTH_HDL_FRONTEND = slang
 # Floorplan
 # Keep the power stripes' met3 via pads several microns from the right edge, because pins placed
 # beside them on met3 break the m3.2 spacing in the GDS while the router reports no violation.
-export DIE_AREA      = 0 0 80 80
-export CORE_AREA     = 5 5 75 75
+export DIE_AREA      = 0 0 90 90
+export CORE_AREA     = 5 5 85 85
 export PLACE_DENSITY = 0.60
 
 # Corners

@@ -133,7 +133,8 @@ class Converter:
 
         A crossed decision says the residual acts as a negative input, so the sign is positive.
         Each bit is set, one cycle is run, and the bit is kept while the decision still equals the
-        first one. The search truncates towards word 0 and saturates at +-63.
+        first one. A negative word then takes one LSB more, so that every residual lies on the side of
+        the threshold that a positive word leaves, and the word saturates at +-63.
         """
         first = self.autozero_decision(0)
         sign = 1 if first else -1
@@ -142,6 +143,8 @@ class Converter:
             trial = magnitude | 1 << bit
             if self.autozero_decision(sign * trial) == first:
                 magnitude = trial
+        if sign < 0:
+            magnitude = min(TRIM_LIMIT, magnitude + 1)
         return sign * magnitude
 
     def phase(self, vc0, u, resistance, time):

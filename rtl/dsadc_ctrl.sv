@@ -191,8 +191,15 @@ module dsadc_ctrl (
                 magnitude_next = magnitude & ~(6'b100000 >> (step - 3'd1));
             magnitude_next = magnitude_next | (6'b100000 >> step);
             step_next      = step + 3'd1;
-            if (step == SEARCH_LAST)
+            if (step == SEARCH_LAST) begin
                 calibrated_next = 1'b1;
+
+                // The search stops short of the threshold on either side, so a negative word
+                // takes one LSB more. Every residual then lies on the same side, which halves
+                // its spread and leaves a mean of half an LSB for the lag trim to take.
+                if (sign && magnitude_next != 6'd63)
+                    magnitude_next = magnitude_next + 6'd1;
+            end
         end
     end
 

@@ -96,9 +96,10 @@ class Trim(unittest.TestCase):
             self.assertAlmostEqual(model.trim_input(counts), 1e-4, delta=1e-9)
 
     def test_known_offset_gives_known_word(self):
-        # The search truncates, so 1.03 mV takes ten LSB and leaves 0.03 mV. The offset also
-        # shortens the reference by Vos, which moves the first edge by another Vos / 2 N1.
-        for millivolts, word in ((1.03, 10), (-1.03, -10), (0.03, 0), (-0.03, 0)):
+        # The search stops short of the threshold, so 1.03 mV takes ten LSB and leaves 0.03 mV,
+        # and -1.03 mV takes eleven, one more on the negative side, and leaves +0.07 mV. The offset
+        # also shortens the reference by Vos, which moves the first edge by another Vos / 2 N1.
+        for millivolts, word in ((1.03, 10), (-1.03, -11), (0.03, 0), (-0.03, -1)):
             model = self.trimmed(millivolts * 1e-3)
             print(f"offset {millivolts:+} mV: word {model.autozero_word()}")
             self.assertEqual(model.autozero_word(), word)
@@ -124,9 +125,10 @@ class Trim(unittest.TestCase):
         self.assertAlmostEqual(line_offset(model, 64), 0.0, delta=1e-5)
 
     def test_comparator_offset_takes_its_share(self):
-        # 0.3 mV on vc at the threshold is 3.9 steps of 76.9 uV, so the word is -3
+        # 0.3 mV on vc at the threshold is 3.9 steps of 76.9 uV, so the word is -3, and -4 on the
+        # negative side
         model = self.trimmed(0.0, comparator_offset=0.3e-3)
-        self.assertEqual(model.autozero_word(), -3)
+        self.assertEqual(model.autozero_word(), -4)
 
     def test_saturates(self):
         self.assertEqual(self.trimmed(10e-3).autozero_word(), 63)

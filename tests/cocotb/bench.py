@@ -143,8 +143,14 @@ PHASES = {"reset": {"phi_rst": 1, "moved": False},
 
 
 def search_words(word):
-    """Words tried in the seven cycles that end in word: zero, then each bit on top of the bits above it."""
+    """Words tried in the seven cycles that end in word: zero, then each bit on top of the bits above it.
+
+    A negative word holds one LSB more than its search found. At 63 the search found 62 or 63,
+    which were tried alike.
+    """
     sign, magnitude = word
+    if sign:
+        magnitude = magnitude - 1 if magnitude < 63 else 62
     trials = [NO_WORD]
     for bit in range(5, -1, -1):
         above = magnitude & ~((1 << (bit + 1)) - 1)
@@ -319,11 +325,13 @@ class Bench:
         """The trim word that the calibration must find, as (sign, magnitude).
 
         The sign opposes the decision with word 0, and the magnitude is the largest one up to 63
-        whose decision still equals that first one.
+        whose decision still equals that first one, one more for a negative word.
         """
         first = self.decide(0)
         sign = 0 if first else 1
         magnitude = max(size for size in range(64) if self.decide(-size if sign else size) == first)
+        if sign:
+            magnitude = min(63, magnitude + 1)
         return sign, magnitude
 
     def residual(self, word):

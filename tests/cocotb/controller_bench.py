@@ -18,8 +18,8 @@ STATES = ("IDLE", "RESET", "HOLD", "RUNUP", "GAP", "RUNDOWN_FIRST", "RUNDOWN", "
           "AUTOZERO_RESET", "AUTOZERO_HOLD", "AUTOZERO_INTEGRATE", "AUTOZERO_QUIET", "AUTOZERO_EVALUATE")
 
 # Comparator offsets (mV) and the TRIM each must give, worked out by hand from the decision rule
-TRIMS = {2.37: 64 | 23, -4.05: 40, 0.0: 0, 0.05: 64, -0.05: 0, 0.31: 64 | 3, -1.73: 17, -2.66: 26,
-         7.5: 64 | 63, -8.0: 63, 20.0: 64 | 63, -20.0: 63, 6.05: 64 | 60, -6.05: 60}
+TRIMS = {2.37: 64 | 24, -4.05: 40, 0.0: 0, 0.05: 64 | 1, -0.05: 0, 0.31: 64 | 4, -1.73: 17, -2.66: 26,
+         7.5: 64 | 63, -8.0: 63, 20.0: 64 | 63, -20.0: 63, 6.05: 64 | 61, -6.05: 60}
 
 # Offsets whose words sit at and near the trim's limits
 LIMIT_OFFSETS = (7.5, 6.05, 0.0, -6.05, -8.0)
