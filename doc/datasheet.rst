@@ -231,16 +231,19 @@ evaluate  1 clock      one latch decision, read at the next edge
 ========= ============ ============================================================
 
 The first cycle takes the sign, the next six the magnitude bits from 32 down
-to 1. A bit is kept while the decision stays that of the first cycle. The word
-is then held, TRIM shows it with each CODE, and its plates move at the start
+to 1. A bit is kept while the decision stays that of the first cycle, and a
+negative word then takes one LSB more, so that the residual always lies on
+the same side of the threshold. The word is then held, TRIM shows it with each CODE, and its plates move at the start
 of every hold clock, in conversions of either mode. sel64 changes only while
 the reset switch is closed.
 
 In 64-count conversions the plates carry the held word plus a fixed lag trim
-(LAG_TRIM_64 in the controller, now −7 LSB), limited to ±63, which cancels
-the fixed part of the comparator's short lag. The trim is applied with AZ = 0 too, where the held word is 0.
-TRIM still shows the held word, and the auto-zero cycles try their words
-without the lag trim.
+of −11 LSB (LAG_TRIM_64 in the controller), limited to ±63, which cancels the
+comparator's short lag in that mode and the half step that the search leaves.
+The trim is applied with AZ = 0 too, where the held word is 0. TRIM still
+shows the held word, and the auto-zero cycles try their words without the lag
+trim. The calibration itself is the same for both modes, so a change of MODE
+needs no new calibration.
 
 Application notes
 -----------------

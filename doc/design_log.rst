@@ -832,6 +832,15 @@ written, on the controller's RTL.
    bench with -9, the largest of the values near -7 at 3772 um^2, met the
    rows at 95 % of the core. The core has little room left for logic.
 
+5. A negative trim word then took one LSB more at the end of the search
+   (section "Trimmed offset", entry 9), and ``make flow`` stopped in CTS
+   again, detailed placement failing (DPL-0036). Fix: the die goes from 80
+   to 90 um and the core from 70 to 80 um, with the same 5 um margin. The
+   flow then met its rows with 0 violations of every kind, 4556 um^2 of
+   design at 73 % of the core, setup slack 27.76 ns and hold slack
+   0.148 ns (build/flow, LAG_TRIM_64 = -7), and 27.84 and 0.148 ns with
+   -11 (one attempt).
+
 Controller bench (logic_bench)
 ------------------------------
 
@@ -875,7 +884,7 @@ Controller bench (logic_bench)
    the middle of the first run-down clock, through a falling-edge copy of
    its register gated in by sel64, and falls as before. cmp_en, the count
    and EOC keep their timing. In 64-count conversions the plates carry the
-   held word plus LAG_TRIM_64 (now -7 LSB), limited to +-63, also with
+   held word plus LAG_TRIM_64 (-7 LSB in these runs), limited to +-63, also with
    AZ = 0, while the auto-zero cycles and 1024-count conversions use the
    word alone. The bench reads LAG_TRIM_64 from the controller, so that
    its value is set in the RTL alone. It times phi_ref's rise and fall in
@@ -893,9 +902,16 @@ Controller bench (logic_bench)
    (994) or in the auto-zero cycles (38). The trim sign fault no longer
    applied, because its context was the old plate line, and was made again
    against the new one. On a scratch copy with it applied the bench counted
-   1576 failures (one attempt). The converter model still counts its
-   64-count edges as if phi_ref rose at the first run-down edge, and leaves
-   the trim out, so the bench adds both itself.
+   1576 failures (one attempt). The bench adds the late phi_ref and the
+   trim to its own copy of the model's parameters.
+
+8. With the extra LSB for negative words, the bench first counted 30
+   failures in the calibrations of negative offsets. It rebuilt the trial
+   words of the search from the final word, which now holds one LSB more,
+   and its table of expected TRIM values was that of the old search. Fix:
+   the trial words are rebuilt from the magnitude less one (62 and 63 try
+   the same words), and the table follows. ``make test-cocotb`` then
+   passed with 16 tests, 364 conversions and no failure (one attempt).
 
 Model bench (inl, dnl, model_agreement)
 ---------------------------------------
@@ -1201,6 +1217,58 @@ Trimmed offset (offset_az)
    2 transition at -0.469, +0.108 and +0.882 mV, within 0.2 mV. The ff_hot
    figure is over the 0.5 mV that offset_az_corners allows (one attempt,
    the design as it stood).
+
+9. Fix. A calibration that sees the lag was weighed first. Its last
+   decisions would be taken half a clock into a zero-input run-down, which
+   tracks a pure delay but only a quarter of a pole's: with the band limit
+   on, the preamplifier's output is still settling half a clock into the
+   ramp, which leaves 18 ns (1.4 mV) unseen. With the band limit off (16 ns,
+   "Quantizer rounding", entry 5) it settles, but the word must then carry
+   half a clock less the lag, about 34 ns or 2.6 mV, on top of the offset.
+   At ff_hot one trim step is 66 uV, so the plates' 63 steps would run out
+   for an untrimmed offset beyond about +1.5 mV, about 2 sigma, and that
+   scheme was not built. The design instead makes what the static decision
+   cannot see small and steady. The band limit is switched out for the
+   64-count run-down, where the lag falls to 14 to 17 ns over the corners,
+   the controller closes the reference switch half a clock late in that
+   mode, so that the count rounds, and a fixed lag trim (LAG_TRIM_64) is
+   added to the word in 64-count conversions for what remains of the lag.
+   The search also gives a negative word one LSB more, because it stops
+   short of the threshold on either side. The residual then always lies on
+   one side, with a sigma of step / sqrt 12 in place of step / sqrt 3, and
+   its mean of half a step is taken by the lag trim. The calibration is
+   unchanged, 602 clocks (60.2 us), and the 1024-count mode keeps its band
+   limit, its timing and its word.
+
+   The lag trim was set from the trimmed offset of the nominal part
+   (``signoff sim build/i16/i16.toml offset_az --corner CORNER``, a scratch
+   configuration with the dsadc configuration's cells and corners, extracted
+   leaves, folders ``build/i16/y7_*``, ``y12_*`` and ``y11_*``):
+
+   ===========  ==================  ==================  ==================
+   LAG_TRIM_64  tt                  ss_cold             ff_hot
+   ===========  ==================  ==================  ==================
+   -7           -0.625 mV, word 1   -0.325 mV, word 0   -0.575 mV, word 1
+   -12          +0.025 mV, word 1   +0.475 mV, word 0   -0.075 mV, word 1
+   -11          -0.225 mV, word 1   +0.275 mV, word 0   -0.225 mV, word 1
+   ===========  ==================  ==================  ==================
+
+   A trim step moves ss_cold further than tt and ff_hot, because it refers
+   to the input through the string and the array, which are high there,
+   while the lag's share is set by the clock. So a fixed trim leaves about
+   0.5 mV between ss_cold and the other corners, and -11 centres them (three
+   attempts, the last kept). -12 would centre tt but leaves ss_cold 25 uV
+   inside its limit. One step of the trim moved tt by 0.10 to 0.25 mV
+   between these runs against 0.096 mV from the model, because the plates
+   then carry word plus trim, where the array is not exactly linear, and
+   each figure is read on a 0.05 mV grid.
+
+   With -11 the thirty samples of seed 1 (``signoff sim signoff/dsadc.toml
+   offset_az --corner tt --samples 30 -j 5``, folder
+   ``build/i16/oaz_seed1_after``) gave |mean| + 3 sigma = 0.343 mV, a mean
+   of -0.090 mV and a sigma of 0.084 mV, with words from -14 to +14,
+   against 0.433 mV (+0.135, 0.099) before. The row is met, but the aim of
+   0.3 mV on this seed is not.
 
 1024-count rows (conversion_1024, offset_1024_az)
 -------------------------------------------------
