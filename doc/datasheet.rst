@@ -39,9 +39,11 @@ comparator is a
 band-limited lvt preamplifier on vint and vg into a StrongARM latch that is
 clocked only during run-down. Because it compares the capacitor's own two
 plates, the op-amp's offset enters the code once and its wideband noise
-cancels. The preamplifier's output pole lags the run-down by about half a
-clock, so the latch, read at each rising edge, rounds the count to the
-nearest code. Two anti-parallel diodes at the latch input hold the
+cancels. In 1024-count mode the preamplifier's output pole lags the run-down
+by about half a clock, so the latch, read at each rising edge, rounds the
+count to the nearest code. In 64-count mode a nand of sel64 and phi_ref
+switches the pole's capacitors out during run-down, and the VREFN switch
+closes half a clock late instead. Two anti-parallel diodes at the latch input hold the
 preamplifier's outputs within a diode drop of each other while the run-down
 overdrives it, which keeps the latch's clock kick off vg. In the auto-zero
 mode a seventh switch shorts the string's input to AGND, and six binary
@@ -171,11 +173,47 @@ ff_hot, with gain errors of +0.083, +0.096 and +0.050 %. A positive offset
 means that the code steps late. With AZ = 1 the calibration found word +1 at
 tt, and the offset was −0.087 mV with a gain error of +0.086 %
 (offset_1024_az row of the CI run). One trim step refers to the input as 96, 136 and 65 µV at tt,
-ss_cold and ff_hot (model), so the ±63 range covers ±6.0, ±8.6 and ±4.1 mV. The model puts the trimmed offset of the 1024-count
-mode within ±0.1 mV at every corner. In 64-count mode it is 0.03 mV at tt,
-but −0.60 and +0.86 mV at ss_cold and ff_hot, where the preamplifier's lag
-(56.9 and 40.2 ns) differs from half a clock by more than the auto-zero
-cycle can see.
+ss_cold and ff_hot (model), so the ±63 range covers ±6.0, ±8.6 and ±4.1 mV.
+
+Trimmed offset
+~~~~~~~~~~~~~~
+
+With AZ = 1 the offset left after the calibration is given below, positive
+when the code steps late. The 64-count figures are the 1 to 2 transition,
+found to 0.05 mV by a bisection over 64-count conversions after one
+calibration (offset_az bench), and the 1024-count figures the 0 to 1
+transition from the continuous counts at +100 and +400 mV (offset1024
+bench). The calibration takes 602 clocks (60.2 µs) in either mode.
+
+=================================== =============== ================ ================ ==========
+Trimmed offset, AZ = 1              tt              ss_cold          ff_hot           From
+=================================== =============== ================ ================ ==========
+64 counts, nominal part             −0.225 mV       +0.275 mV        −0.225 mV        leaves
+64 counts, model                    −0.126 mV       +0.088 mV        −0.291 mV        model
+64 counts, 30 samples, seed 1       −0.090, 0.084                                     leaves
+64 counts, 30 samples, seed 7       −0.090, 0.097                                     leaves
+1024 counts, nominal part           OFFSET1024_NOM                                    leaves
+1024 counts, 5 samples, seed 1      OFFSET1024_SAMPLES                                leaves
+1024 counts, model                  −0.008 mV       −0.099 mV        +0.067 mV        model
+=================================== =============== ================ ================ ==========
+
+Sample lines give the mean and the sigma in mV. |mean| + 3σ is 0.343 mV on
+seed 1 and 0.380 mV on seed 7, against 0.5 mV, with trim words from −14 to
++14 and from −13 to +20. The nominal and seed-1 figures of the 64-count mode
+are rows offset_az_corners and offset_az of the CI run; seed 7 and the
+1024-count samples come from ``signoff sim`` runs on the same design
+(``--seed 7``, and a scratch configuration that samples the offset1024
+bench), and the model lines from the model bench (``signoff sim
+signoff/dsadc.toml model``), each on the extracted leaves.
+
+In 64-count mode the preamplifier's band limit is switched out during
+run-down, so the comparator lags the ramp by only 14 to 17 ns, the VREFN
+switch closes half a clock late, and the lag trim takes what is left of the
+lag. The calibration's static decision sees neither lag, so the trimmed
+offset moves with the corners by about 0.5 mV, because a trim step refers to
+the input through the string and the array while the lag is set by the
+clock. The 1024-count mode keeps its band limit, whose lag there is 0.005 mV
+a ns.
 
 Timing
 ------
@@ -358,7 +396,7 @@ cmp         bottom met3  x 315.70 to 316.10
 =========== ====== ===== ==============================================
 
 ``make views`` writes the macro's GDS and LEF abstract and the controller's
-GDS and LEF (an 80 µm square block from the OpenROAD flow) into build/views.
+GDS and LEF (a 90 µm square block from the OpenROAD flow) into build/views.
 Place the controller below the macro's lower edge, where every control pin
 and cmp leave, and route nothing over the macro, because its abstract blocks
 li to met4 over the whole area and vg lies under its upper half.

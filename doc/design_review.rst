@@ -9,10 +9,10 @@ pass falsely) or moderate (a margin or a measurement was wrong).
 Rows 1 to 13 are the first review. Rows marked R are repairs found later on
 the built design. Rows 14 to 20 come from the review of the plan for the
 whole drawn macro and the auto-zero mode; rows 14 to 18 and 20 belong to the
-auto-zero mode. Rows 23 and 24 come from the review of the plan that puts the
-product mode into CI; the other findings of that review (21, 22 and 25 to 29)
-belong to the enable pin and to a trim that holds on every mismatch draw,
-which are not built yet, and are not listed here.
+auto-zero mode. Rows 23, 24 and 29 come from the review of the plan that puts
+the product mode into CI and makes the trim hold on every mismatch draw; the
+other findings of that review (21, 22 and 25 to 28) belong to the enable pin,
+which is not built yet, and are not listed here.
 
 .. list-table::
    :header-rows: 1
@@ -270,6 +270,27 @@ which are not built yet, and are not listed here.
        a clock at which the preamplifier's output crossed, within the
        0.15 mV at which a fixed word offset for the mode would be added.
      - offset_1024_az and conversion_1024 rows; the design log's trace
+   * - 29
+     - The trimmed offset's margin depended on the mismatch draw: offset_az
+       read 0.433 mV on seed 1 and 0.546 mV on seed 7 against 0.5 mV, and
+       +1.025 mV at ff_hot without mismatch. The preamplifier's lag, near
+       half a clock and moving from 40 to 57 ns over the corners and by
+       1.1 ns (sigma) with mismatch, is 0.078 mV a ns in 64-count mode,
+       which the static auto-zero decision cannot see.
+     - serious
+     - The trace (design log, trimmed offset, entry 8) put most of the
+       spread on the lag. The band limit is switched out for the 64-count
+       run-down, so the lag there is 14 to 17 ns, the reference switch
+       closes half a clock late in that mode, a lag trim of -11 LSB is
+       added to the word in 64-count conversions, and a negative word takes
+       one LSB more. A calibration that sees the lag was not built, because
+       its word would carry about 2.6 mV more and run out of range at
+       ff_hot (entry 9). After the fix offset_az read 0.343 mV on seed 1
+       and 0.380 mV on seed 7, and the nominal part +0.275 and -0.225 mV at
+       ss_cold and ff_hot, within 0.2 mV of the model. The aim of 0.3 mV on
+       seed 1 is not met.
+     - offset_az (30 samples, CI) and offset_az_corners rows; seed 7 and
+       the 1024-count mode's five samples outside CI (datasheet)
    * - R6
      - Each latch clock leaves charge on cint through the preamplifier's
        input pair, which sits in triode while saturated: -0.93 count at

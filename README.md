@@ -17,8 +17,11 @@ Five choices set the design apart:
   the signal.
 - A band-limited lvt preamplifier ahead of a StrongARM latch sets the noise
   bandwidth, and the latch is clocked only during run-down.
-- The preamplifier's band limit makes its ramp lag about half a clock, so the
-  latch, read at each rising edge, rounds the count to the nearest code.
+- In 1024-count mode the preamplifier's band limit makes its ramp lag about
+  half a clock, so the latch, read at each rising edge, rounds the count to
+  the nearest code. In 64-count mode the band limit is switched out during
+  run-down and the controller closes the VREFN switch half a clock late, so
+  the count rounds with a short, steady lag.
 - An optional auto-zero mode (AZ = 1) finds a trim word once, by a
   successive approximation with the input shorted to AGND, and holds it. The
   word moves binary capacitors on vg, which cancel the input-referred offset
@@ -162,25 +165,33 @@ LEF check.
 
 ### Auto-zero
 
-With AZ = 1 the calibration takes 60.2 µs at every corner, and the whole
-converter found the words 0, 0 and +1 at tt, ss_cold and ff_hot, where the
-model, built from two auto-zero cycles of the integrator alone, predicts 0,
-0 and +1 (conv64_az and model benches of the CI run). One trim step refers
-to the input as 96, 136 and 65 µV at tt, ss_cold and ff_hot (model). The
-trimmed offset over mismatch is measured through 64-count conversions after
-one calibration, with VIN moved by a bisection to 0.05 mV on the 1 to 2
-transition (benches/offset_az.sp). Its row, offset_az, runs its thirty
-samples in CI with the other rows of the dsadc configuration, six
-64-count conversions a sample after its calibration. In the CI run it met
-its row: |mean| + 3σ 0.433 mV against 0.5 mV, with a mean of +0.135 mV and a
-sigma of 0.099 mV, and the words of the thirty samples spread from −19 to
-+19. Thirty samples without auto-zero, in the locked offset row of the same
-run, have a mean of +0.08 mV and a sigma of 0.96 mV. The model puts the
-trimmed offset of the 1024-count mode at −0.01, −0.10 and +0.07 mV at tt,
-ss_cold and ff_hot, and that of the 64-count mode at +0.03 mV at tt but
-−0.60 and +0.86 mV at ss_cold and ff_hot, because there the preamplifier's
-lag leaves half a clock by more than the trim can see (each the line through
-code edges 4 and 8, model bench of the CI run).
+With AZ = 1 the calibration takes 60.2 µs in either mode and at every corner,
+and the whole converter found the words CONV64AZ_WORDS at tt, ss_cold and
+ff_hot, where the model, built from two auto-zero cycles of the integrator
+alone, predicts MODEL_WORDS (conv64_az and model benches of the CI run). One
+trim step refers to the input as 96, 136 and 66 µV at tt, ss_cold and ff_hot
+(model). A negative word takes one LSB more than the search found, so the
+residual always lies on one side. In 64-count conversions the plates carry
+the word plus a lag trim of −11 LSB, which cancels the comparator's short lag
+in that mode.
+
+The trimmed offset over mismatch is measured through 64-count conversions
+after one calibration, with VIN moved by a bisection to 0.05 mV on the 1 to 2
+transition (benches/offset_az.sp). Its row, offset_az, runs thirty samples
+at tt in CI, and offset_az_corners runs the nominal part at ss_cold and
+ff_hot. The datasheet's "Trimmed offset" table gives both modes at each
+corner and on two seeds.
+
+| 64 counts, AZ = 1 | before | after |
+|---|---|---|
+| seed 1, \|mean\| + 3σ (mean, σ) | 0.433 mV (+0.135, 0.099) | OAZ1 |
+| seed 7, \|mean\| + 3σ (mean, σ) | 0.546 mV (+0.143, 0.134) | 0.380 mV (−0.090, 0.097) |
+| nominal part, tt, ss_cold, ff_hot | +0.225, −0.275, +1.025 mV | −0.225, CORNERS mV |
+
+"Before" is the design of the previous CI run, with the band limit on in both
+modes and no lag trim (`signoff sim` runs, extracted leaves). Seed 7 and the
+tt nominal figure come from `signoff sim` runs of the offset_az bench on the
+same design as the CI run. The aim of 0.3 mV on seed 1 is not met.
 
 ### Kickback and quantizer
 
@@ -359,7 +370,7 @@ corner; build/views/dsadc.lef has the same rectangles.
 | clk | bottom | met3 | x 299.20 to 299.60 |
 | cmp | bottom | met3 | x 315.70 to 316.10 |
 
-The controller dsadc_ctrl comes from the flow as an 80 µm square block
+The controller dsadc_ctrl comes from the flow as a 90 µm square block
 (build/views/dsadc_ctrl.gds and .lef), whose pins the flow places. Put it
 below the macro's lower edge, where every control pin and cmp leave, and join
 phi_in, phi_ref, phi_az, sel64, phi_rst, trim_plate[5:0], cmp_en, clk and cmp
