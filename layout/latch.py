@@ -2,7 +2,7 @@
 
 import gdstk
 
-from primitives import GRID, box, cuts, moved, rects, snap, via_stack
+from primitives import box, cuts, even, li_ring, moved, rects, snap, via_stack
 
 LATCH_DEVICES = {
     # nfets with the gate contact on top, pfets with it underneath, so every row's gates face its neighbour
@@ -72,32 +72,6 @@ def latch(devices):
         box(core, "met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         box(core, "met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
-    # Cut arrays are centred, so a box whose edges sum to an odd number of grid steps would get
-    # unevenly spaced cuts; every box that carries cuts is trimmed to an even sum first.
-    def even(x0, y0, x1, y1):
-        if round((x0 + x1) / GRID) % 2:
-            x1 = snap(x1 - GRID)
-        if round((y0 + y1) / GRID) % 2:
-            y1 = snap(y1 - GRID)
-        return x0, y0, x1, y1
-
-    def lring(x0, y0, x1, y1, well):
-        """Tap ring on li only, so that met1 can cross it; returns its outer box."""
-        w = ring_width
-        ox0, oy0, ox1, oy1 = snap(x0 - w), snap(y0 - w), snap(x1 + w), snap(y1 + w)
-        sides = [(ox0, oy0, ox1, y0), (ox0, y1, ox1, oy1), (ox0, y0, x0, y1), (x1, y0, ox1, y1)]
-        for sx0, sy0, sx1, sy1 in sides:
-            box(core, "tap", sx0, sy0, sx1, sy1)
-            box(core, "li", sx0, sy0, sx1, sy1)
-            box(core, "psdm" if well == "p" else "nsdm", sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
-        for horizontal, (sx0, sy0, sx1, sy1) in zip((1, 1, 0, 0), sides):
-            if horizontal:
-                cuts(core, "licon", *even(sx0 + w + 0.2, sy0, sx1 - w - 0.2, sy1))
-            else:
-                cuts(core, "licon", *even(sx0, sy0 + 0.2, sx1, sy1 - 0.2))
-        if well == "n":
-            box(core, "nwell", ox0 - 0.18, oy0 - 0.18, ox1 + 0.18, oy1 + 0.18)
-        return (ox0, oy0, ox1, oy1)
 
     # columns of the lower two rows, centred so that the sense buffers' gates sit either side of x = 0
     column = {c: snap((c - 5.5) * 1.5) for c in range(1, 14)}
@@ -252,7 +226,7 @@ def latch(devices):
         left = min(cx + shape["box"][0][0] for _, shape, cx, _, _, _ in placed)
         right = max(cx + shape["box"][1][0] for _, shape, cx, _, _, _ in placed)
         inner = (snap(left - margin_x), inner_bottom, snap(right + margin_x), inner_top)
-        outer = lring(*inner, well)
+        outer = li_ring(core, *inner, well, ring_width)
         rings.append((name, well, outer))
         implant = "nsdm" if well == "p" else "psdm"
         layers = [implant] + (["lvtn"] if name in ("pair", "clamp") else [])

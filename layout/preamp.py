@@ -2,7 +2,7 @@
 
 import gdstk
 
-from primitives import GRID, box, cuts, moved, place, rects, ring, snap, via_stack
+from primitives import box, cuts, even, li_ring, moved, place, rects, ring, snap, via_stack
 
 PREAMP_DEVICES = {
     "preamp_pair": ("nfet_01v8_lvt", {"w": 15, "l": 0.5, "nf": 4, "guard": 0, "topc": 1, "botc": 0}),
@@ -29,14 +29,6 @@ def preamp(devices):
     track, space = 1.0, 0.8
     ring_width = 0.5
 
-    # Cut arrays are centred on the 5 nm grid, so a box whose edges sum to an odd number of grid steps
-    # gets unevenly spaced cuts. Every box that carries cuts is trimmed to an even sum first.
-    def even(x0, y0, x1, y1):
-        if round((x0 + x1) / GRID) % 2:
-            x1 = snap(x1 - GRID)
-        if round((y0 + y1) / GRID) % 2:
-            y1 = snap(y1 - GRID)
-        return x0, y0, x1, y1
 
     def stack(x0, y0, x1, y1, bottom, top):
         via_stack(core, *even(x0, y0, x1, y1), bottom, top)
@@ -228,24 +220,6 @@ def preamp(devices):
     def lane(x0, x1, y):
         box(core, "met2", x0, y - 0.16, x1, y + 0.16)
 
-    def li_ring(x0, y0, x1, y1, well):
-        """Tap ring on li only, so that met1 can cross it; returns its outer box."""
-        w = 0.29
-        ox0, oy0, ox1, oy1 = snap(x0 - w), snap(y0 - w), snap(x1 + w), snap(y1 + w)
-        sides = [(ox0, oy0, ox1, y0), (ox0, y1, ox1, oy1), (ox0, y0, x0, y1), (x1, y0, ox1, y1)]
-        for sx0, sy0, sx1, sy1 in sides:
-            box(core, "tap", sx0, sy0, sx1, sy1)
-            box(core, "li", sx0, sy0, sx1, sy1)
-            box(core, "psdm" if well == "p" else "nsdm", sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
-        for horizontal, (sx0, sy0, sx1, sy1) in zip((1, 1, 0, 0), sides):
-            if horizontal:
-                cuts(core, "licon", *even(sx0 + w + 0.2, sy0, sx1 - w - 0.2, sy1))
-            else:
-                cuts(core, "licon", *even(sx0, sy0 + 0.2, sx1, sy1 - 0.2))
-        if well == "n":
-            box(core, "nwell", ox0 - 0.18, oy0 - 0.18, ox1 + 0.18, oy1 + 0.18)
-        return (ox0, oy0, ox1, oy1)
-
     def ring_pad(x0, y0, x1, y1, side):
         """A met1 landing on an li ring side, with its contacts where the two overlap."""
         box(core, "met1", x0, y0, x1, y1)
@@ -331,8 +305,8 @@ def preamp(devices):
     for x in nand_x.values():
         core.add(gdstk.Reference(nand_n, (x, n_y)))
         core.add(gdstk.Reference(nand_p, (x, p_y)))
-    nfet_ring = li_ring(snap(mid_x - 2.0), 2.49, snap(mid_x + 2.0), 6.2, "p")
-    pfet_ring = li_ring(snap(mid_x - 2.0), 8.19, snap(mid_x + 2.0), 11.4, "n")
+    nfet_ring = li_ring(core, snap(mid_x - 2.0), 2.49, snap(mid_x + 2.0), 6.2, "p", 0.29)
+    pfet_ring = li_ring(core, snap(mid_x - 2.0), 8.19, snap(mid_x + 2.0), 11.4, "n", 0.29)
 
     # band_on from the nfet drain under the row and the pfet drains over theirs, up to the switch gates
     a, b = nand_x["sel64"], nand_x["phi_ref"]

@@ -63,6 +63,36 @@ def cuts(cell, cut, x0, y0, x1, y1):
     return nx * ny
 
 
+def even(x0, y0, x1, y1):
+    """Trim a box so that its edges sum to an even number of grid steps.
+
+    Cut arrays are centred on the 5 nm grid, so a box with an odd sum would get unevenly spaced cuts.
+    """
+    if round((x0 + x1) / GRID) % 2:
+        x1 = snap(x1 - GRID)
+    if round((y0 + y1) / GRID) % 2:
+        y1 = snap(y1 - GRID)
+    return x0, y0, x1, y1
+
+
+def li_ring(cell, x0, y0, x1, y1, well, width):
+    """Tap ring on li only, so that met1 can cross it; returns its outer box."""
+    ox0, oy0, ox1, oy1 = snap(x0 - width), snap(y0 - width), snap(x1 + width), snap(y1 + width)
+    sides = [(ox0, oy0, ox1, y0), (ox0, y1, ox1, oy1), (ox0, y0, x0, y1), (x1, y0, ox1, y1)]
+    for sx0, sy0, sx1, sy1 in sides:
+        box(cell, "tap", sx0, sy0, sx1, sy1)
+        box(cell, "li", sx0, sy0, sx1, sy1)
+        box(cell, "psdm" if well == "p" else "nsdm", sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
+    for horizontal, (sx0, sy0, sx1, sy1) in zip((1, 1, 0, 0), sides):
+        if horizontal:
+            cuts(cell, "licon", *even(sx0 + width + 0.2, sy0, sx1 - width - 0.2, sy1))
+        else:
+            cuts(cell, "licon", *even(sx0, sy0 + 0.2, sx1, sy1 - 0.2))
+    if well == "n":
+        box(cell, "nwell", ox0 - 0.18, oy0 - 0.18, ox1 + 0.18, oy1 + 0.18)
+    return (ox0, oy0, ox1, oy1)
+
+
 def via_stack(cell, x0, y0, x1, y1, bottom, top):
     """Join two metals over a rectangle: every metal between them is drawn on it, with cut arrays inside."""
     levels = METALS[METALS.index(bottom):METALS.index(top) + 1]

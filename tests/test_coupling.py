@@ -92,19 +92,14 @@ class Coupling(unittest.TestCase):
         found = figures(run_text(text, "--cell", "dsadc").stdout)
         self.assertAlmostEqual(found["coupling_max_ff"], 1.7, places=4)
 
-    def test_macro_missing_latch_node_fails(self):
-        text = MACRO_CASE.read_text().replace("xlat_qb ", "xlat_other ")
-        result = run_text(text, "--cell", "dsadc")
-        print(f"renamed latch node: {result.stderr.strip()}")
-        self.assertNotEqual(result.returncode, 0)
-        self.assertNotIn("coupling_max_ff", result.stdout)
-
-    def test_macro_missing_switch_drive_fails(self):
-        text = MACRO_CASE.read_text().replace("xpre_band_on ", "xpre_other ")
-        result = run_text(text, "--cell", "dsadc")
-        print(f"renamed switch drive: {result.stderr.strip()}")
-        self.assertNotEqual(result.returncode, 0)
-        self.assertNotIn("coupling_max_ff", result.stdout)
+    def test_macro_missing_watched_node_fails(self):
+        # a latch node and the preamplifier's band-limit drive, each renamed away
+        for node, other in (("xlat_qb ", "xlat_other "), ("xpre_band_on ", "xpre_other ")):
+            with self.subTest(node=node):
+                result = run_text(MACRO_CASE.read_text().replace(node, other), "--cell", "dsadc")
+                print(f"renamed {node.strip()}: {result.stderr.strip()}")
+                self.assertNotEqual(result.returncode, 0)
+                self.assertNotIn("coupling_max_ff", result.stdout)
 
     def test_integrator_netlist_is_not_a_macro(self):
         result = run(CASE, "--cell", "dsadc")
