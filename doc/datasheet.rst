@@ -193,11 +193,14 @@ Trimmed offset, AZ = 1              tt              ss_cold          ff_hot     
 64 counts, 30 samples, seed 1       −0.090, 0.084                                     leaves
 64 counts, 30 samples, seed 7       −0.090, 0.097                                     leaves
 1024 counts, nominal part           OFFSET1024_NOM                                    leaves
-1024 counts, 5 samples, seed 1      OFFSET1024_SAMPLES                                leaves
+1024 counts, 3 of 5 samples        −0.024, 0.118                                     leaves
 1024 counts, model                  −0.008 mV       −0.099 mV        +0.067 mV        model
 =================================== =============== ================ ================ ==========
 
-Sample lines give the mean and the sigma in mV. |mean| + 3σ is 0.343 mV on
+Sample lines give the mean and the sigma in mV. Two of the five 1024-count
+samples gave no offset, because their latch decided before the
+preamplifier's output crossed zero, which the bench's continuous count
+needs (design log, trimmed offset, entry 10). |mean| + 3σ is 0.343 mV on
 seed 1 and 0.380 mV on seed 7, against 0.5 mV, with trim words from −14 to
 +14 and from −13 to +20. The nominal and seed-1 figures of the 64-count mode
 are rows offset_az_corners and offset_az of the CI run; seed 7 and the
@@ -408,9 +411,18 @@ li to met4 over the whole area and vg lies under its upper half.
 Still open
 ----------
 
-The model puts the 64-count mode's trimmed offset at −0.60 and +0.86 mV at
-ss_cold and ff_hot, where the preamplifier's lag differs from half a clock;
-no transistor run at those corners has measured it.
+The 64-count mode's trimmed offset moves by about 0.5 mV between ss_cold and
+the other corners, because the lag trim is a fixed number of trim steps while
+a step's size at the input follows the string and the array. On seed 1 its
+|mean| + 3σ is 0.343 mV, above the 0.3 mV aimed at. A calibration that sees
+the comparator's lag would need about 2.6 mV more trim range than the plates
+give at ff_hot.
+
+Over five mismatch samples with AZ = 1, the 1024-count mode's gain error was
++0.12 to +0.18 %, and three samples read 821 at +400 mV, 1.8 counts above
+ideal. No row judges the product mode's codes over mismatch. Two of those
+samples gave no trimmed offset, because the bench reads it from the
+preamplifier's zero crossing, which their latch did not wait for.
 
 The 1024-count comparison of the model with the transistors runs outside CI,
 because each whole-converter run at the tolerance it needs takes about ten

@@ -1270,6 +1270,29 @@ Trimmed offset (offset_az)
    against 0.433 mV (+0.135, 0.099) before. The row is met, but the aim of
    0.3 mV on this seed is not.
 
+10. The product mode's trimmed offset over mismatch was run once, outside
+    CI, on five samples of seed 1 (``signoff sim build/i16/i16.toml
+    offset1024 --corner tt --samples 5 -j 5``, a scratch configuration
+    whose one row samples the offset1024 bench, folder
+    ``build/i16/o1024_5``, extracted leaves, about 28 minutes with ten
+    conversions on eight cores). Samples 1, 3 and 4 gave -0.073, +0.111
+    and -0.110 mV (words -10, -11 and +1), a mean of -0.024 mV and a sigma
+    of 0.118 mV, with gain errors of +0.18, +0.16 and +0.12 %. Samples 2
+    and 5 (words +14 and +2) gave no offset. In their +100 mV conversions
+    the deck found no zero crossing of the preamplifier's output in the two
+    clocks before the deciding edge, because the latch's own offset, which
+    the calibration takes out by moving vc, made it decide before the
+    preamplifier's output crossed zero. The continuous count reads the lag
+    from that zero crossing, so it cannot serve a sample whose latch
+    threshold sits that far from zero. Both stay as listed misses of this
+    run. Their codes were 204 and 818 (sample 2) and 205 and 821
+    (sample 5). At +400 mV three of the five samples read 821 against
+    819.2, 1.8 counts, because of their gain error, and the others 820 and
+    818. The conversion_1024
+    row judges the nominal part with AZ = 0, where the code is 820, so
+    the spread of the product mode's gain error over mismatch is not yet
+    judged by a row.
+
 1024-count rows (conversion_1024, offset_1024_az)
 -------------------------------------------------
 
