@@ -103,7 +103,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run of ``.ci/run`` on a clean clone
-(2026-12-25, the run named in the README). Every analog block is drawn and
+(2026-12-26, the run named in the README). Every analog block is drawn and
 extracted with capacitance only. "Leaves" marks a figure from the extracted
 blocks joined by the macro's routing as wire loads, "macro" one from the full
 extraction of the drawn macro, routing included, "model" one from the Python
@@ -121,40 +121,41 @@ Characteristic                                 Limit       tt        ss_cold   f
 Code error, 64 counts, at +10, +250, +490 mV   ≤ 1.5       0.28      0.28      0.28      leaves
 The same on the drawn macro                    ≤ 1.5       0.28      0.28      0.28      macro
 The same with AZ = 1, after the calibration    ≤ 1.5       0.28      0.28      0.28      leaves
-Trim word after the calibration, \|TRIM\|       ≤ 50        0         0         1         leaves
+Trim word after the calibration, \|TRIM\|       ≤ 50        1         0         1         leaves
 Trim word predicted by the model                           0         0         1         model
 Code error, 1024 counts, at +100, +400 mV      ≤ 1.5       0.8       0.8       0.2       leaves
 Offset, 1024 counts, AZ = 1, 0 to 1 transition ≤ 0.15 mV   −0.087                        leaves
-Integrator output, lowest                      ≥ 0.25 V    0.528     0.613     0.410     leaves
-Integrator output, highest                     ≤ 0.95 V    0.913     0.911     0.917     leaves
+Integrator output, lowest                      ≥ 0.25 V    0.531     0.616     0.413     leaves
+Integrator output, highest                     ≤ 0.95 V    0.922     0.922     0.920     leaves
 Analog power, 64-count conversion              ≤ 0.8 mW    0.557     0.357     0.829     leaves
 Op-amp DC gain with its loads                  ≥ 60 dB     76.6      75.4      76.7      leaves
 Integrator loop phase margin                   ≥ 55°       90.8      95.2      86.5      leaves
-Offset, \|mean\| + 3σ, 30 samples              ≤ 4 mV      2.97                          leaves
-The same with AZ = 1, 64 counts                ≤ 0.5 mV    0.43                          leaves
-Input-referred noise, 1024 counts              ≤ 40 µV     29.1      29.4      27.8      leaves
-Comparator, 0.5 mV overdrive resolved          ≤ 100 ns    39.5      47.3      33.0      leaves
-Reference start-up, 1 µs and 100 µs ramps      ≤ 10 µs     3.22, 0   5.89, 0   2.19, 0   leaves
+Offset, \|mean\| + 3σ, 30 samples              ≤ 4 mV      2.49                          leaves
+The same with AZ = 1, 64 counts                ≤ 0.5 mV    0.34                          leaves
+AZ = 1, 64 counts, nominal part                ≤ 0.5 mV              0.275     −0.225    leaves
+Input-referred noise, 1024 counts              ≤ 40 µV     29.1      29.5      27.9      leaves
+Comparator, 0.5 mV overdrive resolved          ≤ 100 ns    39.5      47.4      33.0      leaves
+Reference start-up, 1 µs and 100 µs ramps      ≤ 10 µs     3.21, 0   5.89, 0   2.19, 0   leaves
 Coupling to vg, any clock or control net       ≤ 2 fF      0.57                          macro
-INL, 1024 counts, end-point                    ≤ 1 LSB     0.09      0.09      0.15      model
+INL, 1024 counts, end-point                    ≤ 1 LSB     0.09      0.10      0.15      model
 DNL, 1024 counts                               ≤ 0.5 LSB   0.06      0.08      0.03      model
 Model against transistors, 64 counts           ≤ 1 count   0         0         0         model
 Controller against the model                   0           0                             RTL
 Unknown outputs after reset                    0           0                             RTL
 Routing, DRC and antenna violations            0           0                             flow
-Setup slack, slow corner, 5 % derate           ≥ 0 ns      28.3                          flow
-Hold slack, fast corner, 5 % derate            ≥ 0 ns      0.157                         flow
+Setup slack, slow corner, 5 % derate           ≥ 0 ns      27.8                          flow
+Hold slack, fast corner, 5 % derate            ≥ 0 ns      0.148                         flow
 ============================================== =========== ========= ========= ========= =========
 
 Power is specified at typical only. The offset samples had a mean of
-+0.08 mV and a sigma of 0.96 mV without auto-zero, and +0.13 mV and 0.10 mV
-with it. The noise figure is an estimate from .noise,
+−0.09 mV and a sigma of 0.80 mV without auto-zero, and −0.090 mV and
+0.084 mV with it. The noise figure is an estimate from .noise,
 because ngspice devices are silent in transient: it sums the string's 4kTR
 (added by hand, because the kit's res_xhigh_po body is silent in .noise), the
 integrator's noise under the conversion's sinc weighting, reset kT/C and the
 comparator's noise referred through the preamplifier's gain. The stretch goal
-of 33 µV at typical is met (29.1 µV). The setup slack is that of the trim
-plates' falling-edge register, which has half a clock.
+of 33 µV at typical is met (29.1 µV). The setup slack is that of phi_ref's
+falling-edge copy, which has half a clock.
 
 The model's INL is the end-point INL from its 1023 code edges; its best-fit
 INL is 0.09, 0.10 and 0.16 LSB at tt, ss_cold and ff_hot. Run with
@@ -168,10 +169,10 @@ In 1024-count mode with AZ = 0, conversions at +100 and +400 mV read 205 and
 nearest count (conversion_1024 row of the CI run). Its continuous count, the code less the fraction of a
 clock by which the preamplifier's output crossed zero before the deciding
 edge, plus half a count, gives the offset at the 0 to 1 transition from the
-line through both inputs: +0.012, −0.082 and +0.138 mV at tt, ss_cold and
-ff_hot, with gain errors of +0.083, +0.096 and +0.050 %. A positive offset
+line through both inputs: +0.012, −0.080 and +0.136 mV at tt, ss_cold and
+ff_hot, with gain errors of +0.083, +0.096 and +0.049 %. A positive offset
 means that the code steps late. With AZ = 1 the calibration found word +1 at
-tt, and the offset was −0.087 mV with a gain error of +0.086 %
+tt, and the offset was −0.087 mV with a gain error of +0.085 %
 (offset_1024_az row of the CI run). One trim step refers to the input as 96, 136 and 65 µV at tt,
 ss_cold and ff_hot (model), so the ±63 range covers ±6.0, ±8.6 and ±4.1 mV.
 
@@ -192,7 +193,7 @@ Trimmed offset, AZ = 1              tt              ss_cold          ff_hot     
 64 counts, model                    −0.126 mV       +0.088 mV        −0.291 mV        model
 64 counts, 30 samples, seed 1       −0.090, 0.084                                     leaves
 64 counts, 30 samples, seed 7       −0.090, 0.097                                     leaves
-1024 counts, nominal part           OFFSET1024_NOM                                    leaves
+1024 counts, nominal part           −0.087 mV                                         leaves
 1024 counts, 3 of 5 samples        −0.024, 0.118                                     leaves
 1024 counts, model                  −0.008 mV       −0.099 mV        +0.067 mV        model
 =================================== =============== ================ ================ ==========
@@ -202,9 +203,10 @@ samples gave no offset, because their latch decided before the
 preamplifier's output crossed zero, which the bench's continuous count
 needs (design log, trimmed offset, entry 10). |mean| + 3σ is 0.343 mV on
 seed 1 and 0.380 mV on seed 7, against 0.5 mV, with trim words from −14 to
-+14 and from −13 to +20. The nominal and seed-1 figures of the 64-count mode
-are rows offset_az_corners and offset_az of the CI run; seed 7 and the
-1024-count samples come from ``signoff sim`` runs on the same design
++14 and from −13 to +20. The 64-count mode's seed-1 figures and its nominal
+part at ss_cold and ff_hot are the rows offset_az and offset_az_corners of
+the CI run. The tt nominal figure, seed 7 and the 1024-count samples come from
+``signoff sim`` runs on the same design
 (``--seed 7``, and a scratch configuration that samples the offset1024
 bench), and the model lines from the model bench (``signoff sim
 signoff/dsadc.toml model``), each on the extracted leaves.

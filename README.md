@@ -73,14 +73,14 @@ conversions keep that word and take their usual time, in either mode.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone at
-commit "Run the reset test's image in make logic" (2026-12-25, 62 min in
-all, with Debian's python3 first on the PATH: the dsadc configuration
-3632 s, of which its rows took 3111 s and its four faults 520 s, with the
-other configurations run beside it: macro 327 s, integrator 36 s, latch
-31 s, bias 15 s, preamp 12 s), unless a line names another run. The 60-minute
-aim for CI is missed by about two minutes. The 1024-count conversions,
-about 20 minutes each under load, started about half an hour into the dsadc
-run, behind the specification's rows. Every configuration ended in SIGNOFF
+commit "Share the li tap ring and the even-box trim between the latch and
+preamplifier drawings" (2026-12-26, 58 min in all, with Debian's python3
+first on the PATH: the dsadc configuration 3431 s, of which its rows took
+2845 s and its four faults 586 s, with the other configurations run beside
+it: macro 299 s, integrator 30 s, latch 27 s, bias 11 s, preamp 11 s),
+unless a line names another run. The two 1024-count rows now come first
+among the project's own rows, so their conversions started about 8 minutes
+into the dsadc run instead of 30. Every configuration ended in SIGNOFF
 PASS as a release, with nothing pending. All four leaves of the
 analog macro (integrator, preamplifier, latch and current reference) are
 drawn and extracted with capacitance only. A figure marked *leaves* ran on
@@ -96,30 +96,31 @@ corner, the worst is given. doc/datasheet.rst has the same table for users.
 |---|---|---|---|---|
 | conversion_tt | ≤ 1.5 counts | 0.28 |  |  |
 | conversion | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 |
-| swing_low | ≥ 0.25 V | 0.5284 | 0.6134 | 0.4102 |
-| swing_high | ≤ 0.95 V | 0.9129 | 0.9111 | 0.9168 |
+| swing_low | ≥ 0.25 V | 0.531 | 0.6159 | 0.4129 |
+| swing_high | ≤ 0.95 V | 0.9215 | 0.9217 | 0.9203 |
 | power | ≤ 0.8 mW | 0.5573 |  |  |
 | opamp_gain | ≥ 60 dB | 76.63 | 75.42 | 76.73 |
 | opamp_pm | ≥ 55 deg | 90.8 | 95.2 | 86.48 |
-| offset | -4 to 4 mV | 2.966 |  |  |
-| noise | ≤ 40 uV rms | 29.1 | 29.44 | 27.84 |
-| noise_stretch | ≤ 33 uV rms | 29.1 |  |  |
-| comparator | ≤ 100 ns | 39.45 | 47.33 | 32.98 |
-| startup | ≤ 10 us | 3.222 | 5.89 | 2.19 |
-| inl | ≤ 1 LSB | 0.09288 | 0.09432 | 0.1456 |
-| dnl | ≤ 0.5 LSB | 0.06099 | 0.08102 | 0.03217 |
+| offset | -4 to 4 mV | -2.4949 |  |  |
+| noise | ≤ 40 uV rms | 29.13 | 29.49 | 27.85 |
+| noise_stretch | ≤ 33 uV rms | 29.13 |  |  |
+| comparator | ≤ 100 ns | 39.46 | 47.37 | 32.98 |
+| startup | ≤ 10 us | 3.21 | 5.89 | 2.19 |
+| inl | ≤ 1 LSB | 0.09252 | 0.09617 | 0.1462 |
+| dnl | ≤ 0.5 LSB | 0.05978 | 0.08237 | 0.02989 |
 | model_agreement | ≤ 1 counts | 0 | 0 | 0 |
 | logic_bench | ≤ 0 | 0 |  |  |
 | logic_reset | ≤ 0 | 0 |  |  |
 | flow_route | ≤ 0 | 0 |  |  |
-| flow_setup | ≥ 0 ns | 28.25 |  |  |
-| flow_hold | ≥ 0 ns | 0.1565 |  |  |
+| flow_setup | ≥ 0 ns | 27.84 |  |  |
+| flow_hold | ≥ 0 ns | 0.1483 |  |  |
+| conversion_1024 | -1.5 to 1.5 counts | 0.8 | 0.8 | 0.2 |
+| offset_1024_az | -0.15 to 0.15 mV | -0.0867 |  |  |
 | vg_coupling | ≤ 2 fF | 0.5745 | 0.5745 | 0.5745 |
 | conversion_az | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 |
-| az_word | ≤ 50 LSB | 0 | 0 | 1 |
-| offset_az | -0.5 to 0.5 mV | 0.43344 |  |  |
-| conversion_1024 | -1.5 to 1.5 counts | 0.8 | 0.8 | 0.2 |
-| offset_1024_az | -0.15 to 0.15 mV | -0.0872 |  |  |
+| az_word | ≤ 50 LSB | 1 | 0 | 1 |
+| offset_az | -0.5 to 0.5 mV | -0.34269 |  |  |
+| offset_az_corners | -0.5 to 0.5 mV |  | 0.275 | -0.225 |
 
 The table is printed by `python3 scripts/results_table.py signoff/dsadc.toml
 build/signoff/dsadc` from the run's spec/values.csv and spec/table.md, with
@@ -127,10 +128,11 @@ the worst value of each row at each corner (for a row over mismatch samples,
 its |mean| + 3σ). inl, dnl and model_agreement come from the model,
 logic_bench and logic_reset from the controller in Icarus, the three flow
 rows from the flow, vg_coupling from the extracted integrator, and every
-other row from the extracted leaves. The last five rows are the project's
-own: conversion_az, az_word and offset_az for the auto-zero mode, and
-conversion_1024 (AZ = 0, at +100 and +400 mV) and offset_1024_az (AZ = 1,
-at tt) for the product mode on transistors. The others are the
+other row from the extracted leaves. The last seven rows are the project's
+own: conversion_1024 (AZ = 0, at +100 and +400 mV) and offset_1024_az
+(AZ = 1, at tt) for the product mode on transistors, vg_coupling, and
+conversion_az, az_word, offset_az and offset_az_corners for the auto-zero
+mode. The others are the
 specification's, and doc/datasheet.rst says what each one measures.
 
 Power is a row at typical only. At ff_hot a conversion draws 0.829 mW, above
@@ -138,12 +140,14 @@ the typical row's 0.8 mW. The full macro's own configuration (signoff/macro.toml
 gives the 64-count code error 0.28, 0.28 and 0.28 counts at tt, ss_cold and ff_hot and the
 largest coupling to vg, 0.57 fF, from the reset switch's inverted control.
 The trim controls couple under 0.01 fF. The 30 untrimmed offset samples had a mean of
-+0.08 mV and a sigma of 0.96 mV, and the 30 trimmed ones a mean of +0.135 mV
-and a sigma of 0.099 mV. The noise estimate comes from .noise, because
+−0.09 mV and a sigma of 0.80 mV, and the 30 trimmed ones a mean of −0.090 mV
+and a sigma of 0.084 mV. The preamplifier's band-limit switches and their
+nand added devices to the netlist, so each sample now draws other mismatch
+than in the run before, where the untrimmed offset read +0.08 mV and
+0.96 mV. The noise estimate comes from .noise, because
 ngspice devices are silent in transient, and it adds the string's 4kTR term
 by hand, because the kit's res_xhigh_po body is silent in .noise. The setup
-slack is that of the trim plates' falling-edge register, which has half a
-clock. The six planted faults (start-up kick undriven, vint via left out,
+slack is that of phi_ref's falling-edge copy, which has half a clock. The six planted faults (start-up kick undriven, vint via left out,
 64-count limit one high, comparator inputs swapped, the preamplifier's bias
 line left open at the top level, the trim plates' polarity inverted) are
 each caught by their row or by LVS.
@@ -166,9 +170,9 @@ LEF check.
 ### Auto-zero
 
 With AZ = 1 the calibration takes 60.2 µs in either mode and at every corner,
-and the whole converter found the words CONV64AZ_WORDS at tt, ss_cold and
+and the whole converter found the words +1, 0 and +1 at tt, ss_cold and
 ff_hot, where the model, built from two auto-zero cycles of the integrator
-alone, predicts MODEL_WORDS (conv64_az and model benches of the CI run). One
+alone, predicts 0, 0 and +1 (conv64_az and model benches of the CI run). One
 trim step refers to the input as 96, 136 and 66 µV at tt, ss_cold and ff_hot
 (model). A negative word takes one LSB more than the search found, so the
 residual always lies on one side. In 64-count conversions the plates carry
@@ -184,14 +188,17 @@ corner and on two seeds.
 
 | 64 counts, AZ = 1 | before | after |
 |---|---|---|
-| seed 1, \|mean\| + 3σ (mean, σ) | 0.433 mV (+0.135, 0.099) | OAZ1 |
+| seed 1, \|mean\| + 3σ (mean, σ) | 0.433 mV (+0.135, 0.099) | 0.343 mV (−0.090, 0.084) |
 | seed 7, \|mean\| + 3σ (mean, σ) | 0.546 mV (+0.143, 0.134) | 0.380 mV (−0.090, 0.097) |
-| nominal part, tt, ss_cold, ff_hot | +0.225, −0.275, +1.025 mV | −0.225, CORNERS mV |
+| nominal part, tt, ss_cold, ff_hot | +0.225, −0.275, +1.025 mV | −0.225, +0.275, −0.225 mV |
 
 "Before" is the design of the previous CI run, with the band limit on in both
-modes and no lag trim (`signoff sim` runs, extracted leaves). Seed 7 and the
-tt nominal figure come from `signoff sim` runs of the offset_az bench on the
-same design as the CI run. The aim of 0.3 mV on seed 1 is not met.
+modes and no lag trim (`signoff sim` runs, extracted leaves). "After" on seed 1 and
+at ss_cold and ff_hot is the CI run (rows offset_az and offset_az_corners).
+Seed 7 and the tt nominal figure come from `signoff sim` runs of the
+offset_az bench on the same design, extracted leaves. The netlist gained
+devices between the two designs, so a seed's samples draw other mismatch
+before and after. The aim of 0.3 mV on seed 1 is not met.
 
 ### Kickback and quantizer
 
@@ -216,18 +223,18 @@ at which the line reaches 0.5 count (the 0 to 1 transition) less the ideal
 | 1024 counts, +100 and +400 mV | AZ | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | code | 0 | 205, 820 | 205, 820 | 205, 819 |
-| continuous count | 0 | 204.947, 819.860 | 205.163, 820.152 | 204.619, 819.323 |
-| analog run-down from the reset level | 0 | 204.852, 819.763 | 205.065, 820.050 | 204.615, 819.437 |
-| offset, gain error | 0 | +0.012 mV, +0.083 % | −0.082 mV, +0.096 % | +0.138 mV, +0.050 % |
+| continuous count | 0 | 204.946, 819.857 | 205.161, 820.152 | 204.622, 819.323 |
+| analog run-down from the reset level | 0 | 204.857, 819.762 | 205.068, 820.054 | 204.618, 819.437 |
+| offset, gain error | 0 | +0.012 mV, +0.083 % | −0.080 mV, +0.096 % | +0.136 mV, +0.049 % |
 | code, trim word | 1 | 205, 820, +1 | | |
-| continuous count | 1 | 205.154, 820.081 | | |
-| offset, gain error | 1 | −0.087 mV, +0.086 % | | |
+| continuous count | 1 | 205.152, 820.076 | | |
+| offset, gain error | 1 | −0.087 mV, +0.085 % | | |
 
 The AZ = 0 codes are the conversion_1024 row and the AZ = 1 offset is the
-offset_1024_az row, on the extracted leaves. The CI run gave these figures,
-and so did `signoff sim` runs of the conv1024 and offset1024 benches made
-on the same design before it. At tt the calibration found word +1
-at both inputs, where the conv64_az bench of the CI run found 0. With it the
+offset_1024_az row, on the extracted leaves, of the CI run. The run before,
+on the design without the band-limit switches, gave the same codes and
+words, and figures within 0.005 count. At tt the calibration found word +1
+at both inputs, as the conv64_az bench of the CI run did. With it the
 continuous counts read 0.21 and 0.22 count higher than with AZ = 0, about one
 trim step (0.197 count, 96 µV, model), while the analog run-down reads 0.35
 and 0.29 count higher. The line takes the lag as the same at both inputs. It
