@@ -231,9 +231,11 @@ which is not built yet, and are not listed here.
        samples have a mean of +0.13 mV in 64-count mode, and the model
        puts the 1024-count mode within 0.1 mV. The model puts the 64-count
        mode at -0.60 and +0.86 mV at ss_cold and ff_hot, which no fixed
-       offset can follow.
-     - offset_az and offset_1024_az rows; the model bench's residual
-       offsets
+       offset can follow. Row 29 takes that up: the 64-count mode now has
+       a short lag, a fixed lag trim of -11 LSB, and a negative word one
+       LSB more, which leaves the search's residual on one side.
+     - offset_az, offset_az_corners and offset_1024_az rows; the model
+       bench's residual offsets
    * - 20
      - With no hold clock in the auto-zero cycle the trim plates move as
        the reset switch opens, and a trim control coupling 2 fF to vg is
