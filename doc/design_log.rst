@@ -1363,3 +1363,11 @@ trimmed offset's samples started about half an hour into the dsadc run,
 behind the specification's rows. Moving their benches to the head of the
 configuration did not change that in this run, whose runs followed the order of
 the rows. The rows are kept.
+
+The two 1024-count rows then moved ahead of the project's other rows in
+signoff/dsadc.toml. In the next CI run on a clean clone (58 minutes in all,
+dsadc 3431 s: rows 2845 s, faults 586 s) their conversions started 8
+minutes into the dsadc run, the +400 mV conversion took 1297 s and the
+offset1024 bench 1366 s, an offset_az sample 178 to 210 s and each
+offset_az_corners run 167 to 178 s, so CI met its 60-minute aim with the
+new row.
