@@ -52,15 +52,6 @@ def first_crossed(decision, late=0.0):
     return edge
 
 
-def model_code(converter, vin, counts):
-    """The model's code, with its edges counted from the first run-down edge rather than from phi_ref."""
-    path = converter.p.paths[counts]
-    time = converter.decision_time(vin, counts)
-    if math.isinf(time):
-        return path.limit
-    return min(path.limit, max(0, math.ceil(time / CLOCK_PERIOD + LATE[counts]) - 1))
-
-
 def plate_word(rest, now):
     """Signed trim that the plates inject, in LSBs, from their levels when phi_rst opened and now.
 
@@ -319,7 +310,7 @@ class Bench:
 
     def expected_code(self, vin, counts, word):
         """Model code of vin, with the residual offset of the word on the plates."""
-        return model_code(self.converter, vin + self.residual(signed(applied(word, counts, self.lag_trim))), counts)
+        return self.converter.code(vin + self.residual(signed(applied(word, counts, self.lag_trim))), counts)
 
     def expected_word(self):
         """The trim word that the calibration must find, as (sign, magnitude).

@@ -8,7 +8,7 @@ from cocotb import start_soon
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import RisingEdge, SimTimeoutError, Timer, with_timeout
 
-from bench import (AUTOZERO_CLOCKS, CALIBRATION_CLOCKS, CYCLE_CLOCKS, NO_WORD, PERIOD, RESET_CLOCKS, Bench,
+from bench import (AUTOZERO_CLOCKS, CALIBRATION_CLOCKS, CYCLE_CLOCKS, LATE, NO_WORD, PERIOD, RESET_CLOCKS, Bench,
                    plate_word, signed, trim_bits)
 from model.converter import AGND, CLOCK_PERIOD, TRIM_LIMIT, Parameters
 
@@ -28,9 +28,10 @@ LIMIT_OFFSETS = (7.5, 6.05, 0.0, -6.05, -8.0)
 def parameter_sets():
     """The comparator's lags: half a clock in 1024-count mode, and a short one in 64-count mode.
 
-    The controller supplies the half clock of the 64-count mode, so the ideal set has no lag there.
+    The controller supplies the half clock of the 64-count mode, so the ideal set has no lag there,
+    and the model closes its reference switch that late.
     """
-    ideal = Parameters.ideal().with_path(64, comparator_lag=0.0)
+    ideal = Parameters.ideal().with_path(64, comparator_lag=0.0, reference_delay=LATE[64] * CLOCK_PERIOD)
     lag = 0.7 * CLOCK_PERIOD
     short = 0.1 * CLOCK_PERIOD
     lagged = replace(ideal, opamp_gain=1000.0).with_path(1024, comparator_lag=lag).with_path(64, comparator_lag=short)
