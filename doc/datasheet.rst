@@ -212,7 +212,8 @@ bench), and the model lines from the model bench (``signoff sim
 signoff/dsadc.toml model``), each on the extracted leaves.
 
 In 64-count mode the preamplifier's band limit is switched out during
-run-down, so the comparator lags the ramp by only 14 to 17 ns, the VREFN
+run-down, so the comparator lags the ramp by only 14 to 17 ns (model
+bench's comparator deck, extracted preamplifier), the VREFN
 switch closes half a clock late, and the lag trim takes what is left of the
 lag. The calibration's static decision sees neither lag, so the trimmed
 offset moves with the corners by about 0.5 mV, because a trim step refers to
@@ -415,13 +416,16 @@ Still open
 
 The 64-count mode's trimmed offset moves by about 0.5 mV between ss_cold and
 the other corners, because the lag trim is a fixed number of trim steps while
-a step's size at the input follows the string and the array. On seed 1 its
-|mean| + 3σ is 0.343 mV, above the 0.3 mV aimed at. A calibration that sees
+a step's size at the input follows the string and the array (table above).
+On seed 1 its |mean| + 3σ is 0.343 mV (offset_az row of the CI run,
+extracted leaves), above the 0.3 mV aimed at. A calibration that sees
 the comparator's lag would need about 2.6 mV more trim range than the plates
 give at ff_hot.
 
-Over five mismatch samples with AZ = 1, the 1024-count mode's gain error was
-+0.12 to +0.18 %, and three samples read 821 at +400 mV, 1.8 counts above
+Over five mismatch samples with AZ = 1 (``signoff sim`` of the offset1024
+bench, extracted leaves, design log, trimmed offset, entry 10), the
+1024-count mode's gain error was +0.12 to +0.18 %, and three samples read
+821 at +400 mV, 1.8 counts above
 ideal. No row judges the product mode's codes over mismatch. Two of those
 samples gave no trimmed offset, because the bench reads it from the
 preamplifier's zero crossing, which their latch did not wait for.

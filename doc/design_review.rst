@@ -288,8 +288,9 @@ which is not built yet, and are not listed here.
        one LSB more. A calibration that sees the lag was not built, because
        its word would carry about 2.6 mV more and run out of range at
        ff_hot (entry 9). After the fix offset_az read 0.343 mV on seed 1
-       and 0.380 mV on seed 7, and the nominal part +0.275 and -0.225 mV at
-       ss_cold and ff_hot, within 0.2 mV of the model. The aim of 0.3 mV on
+       (CI run) and 0.380 mV on seed 7 (signoff sim), and the nominal part
+       +0.275 and -0.225 mV at ss_cold and ff_hot (CI run), within 0.2 mV
+       of the model, all on the extracted leaves. The aim of 0.3 mV on
        seed 1 is not met.
      - offset_az (30 samples, CI) and offset_az_corners rows; seed 7 and
        the 1024-count mode's five samples outside CI (datasheet)
