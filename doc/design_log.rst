@@ -1370,4 +1370,6 @@ dsadc 3431 s: rows 2845 s, faults 586 s) their conversions started 8
 minutes into the dsadc run, the +400 mV conversion took 1297 s and the
 offset1024 bench 1366 s, an offset_az sample 178 to 210 s and each
 offset_az_corners run 167 to 178 s, so CI met its 60-minute aim with the
-new row.
+new row. A second whole run on a clean clone, after a change to the
+controller bench alone, gave the same figures but took 64 minutes (dsadc
+3793 s), so the margin under the aim is not dependable.

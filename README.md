@@ -81,7 +81,11 @@ it: macro 299 s, integrator 30 s, latch 27 s, bias 11 s, preamp 11 s),
 unless a line names another run. The two 1024-count rows now come first
 among the project's own rows, so their conversions started about 8 minutes
 into the dsadc run instead of 30. Every configuration ended in SIGNOFF
-PASS as a release, with nothing pending. All four leaves of the
+PASS as a release, with nothing pending. A second whole run, at commit "Let
+the controller bench count codes with the model's own late reference
+switch" (a change to the controller bench only), gave the same table and
+took 64 min (dsadc 3793 s), so CI time sits near the 60-minute aim and
+missed it in that run. All four leaves of the
 analog macro (integrator, preamplifier, latch and current reference) are
 drawn and extracted with capacitance only. A figure marked *leaves* ran on
 the extracted leaves joined by the routed copy of the macro
