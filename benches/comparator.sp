@@ -4,7 +4,7 @@ comparator resolve time
 .include analog/bias.spice
 .include analog/comparator.spice
 
-.param phase=0 vstart_mv=-0.5
+.param phase=0 vstart_mv=-100
 
 * supply and bias, op-amp branch loaded by a resistor
 vdd vdda 0 {vdd}
@@ -16,7 +16,7 @@ vagnd agnd 0 0.9
 ragnd agnd vg 50
 cagnd vg 0 1n
 
-* integrator output, one 1024-count ramp step at 1 us
+* integrator output, held well past the threshold, then stepped to 0.5 mV over it at 1 us
 vint vsrc 0 pwl(0 {0.9+vstart_mv*1e-3} 1u {0.9+vstart_mv*1e-3} 1.001u 0.9005)
 rint vsrc vint 50
 
@@ -28,8 +28,9 @@ ren ensrc en 50
 vrst rstsrc 0 pwl(0 {vdd} 250n {vdd} 251n 0)
 rrst rstsrc rst 50
 
-* comparator with the controller input as its load, band limit on as in 1024-count mode
-xcmp vint vg clk en rst cmp ibpre 0 0 vdda 0 comparator
+* comparator with the controller input as its load, band limit in as in the 1024-count run-down
+vref phi_ref 0 {vdd}
+xcmp vint vg clk en rst cmp ibpre 0 phi_ref vdda 0 comparator
 ccmp cmp 0 20f
 
 * Tighten reltol because the latch must resolve a few hundred uV on nodes near 1 V, which
@@ -40,7 +41,7 @@ ccmp cmp 0 20f
 set num_threads=1
 option method=gear
 save cmp vdda
-foreach start -0.5 -100
+foreach start -100 -0.5
   alterparam vstart_mv = $start
 
   * bisect over sampling edges 0 to 295 ns after the step on the 5 ns grid
@@ -93,10 +94,10 @@ foreach start -0.5 -100
     echo no correct decision within 295 ns of the step, 300 is printed as a lower bound
     set resolve = 300
   end
-  if $start = -0.5
+  if $start = -100
     echo resolve_ns = $resolve
   else
-    echo resolve_100mv_ns = $resolve
+    echo resolve_small_step_ns = $resolve
   end
 end
 .endc

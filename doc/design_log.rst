@@ -1373,3 +1373,20 @@ offset_az_corners run 167 to 178 s, so CI met its 60-minute aim with the
 new row. A second whole run on a clean clone, after a change to the
 controller bench alone, gave the same figures but took 64 minutes (dsadc
 3793 s), so the margin under the aim is not dependable.
+
+Comparator recovery from overdrive (comparator)
+-----------------------------------------------
+
+The comparator row is taken after a step of vint − vg from −100 mV to
++0.5 mV, with the band limit in as in the 1024-count run-down. The step
+from −0.5 mV that the row judged before is still printed
+(``resolve_small_step_ns``).
+
+1. On the design of the last CI run the row failed at every corner:
+   174.3, 202.4 and 133.0 ns at tt, ss_cold and ff_hot against 100 ns,
+   with 39.4, 47.4 and 33.0 ns from −0.5 mV (``signoff sim
+   signoff/dsadc.toml comparator --corner tt,ss_cold,ff_hot``, extracted
+   leaves). At tt outp − outn sat at −0.69 V, held there by the latch's
+   input diodes, and the band-limit pole (about 50 ns) took 3.4 time
+   constants to bring it back through zero to its final +25 mV. With the
+   band limit out the same step resolves in 46 to 68 ns.
