@@ -37,19 +37,23 @@ xm2n outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13
 xm2o outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 xm2p outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 
-* bias diode and tail, 24 unit fingers for about 240 uA
-* The tail runs above the 200 uA budget because the pair needs that current for 4 nV/rtHz.
-* The tail is drawn as two halves of 12 fingers on either side of the diode.
+* bias diode and tail, 32 times the diode for about 320 uA
+* The tail runs above the 200 uA budget because the output pole's resistance falls with the
+* current, so the band limit can be short enough for the 100 mV overdrive recovery and still
+* hold the pair's noise bandwidth. The tail is drawn as two halves of 12 fingers of 5.35 um on
+* either side of the diode.
 xm6 ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5a tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
-xm5b tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xm5a tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=64.2 l=2 nf=12 ad=9.309 as=10.8605 pd=67.68 ps=78.96
+xm5b tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=64.2 l=2 nf=12 ad=9.309 as=10.8605 pd=67.68 ps=78.96
 
 * loads, long and wide for a low gm next to the pair
-* Each load is two 32/2 units of two fingers, interleaved with the other load in the layout.
-xm3a outn cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-xm3b outn cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-xm4a outp cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-xm4b outp cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+* Each load is two 43/2 units of two fingers, interleaved with the other load in the layout. The
+* width keeps the output common mode near 0.96 V at tt with the larger tail current, which holds
+* the gain above 43 at ss, 1.62 V and 85 C.
+xm3a outn cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=43 l=2 nf=2 ad=6.235 as=12.47 pd=43.58 ps=87.16
+xm3b outn cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=43 l=2 nf=2 ad=6.235 as=12.47 pd=43.58 ps=87.16
+xm4a outp cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=43 l=2 nf=2 ad=6.235 as=12.47 pd=43.58 ps=87.16
+xm4b outp cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=43 l=2 nf=2 ad=6.235 as=12.47 pd=43.58 ps=87.16
 
 * common-mode sense, sets the differential gain
 * The load gates hang on this tap, so the loads act as diodes for common mode only.
@@ -65,16 +69,15 @@ xr2b r2a r2b vssa sky130_fd_pr__res_high_po w=0.69 l=55
 xr2c r2b r2c vssa sky130_fd_pr__res_high_po w=0.69 l=55
 xr2d r2c cm vssa sky130_fd_pr__res_high_po w=0.69 l=55
 
-* band limit
-* The output pole lags the run-down ramp by its time constant, and the latch samples on the next
-* rising edge, so a lag near half a clock makes the count round to the nearest code. Two 22.25 um
-* units a side (about 2.0 pF) give about 45 ns at tt with the extracted wiring. 3.2 pF gave 72 ns,
-* which read every code a quarter count high in both modes.
+* band limit, two 15.75 um units a side (about 1 pF)
+* The pole sets the noise bandwidth of the 1024-count decision. It must also bring the outputs back
+* from the clamp to zero within the 100 ns that the comparator has after a 100 mV overdrive, which
+* takes about 2.5 time constants, so it stays near 20 ns at tt with the extracted wiring.
 * The bottom plates sit on their own side's node, so that a switch can let them float.
-xc1a outn botn sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
-xc1b outn botn sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
-xc2a outp botp sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
-xc2b outp botp sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
+xc1a outn botn sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
+xc1b outn botn sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
+xc2a outp botp sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
+xc2b outp botp sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
 
 * band-limit switches, open only in the 64-count run-down
 * In that mode tau moves by 17 ns over the corners, 1.3 mV at the input, which the static
@@ -89,4 +92,19 @@ xg1p band_on sel64 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xg2p band_on phi_ref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg1n band_on sel64 mid vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg2n mid phi_ref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output clamp, an lvt nfet across the outputs for each polarity
+* A pfet follower lifts each clamp's gate above its drain-side output, so the clamp takes the loads'
+* unbalanced current with the outputs about 0.4 V apart instead of the latch diodes' 0.7 V, and the
+* band-limit pole has less to bring back after an overdrive. Near balance the clamps are off: they
+* move the gain by under 2 % at tt and 5 % at ss and -40 C, where the follower's shift is largest.
+* Each follower sits in its own n-well tied to its source, because a body on vdda gave a shift that
+* grew with the supply and cut the gain at ss and -40 C by a third.
+* The followers' bias pfets copy the loads at 1/86, about 0.9 uA.
+xcb1 ga cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcf1 vssa outp ga ga sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xcc1 outp ga outn vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xcb2 gb cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcf2 vssa outn gb gb sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xcc2 outn gb outp vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 .ends
