@@ -2,26 +2,31 @@
 
 import gdstk
 
-from primitives import box, cuts, even, li_ring, moved, place, rects, ring, snap, via_stack
+from primitives import CUTS, box, cuts, even, li_ring, moved, place, rects, ring, snap, via_stack
 
 PREAMP_DEVICES = {
     "preamp_pair": ("nfet_01v8_lvt", {"w": 15, "l": 0.5, "nf": 4, "guard": 0, "topc": 1, "botc": 0}),
-    "preamp_tail": ("nfet_01v8", {"w": 4, "l": 2, "nf": 12, "guard": 0, "topc": 1, "botc": 0}),
+    "preamp_tail": ("nfet_01v8", {"w": 5.35, "l": 2, "nf": 12, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_diode": ("nfet_01v8", {"w": 4, "l": 2, "nf": 1, "guard": 0, "topc": 1, "botc": 0}),
-    "preamp_load": ("pfet_01v8_lvt", {"w": 16, "l": 2, "nf": 2, "guard": 0, "topc": 1, "botc": 0}),
+    "preamp_load": ("pfet_01v8_lvt", {"w": 21.5, "l": 2, "nf": 2, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_res": ("res_high_po_0p69", {"l": 55, "nx": 10, "guard": 0}),
-    "preamp_cap": ("cap_mim_m3_1", {"w": 22.25, "l": 22.25}),
+    "preamp_cap": ("cap_mim_m3_1", {"w": 15.75, "l": 15.75}),
     # band-limit switches with the gate contact below, and the nand that drives them
     "preamp_switch": ("nfet_01v8", {"w": 4, "l": 0.15, "guard": 0, "topc": 0, "botc": 1}),
     "preamp_nand_n": ("nfet_01v8", {"w": 1, "l": 0.15, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_nand_p": ("pfet_01v8", {"w": 1, "l": 0.15, "guard": 0, "topc": 0, "botc": 1}),
+    # output clamp: the generator puts the clamp's gate contacts at alternate ends, because L = 0.15
+    "preamp_clamp": ("nfet_01v8_lvt", {"w": 5, "l": 0.15, "nf": 4, "guard": 0}),
+    "preamp_follower": ("pfet_01v8_lvt", {"w": 6, "l": 0.5, "nf": 2, "guard": 0, "topc": 1, "botc": 0}),
+    "preamp_follower_bias": ("pfet_01v8_lvt", {"w": 0.5, "l": 2, "guard": 0, "topc": 1, "botc": 0}),
 }
 
 
 def preamp(devices):
     """Capacitors and resistors at the bottom, then the loads, the tail and the pair, with met3 trunks at the sides.
 
-    The band-limit switches and their nand sit in the gap between the capacitor columns.
+    The band-limit switches and their nand sit in the gap between the capacitor columns, and the output
+    clamp sits in two mirrored columns beside the loads.
     """
     core = gdstk.Cell("preamp_core")
     pair, tail, diode, load = (devices[f"preamp_{name}"] for name in ("pair", "tail", "diode", "load"))
@@ -169,12 +174,16 @@ def preamp(devices):
         shapes = [moved(r, *o) for o in load_origins for r in rects(load, layer)]
         box(core, layer, *hull(shapes))
 
-    # join the load drains on met2
+    # Each clamp column stands far enough from the load ring for its follower's own n-well to keep
+    # the 1.27 um well spacing from the vdda well.
+    clamp_x = {"p": snap(load_ring[0] - 3.4), "n": snap(load_ring[2] + 3.4)}
+
+    # join the load drains on met2, each bus running on to the far clamp column
     load_y = load_origins[0][1]
     load_buses = {"n": (load_y + load_strips[0][1] + 1.5, load_y + load_strips[0][1] + 2.7),
                   "p": (load_y + load_strips[0][1] + 4.5, load_y + load_strips[0][1] + 5.7)}
-    box(core, "met2", outp_x[0], load_buses["p"][0], load_ring[2] - ring_width, load_buses["p"][1])
-    box(core, "met2", load_ring[0] + ring_width, load_buses["n"][0], outn_x[1], load_buses["n"][1])
+    box(core, "met2", outp_x[0], load_buses["p"][0], clamp_x["n"] + 1.3, load_buses["p"][1])
+    box(core, "met2", clamp_x["p"] - 1.3, load_buses["n"][0], outn_x[1], load_buses["n"][1])
     stack(outp_x[0], load_buses["p"][0], outp_x[1], load_buses["p"][1], "met2", "met3")
     stack(outn_x[0], load_buses["n"][0], outn_x[1], load_buses["n"][1], "met2", "met3")
     for kind, origin in zip(load_order, load_origins):
@@ -198,6 +207,8 @@ def preamp(devices):
     cm_y = (gate_bar[1], snap(gate_bar[1] + 0.6))
     stack(gate_bar[2] - 1.0, cm_y[0], gate_bar[2], cm_y[1], "met1", "met2")
     box(core, "met2", gate_bar[2] - 1.0, cm_y[0], cm_x[1], cm_y[1])
+    stack(gate_bar[0], cm_y[0], gate_bar[0] + 1.0, cm_y[1], "met1", "met2")
+    box(core, "met2", clamp_x["p"] + 0.5, cm_y[0], gate_bar[0] + 1.0, cm_y[1])
     box(core, "met3", cm_x[0], tops[7][1], cm_x[1], cm_y[1])
     stack(cm_x[0], cm_y[0], cm_x[1], cm_y[1], "met2", "met3")
 
@@ -370,11 +381,16 @@ def preamp(devices):
     tail_inner = (snap(center - tail_span / 2 - 0.6), snap(tail_bottom + ring_width),
                   snap(center + tail_span / 2 + 0.6))
     x = tail_inner[0] + 0.6
+
+    # The diodes are narrower than the tail fingers, so the row is aligned at the top, where the
+    # gate contacts meet one bar.
+    tail_y = snap(tail_inner[1] + 0.6 - rects(tail, "nsdm")[0][1])
+    poly_top = {id(cell): max(r[3] for r in rects(cell, "poly")) for cell in (tail, diode)}
     tail_origins = []
     for cell, width in zip(row, widths):
         diff = rects(cell, "diff")[0]
         dx = snap(x - diff[0])
-        dy = snap(tail_inner[1] + 0.6 - rects(cell, "nsdm")[0][1])
+        dy = snap(tail_y + poly_top[id(tail)] - poly_top[id(cell)])
         core.add(gdstk.Reference(cell, (dx, dy)))
         tail_origins.append((dx, dy))
         x += width + 0.27
@@ -384,7 +400,6 @@ def preamp(devices):
     box(core, "nsdm", *hull(shapes))
 
     # wire the tail row
-    tail_y = tail_origins[0][1]
     tail_bus = (tail_y + tail_strips[0][1] + 1.0, tail_y + tail_strips[0][1] + 2.2)
     box(core, "met2", tail_inner[0], tail_bus[0], tail_inner[2], tail_bus[1])
     gates = []
@@ -418,6 +433,111 @@ def preamp(devices):
     box(core, "met2", 0, ib_y[0], gate_bar[0] + 1.0, ib_y[1])
     ib_pad = (0, ib_y[0] - 0.4, pad_height, ib_y[1] + 0.4)
     box(core, "met2", *ib_pad)
+
+    # output clamp, a mirrored column each side of the loads: the clamp nfet across the load buses,
+    # its follower above in an n-well of its own, and the follower's bias pfet in the vdda well
+    clamp, follower, follower_bias = (devices[f"preamp_{name}"] for name in ("clamp", "follower", "follower_bias"))
+    clamp_strips = sorted(r for r in rects(clamp, "met1") if r[3] - r[1] > 1)
+    clamp_pads = [r for r in rects(clamp, "met1") if r[3] - r[1] <= 1]
+    follower_strips = sorted(r for r in rects(follower, "met1") if r[3] - r[1] > 1)
+    follower_pads = [r for r in rects(follower, "met1") if r[3] - r[1] <= 1]
+    follower_li = sorted(r for r in rects(follower, "li") if r[3] - r[1] > 1)
+    bias_strips = sorted(r for r in rects(follower_bias, "met1") if r[1] < 0)
+    bias_pad = [r for r in rects(follower_bias, "met1") if r[1] >= 0][0]
+    clamp_y = snap((load_buses["n"][0] + load_buses["p"][1]) / 2)
+    follower_y = snap(clamp_y + 8.0)
+    bias_y = snap(cm_y[0] - bias_pad[1])
+    trunks = {"p": outp_x, "n": outn_x}
+
+    def via1_column(x, y0, y1):
+        """Land one narrow strip on a met2 bus through a column of single vias."""
+        size, space, _, (_, end) = CUTS["via"]
+        box(core, "met1", x - 0.13, y0, x + 0.13, y1)
+        count = int((y1 - y0 - 2 * end + space + 1e-6) // (size + space))
+        bottom = (y0 + y1 - count * (size + space) + space) / 2
+        for k in range(count):
+            y = snap(bottom + k * (size + space))
+            box(core, "via", x - size / 2, y, x + size / 2, y + size)
+
+    for side, sign in (("p", -1), ("n", 1)):
+        x = clamp_x[side]
+        outer = 1 if sign > 0 else 0
+
+        def out(offset):
+            return snap(x + sign * offset)
+
+        # clamp nfet in a p-tap ring on li, so that its gate wiring can leave on met1
+        core.add(gdstk.Reference(clamp, (x, clamp_y)))
+        left, right = sorted((out(1.9), out(-1.505)))
+        clamp_ring = li_ring(core, left, snap(clamp_y - 3.14), right, snap(clamp_y + 3.14), "p", 0.29)
+
+        # Sources go to the bus that runs on from the far side, drains to the bus of this side.
+        own, far = ("p", "n") if side == "p" else ("n", "p")
+        for k, r in enumerate(clamp_strips):
+            bus = load_buses[far] if k % 2 == 0 else load_buses[own]
+            middle_x = snap(x + (r[0] + r[2]) / 2)
+            via1_column(middle_x, max(bus[0], clamp_y + r[1]), min(bus[1], clamp_y + r[3]))
+
+        # gate contacts at both ends, joined round the outer side
+        pads = [moved(r, x, clamp_y) for r in clamp_pads]
+        rail = sorted((out(1.37), out(1.6)))
+        for upper in (False, True):
+            ends = [r for r in pads if (r[1] > clamp_y) == upper]
+            box(core, "met1", min(rail[0], *(r[0] for r in ends)), ends[0][1], max(rail[1], *(r[2] for r in ends)),
+                ends[0][3])
+        low, high = min(r[1] for r in pads), max(r[3] for r in pads)
+        box(core, "met1", rail[0], low, rail[1], high)
+
+        # follower in an n-tap ring tied to its sources
+        core.add(gdstk.Reference(follower, (x, follower_y)))
+        follower_ring = li_ring(core, snap(x - 1.35), snap(follower_y - 3.6), snap(x + 1.35), snap(follower_y + 3.6),
+                                "n", 0.29)
+        for r in (follower_li[0], follower_li[-1]):
+            r = moved(r, x, follower_y)
+            box(core, "li", r[0], follower_ring[1], r[2], r[1])
+
+        # follower source up from the clamp gates, drain down onto the clamp ring
+        source = moved(follower_strips[-outer], x, follower_y)
+        drain = moved(follower_strips[1], x, follower_y)
+        box(core, "met1", source[0], high - 0.23, source[2], source[1])
+        top_side = (clamp_ring[0], clamp_ring[3] - 0.29, clamp_ring[2], clamp_ring[3])
+        ring_pad(snap(x - 0.2), top_side[1], snap(x + 0.2), drain[1], top_side)
+
+        # follower gate from its own output's trunk
+        pads = [moved(r, x, follower_y) for r in follower_pads]
+        gate = (pads[0][0], pads[0][1], pads[-1][2], snap(pads[0][1] + 0.375))
+        box(core, "met1", *gate)
+        gate_y = snap((gate[1] + gate[3]) / 2)
+        via1(x, gate_y)
+        trunk = trunks[side]
+        box(core, "met2", min(trunk[0], x - 0.16), gate_y - 0.25, max(trunk[1], x + 0.16), gate_y + 0.25)
+        stack(trunk[0], gate_y - 0.25, trunk[1], gate_y + 0.25, "met2", "met3")
+
+        # bias pfet beside the load ring, its gate under the cm lane and its well joined to the loads' well
+        bias_x = out(-1.5)
+        core.add(gdstk.Reference(follower_bias, (bias_x, bias_y)))
+        well = moved(rects(follower_bias, "nwell")[0], bias_x, bias_y)
+        ring_edge = load_ring[0] if side == "p" else load_ring[2]
+        box(core, "nwell", min(well[0], ring_edge), well[1], max(well[2], ring_edge), well[3])
+        pad = moved(bias_pad, bias_x, bias_y)
+        stack(pad[0], cm_y[0], pad[2], cm_y[1], "met1", "met2")
+        bias_source = moved(bias_strips[1 - outer], bias_x, bias_y)
+        bias_drain = moved(bias_strips[outer], bias_x, bias_y)
+        ring_middle = snap(ring_edge - sign * ring_width / 2)
+        box(core, "met1", min(bias_source[0], ring_middle), bias_source[1], max(bias_source[2], ring_middle),
+            bias_source[3])
+        top_side = (follower_ring[0], follower_ring[3] - 0.29, follower_ring[2], follower_ring[3])
+        middle_x = snap((bias_drain[0] + bias_drain[2]) / 2)
+        ring_pad(snap(middle_x - 0.2), top_side[1], snap(middle_x + 0.2), snap(top_side[3] + 0.1), top_side)
+        box(core, "met1", bias_drain[0], top_side[3], bias_drain[2], bias_drain[3])
+
+        # clamp ring up to the tail ring on a met1 strap
+        strap = sorted((out(2.79), out(3.39)))
+        box(core, "met1", strap[0], snap(clamp_y - 0.3), strap[1], tail_ring[1] + ring_width)
+        left, right = sorted((out(1.9), out(2.19)))
+        outer_side = (left, clamp_ring[1], right, clamp_ring[3])
+        left, right = sorted((out(1.9), out(3.0)))
+        ring_pad(left, snap(clamp_y - 0.3), right, snap(clamp_y + 0.3), outer_side)
 
     # The rows run b a a b and a b b a, so both sides share the block's centre.
     # The upper row is mirrored, so every gate faces the channel between the rows.
