@@ -1390,3 +1390,70 @@ from −0.5 mV that the row judged before is still printed
    input diodes, and the band-limit pole (about 50 ns) took 3.4 time
    constants to bring it back through zero to its final +25 mV. With the
    band limit out the same step resolves in 46 to 68 ns.
+
+2. The cause, worked out on the schematic preamplifier with 310 fF of
+   wiring a side in place of the extraction (``signoff sim`` of a scratch
+   configuration with the other leaves extracted, folder ``build/i23``,
+   where the old design gave 164 ns at tt): a single pole of time
+   constant tau, started at the clamp voltage Vc and driven to A times the
+   overdrive, crosses zero after tau ln(1 + Vc/(A 0.5 mV)), about 3.4
+   tau with Vc = 0.69 V and A = 50. Its noise bandwidth goes as 1/tau, and
+   the pair's noise power as 1/gm, so the noise estimate bounds gm tau.
+   Options tried, with the tt crossing of the preamplifier's output and
+   the noise estimate at tt:
+
+   ============================================  ==========  =========
+   Change                                        crossing    noise
+   ============================================  ==========  =========
+   none                                          164 ns      29.5 uV
+   band limit halved                             107 ns      31.2 uV
+   latch diodes ten times wider                  154 ns
+   clamp with the follower's body on vdda, tt    113 ns      gain 30 at ss_cold
+   clamp, body on source, band limit halved      74 ns       31.5 uV
+   the same, tail 320 uA, loads 43 um            65 ns       31.5 uV
+   ============================================  ==========  =========
+
+   Wider latch diodes clamp only 0.1 V lower and add capacitance. A clamp
+   nfet across the outputs whose gate a pfet follower lifts above its
+   drain-side output holds the outputs about 0.4 V apart, but the lift is
+   the difference of an nfet and a pfet threshold: with the follower's
+   body on vdda it cut the gain at ss_cold from 43 to 30, and with the
+   body on its own source the gain stays above 43 at every corner. The
+   larger tail lowers the pole's resistance, so the same capacitors give a
+   shorter pole at the same noise, and the wider loads bring the output
+   common mode back to 0.96 V at tt, which holds the gain above 43 at ss,
+   1.62 V and 85 C (40.9 without them). A 5 pF capacitor on ib, which
+   filters the reference's noise reaching vg and vint through the pair's
+   large gate capacitance, took 0.6 uV off the estimate, and a resistor
+   ahead of the band limit, making it a second pole, gained about 10 % at
+   the same noise. Neither was built.
+
+3. Fix (attempt 1): the clamp above (two 0.5/2 bias pfets on cm, two 12/0.5
+   followers in n-wells of their own, two 20/0.15 lvt clamps), the tail
+   at 32 times the diode (12 fingers of 5.35 um a half), loads of 43 um a
+   unit and band-limit units of 15.75 um. Drawn, the first extraction
+   failed LVS: the bias diode, now shorter than the tail fingers, stood
+   at the row's foot and its gate contact missed the gate bar. The row is
+   aligned at the top instead (one attempt). ``signoff run
+   signoff/preamp.toml`` then passed DRC, LVS and the gain row (52.01,
+   43.52, 53.62 and 43.63 at tt, ss_cold, ff_hot and ss, 1.62 V, 85 C),
+   with 13228 um2 against 12588, and ``signoff run signoff/macro.toml``
+   passed DRC, LVS and both rows (0.28 counts, 0.5745 fF) and its LEF
+   check. On the extracted leaves the comparator then gave 69.97, 63.55
+   and 67.91 ns at tt, ss_cold and ff_hot (39.4, 47.4 and 33.0 ns from
+   -0.5 mV before the change), and the model bench at tt gave a ramp lag
+   of 27.2 ns in 1024-count mode and 13.4 ns in 64-count mode (51.6 and
+   16.4 before) and a noise estimate of 31.14 uV (``signoff sim`` runs).
+   In overdrive the outputs sat 0.42, 0.26 and 0.53 V apart at tt,
+   ss_cold and ff_hot (a scratch step deck on the extracted leaves), where
+   the latch's diodes pass well under 1 uA, so they no longer clamp.
+
+4. The shorter 64-count lag moved the trimmed offset, which the lag trim
+   (LAG_TRIM_64) had set for the longer one. With -11 LSB the nominal part
+   read +0.125, +0.575 and -0.075 mV at tt, ss_cold and ff_hot, so
+   offset_az_corners failed at ss_cold, and the 30 samples of seed 1 gave
+   a mean of +0.077 mV and a sigma of 0.091 mV (0.351 mV). With -10 LSB
+   the nominal part read -0.025, +0.425 and -0.125 mV (``signoff sim
+   signoff/dsadc.toml offset_az --samples 0`` at each corner, and the
+   samples by ``signoff sim`` at tt, extracted leaves). The lag trim is now
+   -10 LSB (two values tried).
