@@ -324,10 +324,15 @@ calibrates again. AZ is read at START, so a change during a conversion takes
 effect at the next one. While the word is held, its set plates rest at their
 idle level between conversions even if AZ is low.
 
-START and RST_N. START is edge-triggered and ignored while BUSY is high. A
-START whose synchronized edge arrives after BUSY falls starts the next
-conversion. A START held high while RST_N is released starts a conversion,
-because the synchronizer sees a rising edge; hold START low through reset.
+START and RST_N. After the supplies rise, wait 10 µs before the first
+START. The current reference takes up to 5.89 µs to settle after a 1 µs
+supply ramp (startup row of the CI run, ss_cold), and until then the op-amp
+and the preamplifier run below their bias, so a conversion started earlier
+is not covered by any figure in this datasheet. START is edge-triggered and
+ignored while BUSY is high. A START whose synchronized edge arrives after
+BUSY falls starts the next conversion. A START held high while RST_N is
+released starts a conversion, because the synchronizer sees a rising edge, so
+hold START low through reset.
 
 Curves
 ------

@@ -1453,7 +1453,14 @@ from −0.5 mV that the row judged before is still printed
    read +0.125, +0.575 and -0.075 mV at tt, ss_cold and ff_hot, so
    offset_az_corners failed at ss_cold, and the 30 samples of seed 1 gave
    a mean of +0.077 mV and a sigma of 0.091 mV (0.351 mV). With -10 LSB
-   the nominal part read -0.025, +0.425 and -0.125 mV (``signoff sim
-   signoff/dsadc.toml offset_az --samples 0`` at each corner, and the
-   samples by ``signoff sim`` at tt, extracted leaves). The lag trim is now
-   -10 LSB (two values tried).
+   the nominal part read -0.025, +0.425 and -0.125 mV, and the 30 samples
+   a mean of -0.027 mV and a sigma of 0.093 mV (0.307 mV, words -14 to
+   +25). The nominal runs are ``signoff sim signoff/dsadc.toml offset_az
+   --samples 0`` at each corner, the samples ``signoff sim`` at tt, all on
+   the extracted leaves. The lag trim is now -10 LSB (two values tried).
+   The 1024-count mode's trimmed offset (offset1024 bench at tt) moved from
+   -0.087 to +0.0175 mV, with the codes 205 and 820 and word +1 as before.
+   The kickback bench gave -0.017, -0.057 and -0.004 count at tt, ss_cold
+   and ff_hot on the leaves and -0.024, -0.059 and -0.008 on the full macro
+   (-0.040, -0.004 and -0.005 on the leaves before), inside the 0.1 count
+   aimed at.

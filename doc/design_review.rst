@@ -96,9 +96,9 @@ which is not built yet, and are not listed here.
      - Without mismatch the comparator bench passes a preamplifier of gain 1
        and never tests recovery from run-up saturation.
      - moderate
-     - The row keeps its definition. Gain is held by the noise and offset
-       rows, recovery by the conversion rows.
-     - comparator bench, which also prints the step from vg - 100 mV
+     - Gain is held by the noise and offset rows. The row itself now
+       starts its step from vg - 100 mV (R9).
+     - noise, offset and comparator rows
    * - 11
      - A strong-inversion beta multiplier moved its current by -43 % and
        +70 % over the corners.
@@ -324,3 +324,9 @@ which is not built yet, and are not listed here.
        and RST_N pulsed in run-up.
      - tests/cocotb/controller_bench.py, start_through_reset (logic_bench
        row)
+   * - R9
+     - After a step from vg - 100 mV the band-limited comparator took 133
+       to 202 ns to resolve 0.5 mV.
+     - serious
+     - Level-shifted output clamp, larger tail, half the band limit.
+     - comparator row; make crossings
