@@ -38,10 +38,10 @@ xm2o outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13
 xm2p outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 
 * bias diode and tail, 32 times the diode for about 320 uA
-* The tail runs above the 200 uA budget because the output pole's resistance falls with the
-* current, so the band limit can be short enough for the 100 mV overdrive recovery and still
-* hold the pair's noise bandwidth. The tail is drawn as two halves of 12 fingers of 5.35 um on
-* either side of the diode.
+* The tail runs above the 200 uA budget, because the larger current lowers both the output pole's
+* resistance and the pair's noise, so the band limit is short enough to recover from a 100 mV
+* overdrive at about the noise of the smaller tail. The tail is drawn as two halves of 12 fingers
+* of 5.35 um on either side of the diode.
 xm6 ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm5a tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=64.2 l=2 nf=12 ad=9.309 as=10.8605 pd=67.68 ps=78.96
 xm5b tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=64.2 l=2 nf=12 ad=9.309 as=10.8605 pd=67.68 ps=78.96
@@ -72,7 +72,7 @@ xr2d r2c cm vssa sky130_fd_pr__res_high_po w=0.69 l=55
 * band limit, two 15.75 um units a side (about 1 pF)
 * The pole sets the noise bandwidth of the 1024-count decision. It must also bring the outputs back
 * from the clamp to zero within the 100 ns that the comparator has after a 100 mV overdrive, which
-* takes about 2.5 time constants, so it stays near 20 ns at tt with the extracted wiring.
+* takes about 2.5 time constants, so it stays near 27 ns at tt with the extracted wiring.
 * The bottom plates sit on their own side's node, so that a switch can let them float.
 xc1a outn botn sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
 xc1b outn botn sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
@@ -96,10 +96,10 @@ xg2n mid phi_ref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 * output clamp, an lvt nfet across the outputs for each polarity
 * A pfet follower lifts each clamp's gate above its drain-side output, so the clamp takes the loads'
 * unbalanced current with the outputs about 0.4 V apart instead of the latch diodes' 0.7 V, and the
-* band-limit pole has less to bring back after an overdrive. Near balance the clamps are off: they
-* move the gain by under 2 % at tt and 5 % at ss and -40 C, where the follower's shift is largest.
-* Each follower sits in its own n-well tied to its source, because a body on vdda gave a shift that
-* grew with the supply and cut the gain at ss and -40 C by a third.
+* band-limit pole has less to bring back after an overdrive. Near balance the clamps are nearly off:
+* they lower the gain by under 1 % at tt and about 4 % at ss and -40 C, where the lift is largest.
+* Each follower sits in its own n-well tied to its source, because with its body on vdda the clamp
+* cut the gain at ss and -40 C by nearly a third.
 * The followers' bias pfets copy the loads at 1/86, about 0.9 uA.
 xcb1 ga cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcf1 vssa outp ga ga sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16

@@ -26,7 +26,7 @@ Block diagram
    trim_plate[5:0] ─ drivers (AGND or VREFN) ─ 8 fF·2^i ──────────┤             vint ──┤
    AGND ───────────────────────────── (+) opamp (−) ── vg        │                    │
                                               out ─────────────────────────── vint ───┘
-                  preamp (+) vint, (−) vg ── clamp ── latch (StrongARM, SR reset by phi_rst) ── cmp
+                  preamp (+) vint, (−) vg, output clamp ── latch (StrongARM, SR reset by phi_rst) ── cmp
    bias (weak-inversion beta multiplier with start-up) ── op-amp and preamp
    controller: RST_N START MODE AZ CLK cmp → phi_rst phi_in phi_ref phi_az sel64 cmp_en
                trim_plate[5:0] CODE TRIM BUSY EOC
@@ -39,13 +39,18 @@ comparator is a
 band-limited lvt preamplifier on vint and vg into a StrongARM latch that is
 clocked only during run-down. Because it compares the capacitor's own two
 plates, the op-amp's offset enters the code once and its wideband noise
-cancels. In 1024-count mode the preamplifier's output pole lags the run-down
-by about half a clock, so the latch, read at each rising edge, rounds the
-count to the nearest code. In 64-count mode a nand of sel64 and phi_ref
-switches the pole's capacitors out during run-down, and the VREFN switch
-closes half a clock late instead. Two anti-parallel diodes at the latch input hold the
-preamplifier's outputs within a diode drop of each other while the run-down
-overdrives it, which keeps the latch's clock kick off vg. In the auto-zero
+cancels. The preamplifier's output pole, about 27 ns at tt (model bench,
+extracted leaves), sets the comparator's noise bandwidth in 1024-count
+mode, where the latch is read at each rising edge, so the codes there sit
+about a quarter count below the nearest integer. In 64-count mode a nand of sel64 and phi_ref switches the
+pole's capacitors out during run-down, and the VREFN switch closes half a
+clock late, so the count rounds. An output clamp in the preamplifier, an lvt
+nfet across the outputs for each polarity whose gate a pfet follower lifts
+above its drain-side output, holds the outputs 0.26 to 0.53 V apart over
+the corners (a scratch step deck on the extracted leaves) while the run-down
+overdrives it. The pole then has little to bring back when the input
+crosses, and the vg-side input device stays out of deep triode, which keeps
+the latch's clock kick off vg. In the auto-zero
 mode a seventh switch shorts the string's input to AGND, and six binary
 capacitors on vg (8 fF to 256 fF) add a trim charge at the start of each
 integration.
@@ -121,60 +126,64 @@ Characteristic                                 Limit       tt        ss_cold   f
 Code error, 64 counts, at +10, +250, +490 mV   ≤ 1.5       0.28      0.28      0.28      leaves
 The same on the drawn macro                    ≤ 1.5       0.28      0.28      0.28      macro
 The same with AZ = 1, after the calibration    ≤ 1.5       0.28      0.28      0.28      leaves
-Trim word after the calibration, \|TRIM\|       ≤ 50        1         0         1         leaves
+Trim word after the calibration, \|TRIM\|       ≤ 50        0         1         1         leaves
 Trim word predicted by the model                           0         0         1         model
-Code error, 1024 counts, at +100, +400 mV      ≤ 1.5       0.8       0.8       0.2       leaves
-Offset, 1024 counts, AZ = 1, 0 to 1 transition ≤ 0.15 mV   −0.087                        leaves
-Integrator output, lowest                      ≥ 0.25 V    0.531     0.616     0.413     leaves
-Integrator output, highest                     ≤ 0.95 V    0.922     0.922     0.920     leaves
-Analog power, 64-count conversion              ≤ 0.8 mW    0.557     0.357     0.829     leaves
+Code error, 1024 counts, at +100, +400 mV      ≤ 1.5       0.8       0.8       −0.8      leaves
+Offset, 1024 counts, AZ = 1, 0 to 1 transition ≤ 0.15 mV   +0.018                        leaves
+Integrator output, lowest                      ≥ 0.25 V    0.530     0.612     0.413     leaves
+Integrator output, highest                     ≤ 0.95 V    0.920     0.920     0.918     leaves
+Analog power, 64-count conversion              ≤ 0.8 mW    0.727     0.472     1.070     leaves
 Op-amp DC gain with its loads                  ≥ 60 dB     76.6      75.4      76.7      leaves
 Integrator loop phase margin                   ≥ 55°       90.8      95.2      86.5      leaves
-Offset, \|mean\| + 3σ, 30 samples              ≤ 4 mV      2.49                          leaves
-The same with AZ = 1, 64 counts                ≤ 0.5 mV    0.34                          leaves
-AZ = 1, 64 counts, nominal part                ≤ 0.5 mV              0.275     −0.225    leaves
-Input-referred noise, 1024 counts              ≤ 40 µV     29.1      29.5      27.9      leaves
-Comparator, 0.5 mV overdrive resolved          ≤ 100 ns    39.5      47.4      33.0      leaves
-Reference start-up, 1 µs and 100 µs ramps      ≤ 10 µs     3.21, 0   5.89, 0   2.19, 0   leaves
+Offset, \|mean\| + 3σ, 30 samples              ≤ 4 mV      3.23                          leaves
+The same with AZ = 1, 64 counts                ≤ 0.5 mV    0.31                          leaves
+AZ = 1, 64 counts, nominal part                ≤ 0.5 mV              0.425     −0.125    leaves
+Input-referred noise, 1024 counts              ≤ 40 µV     31.1      32.1      29.5      leaves
+Comparator, 0.5 mV after 100 mV overdrive      ≤ 100 ns    70.0      63.5      67.9      leaves
+Reference start-up, 1 µs and 100 µs ramps      ≤ 10 µs     3.21, 0   5.87, 0   2.19, 0   leaves
 Coupling to vg, any clock or control net       ≤ 2 fF      0.57                          macro
-INL, 1024 counts, end-point                    ≤ 1 LSB     0.09      0.10      0.15      model
-DNL, 1024 counts                               ≤ 0.5 LSB   0.06      0.08      0.03      model
+INL, 1024 counts, end-point                    ≤ 1 LSB     0.08      0.10      0.15      model
+DNL, 1024 counts                               ≤ 0.5 LSB   0.006     0.008     0.004     model
 Model against transistors, 64 counts           ≤ 1 count   0         0         0         model
 Controller against the model                   0           0                             RTL
 Unknown outputs after reset                    0           0                             RTL
 Routing, DRC and antenna violations            0           0                             flow
 Setup slack, slow corner, 5 % derate           ≥ 0 ns      27.8                          flow
-Hold slack, fast corner, 5 % derate            ≥ 0 ns      0.148                         flow
+Hold slack, fast corner, 5 % derate            ≥ 0 ns      0.173                         flow
 ============================================== =========== ========= ========= ========= =========
 
 Power is specified at typical only. The offset samples had a mean of
-−0.09 mV and a sigma of 0.80 mV without auto-zero, and −0.090 mV and
-0.084 mV with it. The noise figure is an estimate from .noise,
-because ngspice devices are silent in transient: it sums the string's 4kTR
-(added by hand, because the kit's res_xhigh_po body is silent in .noise), the
+−0.20 mV and a sigma of 1.01 mV without auto-zero, and −0.027 mV and
+0.093 mV with it. The comparator line is the time from a step of vint − vg
+from −100 mV to +0.5 mV, with the band limit in as in the 1024-count
+run-down, to the latch's output at mid-supply, at the earliest clock phase
+that decides right. From a step that starts 0.5 mV below the threshold the
+same comparator resolves in 24.1, 26.9 and 17.9 ns. The noise figure is an
+estimate from .noise, because ngspice devices are silent in transient: it
+sums the string's 4kTR (added by hand, because the kit's res_xhigh_po body is
+silent in .noise), the
 integrator's noise under the conversion's sinc weighting, reset kT/C and the
 comparator's noise referred through the preamplifier's gain. The stretch goal
-of 33 µV at typical is met (29.1 µV). The setup slack is that of phi_ref's
+of 33 µV at typical is met (31.1 µV). The setup slack is that of phi_ref's
 falling-edge copy, which has half a clock.
 
 The model's INL is the end-point INL from its 1023 code edges; its best-fit
-INL is 0.09, 0.10 and 0.16 LSB at tt, ss_cold and ff_hot. Run with
-``make model1024`` after that CI run, on the same design, the model bench
-also compared two 1024-count conversions with the transistors at reltol
-1e-4: the model gave 205 and 512 at +100 and +250 mV, and so did the
-transistors (folder ``build/model1024``).
+INL is 0.09, 0.11 and 0.15 LSB at tt, ss_cold and ff_hot.
 
 In 1024-count mode with AZ = 0, conversions at +100 and +400 mV read 205 and
-820 at tt and ss_cold and 205 and 819 at ff_hot, so the codes round to the
-nearest count (conversion_1024 row of the CI run). Its continuous count, the code less the fraction of a
-clock by which the preamplifier's output crossed zero before the deciding
-edge, plus half a count, gives the offset at the 0 to 1 transition from the
-line through both inputs: +0.012, −0.080 and +0.136 mV at tt, ss_cold and
-ff_hot, with gain errors of +0.083, +0.096 and +0.049 %. A positive offset
-means that the code steps late. With AZ = 1 the calibration found word +1 at
-tt, and the offset was −0.087 mV with a gain error of +0.085 %
-(offset_1024_az row of the CI run). One trim step refers to the input as 96, 136 and 65 µV at tt,
-ss_cold and ff_hot (model), so the ±63 range covers ±6.0, ±8.6 and ±4.1 mV.
+820 at tt and ss_cold and 204 and 819 at ff_hot (conversion_1024 row of the
+CI run). The preamplifier lags the ramp there by 27.2, 28.5 and 22.7 ns
+(model bench), about a quarter clock short of the half clock at which the
+count rounds, so the codes sit about a quarter count below the nearest
+integer. The continuous count, the code less the fraction of a clock by
+which the preamplifier's output crossed zero before the deciding edge, plus
+half a count, gives the offset at the 0 to 1 transition from the line
+through both inputs: +0.099, +0.038 and +0.206 mV at tt, ss_cold and ff_hot,
+with gain errors of +0.080, +0.105 and +0.044 %. A positive offset means that
+the code steps late. With AZ = 1 the calibration found word +1 at tt, and the
+offset was +0.018 mV with a gain error of +0.086 % (offset_1024_az row of the
+CI run). One trim step refers to the input as 96, 138 and 65 µV at tt,
+ss_cold and ff_hot (model), so the ±63 range covers ±6.0, ±8.7 and ±4.1 mV.
 
 Trimmed offset
 ~~~~~~~~~~~~~~
@@ -189,34 +198,40 @@ bench). The calibration takes 602 clocks (60.2 µs) in either mode.
 =================================== =============== ================ ================ ==========
 Trimmed offset, AZ = 1              tt              ss_cold          ff_hot           From
 =================================== =============== ================ ================ ==========
-64 counts, nominal part             −0.225 mV       +0.275 mV        −0.225 mV        leaves
-64 counts, model                    −0.126 mV       +0.088 mV        −0.291 mV        model
-64 counts, 30 samples, seed 1       −0.090, 0.084                                     leaves
-64 counts, 30 samples, seed 7       −0.090, 0.097                                     leaves
-1024 counts, nominal part           −0.087 mV                                         leaves
-1024 counts, 3 of 5 samples        −0.024, 0.118                                     leaves
-1024 counts, model                  −0.008 mV       −0.099 mV        +0.067 mV        model
+64 counts, nominal part             −0.025 mV       +0.425 mV        −0.125 mV        leaves
+64 counts, model                    −0.201 mV       +0.069 mV        −0.343 mV        model
+64 counts, 30 samples, seed 1       −0.027, 0.093                                     leaves
+64 counts, 30 samples, seed 7       +0.002, 0.088                                     leaves
+1024 counts, nominal part           +0.018 mV                                         leaves
+1024 counts, 4 of 5 samples        +0.176, 0.172                                     leaves
+1024 counts, model                  +0.099 mV       +0.035 mV        +0.154 mV        model
 =================================== =============== ================ ================ ==========
 
-Sample lines give the mean and the sigma in mV. Two of the five 1024-count
-samples gave no offset, because their latch decided before the
-preamplifier's output crossed zero, which the bench's continuous count
-needs (design log, trimmed offset, entry 10). |mean| + 3σ is 0.343 mV on
-seed 1 and 0.380 mV on seed 7, against 0.5 mV, with trim words from −14 to
-+14 and from −13 to +20. The 64-count mode's seed-1 figures and its nominal
+Sample lines give the mean and the sigma in mV. |mean| + 3σ is 0.307 mV on
+seed 1 and 0.265 mV on seed 7, against 0.5 mV, with trim words from −14 to
++25 and from −16 to +12. The 64-count mode's seed-1 figures and its nominal
 part at ss_cold and ff_hot are the rows offset_az and offset_az_corners of
-the CI run. The tt nominal figure, seed 7 and the 1024-count samples come from
-``signoff sim`` runs on the same design
-(``--seed 7``, and a scratch configuration that samples the offset1024
-bench), and the model lines from the model bench (``signoff sim
-signoff/dsadc.toml model``), each on the extracted leaves.
+the CI run. The tt nominal figure, seed 7 and the 1024-count samples come
+from ``signoff sim`` runs on the same design (``--seed 7``, and a scratch
+configuration that samples the offset1024 bench, five samples of seed 1),
+and the model lines from the model bench (``signoff sim signoff/dsadc.toml
+model``), each on the extracted leaves. The offset1024 bench reads the
+offset where the preamplifier's output crosses zero, not where the latch
+decides, so a latch's own offset enters its figure but not the codes. One
+of the four 1024-count samples (+0.421 mV) decided 1.18 clocks after its
+preamplifier's output crossed zero at +100 mV, more than a whole clock,
+which points to its latch's offset. The fifth sample gave no
+figure, because at +400 mV its preamplifier's output did not cross zero in
+the window that the bench searches before the deciding edge. Its codes were
+205 and 820, and those of the other four 205 and 820, except one sample that
+read 204 and 818 with a gain error of −0.16 %.
 
 In 64-count mode the preamplifier's band limit is switched out during
-run-down, so the comparator lags the ramp by only 14 to 17 ns (model
+run-down, so the comparator lags the ramp by only 11.8 to 13.4 ns (model
 bench's comparator deck, extracted preamplifier), the VREFN
 switch closes half a clock late, and the lag trim takes what is left of the
 lag. The calibration's static decision sees neither lag, so the trimmed
-offset moves with the corners by about 0.5 mV, because a trim step refers to
+offset moves with the corners by about 0.55 mV, because a trim step refers to
 the input through the string and the array while the lag is set by the
 clock. The 1024-count mode keeps its band limit, whose lag there is 0.005 mV
 a ns.
@@ -282,7 +297,7 @@ of every hold clock, in conversions of either mode. sel64 changes only while
 the reset switch is closed.
 
 In 64-count conversions the plates carry the held word plus a fixed lag trim
-of −11 LSB (LAG_TRIM_64 in the controller), limited to ±63, which cancels the
+of −10 LSB (LAG_TRIM_64 in the controller), limited to ±63, which cancels the
 comparator's short lag in that mode and the half step that the search leaves.
 The trim is applied with AZ = 0 too, where the held word is 0. TRIM still
 shows the held word, and the auto-zero cycles try their words without the lag
@@ -325,7 +340,7 @@ effect at the next one. While the word is held, its set plates rest at their
 idle level between conversions even if AZ is low.
 
 START and RST_N. After the supplies rise, wait 10 µs before the first
-START. The current reference takes up to 5.89 µs to settle after a 1 µs
+START. The current reference takes up to 5.87 µs to settle after a 1 µs
 supply ramp (startup row of the CI run, ss_cold), and until then the op-amp
 and the preamplifier run below their bias, so a conversion started earlier
 is not covered by any figure in this datasheet. START is edge-triggered and
@@ -346,15 +361,15 @@ model bench of the CI run above and from one run of the waveform bench at tt
 The model's INL and DNL over the 1024-count transfer at each corner. The
 largest DNL is the width of code 1, where the capacitor crosses before the
 preamplifier has reached its full ramp lag. The end-point INL is a smooth bow
-from the string's voltage coefficient, under 0.1 LSB at tt and ss_cold, and
+from the string's voltage coefficient, about 0.1 LSB at tt and ss_cold, and
 0.15 LSB near code 800 at ff_hot.
 
 .. image:: conversion.png
 
 One 64-count conversion at AGND + 250 mV: the integrator output falls during
-run-up and returns during run-down, the preamplifier outputs stay about 0.7 V
-apart, held by the clamp, until vint nears vg, then cross, and the latch's
-output cmp ends the run-down.
+run-up and returns during run-down, the preamplifier outputs stay about
+0.42 V apart, held by the preamplifier's output clamp, until vint nears vg,
+then cross, and the latch's output cmp ends the run-down.
 
 .. image:: noise.png
 
@@ -371,7 +386,7 @@ samples of the CI run).
 Layout
 ------
 
-The analog macro is 365.62 µm wide and 342.82 µm tall. The capacitor array
+The analog macro is 365.62 µm wide and 349.665 µm tall. The capacitor array
 fills its upper left, with the string, the switches, the trim capacitors and
 the op-amp under it and the current reference below the op-amp. The
 preamplifier sits right of the array's lower edge, where vg and vint leave the
@@ -387,9 +402,9 @@ Pin         Edge   Metal Position (µm)
 =========== ====== ===== ==============================================
 vdda        left   met2  y 4.0 to 7.0, a rail along the lower edge
 vssa        left   met1  y 8.0 to 11.0, a rail along the lower edge
-agnd        left   met2  y 212.12 to 213.12
-vin         left   met2  y 214.82 to 216.02
-vrefn       left   met3  y 214.82 to 216.02
+agnd        left   met2  y 218.965 to 219.965
+vin         left   met2  y 221.665 to 222.865
+vrefn       left   met3  y 221.665 to 222.865
 phi_in      bottom met3  x 14.43 to 15.63
 phi_ref     bottom met3  x 26.65 to 27.85
 phi_az      bottom met3  x 38.87 to 40.07
@@ -419,21 +434,20 @@ li to met4 over the whole area and vg lies under its upper half.
 Still open
 ----------
 
-The 64-count mode's trimmed offset moves by about 0.5 mV between ss_cold and
+The 64-count mode's trimmed offset moves by about 0.55 mV between ss_cold and
 the other corners, because the lag trim is a fixed number of trim steps while
 a step's size at the input follows the string and the array (table above).
-On seed 1 its |mean| + 3σ is 0.343 mV (offset_az row of the CI run,
-extracted leaves), above the 0.3 mV aimed at. A calibration that sees
+On seed 1 its |mean| + 3σ is 0.307 mV (offset_az row of the CI run,
+extracted leaves), just above the 0.3 mV aimed at. A calibration that sees
 the comparator's lag would need about 2.6 mV more trim range than the plates
 give at ff_hot.
 
 Over five mismatch samples with AZ = 1 (``signoff sim`` of the offset1024
-bench, extracted leaves, design log, trimmed offset, entry 10), the
-1024-count mode's gain error was +0.12 to +0.18 %, and three samples read
-821 at +400 mV, 1.8 counts above
-ideal. No row judges the product mode's codes over mismatch. Two of those
-samples gave no trimmed offset, because the bench reads it from the
-preamplifier's zero crossing, which their latch did not wait for.
+bench, extracted leaves), the 1024-count mode's gain error was −0.16 to
++0.19 %, and one sample read 818 at +400 mV, 1.2 counts below ideal. No row
+judges the product mode's codes over mismatch. One of those samples gave no
+trimmed offset, and one gave a figure that its latch's own offset moves,
+because the bench reads the offset from the preamplifier's zero crossing.
 
 The 1024-count comparison of the model with the transistors runs outside CI,
 because each whole-converter run at the tolerance it needs takes about ten

@@ -1464,3 +1464,71 @@ from −0.5 mV that the row judged before is still printed
    and ff_hot on the leaves and -0.024, -0.059 and -0.008 on the full macro
    (-0.040, -0.004 and -0.005 on the leaves before), inside the 0.1 count
    aimed at.
+
+5. ``make crossings`` on this design, with the lag trim still at -11 LSB
+   (folder ``build/crossings``, four runs at a time, 19 minutes), and the
+   comparator at five more crossings with the passives at one end (a
+   scratch configuration on the extracted leaves, folder ``build/i23/xcmp``).
+   Worst value at each crossing:
+
+   ======================  ========  ========  =======  ======  ==========  =====  ==========
+   crossing                conv64    conv64    lowest   start-  comparator  noise  loop gain,
+                           leaves    macro     vint V   up us   ns          uV     pm deg
+   ======================  ========  ========  =======  ======  ==========  =====  ==========
+   ff, 1.62 V, 85 C        0.28      0.28      0.530    3.65    73.8        35.9   75.5, 90.3
+   ss, 1.98 V, -40 C       0.28      0.28      0.530    2.87    60.0        26.5   76.3, 92.2
+   tt, passives low        0.28      0.28      0.413    3.09    58.8        26.8   76.6, 85.5
+   tt, passives high       0.28      0.28      0.611    3.33    84.9        35.8   76.7, 95.3
+   ss, 1.62 V, 85 C        0.28      0.28      0.532    4.03    65.5        35.8   76.1, 91.1
+   ff, 1.98 V, -40 C       0.28      0.28      0.529    2.59    68.8        26.7   75.8, 90.2
+   ss, 1.98 V, -40 C, RC+                                       71.0
+   ss, 1.98 V, 85 C, RC+                                        89.9
+   ss, 1.62 V, 85 C, RC+                                        80.9
+   tt, 1.98 V, -40 C                                            64.5
+   ff, 1.62 V, 85 C, RC-                                        63.3
+   ======================  ========  ========  =======  ======  ==========  =====  ==========
+
+   (RC+ and RC- are the passives high and low.) The highest vint was
+   0.922 V and power 0.637 to 0.855 mW. With the string lengthened by 1.18
+   at ss_cold and shortened to 0.870 at ff_hot the conversion error was
+   0.28 counts at both, the lowest vint 0.647 and 0.313 V, the highest
+   0.921 and 0.923 V, power 0.472 and 1.070 mW, and the loop 75.4 dB and
+   98.0 deg, 76.7 dB and 89.9 deg. Every figure is inside its row. Noise
+   rose by up to 2.6 uV against the crossings before the clamp, from the
+   shorter band limit, and the comparator's step from vg - 0.5 mV now
+   resolves in 18 to 31 ns at the crossings (24.1, 26.9 and 17.9 ns at tt,
+   ss_cold and ff_hot in the CI run).
+
+6. ``.ci/run`` on a clean clone (/work/clean beside the shared folder,
+   HOME empty, CI=true, Debian's python3 first on the PATH) at commit "Drop
+   the comparator row from the pending list" was green in 64 minutes, every
+   configuration SIGNOFF PASS as a release with nothing pending (dsadc
+   3801 s: rows 3157 s, faults 643 s; macro 338 s). The comparator row read
+   69.97, 63.55 and 67.91 ns, noise 31.14, 32.14 and 29.45 uV, power
+   0.727 mW at tt, offset_az 0.307 mV and offset_az_corners +0.425 and
+   -0.125 mV, the same as the runs above. The untrimmed offset read
+   -3.23 mV as |mean| + 3 sigma (mean -0.20 mV, sigma 1.01 mV) against 4 mV,
+   on other draws than before, because the netlist gained devices. A first
+   attempt at that run put /usr/bin ahead of the whole PATH, which found the
+   older Icarus in /usr/bin and stopped at the sequence test ("break
+   statements not supported"); the run above puts Debian's python3 alone
+   ahead of the PATH.
+
+7. Outside CI, on this design and the extracted leaves: offset_az on 30
+   samples of seed 7 (``signoff sim signoff/dsadc.toml offset_az --corner
+   tt --seed 7``) gave a mean of +0.002 mV and a sigma of 0.088 mV
+   (0.265 mV, words -16 to +12), against 0.380 mV before the clamp on
+   other draws. The product mode's trimmed offset on five samples of seed
+   1 (a scratch configuration whose one row samples the offset1024 bench,
+   folder ``build/i23/o1024_5``, about 70 minutes at two samples at a
+   time) gave +0.421, +0.027, +0.163 and +0.094 mV (words -3, +22, -3 and
+   -12; mean +0.176 mV, sigma 0.172 mV) with gain errors of +0.19, -0.16,
+   +0.15 and +0.11 %. Sample 1 decided 1.18 clocks after its
+   preamplifier's output crossed zero at +100 mV, so its figure holds its
+   latch's own offset, which the bench's continuous count cannot tell from
+   the converter's. Sample 5 (word -4) gave no figure: at +400 mV its
+   deck found no zero crossing of the preamplifier's output before the
+   deciding edge ("measure tpre when: out of interval"), the same limit of
+   the bench as in trimmed offset entry 10. It stays a listed miss of this
+   run. The codes at +100 and +400 mV were 205 and 820 in samples 1, 3, 4
+   and 5, and 204 and 818 in sample 2.

@@ -232,7 +232,7 @@ which is not built yet, and are not listed here.
        puts the 1024-count mode within 0.1 mV. The model puts the 64-count
        mode at -0.60 and +0.86 mV at ss_cold and ff_hot, which no fixed
        offset can follow. Row 29 takes that up: the 64-count mode now has
-       a short lag, a fixed lag trim of -11 LSB, and a negative word one
+       a short lag, a fixed lag trim of -10 LSB, and a negative word one
        LSB more, which leaves the search's residual on one side.
      - offset_az, offset_az_corners and offset_1024_az rows; the model
        bench's residual offsets
@@ -282,16 +282,16 @@ which is not built yet, and are not listed here.
      - serious
      - The trace (design log, trimmed offset, entry 8) put most of the
        spread on the lag. The band limit is switched out for the 64-count
-       run-down, so the lag there is 14 to 17 ns, the reference switch
-       closes half a clock late in that mode, a lag trim of -11 LSB is
+       run-down, so the lag there is 12 to 13 ns, the reference switch
+       closes half a clock late in that mode, a lag trim of -10 LSB is
        added to the word in 64-count conversions, and a negative word takes
        one LSB more. A calibration that sees the lag was not built, because
        its word would carry about 2.6 mV more and run out of range at
-       ff_hot (entry 9). After the fix offset_az read 0.343 mV on seed 1
-       (CI run) and 0.380 mV on seed 7 (signoff sim), and the nominal part
-       +0.275 and -0.225 mV at ss_cold and ff_hot (CI run), within 0.2 mV
-       of the model, all on the extracted leaves. The aim of 0.3 mV on
-       seed 1 is not met.
+       ff_hot (entry 9). With the output clamp of R9, offset_az reads
+       0.307 mV on seed 1 (CI run) and 0.265 mV on seed 7 (signoff sim),
+       and the nominal part +0.425 and -0.125 mV at ss_cold and ff_hot (CI
+       run), all on the extracted leaves. The aim of 0.3 mV on seed 1 is
+       not met.
      - offset_az (30 samples, CI) and offset_az_corners rows; seed 7 and
        the 1024-count mode's five samples outside CI (datasheet)
    * - R6
@@ -301,11 +301,11 @@ which is not built yet, and are not listed here.
      - moderate
      - The latch's input pair made eight times smaller, with smaller
        integration capacitors to keep its decision time, and a clamp of
-       anti-parallel lvt diodes across the preamplifier's outputs, which
-       keeps its vg-side input device out of deep triode while the
-       run-down saturates it: -0.040, -0.004 and -0.005 count at tt,
-       ss_cold and ff_hot on the leaves, -0.030, -0.004 and -0.005 on the
-       full macro.
+       clamp across the preamplifier's outputs (now the level-shifted one
+       of R9), which keeps its vg-side input device out of deep triode
+       while the run-down saturates it: -0.017, -0.057 and -0.004 count at
+       tt, ss_cold and ff_hot on the leaves, -0.024, -0.059 and -0.008 on
+       the full macro.
      - kickback bench on the leaves and on the full macro; latch_decision
        row of signoff/latch.toml; noise row
    * - R7

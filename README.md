@@ -17,9 +17,10 @@ Five choices set the design apart:
   the signal.
 - A band-limited lvt preamplifier ahead of a StrongARM latch sets the noise
   bandwidth, and the latch is clocked only during run-down.
-- In 1024-count mode the preamplifier's band limit makes its ramp lag about
-  half a clock, so the latch, read at each rising edge, rounds the count to
-  the nearest code. In 64-count mode the band limit is switched out during
+- A clamp across the preamplifier's outputs, its gates lifted by pfet
+  followers, holds them a few hundred mV apart in overdrive, so the
+  band-limited comparator resolves 0.5 mV inside the 100 ns row after a
+  step from vg − 100 mV. In 64-count mode the band limit is switched out during
   run-down and the controller closes the VREFN switch half a clock late, so
   the count rounds with a short, steady lag.
 - An optional auto-zero mode (AZ = 1) finds a trim word once, by a
@@ -38,7 +39,7 @@ Five choices set the design apart:
  trim_plate[5:0] ─ drivers (AGND or VREFN) ─ 8 fF·2^i ─────────┤             vint ──┤
  AGND ──────────────────────────── (+) opamp (−) ── vg        │                    │
                                            out ────────────────────────── vint ───┘
-                preamp (+) vint, (−) vg ── clamp ── latch (StrongARM, SR reset by phi_rst) ── cmp
+                preamp (+) vint, (−) vg, output clamp ── latch (StrongARM, SR reset by phi_rst) ── cmp
  bias (weak-inversion beta multiplier with start-up) ── op-amp and preamp
  dsadc_ctrl (SystemVerilog): RST_N START MODE AZ CLK cmp → phi_rst phi_in phi_ref phi_az sel64 cmp_en
                              trim_plate[5:0] CODE TRIM BUSY EOC
@@ -73,21 +74,15 @@ conversions keep that word and take their usual time, in either mode.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone at
-commit "Share the li tap ring and the even-box trim between the latch and
-preamplifier drawings" (2026-12-26, 58 min in all, with Debian's python3
-first on the PATH: the dsadc configuration 3431 s, of which its rows took
-2845 s and its four faults 586 s, with the other configurations run beside
-it: macro 299 s, integrator 30 s, latch 27 s, bias 11 s, preamp 11 s),
-unless a line names another run. The two 1024-count rows now come first
-among the project's own rows, so their conversions started about 8 minutes
-into the dsadc run instead of 30. Every configuration ended in SIGNOFF
-PASS as a release, with nothing pending. A second whole run, at commit "Let
-the controller bench count codes with the model's own late reference
-switch" (a change to the controller bench only), gave the same table and
-took 64 min (dsadc 3793 s), so CI time sits near the 60-minute aim and
-missed it in that run. All four leaves of the
-analog macro (integrator, preamplifier, latch and current reference) are
-drawn and extracted with capacitance only. A figure marked *leaves* ran on
+commit "Drop the comparator row from the pending list" (2026-12-26, 64 min in
+all, with Debian's python3 first on the PATH: the dsadc configuration 3801 s,
+of which its rows took 3157 s and its four faults 643 s, with the other
+configurations run beside it: macro 338 s, integrator 31 s, latch 29 s, bias
+13 s, preamp 12 s), unless a line names another run. Every configuration
+ended in SIGNOFF PASS as a release, with nothing pending. CI time sits near
+the 60-minute aim and missed it in this run, as in the run before. All four
+leaves of the analog macro (integrator, preamplifier, latch and current
+reference) are drawn and extracted with capacitance only. A figure marked *leaves* ran on
 the extracted leaves joined by the routed copy of the macro
 (analog/dsadc_routed.spice), whose wire loads are at least the drawn macro's
 routing; *macro* ran on the full extraction of the drawn macro, routing
@@ -100,31 +95,31 @@ corner, the worst is given. doc/datasheet.rst has the same table for users.
 |---|---|---|---|---|
 | conversion_tt | ≤ 1.5 counts | 0.28 |  |  |
 | conversion | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 |
-| swing_low | ≥ 0.25 V | 0.531 | 0.6159 | 0.4129 |
-| swing_high | ≤ 0.95 V | 0.9215 | 0.9217 | 0.9203 |
-| power | ≤ 0.8 mW | 0.5573 |  |  |
+| swing_low | ≥ 0.25 V | 0.5302 | 0.6121 | 0.4126 |
+| swing_high | ≤ 0.95 V | 0.9196 | 0.9202 | 0.9181 |
+| power | ≤ 0.8 mW | 0.727 |  |  |
 | opamp_gain | ≥ 60 dB | 76.63 | 75.42 | 76.73 |
-| opamp_pm | ≥ 55 deg | 90.8 | 95.2 | 86.48 |
-| offset | -4 to 4 mV | -2.4949 |  |  |
-| noise | ≤ 40 uV rms | 29.13 | 29.49 | 27.85 |
-| noise_stretch | ≤ 33 uV rms | 29.13 |  |  |
-| comparator | ≤ 100 ns | 39.46 | 47.37 | 32.98 |
-| startup | ≤ 10 us | 3.21 | 5.89 | 2.19 |
-| inl | ≤ 1 LSB | 0.09252 | 0.09617 | 0.1462 |
-| dnl | ≤ 0.5 LSB | 0.05978 | 0.08237 | 0.02989 |
+| opamp_pm | ≥ 55 deg | 90.8 | 95.22 | 86.48 |
+| offset | -4 to 4 mV | -3.2292 |  |  |
+| noise | ≤ 40 uV rms | 31.14 | 32.14 | 29.45 |
+| noise_stretch | ≤ 33 uV rms | 31.14 |  |  |
+| comparator | ≤ 100 ns | 69.97 | 63.55 | 67.91 |
+| startup | ≤ 10 us | 3.21 | 5.87 | 2.19 |
+| inl | ≤ 1 LSB | 0.08411 | 0.1026 | 0.1453 |
+| dnl | ≤ 0.5 LSB | 0.006429 | 0.007501 | 0.00406 |
 | model_agreement | ≤ 1 counts | 0 | 0 | 0 |
 | logic_bench | ≤ 0 | 0 |  |  |
 | logic_reset | ≤ 0 | 0 |  |  |
 | flow_route | ≤ 0 | 0 |  |  |
-| flow_setup | ≥ 0 ns | 27.84 |  |  |
-| flow_hold | ≥ 0 ns | 0.1483 |  |  |
-| conversion_1024 | -1.5 to 1.5 counts | 0.8 | 0.8 | 0.2 |
-| offset_1024_az | -0.15 to 0.15 mV | -0.0867 |  |  |
+| flow_setup | ≥ 0 ns | 27.8 |  |  |
+| flow_hold | ≥ 0 ns | 0.1732 |  |  |
+| conversion_1024 | -1.5 to 1.5 counts | 0.8 | 0.8 | -0.8 |
+| offset_1024_az | -0.15 to 0.15 mV | 0.0175 |  |  |
 | vg_coupling | ≤ 2 fF | 0.5745 | 0.5745 | 0.5745 |
 | conversion_az | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 |
-| az_word | ≤ 50 LSB | 1 | 0 | 1 |
-| offset_az | -0.5 to 0.5 mV | -0.34269 |  |  |
-| offset_az_corners | -0.5 to 0.5 mV |  | 0.275 | -0.225 |
+| az_word | ≤ 50 LSB | 0 | 1 | 1 |
+| offset_az | -0.5 to 0.5 mV | -0.30655 |  |  |
+| offset_az_corners | -0.5 to 0.5 mV |  | 0.425 | -0.125 |
 
 The table is printed by `python3 scripts/results_table.py signoff/dsadc.toml
 build/signoff/dsadc` from the run's spec/values.csv and spec/table.md, with
@@ -139,22 +134,25 @@ conversion_az, az_word, offset_az and offset_az_corners for the auto-zero
 mode. The others are the
 specification's, and doc/datasheet.rst says what each one measures.
 
-Power is a row at typical only. At ff_hot a conversion draws 0.829 mW, above
-the typical row's 0.8 mW. The full macro's own configuration (signoff/macro.toml)
-gives the 64-count code error 0.28, 0.28 and 0.28 counts at tt, ss_cold and ff_hot and the
-largest coupling to vg, 0.57 fF, from the reset switch's inverted control.
-The trim controls couple under 0.01 fF. The 30 untrimmed offset samples had a mean of
-−0.09 mV and a sigma of 0.80 mV, and the 30 trimmed ones a mean of −0.090 mV
-and a sigma of 0.084 mV. The preamplifier's band-limit switches and their
-nand added devices to the netlist, so each sample now draws other mismatch
-than in the run before, where the untrimmed offset read +0.08 mV and
-0.96 mV. The noise estimate comes from .noise, because
+Power is a row at typical only. At ff_hot a conversion draws 1.07 mW, above
+the typical row's 0.8 mW, and at ss_cold 0.47 mW. The full macro's own
+configuration (signoff/macro.toml) gives the 64-count code error 0.28, 0.28
+and 0.28 counts at tt, ss_cold and ff_hot and the largest coupling to vg,
+0.57 fF, from the reset switch's inverted control. The trim controls couple
+under 0.01 fF. The 30 untrimmed offset samples had a mean of −0.20 mV and a
+sigma of 1.01 mV, and the 30 trimmed ones a mean of −0.027 mV and a sigma of
+0.093 mV. The preamplifier's output clamp added devices to the netlist, so
+each sample now draws other mismatch than in the run before, where the
+untrimmed offset read −0.09 mV and 0.80 mV. The comparator row is the time
+to resolve 0.5 mV after a step of vint − vg from −100 mV, with the band limit
+in. The noise estimate comes from .noise, because
 ngspice devices are silent in transient, and it adds the string's 4kTR term
 by hand, because the kit's res_xhigh_po body is silent in .noise. The setup
-slack is that of phi_ref's falling-edge copy, which has half a clock. The six planted faults (start-up kick undriven, vint via left out,
-64-count limit one high, comparator inputs swapped, the preamplifier's bias
-line left open at the top level, the trim plates' polarity inverted) are
-each caught by their row or by LVS.
+slack is that of phi_ref's falling-edge copy, which has half a clock. The six
+planted faults (start-up kick undriven, vint via left out, 64-count limit one
+high, comparator inputs swapped, the preamplifier's bias line left open at
+the top level, the trim plates' polarity inverted) are each caught by their
+row or by LVS.
 
 In the same CI run every drawn cell passes DRC in KLayout and Magic and LVS in
 its own configuration, with its row at the three corners:
@@ -162,25 +160,25 @@ its own configuration, with its row at the three corners:
 | Configuration | Area | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | integrator | 63644 µm² | loop_pm, extracted | 91.3° | 95.6° | 87.0° |
-| preamp | 12588 µm² | preamp_gain with the latch as load | 49.7 | 43.4 | 51.0 |
+| preamp | 13228 µm² | preamp_gain with the latch as load | 52.0 | 43.5 | 53.6 |
 | latch | 2873 µm² | latch_decision, 1 mV from the preamplifier's output impedance | 4.44 ns | 7.55 ns | 3.03 ns |
-| bias | 3435 µm² | startup, 1 µs ramp (100 µs: 0) | 3.22 µs | 5.89 µs | 2.19 µs |
-| macro | 125340 µm² | macro_conversion, macro_coupling | 0.28, 0.57 fF | 0.28 | 0.28 |
+| bias | 3435 µm² | startup, 1 µs ramp (100 µs: 0) | 3.21 µs | 5.87 µs | 2.19 µs |
+| macro | 127840 µm² | macro_conversion, macro_coupling | 0.28, 0.57 fF | 0.28 | 0.28 |
 
-The preamplifier's gain is 41.9 at ss with 1.62 V and 85 °C, a fourth corner
+The preamplifier's gain is 43.6 at ss with 1.62 V and 85 °C, a fourth corner
 of its configuration. The macro's LEF abstract passes the sign-off command's
 LEF check.
 
 ### Auto-zero
 
 With AZ = 1 the calibration takes 60.2 µs in either mode and at every corner,
-and the whole converter found the words +1, 0 and +1 at tt, ss_cold and
+and the whole converter found the words 0, +1 and +1 at tt, ss_cold and
 ff_hot, where the model, built from two auto-zero cycles of the integrator
 alone, predicts 0, 0 and +1 (conv64_az and model benches of the CI run). One
-trim step refers to the input as 96, 136 and 66 µV at tt, ss_cold and ff_hot
+trim step refers to the input as 96, 138 and 65 µV at tt, ss_cold and ff_hot
 (model). A negative word takes one LSB more than the search found, so the
 residual always lies on one side. In 64-count conversions the plates carry
-the word plus a lag trim of −11 LSB, which cancels the comparator's short lag
+the word plus a lag trim of −10 LSB, which cancels the comparator's short lag
 in that mode.
 
 The trimmed offset over mismatch is measured through 64-count conversions
@@ -190,62 +188,63 @@ at tt in CI, and offset_az_corners runs the nominal part at ss_cold and
 ff_hot. The datasheet's "Trimmed offset" table gives both modes at each
 corner and on two seeds.
 
-| 64 counts, AZ = 1 | before | after |
-|---|---|---|
-| seed 1, \|mean\| + 3σ (mean, σ) | 0.433 mV (+0.135, 0.099) | 0.343 mV (−0.090, 0.084) |
-| seed 7, \|mean\| + 3σ (mean, σ) | 0.546 mV (+0.143, 0.134) | 0.380 mV (−0.090, 0.097) |
-| nominal part, tt, ss_cold, ff_hot | +0.225, −0.275, +1.025 mV | −0.225, +0.275, −0.225 mV |
+| 64 counts, AZ = 1 | figure |
+|---|---|
+| seed 1, \|mean\| + 3σ (mean, σ) | 0.307 mV (−0.027, 0.093) |
+| seed 7, \|mean\| + 3σ (mean, σ) | 0.265 mV (+0.002, 0.088) |
+| nominal part, tt, ss_cold, ff_hot | −0.025, +0.425, −0.125 mV |
 
-"Before" is the design of the previous CI run, with the band limit on in both
-modes and no lag trim (`signoff sim` runs, extracted leaves). "After" on seed 1 and
-at ss_cold and ff_hot is the CI run (rows offset_az and offset_az_corners).
-Seed 7 and the tt nominal figure come from `signoff sim` runs of the
-offset_az bench on the same design, extracted leaves. The netlist gained
-devices between the two designs, so a seed's samples draw other mismatch
-before and after. The aim of 0.3 mV on seed 1 is not met.
+Seed 1 and the nominal part at ss_cold and ff_hot are the rows offset_az and
+offset_az_corners of the CI run. Seed 7 and the tt nominal figure come from
+`signoff sim` runs of the offset_az bench on the same design, all on the
+extracted leaves. On the design before the preamplifier's output clamp
+seed 1 read 0.343 mV and seed 7 0.380 mV, on other draws, because the
+netlist gained devices. The aim of 0.3 mV on seed 1 is not met.
 
 ### Kickback and quantizer
 
 The latch's clock leaves a little charge on the integrating capacitor each
-run-down clock. The kickback bench (no row) gives −0.040, −0.004 and −0.005
+run-down clock. The kickback bench (no row) gives −0.017, −0.057 and −0.004
 count at full scale in 1024-count mode at tt, ss_cold and ff_hot on the
-leaves, and −0.030, −0.004 and −0.005 on the full macro (`signoff sim`
+leaves, and −0.024, −0.059 and −0.008 on the full macro (`signoff sim`
 runs, design log). A smaller latch input pair and a clamp across the
 preamplifier's outputs brought it down from −0.35 and −0.93 count.
 
-The preamplifier's band limit sets the comparator's lag near half a clock,
-so that the count rounds. The conv1024 bench reads the lag finer than a code.
-Beside the code it prints the lead, the fraction of a clock by which the
-preamplifier's output (outp − outn) crossed zero before the deciding edge,
-and the continuous count, code + 0.5 − lead, which rounds to the code. A
-converter with no offset, no gain error and a lag of exactly half a clock has
-a continuous count of 1024·(VIN − AGND)/0.5 V. The line through the continuous
+In 1024-count mode the preamplifier's band limit lags the ramp by 27.2,
+28.5 and 22.7 ns at tt, ss_cold and ff_hot (model bench of the CI run), so
+the latch, read at each rising edge, decides about a quarter clock sooner
+after the crossing than the half clock at which the count would round, and
+the codes sit about a quarter count low. The conv1024 bench reads the lag
+finer than a code. Beside the code it prints the lead, the fraction of a
+clock by which the preamplifier's output (outp − outn) crossed zero before
+the deciding edge, and the continuous count, code + 0.5 − lead. A converter
+with no offset, no gain error and a lag of exactly half a clock has a
+continuous count of 1024·(VIN − AGND)/0.5 V. The line through the continuous
 counts of two inputs gives the gain error and the offset, which is the input
 at which the line reaches 0.5 count (the 0 to 1 transition) less the ideal
 0.244 mV, so it is positive when the converter reads low.
 
 | 1024 counts, +100 and +400 mV | AZ | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| code | 0 | 205, 820 | 205, 820 | 205, 819 |
-| continuous count | 0 | 204.946, 819.857 | 205.161, 820.152 | 204.622, 819.323 |
-| analog run-down from the reset level | 0 | 204.857, 819.762 | 205.068, 820.054 | 204.618, 819.437 |
-| offset, gain error | 0 | +0.012 mV, +0.083 % | −0.080 mV, +0.096 % | +0.136 mV, +0.049 % |
+| code | 0 | 205, 820 | 205, 820 | 204, 819 |
+| continuous count | 0 | 204.761, 819.655 | 204.936, 819.982 | 204.468, 819.141 |
+| analog run-down from the reset level | 0 | 205.035, 819.903 | 205.206, 820.252 | 204.688, 819.402 |
+| offset, gain error | 0 | +0.099 mV, +0.080 % | +0.038 mV, +0.105 % | +0.206 mV, +0.044 % |
 | code, trim word | 1 | 205, 820, +1 | | |
-| continuous count | 1 | 205.152, 820.076 | | |
-| offset, gain error | 1 | −0.087 mV, +0.085 % | | |
+| continuous count | 1 | 204.940, 819.869 | | |
+| offset, gain error | 1 | +0.018 mV, +0.086 % | | |
 
 The AZ = 0 codes are the conversion_1024 row and the AZ = 1 offset is the
-offset_1024_az row, on the extracted leaves, of the CI run. The run before,
-on the design without the band-limit switches, gave the same codes and
-words, and figures within 0.005 count. At tt the calibration found word +1
-at both inputs, as the conv64_az bench of the CI run did. With it the
-continuous counts read 0.21 and 0.22 count higher than with AZ = 0, about one
-trim step (0.197 count, 96 µV, model), while the analog run-down reads 0.35
-and 0.29 count higher. The line takes the lag as the same at both inputs. It
-moved by 0.07 count between them at tt with AZ = 1 and by 0.12 count at
-ff_hot, so the offset is uncertain by about 0.035 and 0.06 mV there.
-`make model1024`, run after the CI run on the same design, gave 205 and 512
-at +100 and +250 mV from the model and from the transistors alike.
+offset_1024_az row, on the extracted leaves, of the CI run. The continuous
+count sits 0.22 to 0.29 count below the analog run-down, the shortfall of
+the lag from half a clock. At tt the calibration found word +1 at both
+inputs, where the conv64_az bench of the CI run found 0. The cause of that
+difference was not traced. With it the continuous counts
+read 0.18 and 0.21 count higher than with AZ = 0, about one trim step (0.196
+count, 96 µV, model), and the analog run-down 0.19 and 0.26 count higher.
+The line takes the lag as the same at both inputs. It moved by 0.03 count
+between them at tt with AZ = 0 and by 0.04 count at ff_hot, so the offset is
+uncertain by about 0.013 and 0.020 mV there.
 
 ![analog macro layout](doc/dsadc.png)
 
@@ -257,15 +256,20 @@ supply, temperature and passive ranges (ff at 1.62 V and 85 °C, ss at
 at 1.98 V and −40 °C), conv64 there on the full macro extraction too, and
 conv64 and loop with the string lengthened by 1.18 at ss_cold and shortened
 to 0.870 at ff_hot, since ngspice drops the res_xhigh_po temperature
-coefficient. Its run on this design, after the CI run above (build/crossings,
-every leaf drawn and extracted, the scaled string on the schematic
-integrator), kept every figure inside its row: conversion error at most 0.28
-counts at every crossing on the leaves and on the macro, and 0.72 with the
-short string at ff_hot; lowest vint 0.411 V (tt with passives low) and
-0.310 V with the short string, highest 0.920 V; loop gain at least 75.4 dB
-and phase margin at least 85.5°; start-up at most 4.03 µs; comparator at
-most 49.9 ns; noise at most 33.5 µV; power 0.488 to 0.656 mW (0.829 mW
-with the short string). doc/design_log.rst has every figure.
+coefficient. Its run on this design, before the CI run above and with the
+lag trim still at −11 LSB, which moves only the 64-count codes and by about
+0.013 count (build/crossings, every leaf drawn and extracted, the scaled
+string on the schematic integrator), kept every figure inside its row:
+conversion error at most 0.28 counts at every crossing on the leaves and on
+the macro, and with the scaled string; lowest vint 0.413 V (tt with passives
+low) and 0.313 V with the short string, highest 0.923 V; loop gain at least
+75.4 dB and phase margin at least 85.5°; start-up at most 4.03 µs;
+comparator at most 84.9 ns after the step from vg − 100 mV; noise at most
+35.9 µV; power 0.637 to 0.855 mW (1.07 mW with the short string). The
+comparator also ran at five more crossings with the passives at one end
+(a scratch configuration on the extracted leaves) and took at most 89.9 ns,
+at ss with 1.98 V, 85 °C and high passives. doc/design_log.rst has every
+figure.
 
 ## Using it
 
