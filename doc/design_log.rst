@@ -1532,3 +1532,13 @@ from −0.5 mV that the row judged before is still printed
    the bench as in trimmed offset entry 10. It stays a listed miss of this
    run. The codes at +100 and +400 mV were 205 and 820 in samples 1, 3, 4
    and 5, and 204 and 818 in sample 2.
+
+8. The 1024-count codes no longer round to the nearest integer: with a lag
+   of 27 ns at tt instead of about half a clock, the continuous counts sit
+   0.22 to 0.29 count below the analog run-down (CI run). A lag trim in
+   that mode, as LAG_TRIM_64 is in the other, would move the plates by one
+   LSB (0.196 count) and restore the rounding, but it was not built. With
+   AZ = 0 the quarter count is 0.12 mV against an untrimmed offset sigma
+   of 1.01 mV, and with AZ = 1 the trimmed offset reads +0.0175 mV with the
+   shortfall included, where one LSB more would give about -0.08 mV (worked
+   from the model's trim step, not simulated).
