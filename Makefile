@@ -94,7 +94,8 @@ offset-plot: plot-packages
 model1024: rtl
 	signoff sim signoff/dsadc.toml model1024 --corner tt --out build/model1024
 
-# Crossings of the supply, temperature and passive ranges, outside CI
+# Crossings of the supply, temperature and passive ranges, outside CI; the last line runs each
+# corner's process and passives at 85 C and both supply ends, the noise_hot row's cases
 CROSSING_CORNERS := ff_low_supply_hot,ss_high_supply_cold,tt_passives_low,tt_passives_high,ss_low_supply_hot,ff_high_supply_cold
 STRING_CORNERS   := ss_cold_string_long,ff_hot_string_short
 CROSSING_CORES   ?= 4
@@ -108,6 +109,7 @@ crossings: rtl layout
 	signoff sim crossings/crossings.toml startup loop comparator noise conv64 --corner $(CROSSING_CORNERS) -j $(CROSSING_CORES) --out build/crossings/blocks
 	signoff sim crossings/string.toml conv64 loop --corner $(STRING_CORNERS) -j $(CROSSING_CORES) --out build/crossings/string
 	signoff sim crossings/macro.toml conv64 --corner $(CROSSING_CORNERS) -j $(CROSSING_CORES) --out build/crossings/macro
+	signoff sim signoff/dsadc.toml noise comparator --corner tt,ss_cold,ff_hot --at temp=85 --at vdd=1.62,1.98 -j $(CROSSING_CORES) --out build/crossings/hot
 
 # Controller through the stock OpenROAD flow, timed at the slow and fast corners
 flow: venv

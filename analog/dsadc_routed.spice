@@ -13,16 +13,16 @@ xlat outp outn clk cmp_en phi_rst cmp vdda vssa latch
 * routing loads, estimated
 * Each load is at least the routing capacitance of the drawn macro (its extraction less the leaves'
 * own), and the pin nets keep room for the routes to the controller.
-cw_vg vg vssa 10f
+cw_vg vg vssa 12f
 cw_vint vint vssa 10f
-cw_outp outp vssa 5f
-cw_outn outn vssa 5f
+cw_outp outp vssa 6f
+cw_outn outn vssa 6f
 cw_ibo ib_opamp vssa 20f
 cw_ibp ib_preamp vssa 25f
 cw_clk clk vssa 30f
 cw_cmp cmp vssa 20f
 cw_cmp_en cmp_en vssa 20f
-cw_phi_rst phi_rst vssa 35f
+cw_phi_rst phi_rst vssa 40f
 cw_phi_in phi_in vssa 20f
 cw_phi_ref phi_ref vssa 60f
 cw_sel64 sel64 vssa 50f

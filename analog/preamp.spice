@@ -1,41 +1,44 @@
 * comparator preamplifier
 .subckt preamp inp inn outp outn ib sel64 phi_ref vdda vssa
 
-* input pair, 480 um2 each for sigma(Vos) near 0.25 mV, held in weak inversion for gm/Id
-* Each side is sixteen 60/0.5 units of four fingers, interleaved with the other side in the layout.
-* The total W and L are those of the 960/0.5 pair, and the outer strips of each unit are sources.
-xm1a outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm1b outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm1c outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm1d outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm1e outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm1f outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm1g outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm1h outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm1i outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm1j outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm1k outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm1l outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm1m outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm1n outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm1o outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm1p outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm2a outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm2b outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm2c outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm2d outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm2e outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm2f outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm2g outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm2h outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm2i outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm2j outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm2k outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm2l outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm2m outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm2n outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm2o outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xm2p outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+* input pair, 960 um2 each, held in weak inversion for gm/Id
+* The 1 um length halves the output conductance that the pair's own drains set at 0.5 um, which
+* limited the gain at 1.62 V and 85 C to 44. The gain there is 57, so the latch's noise falls
+* further below the pair's, and the band limit can be smaller for the same recovery time.
+* Each side is sixteen 60/1 units of four fingers, interleaved with the other side in the layout.
+* The total W and L are those of the 960/1 pair, and the outer strips of each unit are sources.
+xm1a outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1b outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1c outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1d outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1e outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1f outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1g outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1h outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1i outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1j outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1k outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1l outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1m outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1n outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1o outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm1p outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2a outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2b outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2c outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2d outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2e outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2f outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2g outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2h outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2i outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2j outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2k outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2l outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2m outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2n outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2o outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm2p outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 
 * bias diode and tail, 32 times the diode for about 320 uA
 * The tail runs above the 200 uA budget, because the larger current lowers both the output pole's
@@ -45,6 +48,13 @@ xm2p outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13
 xm6 ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm5a tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=64.2 l=2 nf=12 ad=9.309 as=10.8605 pd=67.68 ps=78.96
 xm5b tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=64.2 l=2 nf=12 ad=9.309 as=10.8605 pd=67.68 ps=78.96
+
+* bypass on the tail gates, about 5 pF of gate in four 20/8 fingers
+* The pair's large gate capacitance ties vg to the tail node, and vg is held only loosely by the
+* integrator above its loop bandwidth, so the tail's current noise reached the output as a
+* differential signal: the diode and the reference made an eighth of the output noise at ss and
+* 85 C. With the diode's 1/gm of about 12 kohm the cap puts that noise below 3 MHz.
+xcib vssa ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=8 nf=4
 
 * loads, long and wide for a low gm next to the pair
 * Each load is two 43/2 units of two fingers, interleaved with the other load in the layout. The
@@ -69,20 +79,20 @@ xr2b r2a r2b vssa sky130_fd_pr__res_high_po w=0.69 l=55
 xr2c r2b r2c vssa sky130_fd_pr__res_high_po w=0.69 l=55
 xr2d r2c cm vssa sky130_fd_pr__res_high_po w=0.69 l=55
 
-* band limit, two 15.75 um units a side (about 1 pF)
+* band limit, two 14.5 um units a side (about 0.85 pF)
 * The pole sets the noise bandwidth of the 1024-count decision. It must also bring the outputs back
 * from the clamp to zero within the 100 ns that the comparator has after a 100 mV overdrive, which
-* takes about 2.5 time constants, so it stays near 27 ns at tt with the extracted wiring.
+* takes about three time constants; the pole is slowest at ss, 1.98 V and 85 C, where the gain is highest.
 * The bottom plates sit on their own side's node, so that a switch can let them float.
-xc1a outn botn sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
-xc1b outn botn sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
-xc2a outp botp sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
-xc2b outp botp sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
+xc1a outn botn sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xc1b outn botn sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xc2a outp botp sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xc2b outp botp sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 
 * band-limit switches, open only in the 64-count run-down
 * In that mode tau moves by 17 ns over the corners, 1.3 mV at the input, which the static
 * auto-zero cannot see, so only the preamplifier's own parasitic pole is left. Minimum length and
-* 4 um give about 190 ohm when closed, 0.4 ns with 2 pF. The standard threshold keeps a floating
+* 4 um give about 190 ohm when closed, 0.2 ns with the 0.85 pF. The standard threshold keeps a floating
 * bottom plate from turning its switch back on as it follows its output below vssa.
 xs1 botn band_on vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2 botp band_on vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1542,3 +1542,94 @@ from −0.5 mV that the row judged before is still printed
    of 1.01 mV, and with AZ = 1 the trimmed offset reads +0.0175 mV with the
    shortfall included, where one LSB more would give about -0.08 mV (worked
    from the model's trim step, not simulated).
+
+Noise at 85 C with the corner's own passives (noise_hot)
+--------------------------------------------------------
+
+The noise_hot row (signoff/dsadc.toml) runs the noise estimate at 85 C and
+at 1.62 and 1.98 V, at each corner with its own process and passives, so ss
+meets its high R and C hot. make crossings runs the same cases, with the
+comparator bench, into ``build/crossings/hot``.
+
+1. On the design of the last CI run the row failed (``signoff sim
+   signoff/dsadc.toml noise --corner tt,ss_cold,ff_hot --at temp=85 --at
+   vdd=1.62,1.98``, extracted leaves): 41.29 uV at ss, 1.62 V, 85 C with R
+   and C high against 40 uV, and 38.92 uV at 1.98 V; tt and ff gave 29.45 to
+   35.74 uV. On the schematic (``--schematic``) the two ss cases read 42.75
+   and 40.09 uV. Of the four terms only the comparator's moved: 31.67 uV on
+   the schematic, k = 1.676 times a preamplifier term of 16.43 uV and a
+   latch term of 414 uV over a gain of 44.4.
+
+2. Cause, from a scratch deck of the comparator noise bench at that case
+   with ngspice's integrated noise of each device (folder ``build/i27``,
+   schematic): the pair gave 57 % of the preamplifier output's noise power,
+   the preamplifier's bias diode 12.6 %, the loads 10.6 %, the reference
+   about 7 % and the op-amp about 5 %. With ideal sources on vint and vg the
+   same preamplifier gave 14.15 uV, a flat 4.17 nV/rtHz at the input up to a
+   7.2 MHz pole, and the diode and reference gave nothing. Their noise
+   reached the output through the circuit: the tail node moves with the tail
+   current, the pair's 1.8 pF of gate a side ties it to vg, and vg is held
+   only loosely by the integrator above its loop bandwidth, so a common-mode
+   current became a differential input. The rest is the pair's thermal
+   noise over the band limit: at a given recovery time, set by the pole, only
+   the pair's gm lowers it, and the latch term falls with the gain.
+
+3. Changes tried on a scratch configuration with the schematic leaves
+   (``build/i27``), noise at ss, 85 C, R and C high, 1.62 V, and the
+   comparator row at that case and at 1.98 V, against 42.75 uV and 68.8 and
+   80.3 ns before:
+
+   ===================================================  =======  ============
+   Change                                               noise    comparator
+   ===================================================  =======  ============
+   5 pF on the tail gates                               41.16 uV
+   20 pF on the tail gates                              40.97 uV
+   5 pF, pair L = 0.75 um                               39.49 uV 75.2, 83.4 ns
+   5 pF, pair L = 1 um, band limit 14.5 um              39.61 uV 74.0, 78.4 ns
+   5 pF, pair L = 1 um, full band limit                 38.92 uV 83.9, 88.4 ns
+   5 pF, pair 480/1 um, band limit 13.6 um              40.92 uV 64.0, 68.3 ns
+   5 pF, pair L = 1.5 um, band limit 13.6 um            39.42 uV 79.0, 80.4 ns
+   pair L = 1 um, 100 kohm and 5 pF filter on the tail  39.28 uV
+   pair L = 1 um, tail 10 % wider, full band limit      38.99 uV 74.0, 78.4 ns
+   clamp follower 1 um or its bias 8 times wider                 gain 15 to 17
+   ===================================================  =======  ============
+
+   A longer pair lowers the output conductance that its own drains set at
+   0.5 um and 0.36 V of drain voltage, so the gain rises at 1.62 V far more
+   than at 1.98 V, where the comparator is slowest; the band limit can then
+   shrink for the same worst recovery. The tail 10 % wider read 0.793 mW at
+   tt (conv64 bench, schematic) against the 0.8 mW row, so it was left out.
+   The RC filter gave 0.3 uV more than the capacitor alone, but with it the
+   noise bench's rundown deck found no operating point at ss_cold ("Transient
+   op failed"), and so did the loads 70 um wide; both were left out, because
+   a bench that cannot run fails its row. A tighter clamp recovers faster but
+   conducts near balance at ss and -40 C, where it cut the gain to 15 to 17.
+   The latch's integration capacitors at 4.5 and 5 um gave 39.33 and
+   39.07 uV with the last design, at 5.76 and 6.53 ns of latch decision at
+   ss_cold on the schematic against 5.07 ns (7.55 ns extracted, 10 ns row);
+   they were left out, so that the latch and its kickback stay as they are.
+
+4. Fix (one attempt): the pair at L = 1 um (sixteen 60/1 units a side,
+   960 um2 a side), the band limit at 14.5 um units (about 0.85 pF a side)
+   and a 5 pF nfet gate capacitor (four 20/8 fingers) on the tail gates,
+   drawn at the left of the preamplifier between the band-limit capacitors
+   and the loads. The preamplifier passed DRC, LVS and its gain row on its
+   first drawing with the capacitor's gate landing moved off the tap ring
+   (the first draft shorted ib to vssa through the ring's met1). It is now
+   18320 um2 (13228 before) and the macro 401.62 um wide (365.62 before),
+   the pair row 36 um longer. On the extracted leaves (``signoff sim
+   signoff/dsadc.toml noise comparator``): noise_hot at most 38.71 uV (ss,
+   1.62 V, 85 C; 37.71 uV at 1.98 V); noise 30.13, 31.15 and 28.55 uV at tt,
+   ss_cold and ff_hot; the comparator 79.24, 67.57 and 68.03 ns, and at the
+   hot cases 68.0 to 95.07 ns, the slowest ss at 1.98 V and 85 C with R and
+   C high; the preamplifier's gain 61.5, 50.8, 63.5 and 56.7 at tt, ss_cold,
+   ff_hot and ss at 1.62 V and 85 C (``signoff run signoff/preamp.toml``).
+
+5. The pair's higher output resistance lengthened the comparator's lag in
+   the 64-count run-down from 13.4 to 16.75 ns at tt, and in the 1024-count
+   run-down from 27.2 to 31.2 ns (model bench at tt, extracted leaves). With
+   LAG_TRIM_64 at -10 the nominal trimmed offset (``offset_az --samples 0``)
+   read -0.325, +0.175 and -0.375 mV at tt, ss_cold and ff_hot, which with
+   the sigma of the last CI run would take the offset_az row past 0.5 mV.
+   At -12 it read -0.125, +0.475 and -0.225 mV; -13 would put ss_cold, which
+   moves 0.15 mV a step, past 0.5 mV. LAG_TRIM_64 is now -12.

@@ -5,12 +5,12 @@ import gdstk
 from primitives import CUTS, box, cuts, even, li_ring, moved, place, rects, ring, snap, via_stack
 
 PREAMP_DEVICES = {
-    "preamp_pair": ("nfet_01v8_lvt", {"w": 15, "l": 0.5, "nf": 4, "guard": 0, "topc": 1, "botc": 0}),
+    "preamp_pair": ("nfet_01v8_lvt", {"w": 15, "l": 1, "nf": 4, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_tail": ("nfet_01v8", {"w": 5.35, "l": 2, "nf": 12, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_diode": ("nfet_01v8", {"w": 4, "l": 2, "nf": 1, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_load": ("pfet_01v8_lvt", {"w": 21.5, "l": 2, "nf": 2, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_res": ("res_high_po_0p69", {"l": 55, "nx": 10, "guard": 0}),
-    "preamp_cap": ("cap_mim_m3_1", {"w": 15.75, "l": 15.75}),
+    "preamp_cap": ("cap_mim_m3_1", {"w": 14.5, "l": 14.5}),
     # band-limit switches with the gate contact below, and the nand that drives them
     "preamp_switch": ("nfet_01v8", {"w": 4, "l": 0.15, "guard": 0, "topc": 0, "botc": 1}),
     "preamp_nand_n": ("nfet_01v8", {"w": 1, "l": 0.15, "guard": 0, "topc": 1, "botc": 0}),
@@ -19,6 +19,8 @@ PREAMP_DEVICES = {
     "preamp_clamp": ("nfet_01v8_lvt", {"w": 5, "l": 0.15, "nf": 4, "guard": 0}),
     "preamp_follower": ("pfet_01v8_lvt", {"w": 6, "l": 0.5, "nf": 2, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_follower_bias": ("pfet_01v8_lvt", {"w": 0.5, "l": 2, "guard": 0, "topc": 1, "botc": 0}),
+    # bypass capacitor on the tail gates, an nfet's gate over its grounded channel
+    "preamp_bypass": ("nfet_01v8", {"w": 20, "l": 8, "nf": 4, "guard": 0, "topc": 1, "botc": 0}),
 }
 
 
@@ -641,6 +643,40 @@ def preamp(devices):
         box(core, "met2", tie_ring[2] - 1.5, tie[0], vssa_x[1], tie[1])
         stack(vssa_x[0], tie[0], vssa_x[1], tie[1], "met2", "met3")
     box(core, "met3", vssa_x[0], 0, vssa_x[1], pair_ring[1] + ring_width + 0.5)
+
+    # bypass capacitor in its own p ring at the left, between the capacitors and the loads: its
+    # strips drop to the ring, which runs to vssa on met2, and its gates rise to ib on met3
+    bypass = devices["preamp_bypass"]
+    bypass_strips = [r for r in rects(bypass, "met1") if r[3] - r[1] > 2]
+    bypass_gates = [r for r in rects(bypass, "met1") if r[3] - r[1] <= 2]
+    bypass_box = bypass.bounding_box()
+    bypass_inner = (snap(outp_x[1] + space + 1.0 + ring_width), snap(cap_top + space + ring_width))
+    bypass_origin = place(core, bypass, bypass_inner[0] + 0.4, bypass_inner[1] + 0.4)
+    bypass_top = snap(bypass_box[1][1] + bypass_origin[1] + 0.4)
+    bypass_right = snap(bypass_box[1][0] + bypass_origin[0] + 0.4)
+    bypass_ring = tap_ring(bypass_inner[0], bypass_inner[1], bypass_right, bypass_top, "p")
+    if bypass_ring[3] > load_ring[1] - space:
+        raise ValueError("the bypass capacitor does not fit under the loads")
+    box(core, "nsdm", *hull([moved(r, *bypass_origin) for r in rects(bypass, "nsdm")]))
+    for r in bypass_strips:
+        r = moved(r, *bypass_origin)
+        box(core, "met1", r[0], bypass_ring[1], r[2], r[1] + 0.5)
+    pads = [moved(r, *bypass_origin) for r in bypass_gates]
+    bar = (min(r[0] for r in pads), pads[0][1], max(r[2] for r in pads), pads[0][3])
+    box(core, "met1", *bar)
+    riser = (snap(outp_x[1] + space), snap(outp_x[1] + space + track))
+    # The landing sits over the middle of the first gate finger, clear of the strips and the ring.
+    finger = snap((pads[0][0] + pads[0][2]) / 2)
+    landing = (snap(bar[3] - 0.6), bar[3])
+    stack(finger - 0.5, landing[0], finger + 0.5, landing[1], "met1", "met2")
+    box(core, "met2", riser[0], landing[0], finger + 0.5, landing[1])
+    stack(riser[0], landing[0], riser[1], landing[1], "met2", "met3")
+    box(core, "met3", riser[0], landing[0], riser[1], ib_y[1])
+    stack(riser[0], ib_y[0], riser[1], ib_y[1], "met2", "met3")
+    tie = (bypass_ring[1], bypass_ring[1] + ring_width)
+    stack(bypass_ring[2] - 1.5, tie[0], bypass_ring[2], tie[1], "met1", "met2")
+    box(core, "met2", bypass_ring[2] - 1.5, tie[0], vssa_x[1], tie[1])
+    stack(vssa_x[0], tie[0], vssa_x[1], tie[1], "met2", "met3")
 
     ports = {
         "inp": ("met3", (inp_x[0], top - pad_height, inp_x[1], top)),
