@@ -39,18 +39,23 @@ comparator is a
 band-limited lvt preamplifier on vint and vg into a StrongARM latch that is
 clocked only during run-down. Because it compares the capacitor's own two
 plates, the op-amp's offset enters the code once and its wideband noise
-cancels. The preamplifier's output pole, about 27 ns at tt (model bench,
+cancels. The preamplifier's output pole, about 31 ns at tt (model bench,
 extracted leaves), sets the comparator's noise bandwidth in 1024-count
 mode, where the latch is read at each rising edge, so the codes there sit
-about a quarter count below the nearest integer. In 64-count mode a nand of sel64 and phi_ref switches the
+about a fifth of a count below the nearest integer. A 5 pF gate capacitor on
+the preamplifier's tail gates keeps the bias diode's and the reference's
+noise, which the pair's gate capacitance would carry onto vg, out of that
+band. In 64-count mode a nand of sel64 and phi_ref switches the
 pole's capacitors out during run-down, and the VREFN switch closes half a
 clock late, so the count rounds. An output clamp in the preamplifier, an lvt
 nfet across the outputs for each polarity whose gate a pfet follower lifts
-above its drain-side output, holds the outputs 0.26 to 0.53 V apart over
-the corners (a scratch step deck on the extracted leaves) while the run-down
-overdrives it. The pole then has little to bring back when the input
+above its drain-side output, holds the outputs 0.25 to 0.51 V apart at tt,
+ss_cold and ff_hot (a scratch step deck on the schematic comparator) while
+the run-down overdrives it. The pole then has little to bring back when the input
 crosses, and the vg-side input device stays out of deep triode, which keeps
-the latch's clock kick off vg. In the auto-zero
+most of the latch's clock kick off vg: what is left is a gain error in
+1024-count mode of at most −2.5e-4, at ss_cold (kickback bench on the full
+macro extraction, no row). In the auto-zero
 mode a seventh switch shorts the string's input to AGND, and six binary
 capacitors on vg (8 fF to 256 fF) add a trim charge at the start of each
 integration.
@@ -63,13 +68,15 @@ This is needed at ff_hot, where the string and the capacitor are both low:
 with a 40 pF array (a scratch run of conv64 on the schematic integrator with
 the other leaves extracted, folder ``build/cap40``), the lowest vint there
 was 0.238 V, below the integrator's 0.25 V floor, where the 52 pF design
-gives 0.410 V (CI run, swing_low row). The ratio costs noise, because the
+gives 0.415 V (CI run, swing_low row). The ratio costs noise, because the
 comparator's noise and the reset kT/C are referred to the input multiplied
-by RC/T1. At tt the noise bench gave 29.1 µV rms with the drawn array
-(extracted, 54.3 pF with its parasitics, k = 1.36), of which 11.9 µV is
-reset noise and 16.7 µV the comparator's, against 26.4 µV, 10.2 µV and
-12.9 µV with the 40 pF schematic array (k = 1.00), from ``signoff sim`` runs
-of the noise bench in ``build/noise52`` and ``build/cap40/noise``.
+by RC/T1. With an earlier preamplifier the noise bench gave 29.1 µV rms at
+tt with the drawn array (extracted, 54.3 pF with its parasitics, k = 1.36),
+of which 11.9 µV was reset noise and 16.7 µV the comparator's, against
+26.4 µV, 10.2 µV and 12.9 µV with the 40 pF schematic array (k = 1.00),
+from ``signoff sim`` runs of the noise bench in ``build/noise52`` and
+``build/cap40/noise``. On this design the CI run gives 30.1 µV at tt, of
+which 11.9 µV is reset noise and 18.4 µV the comparator's.
 
 Pins
 ----
@@ -126,45 +133,50 @@ Characteristic                                 Limit       tt        ss_cold   f
 Code error, 64 counts, at +10, +250, +490 mV   ≤ 1.5       0.28      0.28      0.28      leaves
 The same on the drawn macro                    ≤ 1.5       0.28      0.28      0.28      macro
 The same with AZ = 1, after the calibration    ≤ 1.5       0.28      0.28      0.28      leaves
-Trim word after the calibration, \|TRIM\|       ≤ 50        0         1         1         leaves
+Trim word after the calibration, \|TRIM\|       ≤ 50        0         0         2         leaves
 Trim word predicted by the model                           0         0         1         model
 Code error, 1024 counts, at +100, +400 mV      ≤ 1.5       0.8       0.8       −0.8      leaves
-Offset, 1024 counts, AZ = 1, 0 to 1 transition ≤ 0.15 mV   +0.018                        leaves
-Integrator output, lowest                      ≥ 0.25 V    0.530     0.612     0.413     leaves
+Offset, 1024 counts, AZ = 1, 0 to 1 transition ≤ 0.15 mV   +0.006                        leaves
+Integrator output, lowest                      ≥ 0.25 V    0.532     0.614     0.415     leaves
 Integrator output, highest                     ≤ 0.95 V    0.920     0.920     0.918     leaves
-Analog power, 64-count conversion              ≤ 0.8 mW    0.727     0.472     1.070     leaves
+Analog power, 64-count conversion              ≤ 0.8 mW    0.727     0.472     1.069     leaves
 Op-amp DC gain with its loads                  ≥ 60 dB     76.6      75.4      76.7      leaves
-Integrator loop phase margin                   ≥ 55°       90.8      95.2      86.5      leaves
-Offset, \|mean\| + 3σ, 30 samples              ≤ 4 mV      3.23                          leaves
-The same with AZ = 1, 64 counts                ≤ 0.5 mV    0.31                          leaves
-AZ = 1, 64 counts, nominal part                ≤ 0.5 mV              0.425     −0.125    leaves
-Input-referred noise, 1024 counts              ≤ 40 µV     31.1      32.1      29.5      leaves
-Comparator, 0.5 mV after 100 mV overdrive      ≤ 100 ns    70.0      63.5      67.9      leaves
-Reference start-up, 1 µs and 100 µs ramps      ≤ 10 µs     3.21, 0   5.87, 0   2.19, 0   leaves
+Integrator loop phase margin                   ≥ 55°       87.1      91.9      82.5      leaves
+Offset, \|mean\| + 3σ, 30 samples              ≤ 4 mV      2.52                          leaves
+The same with AZ = 1, 64 counts                ≤ 0.5 mV    0.27                          leaves
+AZ = 1, 64 counts, nominal part                ≤ 0.5 mV              0.475     −0.225    leaves
+Input-referred noise, 1024 counts              ≤ 40 µV     30.1      31.2      28.6      leaves
+The same at 85 °C, 1.62 and 1.98 V             ≤ 40 µV     33.6      38.7      29.0      leaves
+Comparator, 0.5 mV after 100 mV overdrive      ≤ 100 ns    79.2      67.4      68.0      leaves
+Reference start-up, 1 µs and 100 µs ramps      ≤ 10 µs     3.22, 0   5.87, 0   2.19, 0   leaves
 Coupling to vg, any clock or control net       ≤ 2 fF      0.57                          macro
 INL, 1024 counts, end-point                    ≤ 1 LSB     0.08      0.10      0.15      model
-DNL, 1024 counts                               ≤ 0.5 LSB   0.006     0.008     0.004     model
+DNL, 1024 counts                               ≤ 0.5 LSB   0.011     0.012     0.006     model
 Model against transistors, 64 counts           ≤ 1 count   0         0         0         model
 Controller against the model                   0           0                             RTL
 Unknown outputs after reset                    0           0                             RTL
 Routing, DRC and antenna violations            0           0                             flow
 Setup slack, slow corner, 5 % derate           ≥ 0 ns      27.8                          flow
-Hold slack, fast corner, 5 % derate            ≥ 0 ns      0.173                         flow
+Hold slack, fast corner, 5 % derate            ≥ 0 ns      0.175                         flow
 ============================================== =========== ========= ========= ========= =========
 
 Power is specified at typical only. The offset samples had a mean of
-−0.20 mV and a sigma of 1.01 mV without auto-zero, and −0.027 mV and
-0.093 mV with it. The comparator line is the time from a step of vint − vg
+−0.14 mV and a sigma of 0.79 mV without auto-zero, and −0.002 mV and
+0.091 mV with it. The comparator line is the time from a step of vint − vg
 from −100 mV to +0.5 mV, with the band limit in as in the 1024-count
 run-down, to the latch's output at mid-supply, at the earliest clock phase
 that decides right. From a step that starts 0.5 mV below the threshold the
-same comparator resolves in 24.1, 26.9 and 17.9 ns. The noise figure is an
+same comparator resolves in 24.4, 27.4 and 18.0 ns. The noise figure is an
 estimate from .noise, because ngspice devices are silent in transient: it
 sums the string's 4kTR (added by hand, because the kit's res_xhigh_po body is
 silent in .noise), the
 integrator's noise under the conversion's sinc weighting, reset kT/C and the
 comparator's noise referred through the preamplifier's gain. The stretch goal
-of 33 µV at typical is met (31.1 µV). The setup slack is that of phi_ref's
+of 33 µV at typical is met (30.1 µV). The line at 85 °C runs each corner's
+process with its own passives, so ss meets its high R and C hot, at 1.62 and
+1.98 V, and gives the worse supply: 33.6 and 32.9 µV at tt, 38.7 and 37.7 µV
+at ss with R and C high, and 29.0 and 28.6 µV at ff with R and C low
+(noise_hot row of the CI run), each within 40 µV. The setup slack is that of phi_ref's
 falling-edge copy, which has half a clock.
 
 The model's INL is the end-point INL from its 1023 code edges; its best-fit
@@ -172,18 +184,18 @@ INL is 0.09, 0.11 and 0.15 LSB at tt, ss_cold and ff_hot.
 
 In 1024-count mode with AZ = 0, conversions at +100 and +400 mV read 205 and
 820 at tt and ss_cold and 204 and 819 at ff_hot (conversion_1024 row of the
-CI run). The preamplifier lags the ramp there by 27.2, 28.5 and 22.7 ns
-(model bench), about a quarter clock short of the half clock at which the
-count rounds, so the codes sit about a quarter count below the nearest
+CI run). The preamplifier lags the ramp there by 31.2, 32.7 and 26.1 ns
+(model bench), about a fifth of a clock short of the half clock at which the
+count rounds, so the codes sit about a fifth of a count below the nearest
 integer. The continuous count, the code less the fraction of a clock by
 which the preamplifier's output crossed zero before the deciding edge, plus
 half a count, gives the offset at the 0 to 1 transition from the line
-through both inputs: +0.099, +0.038 and +0.206 mV at tt, ss_cold and ff_hot,
-with gain errors of +0.080, +0.105 and +0.044 %. A positive offset means that
+through both inputs: +0.092, +0.029 and +0.204 mV at tt, ss_cold and ff_hot,
+with gain errors of +0.081, +0.113 and +0.044 %. A positive offset means that
 the code steps late. With AZ = 1 the calibration found word +1 at tt, and the
-offset was +0.018 mV with a gain error of +0.086 % (offset_1024_az row of the
-CI run). One trim step refers to the input as 96, 138 and 65 µV at tt,
-ss_cold and ff_hot (model), so the ±63 range covers ±6.0, ±8.7 and ±4.1 mV.
+offset was +0.006 mV with a gain error of +0.085 % (offset_1024_az row of the
+CI run). One trim step refers to the input as 92, 134 and 62 µV at tt,
+ss_cold and ff_hot (model), so the ±63 range covers ±5.8, ±8.4 and ±3.9 mV.
 
 Trimmed offset
 ~~~~~~~~~~~~~~
@@ -198,40 +210,34 @@ bench). The calibration takes 602 clocks (60.2 µs) in either mode.
 =================================== =============== ================ ================ ==========
 Trimmed offset, AZ = 1              tt              ss_cold          ff_hot           From
 =================================== =============== ================ ================ ==========
-64 counts, nominal part             −0.025 mV       +0.425 mV        −0.125 mV        leaves
-64 counts, model                    −0.201 mV       +0.069 mV        −0.343 mV        model
-64 counts, 30 samples, seed 1       −0.027, 0.093                                     leaves
-64 counts, 30 samples, seed 7       +0.002, 0.088                                     leaves
-1024 counts, nominal part           +0.018 mV                                         leaves
-1024 counts, 4 of 5 samples        +0.176, 0.172                                     leaves
-1024 counts, model                  +0.099 mV       +0.035 mV        +0.154 mV        model
+64 counts, nominal part             −0.125 mV       +0.475 mV        −0.225 mV        leaves
+64 counts, model                    −0.222 mV       +0.074 mV        −0.342 mV        model
+64 counts, 30 samples, seed 1       −0.002, 0.091                                     leaves
+64 counts, 30 samples, seed 7       −0.007, 0.064                                     leaves
+1024 counts, nominal part           +0.006 mV                                         leaves
+1024 counts, model                  +0.087 mV       +0.017 mV        +0.203 mV        model
 =================================== =============== ================ ================ ==========
 
-Sample lines give the mean and the sigma in mV. |mean| + 3σ is 0.307 mV on
-seed 1 and 0.265 mV on seed 7, against 0.5 mV, with trim words from −14 to
-+25 and from −16 to +12. The 64-count mode's seed-1 figures and its nominal
+Sample lines give the mean and the sigma in mV. |mean| + 3σ is 0.274 mV on
+seed 1 and 0.198 mV on seed 7, against 0.5 mV, with trim words from −12 to
++13 and from −8 to +18. The 64-count mode's seed-1 figures and its nominal
 part at ss_cold and ff_hot are the rows offset_az and offset_az_corners of
-the CI run. The tt nominal figure, seed 7 and the 1024-count samples come
-from ``signoff sim`` runs on the same design (``--seed 7``, and a scratch
-configuration that samples the offset1024 bench, five samples of seed 1),
-and the model lines from the model bench (``signoff sim signoff/dsadc.toml
-model``), each on the extracted leaves. The offset1024 bench reads the
-offset where the preamplifier's output crosses zero, not where the latch
-decides, so a latch's own offset enters its figure but not the codes. One
-of the four 1024-count samples (+0.421 mV) decided 1.18 clocks after its
-preamplifier's output crossed zero at +100 mV, more than a whole clock,
-which points to its latch's offset. The fifth sample gave no
-figure, because at +400 mV its preamplifier's output did not cross zero in
-the window that the bench searches before the deciding edge. Its codes were
-205 and 820, and those of the other four 205 and 820, except one sample that
-read 204 and 818 with a gain error of −0.16 %.
+the CI run. The tt nominal figure and seed 7 come from ``signoff sim`` runs
+on the same design (``--samples 0`` and ``--seed 7``), and the model lines
+from the model bench of the CI run, each on the extracted leaves. The
+1024-count mode over mismatch was sampled only on the design before the
+1 µm pair (five samples of seed 1: mean +0.176 mV, sigma 0.172 mV, on four
+samples, the fifth giving no figure) and was not run again on this one. The
+offset1024 bench reads the offset where the preamplifier's output crosses
+zero, not where the latch decides, so a latch's own offset enters its figure
+but not the codes.
 
 In 64-count mode the preamplifier's band limit is switched out during
-run-down, so the comparator lags the ramp by only 11.8 to 13.4 ns (model
+run-down, so the comparator lags the ramp by only 14.8 to 16.8 ns (model
 bench's comparator deck, extracted preamplifier), the VREFN
 switch closes half a clock late, and the lag trim takes what is left of the
 lag. The calibration's static decision sees neither lag, so the trimmed
-offset moves with the corners by about 0.55 mV, because a trim step refers to
+offset moves with the corners by about 0.7 mV, because a trim step refers to
 the input through the string and the array while the lag is set by the
 clock. The 1024-count mode keeps its band limit, whose lag there is 0.005 mV
 a ns.
@@ -297,7 +303,7 @@ of every hold clock, in conversions of either mode. sel64 changes only while
 the reset switch is closed.
 
 In 64-count conversions the plates carry the held word plus a fixed lag trim
-of −10 LSB (LAG_TRIM_64 in the controller), limited to ±63, which cancels the
+of −12 LSB (LAG_TRIM_64 in the controller), limited to ±63, which cancels the
 comparator's short lag in that mode and the half step that the search leaves.
 The trim is applied with AZ = 0 too, where the held word is 0. TRIM still
 shows the held word, and the auto-zero cycles try their words without the lag
@@ -386,7 +392,7 @@ samples of the CI run).
 Layout
 ------
 
-The analog macro is 365.62 µm wide and 349.665 µm tall. The capacitor array
+The analog macro is 401.62 µm wide and 349.665 µm tall. The capacitor array
 fills its upper left, with the string, the switches, the trim capacitors and
 the op-amp under it and the current reference below the op-amp. The
 preamplifier sits right of the array's lower edge, where vg and vint leave the
@@ -416,9 +422,9 @@ trim_plate3 bottom met3  x 231.45 to 231.95
 trim_plate2 bottom met3  x 236.35 to 236.85
 trim_plate1 bottom met3  x 241.25 to 241.75
 trim_plate0 bottom met3  x 246.15 to 246.65
-cmp_en      bottom met3  x 297.70 to 298.10
-clk         bottom met3  x 299.20 to 299.60
-cmp         bottom met3  x 315.70 to 316.10
+cmp_en      bottom met3  x 315.70 to 316.10
+clk         bottom met3  x 317.20 to 317.60
+cmp         bottom met3  x 333.70 to 334.10
 =========== ====== ===== ==============================================
 
 ``make views`` writes the macro's GDS and LEF abstract and the controller's
@@ -434,20 +440,27 @@ li to met4 over the whole area and vg lies under its upper half.
 Still open
 ----------
 
-The 64-count mode's trimmed offset moves by about 0.55 mV between ss_cold and
+The 64-count mode's trimmed offset moves by about 0.7 mV between ss_cold and
 the other corners, because the lag trim is a fixed number of trim steps while
-a step's size at the input follows the string and the array (table above).
-On seed 1 its |mean| + 3σ is 0.307 mV (offset_az row of the CI run,
-extracted leaves), just above the 0.3 mV aimed at. A calibration that sees
-the comparator's lag would need about 2.6 mV more trim range than the plates
-give at ff_hot.
+a step's size at the input follows the string and the array (table above);
+the nominal part at ss_cold reads +0.475 mV against the 0.5 mV row. On seed 1
+its |mean| + 3σ is 0.274 mV (offset_az row of the CI run, extracted leaves).
+A calibration that sees the comparator's lag would need about 2.6 mV more
+trim range than the plates give at ff_hot.
+
+The latch's clock kick on the integrating capacitor is a gain error in
+1024-count mode of −2.5e-4 at ss_cold on the full macro extraction (kickback
+bench, no row), 0.25 count at full scale, above the project's aim of 0.1
+count, because the 1 µm input pair that holds the noise at 85 °C couples
+more of each kick to vg.
 
 Over five mismatch samples with AZ = 1 (``signoff sim`` of the offset1024
-bench, extracted leaves), the 1024-count mode's gain error was −0.16 to
-+0.19 %, and one sample read 818 at +400 mV, 1.2 counts below ideal. No row
-judges the product mode's codes over mismatch. One of those samples gave no
-trimmed offset, and one gave a figure that its latch's own offset moves,
-because the bench reads the offset from the preamplifier's zero crossing.
+bench, extracted leaves, on the design before the 1 µm pair and not run
+again), the 1024-count mode's gain error was −0.16 to +0.19 %, and one sample
+read 818 at +400 mV, 1.2 counts below ideal. No row judges the product
+mode's codes over mismatch. One of those samples gave no trimmed offset, and
+one gave a figure that its latch's own offset moves, because the bench reads
+the offset from the preamplifier's zero crossing.
 
 The 1024-count comparison of the model with the transistors runs outside CI,
 because each whole-converter run at the tolerance it needs takes about ten

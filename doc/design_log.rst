@@ -1600,9 +1600,13 @@ comparator bench, into ``build/crossings/hot``.
    shrink for the same worst recovery. The tail 10 % wider read 0.793 mW at
    tt (conv64 bench, schematic) against the 0.8 mW row, so it was left out.
    The RC filter gave 0.3 uV more than the capacitor alone, but with it the
-   noise bench's rundown deck found no operating point at ss_cold ("Transient
-   op failed"), and so did the loads 70 um wide; both were left out, because
-   a bench that cannot run fails its row. A tighter clamp recovers faster but
+   noise bench's rundown deck found no operating point at ss_cold: with the
+   drawn filter ngspice stopped with "Transient op failed", and with the
+   ideal one, as with loads 70 um wide, it stayed in the transient operating
+   point for over 15 minutes until it was stopped. Both were left out,
+   because a bench that cannot run fails its row. The capacitors in this
+   table were ideal; an nfet gate capacitor of the same size gave 39.63 uV
+   where the ideal one gave 39.61 uV. A tighter clamp recovers faster but
    conducts near balance at ss and -40 C, where it cut the gain to 15 to 17.
    The latch's integration capacitors at 4.5 and 5 um gave 39.33 and
    39.07 uV with the last design, at 5.76 and 6.53 ns of latch decision at
@@ -1633,3 +1637,73 @@ comparator bench, into ``build/crossings/hot``.
    the sigma of the last CI run would take the offset_az row past 0.5 mV.
    At -12 it read -0.125, +0.475 and -0.225 mV; -13 would put ss_cold, which
    moves 0.15 mV a step, past 0.5 mV. LAG_TRIM_64 is now -12.
+
+6. The 1 um pair raised the latch's kick on cint at ss_cold. The kickback
+   bench (``signoff sim signoff/dsadc.toml kickback``, extracted leaves)
+   gives -0.044, -0.223 and +0.012 count at tt, ss_cold and ff_hot against
+   -0.017, -0.057 and -0.004 before, and the full macro extraction
+   (``signoff sim signoff/macro.toml kickback``) -0.064, -0.251 and -0.003
+   against -0.024, -0.059 and -0.008; the project's target of 0.1 count is
+   missed at ss_cold. On the schematic leaves the bench gave -0.012 at
+   ss_cold, as the design before (-0.014). Scratch runs at ss_cold with
+   edited copies of the extracted preamplifier (``cell.extracted`` in a
+   scratch configuration, folder ``build/i27``) put it on the pair's length
+   alone: the old drawing with the pair at 1 um gave -0.227, with only the
+   bypass capacitor -0.049 and with only the smaller band limit -0.055;
+   removing every gate-to-output wiring capacitance of the new drawing
+   left -0.214. In that run-down the vg-side device carries the whole tail
+   at 0.23 V of drain voltage and about 0.6 V of gate voltage at -40 C,
+   near the edge of saturation, where the longer channel couples more of
+   its drain's kick to its gate. A 1.8 or 3.3 pF capacitor on the tail
+   node made it worse (-0.254, -0.296); loads 55 and 65 um wide, which
+   lift the outputs, gave -0.185 and -0.154. A pair of 0.75 um (band limit
+   14.5 um, drawn and extracted) gave -0.026, -0.135 and +0.004 count, the
+   comparator at most 89.9 ns at the hot cases, and noise_hot 39.25 uV,
+   but 40.2 uV on the schematic (scratch, ideal 5 pF), where the
+   specification's noise row is set; at 15 um of band limit it gave
+   39.02 uV and 94.9 ns. The 1 um pair was kept. The kick is a gain error
+   in the 1024-count mode of -2.2e-4 at ss_cold, 0.23 count at full scale.
+
+7. The wider macro moved the routing loads (extraction of the macro less
+   the leaves' own, ``signoff extract``): vg 11.1, outp 4.9, outn 5.4,
+   phi_rst 36.8, ib_preamp 18.7, phi_ref 49.8 and sel64 40.6 fF. The routed
+   copy now carries 12 fF on vg, 6 fF on each output (and the comparator's
+   estimated loads the same) and 40 fF on phi_rst. The kickback figures in
+   entry 6 and the crossings in entry 8 ran with the loads before (10, 5
+   and 35 fF); the noise_hot cases and the comparator at 85 C were
+   repeated with the new loads and gave the same figures to 0.01 uV and
+   0.01 ns.
+
+8. Crossings on this design (``make crossings``, extracted leaves,
+   LAG_TRIM_64 at -12): conv64 code error 0.28 counts everywhere, lowest
+   vint 0.415 V (passives low), highest 0.921 V, power 0.637 to 0.855 mW,
+   loop gain at least 75.4 dB and phase margin at least 81.6 deg, start-up
+   at most 4.01 us, the comparator at most 89.8 ns (tt with passives high)
+   and noise at most 34.7 uV (tt with passives high). The scaled strings
+   gave 0.28 counts, lowest vint 0.648 and 0.315 V, power 0.472 and
+   1.069 mW. The noise_hot cases (``build/crossings/hot``) gave 28.55 to
+   38.71 uV, and the comparator there 68.0 to 95.1 ns, the slowest ss at
+   1.98 V and 85 C with R and C high.
+
+9. ``.ci/run`` on a clean clone (/work/clean beside the shared folder, HOME
+   empty, CI=true, Debian's python3 first on the PATH) at commit "Lengthen
+   the preamplifier's pair to 1 um" was green in 80 minutes, every
+   configuration SIGNOFF PASS as a release with nothing pending (dsadc
+   4673 s: rows 3949 s, faults 724 s; macro 385 s). For its first quarter
+   hour the kickback runs of entry 6 shared the machine with it. noise_hot
+   read 33.62 and 32.93 uV at tt, 38.70 and 37.71 uV at ss with R and C
+   high, 29.04 and 28.55 uV at ff with R and C low (1.62 and 1.98 V); noise
+   30.13, 31.15 and 28.55 uV; the comparator 79.24, 67.39 and 68.05 ns;
+   power 0.727 mW at tt; the untrimmed offset -2.52 mV as |mean| + 3 sigma
+   (mean -0.14, sigma 0.79 mV); offset_az 0.274 mV (mean -0.002, sigma
+   0.091 mV) and offset_az_corners +0.475 and -0.225 mV; offset_1024_az
+   +0.0063 mV; az_word 0, 0 and 2; the op-amp's phase margin with the
+   larger comparator load 87.1, 91.9 and 82.5 deg (90.8, 95.2 and 86.5
+   before); the preamplifier's gain 61.5, 50.8, 63.5 and 56.7.
+
+10. Outside CI, on this design and the extracted leaves: offset_az on 30
+    samples of seed 7 (``signoff sim signoff/dsadc.toml offset_az --corner
+    tt --seed 7``) gave a mean of -0.007 mV and a sigma of 0.064 mV
+    (0.198 mV, words -8 to +18), and the nominal part at tt (``--samples
+    0``) -0.125 mV. The 1024-count mode over mismatch (entry 7 of the
+    comparator recovery section) was not run again.

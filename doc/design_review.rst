@@ -282,30 +282,30 @@ which is not built yet, and are not listed here.
      - serious
      - The trace (design log, trimmed offset, entry 8) put most of the
        spread on the lag. The band limit is switched out for the 64-count
-       run-down, so the lag there is 12 to 13 ns, the reference switch
-       closes half a clock late in that mode, a lag trim of -10 LSB is
+       run-down, so the lag there is 15 to 17 ns, the reference switch
+       closes half a clock late in that mode, a lag trim of -12 LSB is
        added to the word in 64-count conversions, and a negative word takes
        one LSB more. A calibration that sees the lag was not built, because
        its word would carry about 2.6 mV more and run out of range at
-       ff_hot (entry 9). With the output clamp of R9, offset_az reads
-       0.307 mV on seed 1 (CI run) and 0.265 mV on seed 7 (signoff sim),
-       and the nominal part +0.425 and -0.125 mV at ss_cold and ff_hot (CI
-       run), all on the extracted leaves. The aim of 0.3 mV on seed 1 is
-       not met.
+       ff_hot (entry 9). offset_az reads 0.274 mV on seed 1 (CI run) and
+       0.198 mV on seed 7 (signoff sim), and the nominal part +0.475 and
+       -0.225 mV at ss_cold and ff_hot (CI run), all on the extracted
+       leaves. The aim of 0.3 mV on seed 1 is met.
      - offset_az (30 samples, CI) and offset_az_corners rows; seed 7 and
-       the 1024-count mode's five samples outside CI (datasheet)
+       outside CI (datasheet)
    * - R6
      - Each latch clock leaves charge on cint through the preamplifier's
        input pair, which sits in triode while saturated: -0.93 count at
        full scale in 1024-count mode at ff_hot, -0.35 at tt.
      - moderate
      - The latch's input pair made eight times smaller, with smaller
-       integration capacitors to keep its decision time, and a clamp of
+       integration capacitors to keep its decision time, and a
        clamp across the preamplifier's outputs (now the level-shifted one
        of R9), which keeps its vg-side input device out of deep triode
-       while the run-down saturates it: -0.017, -0.057 and -0.004 count at
-       tt, ss_cold and ff_hot on the leaves, -0.024, -0.059 and -0.008 on
-       the full macro.
+       while the run-down saturates it. With the 1 µm pair of R10 the
+       bench gives -0.044, -0.223 and +0.012 count at tt, ss_cold and
+       ff_hot on the leaves and -0.064, -0.251 and -0.003 on the full
+       macro, so the 0.1 count aim is missed at ss_cold.
      - kickback bench on the leaves and on the full macro; latch_decision
        row of signoff/latch.toml; noise row
    * - R7
@@ -330,3 +330,9 @@ which is not built yet, and are not listed here.
      - serious
      - Level-shifted output clamp, larger tail, half the band limit.
      - comparator row; make crossings
+   * - R10
+     - Noise 41.3 µV at ss, 85 °C, R and C high.
+     - moderate
+     - Pair at 1 µm, band limit 14.5 µm, 5 pF on the tail gates: 38.7 µV.
+       The kick at ss_cold rose to 0.22 count.
+     - noise_hot row; make crossings

@@ -74,13 +74,14 @@ conversions keep that word and take their usual time, in either mode.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone at
-commit "Drop the comparator row from the pending list" (2026-12-26, 64 min in
-all, with Debian's python3 first on the PATH: the dsadc configuration 3801 s,
-of which its rows took 3157 s and its four faults 643 s, with the other
-configurations run beside it: macro 338 s, integrator 31 s, latch 29 s, bias
-13 s, preamp 12 s), unless a line names another run. Every configuration
-ended in SIGNOFF PASS as a release, with nothing pending. CI time sits near
-the 60-minute aim and missed it in this run, as in the run before. All four
+commit "Lengthen the preamplifier's pair to 1 um" (2026-12-27, 80 min in
+all, with Debian's python3 first on the PATH: the dsadc configuration 4673 s,
+of which its rows took 3949 s and its four faults 724 s, with the other
+configurations run beside it: macro 385 s, integrator 37 s, latch 32 s, bias
+13 s, preamp 17 s), unless a line names another run. Every configuration
+ended in SIGNOFF PASS as a release, with nothing pending. CI time missed the
+60-minute aim: the new noise_hot row adds six noise runs, and for its first
+quarter hour the run shared the machine with kickback runs outside it. All four
 leaves of the analog macro (integrator, preamplifier, latch and current
 reference) are drawn and extracted with capacitance only. A figure marked *leaves* ran on
 the extracted leaves joined by the routed copy of the macro
@@ -95,31 +96,32 @@ corner, the worst is given. doc/datasheet.rst has the same table for users.
 |---|---|---|---|---|
 | conversion_tt | ≤ 1.5 counts | 0.28 |  |  |
 | conversion | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 |
-| swing_low | ≥ 0.25 V | 0.5302 | 0.6121 | 0.4126 |
-| swing_high | ≤ 0.95 V | 0.9196 | 0.9202 | 0.9181 |
-| power | ≤ 0.8 mW | 0.727 |  |  |
+| swing_low | ≥ 0.25 V | 0.5317 | 0.6135 | 0.4146 |
+| swing_high | ≤ 0.95 V | 0.9195 | 0.92 | 0.9184 |
+| power | ≤ 0.8 mW | 0.7268 |  |  |
 | opamp_gain | ≥ 60 dB | 76.63 | 75.42 | 76.73 |
-| opamp_pm | ≥ 55 deg | 90.8 | 95.22 | 86.48 |
-| offset | -4 to 4 mV | -3.2292 |  |  |
-| noise | ≤ 40 uV rms | 31.14 | 32.14 | 29.45 |
-| noise_stretch | ≤ 33 uV rms | 31.14 |  |  |
-| comparator | ≤ 100 ns | 69.97 | 63.55 | 67.91 |
-| startup | ≤ 10 us | 3.21 | 5.87 | 2.19 |
-| inl | ≤ 1 LSB | 0.08411 | 0.1026 | 0.1453 |
-| dnl | ≤ 0.5 LSB | 0.006429 | 0.007501 | 0.00406 |
+| opamp_pm | ≥ 55 deg | 87.05 | 91.89 | 82.47 |
+| offset | -4 to 4 mV | -2.5205 |  |  |
+| noise | ≤ 40 uV rms | 30.13 | 31.15 | 28.55 |
+| noise_stretch | ≤ 33 uV rms | 30.13 |  |  |
+| comparator | ≤ 100 ns | 79.24 | 67.39 | 68.05 |
+| startup | ≤ 10 us | 3.221 | 5.871 | 2.186 |
+| inl | ≤ 1 LSB | 0.07991 | 0.0953 | 0.1523 |
+| dnl | ≤ 0.5 LSB | 0.01129 | 0.01174 | 0.006236 |
 | model_agreement | ≤ 1 counts | 0 | 0 | 0 |
 | logic_bench | ≤ 0 | 0 |  |  |
 | logic_reset | ≤ 0 | 0 |  |  |
 | flow_route | ≤ 0 | 0 |  |  |
-| flow_setup | ≥ 0 ns | 27.8 |  |  |
-| flow_hold | ≥ 0 ns | 0.1732 |  |  |
+| flow_setup | ≥ 0 ns | 27.83 |  |  |
+| flow_hold | ≥ 0 ns | 0.1753 |  |  |
 | conversion_1024 | -1.5 to 1.5 counts | 0.8 | 0.8 | -0.8 |
-| offset_1024_az | -0.15 to 0.15 mV | 0.0175 |  |  |
+| offset_1024_az | -0.15 to 0.15 mV | 0.0063 |  |  |
+| noise_hot | ≤ 40 uV rms | 33.62 | 38.7 | 29.04 |
 | vg_coupling | ≤ 2 fF | 0.5745 | 0.5745 | 0.5745 |
 | conversion_az | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 |
-| az_word | ≤ 50 LSB | 0 | 1 | 1 |
-| offset_az | -0.5 to 0.5 mV | -0.30655 |  |  |
-| offset_az_corners | -0.5 to 0.5 mV |  | 0.425 | -0.125 |
+| az_word | ≤ 50 LSB | 0 | 0 | 2 |
+| offset_az | -0.5 to 0.5 mV | -0.27382 |  |  |
+| offset_az_corners | -0.5 to 0.5 mV |  | 0.475 | -0.225 |
 
 The table is printed by `python3 scripts/results_table.py signoff/dsadc.toml
 build/signoff/dsadc` from the run's spec/values.csv and spec/table.md, with
@@ -127,9 +129,11 @@ the worst value of each row at each corner (for a row over mismatch samples,
 its |mean| + 3σ). inl, dnl and model_agreement come from the model,
 logic_bench and logic_reset from the controller in Icarus, the three flow
 rows from the flow, vg_coupling from the extracted integrator, and every
-other row from the extracted leaves. The last seven rows are the project's
+other row from the extracted leaves. The last eight rows are the project's
 own: conversion_1024 (AZ = 0, at +100 and +400 mV) and offset_1024_az
-(AZ = 1, at tt) for the product mode on transistors, vg_coupling, and
+(AZ = 1, at tt) for the product mode on transistors, noise_hot (the noise
+estimate at 85 °C and at 1.62 and 1.98 V, with each corner's process and
+passives, the worst of the two supplies in each column), vg_coupling, and
 conversion_az, az_word, offset_az and offset_az_corners for the auto-zero
 mode. The others are the
 specification's, and doc/datasheet.rst says what each one measures.
@@ -139,11 +143,11 @@ the typical row's 0.8 mW, and at ss_cold 0.47 mW. The full macro's own
 configuration (signoff/macro.toml) gives the 64-count code error 0.28, 0.28
 and 0.28 counts at tt, ss_cold and ff_hot and the largest coupling to vg,
 0.57 fF, from the reset switch's inverted control. The trim controls couple
-under 0.01 fF. The 30 untrimmed offset samples had a mean of −0.20 mV and a
-sigma of 1.01 mV, and the 30 trimmed ones a mean of −0.027 mV and a sigma of
-0.093 mV. The preamplifier's output clamp added devices to the netlist, so
-each sample now draws other mismatch than in the run before, where the
-untrimmed offset read −0.09 mV and 0.80 mV. The comparator row is the time
+under 0.01 fF. The 30 untrimmed offset samples had a mean of −0.14 mV and a
+sigma of 0.79 mV, and the 30 trimmed ones a mean of −0.002 mV and a sigma of
+0.091 mV. At 85 °C the noise estimate read 33.62 and 32.93 µV at tt (1.62 and
+1.98 V), 38.70 and 37.71 µV at ss with R and C high, and 29.04 and 28.55 µV
+at ff with R and C low (noise_hot row). The comparator row is the time
 to resolve 0.5 mV after a step of vint − vg from −100 mV, with the band limit
 in. The noise estimate comes from .noise, because
 ngspice devices are silent in transient, and it adds the string's 4kTR term
@@ -159,26 +163,26 @@ its own configuration, with its row at the three corners:
 
 | Configuration | Area | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| integrator | 63644 µm² | loop_pm, extracted | 91.3° | 95.6° | 87.0° |
-| preamp | 13228 µm² | preamp_gain with the latch as load | 52.0 | 43.5 | 53.6 |
+| integrator | 63644 µm² | loop_pm, extracted | 87.8° | 92.5° | 83.3° |
+| preamp | 18320 µm² | preamp_gain with the latch as load | 61.5 | 50.8 | 63.5 |
 | latch | 2873 µm² | latch_decision, 1 mV from the preamplifier's output impedance | 4.44 ns | 7.55 ns | 3.03 ns |
-| bias | 3435 µm² | startup, 1 µs ramp (100 µs: 0) | 3.21 µs | 5.87 µs | 2.19 µs |
-| macro | 127840 µm² | macro_conversion, macro_coupling | 0.28, 0.57 fF | 0.28 | 0.28 |
+| bias | 3435 µm² | startup, 1 µs ramp (100 µs: 0) | 3.22 µs | 5.88 µs | 2.18 µs |
+| macro | 140433 µm² | macro_conversion, macro_coupling | 0.28, 0.57 fF | 0.28 | 0.28 |
 
-The preamplifier's gain is 43.6 at ss with 1.62 V and 85 °C, a fourth corner
+The preamplifier's gain is 56.7 at ss with 1.62 V and 85 °C, a fourth corner
 of its configuration. The macro's LEF abstract passes the sign-off command's
 LEF check.
 
 ### Auto-zero
 
 With AZ = 1 the calibration takes 60.2 µs in either mode and at every corner,
-and the whole converter found the words 0, +1 and +1 at tt, ss_cold and
+and the whole converter found the words 0, 0 and +2 at tt, ss_cold and
 ff_hot, where the model, built from two auto-zero cycles of the integrator
 alone, predicts 0, 0 and +1 (conv64_az and model benches of the CI run). One
-trim step refers to the input as 96, 138 and 65 µV at tt, ss_cold and ff_hot
+trim step refers to the input as 92, 134 and 62 µV at tt, ss_cold and ff_hot
 (model). A negative word takes one LSB more than the search found, so the
 residual always lies on one side. In 64-count conversions the plates carry
-the word plus a lag trim of −10 LSB, which cancels the comparator's short lag
+the word plus a lag trim of −12 LSB, which cancels the comparator's short lag
 in that mode.
 
 The trimmed offset over mismatch is measured through 64-count conversions
@@ -190,31 +194,34 @@ corner and on two seeds.
 
 | 64 counts, AZ = 1 | figure |
 |---|---|
-| seed 1, \|mean\| + 3σ (mean, σ) | 0.307 mV (−0.027, 0.093) |
-| seed 7, \|mean\| + 3σ (mean, σ) | 0.265 mV (+0.002, 0.088) |
-| nominal part, tt, ss_cold, ff_hot | −0.025, +0.425, −0.125 mV |
+| seed 1, \|mean\| + 3σ (mean, σ) | 0.274 mV (−0.002, 0.091) |
+| seed 7, \|mean\| + 3σ (mean, σ) | 0.198 mV (−0.007, 0.064) |
+| nominal part, tt, ss_cold, ff_hot | −0.125, +0.475, −0.225 mV |
 
 Seed 1 and the nominal part at ss_cold and ff_hot are the rows offset_az and
 offset_az_corners of the CI run. Seed 7 and the tt nominal figure come from
 `signoff sim` runs of the offset_az bench on the same design, all on the
-extracted leaves. On the design before the preamplifier's output clamp
-seed 1 read 0.343 mV and seed 7 0.380 mV, on other draws, because the
-netlist gained devices. The aim of 0.3 mV on seed 1 is not met.
+extracted leaves. The nominal part's spread over the corners, 0.7 mV, is
+the comparator's 64-count lag moving with the corners; ss_cold sits 0.025 mV
+inside its row.
 
 ### Kickback and quantizer
 
 The latch's clock leaves a little charge on the integrating capacitor each
-run-down clock. The kickback bench (no row) gives −0.017, −0.057 and −0.004
+run-down clock. The kickback bench (no row) gives −0.044, −0.223 and +0.012
 count at full scale in 1024-count mode at tt, ss_cold and ff_hot on the
-leaves, and −0.024, −0.059 and −0.008 on the full macro (`signoff sim`
+leaves, and −0.064, −0.251 and −0.003 on the full macro (`signoff sim`
 runs, design log). A smaller latch input pair and a clamp across the
-preamplifier's outputs brought it down from −0.35 and −0.93 count.
+preamplifier's outputs brought it down from −0.35 and −0.93 count. At
+ss_cold it misses the project's aim of 0.1 count, because the 1 µm input
+pair that holds the noise at ss and 85 °C couples more of each kick to vg
+near the edge of saturation; it is a gain error of −2.2e-4 there.
 
-In 1024-count mode the preamplifier's band limit lags the ramp by 27.2,
-28.5 and 22.7 ns at tt, ss_cold and ff_hot (model bench of the CI run), so
-the latch, read at each rising edge, decides about a quarter clock sooner
+In 1024-count mode the preamplifier's band limit lags the ramp by 31.2,
+32.7 and 26.1 ns at tt, ss_cold and ff_hot (model bench of the CI run), so
+the latch, read at each rising edge, decides about a fifth of a clock sooner
 after the crossing than the half clock at which the count would round, and
-the codes sit about a quarter count low. The conv1024 bench reads the lag
+the codes sit about a fifth of a count low. The conv1024 bench reads the lag
 finer than a code. Beside the code it prints the lead, the fraction of a
 clock by which the preamplifier's output (outp − outn) crossed zero before
 the deciding edge, and the continuous count, code + 0.5 − lead. A converter
@@ -227,24 +234,21 @@ at which the line reaches 0.5 count (the 0 to 1 transition) less the ideal
 | 1024 counts, +100 and +400 mV | AZ | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | code | 0 | 205, 820 | 205, 820 | 204, 819 |
-| continuous count | 0 | 204.761, 819.655 | 204.936, 819.982 | 204.468, 819.141 |
-| analog run-down from the reset level | 0 | 205.035, 819.903 | 205.206, 820.252 | 204.688, 819.402 |
-| offset, gain error | 0 | +0.099 mV, +0.080 % | +0.038 mV, +0.105 % | +0.206 mV, +0.044 % |
+| continuous count | 0 | 204.776, 819.672 | 204.971, 820.066 | 204.472, 819.140 |
+| analog run-down from the reset level | 0 | 205.017, 819.848 | 205.208, 820.299 | 204.655, 819.382 |
+| offset, gain error | 0 | +0.092 mV, +0.081 % | +0.029 mV, +0.113 % | +0.204 mV, +0.044 % |
 | code, trim word | 1 | 205, 820, +1 | | |
-| continuous count | 1 | 204.940, 819.869 | | |
-| offset, gain error | 1 | +0.018 mV, +0.086 % | | |
+| continuous count | 1 | 204.961, 819.884 | | |
+| offset, gain error | 1 | +0.006 mV, +0.085 % | | |
 
 The AZ = 0 codes are the conversion_1024 row and the AZ = 1 offset is the
 offset_1024_az row, on the extracted leaves, of the CI run. The continuous
-count sits 0.22 to 0.29 count below the analog run-down, the shortfall of
+count sits 0.18 to 0.24 count below the analog run-down, the shortfall of
 the lag from half a clock. At tt the calibration found word +1 at both
 inputs, where the conv64_az bench of the CI run found 0. The cause of that
 difference was not traced. With it the continuous counts
-read 0.18 and 0.21 count higher than with AZ = 0, about one trim step (0.196
-count, 96 µV, model), and the analog run-down 0.19 and 0.26 count higher.
-The line takes the lag as the same at both inputs. It moved by 0.03 count
-between them at tt with AZ = 0 and by 0.04 count at ff_hot, so the offset is
-uncertain by about 0.013 and 0.020 mV there.
+read 0.19 and 0.21 count higher than with AZ = 0, about one trim step (0.188
+count, 92 µV, model). The line takes the lag as the same at both inputs.
 
 ![analog macro layout](doc/dsadc.png)
 
@@ -256,20 +260,21 @@ supply, temperature and passive ranges (ff at 1.62 V and 85 °C, ss at
 at 1.98 V and −40 °C), conv64 there on the full macro extraction too, and
 conv64 and loop with the string lengthened by 1.18 at ss_cold and shortened
 to 0.870 at ff_hot, since ngspice drops the res_xhigh_po temperature
-coefficient. Its run on this design, before the CI run above and with the
-lag trim still at −11 LSB, which moves only the 64-count codes and by about
-0.013 count (build/crossings, every leaf drawn and extracted, the scaled
-string on the schematic integrator), kept every figure inside its row:
-conversion error at most 0.28 counts at every crossing on the leaves and on
-the macro, and with the scaled string; lowest vint 0.413 V (tt with passives
-low) and 0.313 V with the short string, highest 0.923 V; loop gain at least
-75.4 dB and phase margin at least 85.5°; start-up at most 4.03 µs;
-comparator at most 84.9 ns after the step from vg − 100 mV; noise at most
-35.9 µV; power 0.637 to 0.855 mW (1.07 mW with the short string). The
-comparator also ran at five more crossings with the passives at one end
-(a scratch configuration on the extracted leaves) and took at most 89.9 ns,
-at ss with 1.98 V, 85 °C and high passives. doc/design_log.rst has every
-figure.
+coefficient. Its last line runs the noise_hot row's cases, each corner's
+process and passives at 85 °C and both supply ends, with the comparator. Its
+run on this design, with the same lag trim as the CI run (build/crossings,
+every leaf drawn and extracted, the scaled string on the schematic
+integrator), kept every figure inside its row: conversion error at most 0.28
+counts at every crossing on the leaves and on the macro, and with the scaled
+string; lowest vint 0.415 V (tt with passives low) and 0.315 V with the
+short string, highest 0.921 V; loop gain at least 75.4 dB and phase margin
+at least 81.6°; start-up at most 4.01 µs; comparator at most 89.8 ns after
+the step from vg − 100 mV; noise at most 34.7 µV; power 0.637 to 0.855 mW
+(1.07 mW with the short string). At the noise_hot cases the noise estimate
+read 28.55 to 38.71 µV and the comparator 68.0 to 95.1 ns, the slowest ss
+at 1.98 V and 85 °C with high passives. The routed copy of the macro gained
+1 to 5 fF on vg, the preamplifier's outputs and phi_rst after this run.
+doc/design_log.rst has every figure.
 
 ## Using it
 
@@ -359,7 +364,7 @@ pending, and last builds the views.
 
 ## Placing the macro
 
-The analog macro dsadc is 365.62 µm wide and 342.82 µm tall. Its pins are
+The analog macro dsadc is 401.62 µm wide and 349.665 µm tall. Its pins are
 labelled on metal at the boundary, as below, measured from the lower-left
 corner; build/views/dsadc.lef has the same rectangles.
 
@@ -367,9 +372,9 @@ corner; build/views/dsadc.lef has the same rectangles.
 |---|---|---|---|
 | vdda | left | met2 | y 4.0 to 7.0, a rail along the lower edge |
 | vssa | left | met1 | y 8.0 to 11.0, a rail along the lower edge |
-| agnd | left | met2 | y 212.12 to 213.12 |
-| vin | left | met2 | y 214.82 to 216.02 |
-| vrefn | left | met3 | y 214.82 to 216.02 |
+| agnd | left | met2 | y 218.965 to 219.965 |
+| vin | left | met2 | y 221.665 to 222.865 |
+| vrefn | left | met3 | y 221.665 to 222.865 |
 | phi_in | bottom | met3 | x 14.43 to 15.63 |
 | phi_ref | bottom | met3 | x 26.65 to 27.85 |
 | phi_az | bottom | met3 | x 38.87 to 40.07 |
@@ -381,9 +386,9 @@ corner; build/views/dsadc.lef has the same rectangles.
 | trim_plate2 | bottom | met3 | x 236.35 to 236.85 |
 | trim_plate1 | bottom | met3 | x 241.25 to 241.75 |
 | trim_plate0 | bottom | met3 | x 246.15 to 246.65 |
-| cmp_en | bottom | met3 | x 297.70 to 298.10 |
-| clk | bottom | met3 | x 299.20 to 299.60 |
-| cmp | bottom | met3 | x 315.70 to 316.10 |
+| cmp_en | bottom | met3 | x 315.70 to 316.10 |
+| clk | bottom | met3 | x 317.20 to 317.60 |
+| cmp | bottom | met3 | x 333.70 to 334.10 |
 
 The controller dsadc_ctrl comes from the flow as a 90 µm square block
 (build/views/dsadc_ctrl.gds and .lef), whose pins the flow places. Put it
