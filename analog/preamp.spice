@@ -4,7 +4,9 @@
 * input pair, 960 um2 each, held in weak inversion for gm/Id
 * The 1 um length halves the output conductance that the pair's own drains set at 0.5 um, which
 * limited the gain at 1.62 V and 85 C to 44. The gain there is 57, so the latch's noise falls
-* further below the pair's, and the band limit can be smaller for the same recovery time.
+* further below the pair's, and the band limit can be smaller for the same recovery time. The
+* longer channel also couples more of the latch's clock kick to vg while the run-down holds the
+* vg-side device near the edge of saturation: 0.22 count at full scale at ss_cold (kickback bench).
 * Each side is sixteen 60/1 units of four fingers, interleaved with the other side in the layout.
 * The total W and L are those of the 960/1 pair, and the outer strips of each unit are sources.
 xm1a outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
@@ -51,9 +53,9 @@ xm5b tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=64.2 l=2 nf=12 ad=9.309 as=10.8
 
 * bypass on the tail gates, about 5 pF of gate in four 20/8 fingers
 * The pair's large gate capacitance ties vg to the tail node, and vg is held only loosely by the
-* integrator above its loop bandwidth, so the tail's current noise reached the output as a
-* differential signal: the diode and the reference made an eighth of the output noise at ss and
-* 85 C. With the diode's 1/gm of about 12 kohm the cap puts that noise below 3 MHz.
+* integrator above its loop bandwidth, so the tail's current noise reaches the output as a
+* differential signal: without the cap the diode and the reference make an eighth of the output
+* noise at ss and 85 C. With the diode's 1/gm of about 12 kohm the cap puts that noise below 3 MHz.
 xcib vssa ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=8 nf=4
 
 * loads, long and wide for a low gm next to the pair
