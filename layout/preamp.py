@@ -636,16 +636,8 @@ def preamp(devices):
     box(core, "met3", inp_x[0], inp_bus[0], inp_x[1], top)
     box(core, "met3", inn_x[0], inn_bus[0], inn_x[1], top)
 
-    # tie the tail and pair rings to vssa
-    for tie_ring in (tail_ring, pair_ring):
-        tie = (tie_ring[1], tie_ring[1] + ring_width)
-        stack(tie_ring[2] - 1.5, tie[0], tie_ring[2], tie[1], "met1", "met2")
-        box(core, "met2", tie_ring[2] - 1.5, tie[0], vssa_x[1], tie[1])
-        stack(vssa_x[0], tie[0], vssa_x[1], tie[1], "met2", "met3")
-    box(core, "met3", vssa_x[0], 0, vssa_x[1], pair_ring[1] + ring_width + 0.5)
-
     # bypass capacitor in its own p ring at the left, between the capacitors and the loads: its
-    # strips drop to the ring, which runs to vssa on met2, and its gates rise to ib on met3
+    # strips drop to the ring, which runs to vssa with the others below, and its gates rise to ib on met3
     bypass = devices["preamp_bypass"]
     bypass_strips = [r for r in rects(bypass, "met1") if r[3] - r[1] > 2]
     bypass_gates = [r for r in rects(bypass, "met1") if r[3] - r[1] <= 2]
@@ -673,10 +665,14 @@ def preamp(devices):
     stack(riser[0], landing[0], riser[1], landing[1], "met2", "met3")
     box(core, "met3", riser[0], landing[0], riser[1], ib_y[1])
     stack(riser[0], ib_y[0], riser[1], ib_y[1], "met2", "met3")
-    tie = (bypass_ring[1], bypass_ring[1] + ring_width)
-    stack(bypass_ring[2] - 1.5, tie[0], bypass_ring[2], tie[1], "met1", "met2")
-    box(core, "met2", bypass_ring[2] - 1.5, tie[0], vssa_x[1], tie[1])
-    stack(vssa_x[0], tie[0], vssa_x[1], tie[1], "met2", "met3")
+
+    # tie the tail, pair and bypass rings to vssa
+    for tie_ring in (tail_ring, pair_ring, bypass_ring):
+        tie = (tie_ring[1], tie_ring[1] + ring_width)
+        stack(tie_ring[2] - 1.5, tie[0], tie_ring[2], tie[1], "met1", "met2")
+        box(core, "met2", tie_ring[2] - 1.5, tie[0], vssa_x[1], tie[1])
+        stack(vssa_x[0], tie[0], vssa_x[1], tie[1], "met2", "met3")
+    box(core, "met3", vssa_x[0], 0, vssa_x[1], pair_ring[1] + ring_width + 0.5)
 
     ports = {
         "inp": ("met3", (inp_x[0], top - pad_height, inp_x[1], top)),
