@@ -153,6 +153,35 @@ echo "cint_f = $&cint_f"
 .endc
 """
 
+DECISION = """
+{parents}
+* integrating capacitance at the decision: vg held, vint driven, comparator balanced on it
+vdda vdda 0 {{vdd}}
+vhold vg 0 dc {agnd}
+vvrefn vrefn 0 dc {vrefn}
+vagnd agnd 0 dc {agnd}
+vcap vint 0 dc {agnd} ac 1
+
+* run-down with the band limit in, the latch unclocked as the preamplifier's load
+vphi_ref phi_ref 0 {{vdd}}
+vsel64 sel64 0 0
+vclk clk 0 0
+ven en 0 0
+
+xbias vdda 0 ib_opamp ib_preamp bias
+xint 0 vrefn agnd vint vint vg 0 phi_ref 0 sel64 0 0 0 0 0 0 0 ib_opamp vdda 0 integrator
+xcmp vint vg clk en 0 cmp ib_preamp sel64 phi_ref vdda 0 comparator
+
+.options sparse
+.control
+set num_threads=1
+op
+ac lin 1 1k 1k
+let cdec_f = abs(i(vhold)) / (2 * pi * 1k)
+echo "cdec_f = $&cdec_f"
+.endc
+"""
+
 CIRCUIT = """
 {parents}
 vdda vdda 0 {{vdd}}
@@ -269,6 +298,12 @@ def latch_deck():
     return bench_body("latch_noise")
 
 
+def decision_capacitance(workdir):
+    """Capacitance from vint to vg at the decision (F), with the comparator balanced across it."""
+    deck = DECISION.format(parents=parents("integrator", "comparator"), agnd=AGND, vrefn=VREFN)
+    return read_figure(run_deck(workdir, "decision", deck), "cdec_f")
+
+
 def integrated_density(freq, density, time_constant):
     """Capacitor-voltage noise referred to the input of an ideal integrator of time constant RC."""
     return [d * 2 * math.pi * f * time_constant for f, d in zip(freq, density)]
@@ -292,9 +327,16 @@ def estimate(workdir, temp_c):
         print("note: the string body is silent in .noise, so 4kTR from R at the corner is added")
     else:
         raise NoiseError(f"string noise is {ratio:.2f} of 4kTR, neither silent nor right")
-    k = string_ohm * cint_f / RUNUP_TIME
+    # At the decision the preamplifier's input, with the Miller charge of its gain, lies across the
+    # array, so the run-down ramp that a noise voltage shifts is that of the larger capacitance.
+    cdec_f = decision_capacitance(workdir)
+    if cdec_f < cint_f:
+        raise NoiseError(f"the capacitance at the decision, {cdec_f * 1e12:.4g} pF, is below the array's "
+                         f"{cint_f * 1e12:.4g} pF")
+    k = string_ohm * cdec_f / RUNUP_TIME
     print(f"string_mohm = {string_ohm / 1e6:.4g}")
     print(f"cint_pf = {cint_f * 1e12:.4g}")
+    print(f"cdec_pf = {cdec_f * 1e12:.4g}")
     print(f"k = {k:.4g}")
 
     # integrator noise over both phases
@@ -306,7 +348,7 @@ def estimate(workdir, temp_c):
         if not SWING_LOW <= vint_op <= SWING_HIGH:
             raise NoiseError(f"vint sits at {vint_op:.3f} V in {phase}, outside {SWING_LOW} to {SWING_HIGH} V")
         freq, density = read_columns(workdir / f"{phase}.dat", 2)
-        referred = integrated_density(freq, density, string_ohm * cint_f)
+        referred = integrated_density(freq, density, string_ohm * cdec_f)
         # Capacitor noise above 1/T1 is a sample at the decision, so the comparator term counts it.
         variance += sinc_weighted_variance(freq, referred, RUNUP_TIME, 1 / RUNUP_TIME)
     integrator_uv = math.sqrt(variance) * 1e6
@@ -316,8 +358,8 @@ def estimate(workdir, temp_c):
         string_added_uv = math.sqrt(2 * thermal_density(string_ohm, temp_c) ** 2 / (2 * RUNUP_TIME)) * 1e6
     print(f"string_added_uv = {string_added_uv:.4g}")
 
-    # reset kT/C referred by k
-    reset_uv = k * math.sqrt(BOLTZMANN * (temp_c + 273.15) / cint_f) * 1e6
+    # reset kT/C on the capacitance at the decision, referred by k
+    reset_uv = k * math.sqrt(BOLTZMANN * (temp_c + 273.15) / cdec_f) * 1e6
     print(f"reset_uv = {reset_uv:.4g}")
 
     # comparator: preamp output noise with the op-amp inside, then the latch
@@ -335,7 +377,7 @@ def estimate(workdir, temp_c):
     print(f"comparator_uv = {comparator_uv:.4g}")
 
     return {"integrator_uv": integrator_uv, "string_added_uv": string_added_uv, "reset_uv": reset_uv,
-            "comparator_uv": comparator_uv, "string_ohm": string_ohm, "cint_f": cint_f}
+            "comparator_uv": comparator_uv, "string_ohm": string_ohm, "cint_f": cint_f, "cdec_f": cdec_f}
 
 
 def main():

@@ -1,10 +1,13 @@
 """Noise estimate arithmetic and input checks"""
 
 import math
+import os
 import pathlib
+import shutil
 import sys
 import tempfile
 import unittest
+import unittest.mock
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import noise  # noqa: E402
@@ -109,6 +112,39 @@ class Inputs(unittest.TestCase):
     def test_unparsed_figure_fails(self):
         with self.assertRaises(noise.NoiseError):
             noise.read_figure("gain = abc\n", "gain")
+
+
+# Stand-ins with a known capacitance from vint to vg: 50 pF of array, and a comparator of 5 pF
+# plus 0.1 pF from vg to an output that moves 20 times vint - vg, 2 pF of Miller charge.
+DECISION_STUBS = """
+.subckt bias vdda vssa ib_opamp ib_preamp
+rop ib_opamp vssa 1meg
+rpre ib_preamp vssa 1meg
+.ends
+.subckt integrator vin vrefn agnd vint vamp vg phi_in phi_ref phi_rst sel64 phi_az
++ trim_plate0 trim_plate1 trim_plate2 trim_plate3 trim_plate4 trim_plate5 ib vdda vssa
+cint vint vg 50p
+rstring vrefn vg 2meg
+.ends
+.subckt comparator vint vg clk en rst cmp ib sel64 phi_ref vdda vssa
+cin vint vg 5p
+eout out vssa vint vg 20
+cmiller out vg 0.1p
+.ends
+"""
+
+
+class DecisionCapacitance(unittest.TestCase):
+    def test_known_capacitance(self):
+        folder = pathlib.Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, folder)
+        (folder / "header.spice").write_text(".param vdd=1.8\n")
+        (folder / "netlist.spice").write_text(DECISION_STUBS)
+        environment = {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "netlist.spice")}
+        with unittest.mock.patch.dict(os.environ, environment):
+            capacitance = noise.decision_capacitance(folder)
+        print(f"decision capacitance: {capacitance * 1e12:.4g} pF against 57 pF")
+        self.assertAlmostEqual(capacitance / 57e-12, 1.0, delta=1e-3)
 
 
 if __name__ == "__main__":
