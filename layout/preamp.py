@@ -6,11 +6,16 @@ from primitives import CUTS, box, cuts, even, li_ring, moved, place, rects, ring
 
 PREAMP_DEVICES = {
     "preamp_pair": ("nfet_01v8_lvt", {"w": 15, "l": 1, "nf": 4, "guard": 0, "topc": 1, "botc": 0}),
+    # cascodes at the ends of the pair's rows, and their bias diode at the end of the tail's row
+    "preamp_cascode": ("nfet_01v8_lvt", {"w": 15, "l": 0.5, "nf": 4, "guard": 0, "topc": 1, "botc": 0}),
+    "preamp_cascode_diode": ("nfet_01v8_lvt", {"w": 1, "l": 4, "guard": 0, "topc": 1, "botc": 0}),
+    "preamp_cascode_bias": ("pfet_01v8_lvt", {"w": 1, "l": 2, "guard": 0, "topc": 1, "botc": 0}),
+    "preamp_vcas_bypass": ("nfet_01v8", {"w": 10, "l": 8, "nf": 2, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_tail": ("nfet_01v8", {"w": 5.35, "l": 2, "nf": 12, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_diode": ("nfet_01v8", {"w": 4, "l": 2, "nf": 1, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_load": ("pfet_01v8_lvt", {"w": 21.5, "l": 2, "nf": 2, "guard": 0, "topc": 1, "botc": 0}),
-    "preamp_res": ("res_high_po_0p69", {"l": 55, "nx": 10, "guard": 0}),
-    "preamp_cap": ("cap_mim_m3_1", {"w": 14.5, "l": 14.5}),
+    "preamp_res": ("res_high_po_0p69", {"l": 41.25, "nx": 10, "guard": 0}),
+    "preamp_cap": ("cap_mim_m3_1", {"w": 11.5, "l": 11.5}),
     # band-limit switches with the gate contact below, and the nand that drives them
     "preamp_switch": ("nfet_01v8", {"w": 4, "l": 0.15, "guard": 0, "topc": 0, "botc": 1}),
     "preamp_nand_n": ("nfet_01v8", {"w": 1, "l": 0.15, "guard": 0, "topc": 1, "botc": 0}),
@@ -22,6 +27,9 @@ PREAMP_DEVICES = {
     # bypass capacitor on the tail gates, an nfet's gate over its grounded channel
     "preamp_bypass": ("nfet_01v8", {"w": 20, "l": 8, "nf": 4, "guard": 0, "topc": 1, "botc": 0}),
 }
+
+# outer top of the nand's pfet ring, which sits between the capacitor columns
+NAND_RING_TOP = 11.69
 
 
 def preamp(devices):
@@ -57,9 +65,27 @@ def preamp(devices):
     pair_pitch = snap(pair_diff[2] - pair_diff[0] + 0.27)
     pair_gate_top = max(r[3] for r in pair_gates)
 
-    # set out the pair ring and the side trunks
+    # measure the cascode unit, which shares the pair's diffusion height, strips and gate row
+    cascode = devices["preamp_cascode"]
+    cascode_diff, cascode_box = rects(cascode, "diff")[0], cascode.bounding_box()
+    cascode_strips = [r for r in rects(cascode, "met1") if r[3] - r[1] > 2]
+    cascode_gates = [r for r in rects(cascode, "met1") if r[3] - r[1] <= 2]
+    if (cascode_diff[1], cascode_diff[3]) != (pair_diff[1], pair_diff[3]):
+        raise ValueError("the cascode's diffusion does not line up with the pair's")
+
+    # set out the pair ring and the side trunks: each row is a dummy, outp's cascode, sixteen pair
+    # units, outn's cascode and a dummy, with their origins as offsets from the first dummy's
     slots = 18
-    pair_span = (slots - 1) * pair_pitch + pair_box[1][0] - pair_box[0][0]
+    cascode_pitch = snap(cascode_diff[2] - cascode_diff[0] + 0.27)
+    cascode_x = {"p": snap(pair_diff[2] + 0.27 - cascode_diff[0]),
+                 "n": snap(pair_diff[2] + 0.27 - cascode_diff[0] + cascode_pitch + (slots - 2) * pair_pitch)}
+
+    def slot_x(slot):
+        """Origin offset of a pair or dummy slot, past the cascodes that come before it."""
+        return snap(slot * pair_pitch + cascode_pitch * ((slot > 0) + (slot == slots - 1)))
+
+    row_low = pair_box[0][0]
+    pair_span = slot_x(slots - 1) + pair_box[1][0] - row_low
     pair_left = 2 * (track + space) + space
     pair_right = snap(pair_left + pair_span + 2 * (0.4 + ring_width))
     inp_x = (space / 2, space / 2 + track)
@@ -77,7 +103,12 @@ def preamp(devices):
     bottom_channel = (pad_height + 0.4, pad_height + 0.4 + track + 0.2)
     row_pitch = snap(strip[3] - strip[1] + 2 * 0.4 + track + 0.2)
     columns = (snap(outp_x[1] + 1.4), snap(outn_x[0] - 1.4 - cap_width))
-    rows = (snap(bottom_channel[1] + 0.6), snap(bottom_channel[1] + 0.6 + row_pitch))
+    # The upper row stands high enough for the band-limit switches under it to clear the nand's
+    # n-well, whose ring tops out at 11.69 um, by 1 um.
+    switch = devices["preamp_switch"]
+    switch_drop = 1.73 + rects(switch, "diff")[0][3] - min(r[1] for r in rects(switch, "poly")) + 0.55 + ring_width
+    rows = (snap(bottom_channel[1] + 0.6),
+            snap(max(bottom_channel[1] + 0.6 + row_pitch, NAND_RING_TOP + 0.18 + 1.0 + switch_drop)))
     units = {}
     for column, x in enumerate(columns):
         for row, y in enumerate(rows):
@@ -139,7 +170,12 @@ def preamp(devices):
         box(core, "met1", pads[9][0], pads[9][1], res_ring[2], pads[9][3])
 
     # bring out the resistor ends
-    outn_line = (snap(max(res_ring[3], cap_top) + 0.8), snap(max(res_ring[3], cap_top) + 0.8 + track))
+    # The lines and the loads above them sit clear of the resistors and of the tail bypass, which
+    # stands on the capacitors at the left with its gate landing at its top.
+    (_, bypass_low), (_, bypass_high) = devices["preamp_bypass"].bounding_box()
+    bypass_outer = cap_top + space + 2 * ring_width + 0.8 + bypass_high - bypass_low
+    base = max(res_ring[3], cap_top, bypass_outer)
+    outn_line = (snap(base + 0.8), snap(base + 0.8 + track))
     outp_line = (snap(outn_line[1] + 0.8), snap(outn_line[1] + 0.8 + track))
     stack(*tops[1], "met1", "met2")
     box(core, "met2", tops[1][0], tops[1][1], tops[1][2], outn_line[1])
@@ -319,7 +355,7 @@ def preamp(devices):
         core.add(gdstk.Reference(nand_n, (x, n_y)))
         core.add(gdstk.Reference(nand_p, (x, p_y)))
     nfet_ring = li_ring(core, snap(mid_x - 2.0), 2.49, snap(mid_x + 2.0), 6.2, "p", 0.29)
-    pfet_ring = li_ring(core, snap(mid_x - 2.0), 8.19, snap(mid_x + 2.0), 11.4, "n", 0.29)
+    pfet_ring = li_ring(core, snap(mid_x - 2.0), 8.19, snap(mid_x + 2.0), NAND_RING_TOP - 0.29, "n", 0.29)
 
     # band_on from the nfet drain under the row and the pfet drains over theirs, up to the switch gates
     a, b = nand_x["sel64"], nand_x["phi_ref"]
@@ -380,8 +416,13 @@ def preamp(devices):
     widths = [rects(cell, "diff")[0][2] - rects(cell, "diff")[0][0] for cell in row]
     tail_span = sum(widths) + 0.27 * (len(row) - 1)
     tail_bottom = snap(load_ring[3] + space + 0.3)
+    # The cascodes' bias diode sits past the row's right end in the same ring, its source on the tail bus.
+    cascode_diode = devices["preamp_cascode_diode"]
+    diode_diff = rects(cascode_diode, "diff")[0]
+    row_right = snap(center + tail_span / 2)
+    diode_x = snap(row_right + 1.5 - diode_diff[0])
     tail_inner = (snap(center - tail_span / 2 - 0.6), snap(tail_bottom + ring_width),
-                  snap(center + tail_span / 2 + 0.6))
+                  snap(diode_x + diode_diff[2] + 0.6))
     x = tail_inner[0] + 0.6
 
     # The diodes are narrower than the tail fingers, so the row is aligned at the top, where the
@@ -403,7 +444,9 @@ def preamp(devices):
 
     # wire the tail row
     tail_bus = (tail_y + tail_strips[0][1] + 1.0, tail_y + tail_strips[0][1] + 2.2)
-    box(core, "met2", tail_inner[0], tail_bus[0], tail_inner[2], tail_bus[1])
+    cascode_diode_strips = sorted(r for r in rects(cascode_diode, "met1") if r[1] < diode_diff[3])
+    cascode_diode_pad = [r for r in rects(cascode_diode, "met1") if r[1] >= diode_diff[3]][0]
+    box(core, "met2", tail_inner[0], tail_bus[0], diode_x + cascode_diode_strips[0][2] + 0.085, tail_bus[1])
     gates = []
     for index, (cell, origin) in enumerate(zip(row, tail_origins)):
         if cell is tail:
@@ -428,6 +471,18 @@ def preamp(devices):
         box(core, "met1", min(side, pad[0]), pad[1], max(side, pad[2]), pad[3])
     gate_bar = (min(r[0] for r in gates), gates[0][1], max(r[2] for r in gates), gates[0][3])
     box(core, "met1", *gate_bar)
+
+    # The cascode diode's source lands on the tail bus below its gate, and its drain joins the gate,
+    # which rises to vcas on met3 from a stack over the gate contact.
+    diode_y = snap(tail_bus[1] + 0.14 - cascode_diode_pad[1])
+    core.add(gdstk.Reference(cascode_diode, (diode_x, diode_y)))
+    source, drain = (moved(r, diode_x, diode_y) for r in cascode_diode_strips)
+    diode_gate = moved(cascode_diode_pad, diode_x, diode_y)
+    stack(source[0] - 0.085, tail_bus[0], source[2] + 0.085, tail_bus[1], "met1", "met2")
+    box(core, "met1", snap(drain[0] - 0.3), drain[1], drain[2], diode_gate[3])
+    vcas_x = (snap(drain[2] - 0.6), drain[2])
+    vcas_stack = (snap(diode_gate[3] - 0.23), snap(diode_gate[3] + 0.4))
+    stack(vcas_x[0], vcas_stack[0], vcas_x[1], vcas_stack[1], "met1", "met3")
 
     # bring ib out to the left edge
     ib_y = (gate_bar[1], snap(gate_bar[1] + 0.6))
@@ -541,25 +596,53 @@ def preamp(devices):
         left, right = sorted((out(1.9), out(3.0)))
         ring_pad(left, snap(clamp_y - 0.3), right, snap(clamp_y + 0.3), outer_side)
 
+    # cascode bias pfet under the diode, in an n-well of its own tied to vdda: its gate on the cm lane,
+    # its drain up to vcas and its source and ring down to the vdda bar, both on met3
+    kb_cell = devices["preamp_cascode_bias"]
+    kb_diff = rects(kb_cell, "diff")[0]
+    kb_strips = sorted(r for r in rects(kb_cell, "met1") if r[1] < kb_diff[3])
+    kb_pad = [r for r in rects(kb_cell, "met1") if r[1] >= kb_diff[3]][0]
+    kb_x = snap((vcas_x[0] + vcas_x[1]) / 2 - (kb_strips[1][0] + kb_strips[1][2]) / 2)
+    kb_y = snap(cm_y[0] - kb_pad[1])
+    core.add(gdstk.Reference(kb_cell, (kb_x, kb_y)))
+    kb_ring = li_ring(core, snap(kb_x - 1.8), snap(kb_y - 1.2), snap(kb_x + 1.8), snap(kb_y + 1.1), "n", 0.29)
+    if kb_ring[0] - 0.18 < clamp_x["n"] + 1.35 + 0.29 + 0.18 + 1.27:
+        raise ValueError("the cascode bias pfet's well is too close to the outn follower's well")
+    pad = moved(kb_pad, kb_x, kb_y)
+    stack(pad[0], cm_y[0], pad[2], cm_y[1], "met1", "met2")
+    kb_source = moved(sorted(r for r in rects(kb_cell, "li") if r[1] < kb_diff[3])[0], kb_x, kb_y)
+    box(core, "li", kb_ring[0], kb_source[1], kb_source[2], kb_source[3])
+    kb_drain = moved(kb_strips[1], kb_x, kb_y)
+    kb_stack = (snap(cm_y[0] - 1.0), snap(cm_y[0] - 0.4))
+    stack(vcas_x[0], kb_stack[0], vcas_x[1], kb_stack[1], "met1", "met3")
+    box(core, "met1", kb_drain[0], kb_stack[0], kb_drain[2], kb_drain[3])
+    vdda_x = (snap(kb_x - 1.6), snap(kb_x - 0.6))
+    bottom_side = (kb_ring[0], kb_ring[1], kb_ring[2], snap(kb_ring[1] + 0.29))
+    ring_pad(vdda_x[0], snap(bottom_side[3] - 0.6), vdda_x[1], bottom_side[3], bottom_side)
+    stack(vdda_x[0], snap(bottom_side[3] - 0.6), vdda_x[1], bottom_side[3], "met1", "met3")
+    box(core, "met3", vdda_x[0], load_ring[1], vdda_x[1], bottom_side[3])
+    stack(vdda_x[0], load_ring[1], vdda_x[1], load_ring[1] + pad_height, "met1", "met3")
+
     # The rows run b a a b and a b b a, so both sides share the block's centre.
     # The upper row is mirrored, so every gate faces the channel between the rows.
     lower_order = "-" + "baab" * 4 + "-"
     upper_order = "-" + "abba" * 4 + "-"
     pair_inner = (snap(pair_left + ring_width), snap(tail_ring[3] + space + ring_width))
-    x0 = pair_inner[0] + 0.4 - pair_box[0][0]
+    x0 = snap(pair_inner[0] + 0.4 - row_low)
     lower_y = snap(pair_inner[1] + 0.4 - pair_box[0][1])
-    channel = [lower_y + pair_gate_top + 0.4]
-    for step in (track, 0.4, track, 0.4):
+    gate_top = max(pair_gate_top, max(r[3] for r in cascode_gates))
+    channel = [lower_y + gate_top + 0.4]
+    for step in (track, 0.4, track, 0.4, track, 0.4):
         channel.append(snap(channel[-1] + step))
-    upper_y = snap(channel[-1] + pair_gate_top)
-    inn_bus, inp_bus = (channel[0], channel[1]), (channel[2], channel[3])
+    upper_y = snap(channel[-1] + gate_top)
+    inn_bus, inp_bus, vcas_bus = (channel[0], channel[1]), (channel[2], channel[3]), (channel[4], channel[5])
     pair_ring = tap_ring(pair_inner[0], pair_inner[1], snap(pair_right - ring_width),
                          snap(upper_y - pair_box[0][1] + 0.4), "p")
     for layer in ("nsdm", "lvtn"):
         shape = rects(pair, layer)[0]
-        right = x0 + (slots - 1) * pair_pitch + shape[2]
-        box(core, layer, x0 + shape[0], lower_y + shape[1], right, lower_y + shape[3])
-        box(core, layer, x0 + shape[0], upper_y - shape[3], right, upper_y - shape[1])
+        left, right = x0 + shape[0], x0 + slot_x(slots - 1) + shape[2]
+        box(core, layer, left, lower_y + shape[1], right, lower_y + shape[3])
+        box(core, layer, left, upper_y - shape[3], right, upper_y - shape[1])
 
     # A p-tap strip down the channel keeps the inner diffusion within 15 um of a tap (LU.2).
     # It carries li only, so the gate stubs cross it on met1.
@@ -570,14 +653,15 @@ def preamp(devices):
     box(core, "psdm", strip_y[0], strip_y[1] - 0.125, strip_y[2], strip_y[3] + 0.125)
     cuts(core, "licon", pair_ring[0] + ring_width + 0.2, strip_y[1], pair_ring[2] - ring_width - 0.2, strip_y[3])
 
-    # run the channel buses to the input trunks
+    # run the channel buses to the input trunks; vcas spans the cascodes
     box(core, "met2", inp_x[0], inp_bus[0], pair_ring[2] - ring_width, inp_bus[1])
     box(core, "met2", pair_ring[0] + ring_width, inn_bus[0], inn_x[1], inn_bus[1])
     stack(inp_x[0], inp_bus[0], inp_x[1], inp_bus[1], "met2", "met3")
     stack(inn_x[0], inn_bus[0], inn_x[1], inn_bus[1], "met2", "met3")
+    box(core, "met2", pair_ring[0] + ring_width, vcas_bus[0], pair_ring[2] - ring_width, vcas_bus[1])
 
-    # draw the row buses
-    levels = {"t": (1.0, 2.2), "n": (4.2, 5.4), "p": (7.4, 8.6)}
+    # draw the row buses: t the tail, n and p the pair's drains, o the cascodes' drains
+    levels = {"t": (1.0, 2.2), "n": (4.2, 5.4), "p": (7.4, 8.6), "o": (10.6, 11.8)}
     strip_bottom = pair_strips[0][1]
     tail_trunk = (snap(center - track / 2), snap(center + track / 2))
     buses = []
@@ -587,17 +671,20 @@ def preamp(devices):
             y0, y1 = sorted((origin_y + flip * (strip_bottom + low), origin_y + flip * (strip_bottom + high)))
             row_buses[net] = (snap(y0), snap(y1))
         buses.append(row_buses)
-        box(core, "met2", x0 + pair_strips[0][0], row_buses["t"][0], x0 + (slots - 1) * pair_pitch + pair_strips[-1][2],
-            row_buses["t"][1])
-        p_end = x0 + (slots - 2) * pair_pitch + pair_strips[-1][2]
-        box(core, "met2", outp_x[0], row_buses["p"][0], p_end, row_buses["p"][1])
-        box(core, "met2", x0 + pair_pitch + pair_strips[0][0], row_buses["n"][0], outn_x[1], row_buses["n"][1])
-        stack(outp_x[0], row_buses["p"][0], outp_x[1], row_buses["p"][1], "met2", "met3")
-        stack(outn_x[0], row_buses["n"][0], outn_x[1], row_buses["n"][1], "met2", "met3")
+        box(core, "met2", x0 + slot_x(1) + pair_strips[0][0], row_buses["t"][0],
+            x0 + slot_x(slots - 2) + pair_strips[-1][2], row_buses["t"][1])
+        box(core, "met2", x0 + cascode_x["p"] + cascode_strips[0][0], row_buses["p"][0],
+            x0 + slot_x(slots - 2) + pair_strips[-1][2], row_buses["p"][1])
+        box(core, "met2", x0 + slot_x(1) + pair_strips[0][0], row_buses["n"][0],
+            x0 + cascode_x["n"] + cascode_strips[-1][2], row_buses["n"][1])
+        box(core, "met2", outp_x[0], row_buses["o"][0], x0 + cascode_x["p"] + cascode_strips[-2][2], row_buses["o"][1])
+        box(core, "met2", x0 + cascode_x["n"] + cascode_strips[1][0], row_buses["o"][0], outn_x[1], row_buses["o"][1])
+        stack(outp_x[0], row_buses["o"][0], outp_x[1], row_buses["o"][1], "met2", "met3")
+        stack(outn_x[0], row_buses["o"][0], outn_x[1], row_buses["o"][1], "met2", "met3")
         stack(tail_trunk[0], row_buses["t"][0], tail_trunk[1], row_buses["t"][1], "met2", "met3")
 
         for slot, kind in enumerate(order):
-            x = x0 + slot * pair_pitch
+            x = x0 + slot_x(slot)
             core.add(gdstk.Reference(pair, (x, origin_y), x_reflection=flip < 0))
             strips = [mirrored(r, x, origin_y, flip) for r in pair_strips]
             pads = [mirrored(r, x, origin_y, flip) for r in pair_gates]
@@ -627,12 +714,68 @@ def preamp(devices):
                 box(core, "met1", stub[0], bus[0], stub[1], bar[3])
             stack(stub[0], bus[0], stub[1], bus[1], "met1", "met2")
 
+        # Each cascode's outer strips take its side's pair drains and its inner strips its output;
+        # its gates drop to vcas in the channel.
+        for side in ("p", "n"):
+            x = x0 + cascode_x[side]
+            core.add(gdstk.Reference(cascode, (x, origin_y), x_reflection=flip < 0))
+            strips = [mirrored(r, x, origin_y, flip) for r in cascode_strips]
+            pads = [mirrored(r, x, origin_y, flip) for r in cascode_gates]
+            for k, r in enumerate(strips):
+                bus = row_buses[side] if k % 2 == 0 else row_buses["o"]
+                stack(r[0] - 0.085, bus[0], r[2] + 0.085, bus[1], "met1", "met2")
+            box(core, "met1", pads[0][0], pads[0][1], pads[-1][2], pads[0][3])
+            stub = (x - 0.2, x + 0.2)
+            if flip > 0:
+                box(core, "met1", stub[0], pads[0][1], stub[1], vcas_bus[1])
+            else:
+                box(core, "met1", stub[0], vcas_bus[0], stub[1], pads[0][3])
+            stack(stub[0], vcas_bus[0], stub[1], vcas_bus[1], "met1", "met2")
+
+    # join each side's drain buses across the rows on met3, over its cascodes' outer strips
+    for side, strip in (("p", cascode_strips[0]), ("n", cascode_strips[-1])):
+        middle_x = x0 + cascode_x[side] + (strip[0] + strip[2]) / 2
+        strap = (snap(middle_x - 0.3), snap(middle_x + 0.3))
+        for row_buses in buses:
+            stack(strap[0], row_buses[side][0], strap[1], row_buses[side][1], "met2", "met3")
+        box(core, "met3", strap[0], buses[0][side][0], strap[1], buses[1][side][1])
+
+    # vcas bypass in its own p ring between the capacitors and the lines, under the vcas riser: its
+    # strips drop to the ring, the ring joins the resistors' ring on met1, and its gates rise to vcas
+    vcas_bypass = devices["preamp_vcas_bypass"]
+    vb_strips = [r for r in rects(vcas_bypass, "met1") if r[3] - r[1] > 2]
+    vb_gates = [r for r in rects(vcas_bypass, "met1") if r[3] - r[1] <= 2]
+    (vb_left, vb_low), (vb_right, vb_high) = vcas_bypass.bounding_box()
+    vb_x = snap((vcas_x[0] + vcas_x[1]) / 2)
+    vb_y = snap((cap_top + outn_line[0]) / 2 - (vb_low + vb_high) / 2)
+    core.add(gdstk.Reference(vcas_bypass, (vb_x, vb_y)))
+    vb_ring = li_ring(core, snap(vb_x + vb_left - 0.4), snap(vb_y + vb_low - 0.4), snap(vb_x + vb_right + 0.4),
+                      snap(vb_y + vb_high + 0.4), "p", 0.29)
+    if vb_ring[1] < cap_top + space or vb_ring[3] > outn_line[0] - space or vb_ring[2] > outn_x[0] - space:
+        raise ValueError("the vcas bypass does not fit between the capacitors, the lines and the outn trunk")
+    for r in vb_strips:
+        r = moved(r, vb_x, vb_y)
+        box(core, "li", r[0], vb_ring[1], r[2], r[1] + 0.2)
+    box(core, "nsdm", *moved(rects(vcas_bypass, "nsdm")[0], vb_x, vb_y))
+    pads = [moved(r, vb_x, vb_y) for r in vb_gates]
+    bar = (min(r[0] for r in pads), pads[0][1], max(r[2] for r in pads), pads[0][3])
+    box(core, "met1", *bar)
+    vb_stack = (bar[1], snap(bar[1] + 0.6))
+    stack(vcas_x[0], vb_stack[0], vcas_x[1], vb_stack[1], "met1", "met3")
+    right_side = (snap(vb_ring[2] - 0.29), vb_ring[1], vb_ring[2], vb_ring[3])
+    tie_y = (snap(vb_y - 0.3), snap(vb_y + 0.3))
+    ring_pad(right_side[0], tie_y[0], res_ring[0] + ring_width, tie_y[1], right_side)
+
+    # vcas on met3 from the bypass past the bias pfet and the diode to the channel
+    box(core, "met3", vcas_x[0], vb_stack[0], vcas_x[1], vcas_bus[1])
+    stack(vcas_x[0], vcas_bus[0], vcas_x[1], vcas_bus[1], "met2", "met3")
+
     # draw the trunks
     top = snap(pair_ring[3] + space + pad_height)
     box(core, "met3", tail_trunk[0], tail_bus[0], tail_trunk[1], buses[1]["t"][1])
     stack(tail_trunk[0], tail_bus[0], tail_trunk[1], tail_bus[1], "met2", "met3")
-    box(core, "met3", outp_x[0], 0, outp_x[1], buses[1]["p"][1])
-    box(core, "met3", outn_x[0], 0, outn_x[1], buses[1]["n"][1])
+    box(core, "met3", outp_x[0], 0, outp_x[1], buses[1]["o"][1])
+    box(core, "met3", outn_x[0], 0, outn_x[1], buses[1]["o"][1])
     box(core, "met3", inp_x[0], inp_bus[0], inp_x[1], top)
     box(core, "met3", inn_x[0], inn_bus[0], inn_x[1], top)
 

@@ -48,10 +48,10 @@ module dsadc_ctrl (
     localparam logic [2:0]  SEARCH_LAST     = 3'd6;
 
     // Lag trim of the 64-count run-down, in signed trim LSBs
-    // It cancels the comparator's short lag there, about 17 ns or 1.2 mV at the input, and was
+    // It cancels the comparator's short lag there, about 1.0 mV at the input at tt, and was
     // set from the trimmed offset of the nominal part at tt, ss_cold and ff_hot. Keep it within
     // +-64 so that the plates' sum fits in eight bits.
-    localparam int          LAG_TRIM_64     = -12;
+    localparam int          LAG_TRIM_64     = -11;
 
     logic        reset_meta, reset_sync;
     logic        start_meta, start_sync, start_last;
