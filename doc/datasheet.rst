@@ -35,27 +35,36 @@ The integrator is a two-stage Miller op-amp with an nfet_01v8_lvt input pair, a
 2.56 MΩ res_xhigh_po string of sixteen segments and a 52 pF cap_mim_m3_1
 array. In 64-count mode a switch at the virtual ground shorts fifteen segments,
 so RC is the same multiple of the integration time in both modes. The
-comparator is a
-band-limited lvt preamplifier on vint and vg into a StrongARM latch that is
-clocked only during run-down. Because it compares the capacitor's own two
-plates, the op-amp's offset enters the code once and its wideband noise
-cancels. The preamplifier's output pole, about 31 ns at tt (model bench,
-extracted leaves), sets the comparator's noise bandwidth in 1024-count
-mode, where the latch is read at each rising edge, so the codes there sit
-about a fifth of a count below the nearest integer. A 5 pF gate capacitor on
-the preamplifier's tail gates keeps the bias diode's and the reference's
-noise, which the pair's gate capacitance would carry onto vg, out of that
-band. In 64-count mode a nand of sel64 and phi_ref switches the
-pole's capacitors out during run-down, and the VREFN switch closes half a
-clock late, so the count rounds. An output clamp in the preamplifier, an lvt
-nfet across the outputs for each polarity whose gate a pfet follower lifts
-above its drain-side output, holds the outputs 0.25 to 0.51 V apart at tt,
-ss_cold and ff_hot (a scratch step deck on the schematic comparator) while
-the run-down overdrives it. The pole then has little to bring back when the input
-crosses, and the vg-side input device stays out of deep triode, which keeps
-most of the latch's clock kick off vg: what is left is a gain error in
-1024-count mode of at most −2.5e-4, at ss_cold (kickback bench on the full
-macro extraction, no row). In the auto-zero
+comparator is a band-limited lvt preamplifier on vint and vg into a
+StrongARM latch that is clocked only during run-down. Because it compares
+the capacitor's own two plates, the op-amp's offset enters the code once and
+its wideband noise cancels. Two lvt cascodes a side hold the input pair's
+drains still, so the pair's gate-to-drain capacitance is not multiplied by
+the preamplifier's gain of 140 to 180: at the decision the preamplifier adds
+about 3 pF across the integrating capacitor (noise bench, extracted leaves),
+where an uncascoded pair of the same size added 10 to 11 pF. Their gates sit
+on a long lvt diode on the tail, fed from a copy of the loads and bypassed by
+1.4 pF, so that the latch's clock kick does not reach vg through them. The
+preamplifier's output pole, 25 to 42 ns over the corners and 35 ns at tt
+(scratch AC decks on the schematic preamplifier with the latch as load), sets
+the comparator's noise bandwidth in 1024-count mode, where the latch is read
+at each rising edge. Before the cascodes it lagged the ramp by about 31 ns at
+tt (model bench, extracted leaves), so the codes there sat about a fifth of a
+count below the nearest integer; the model bench had not finished on this
+design when this was written. A 5 pF gate capacitor on the preamplifier's tail gates
+keeps the bias diode's and the reference's noise, which the pair's gate
+capacitance would carry onto vg, out of that band. In 64-count mode a nand
+of sel64 and phi_ref switches the pole's capacitors out during run-down, and
+the VREFN switch closes half a clock late, so the count rounds. An output
+clamp in the preamplifier, an lvt nfet across the outputs for each polarity
+whose gate a pfet follower lifts above its drain-side output, holds the
+outputs 0.25 to 0.52 V apart at tt, ss_cold and ff_hot with 100 mV of
+overdrive (a scratch DC deck on the schematic preamplifier with the latch as
+load) while the run-down overdrives it, so the pole has little to bring back
+when the input crosses. What the latch's clock leaves on the integrating
+capacitor is a gain error in 1024-count mode of −1.1e-5 at ss_cold on the
+extracted leaves, and of at most 2.2e-5 at tt and ff_hot on the schematic
+(kickback bench, no row). In the auto-zero
 mode a seventh switch shorts the string's input to AGND, and six binary
 capacitors on vg (8 fF to 256 fF) add a trim charge at the start of each
 integration.
@@ -70,13 +79,16 @@ the other leaves extracted, folder ``build/cap40``), the lowest vint there
 was 0.238 V, below the integrator's 0.25 V floor, where the 52 pF design
 gives 0.415 V (CI run, swing_low row). The ratio costs noise, because the
 comparator's noise and the reset kT/C are referred to the input multiplied
-by RC/T1. With an earlier preamplifier the noise bench gave 29.1 µV rms at
+by RC/T1, where C is the capacitance from vint to vg at the decision: the
+array with the balanced preamplifier's input across it. With an earlier
+preamplifier, and C of the array alone, the noise bench gave 29.1 µV rms at
 tt with the drawn array (extracted, 54.3 pF with its parasitics, k = 1.36),
 of which 11.9 µV was reset noise and 16.7 µV the comparator's, against
 26.4 µV, 10.2 µV and 12.9 µV with the 40 pF schematic array (k = 1.00),
 from ``signoff sim`` runs of the noise bench in ``build/noise52`` and
-``build/cap40/noise``. On this design the CI run gives 30.1 µV at tt, of
-which 11.9 µV is reset noise and 18.4 µV the comparator's.
+``build/cap40/noise``. On this design the CI run gives 28.6 µV at tt, with
+57.2 pF at the decision (k = 1.43), of which 12.2 µV is reset noise and
+15.5 µV the comparator's.
 
 Pins
 ----
@@ -115,7 +127,12 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run of ``.ci/run`` on a clean clone
-(2026-12-26, the run named in the README). Every analog block is drawn and
+(2026-12-27, the README's first table), on the design before the cascoded
+preamplifier, except the lines marked "cascoded". Those come from the rows
+that finished of the CI run on this design (the README's second table),
+whose 64-count conversions ran past their time limits beside other runs, and
+the trimmed 64-count nominal part from ``signoff sim`` runs on this design
+with the lag trim at −11 LSB. Every analog block is drawn and
 extracted with capacitance only. "Leaves" marks a figure from the extracted
 blocks joined by the macro's routing as wire loads, "macro" one from the full
 extraction of the drawn macro, routing included, "model" one from the Python
@@ -141,14 +158,14 @@ Integrator output, lowest                      ≥ 0.25 V    0.532     0.614    
 Integrator output, highest                     ≤ 0.95 V    0.920     0.920     0.918     leaves
 Analog power, 64-count conversion              ≤ 0.8 mW    0.727     0.472     1.069     leaves
 Op-amp DC gain with its loads                  ≥ 60 dB     76.6      75.4      76.7      leaves
-Integrator loop phase margin                   ≥ 55°       87.1      91.9      82.5      leaves
-Offset, \|mean\| + 3σ, 30 samples              ≤ 4 mV      2.52                          leaves
+Integrator loop phase margin                   ≥ 55°       85.2      88.9      81.2      cascoded
+Offset, \|mean\| + 3σ, 30 samples              ≤ 4 mV      2.53                          cascoded
 The same with AZ = 1, 64 counts                ≤ 0.5 mV    0.27                          leaves
-AZ = 1, 64 counts, nominal part                ≤ 0.5 mV              0.475     −0.225    leaves
-Input-referred noise, 1024 counts              ≤ 40 µV     30.1      31.2      28.6      leaves
-The same at 85 °C, 1.62 and 1.98 V             ≤ 40 µV     33.6      38.7      29.0      leaves
-Comparator, 0.5 mV after 100 mV overdrive      ≤ 100 ns    79.2      67.4      68.0      leaves
-Reference start-up, 1 µs and 100 µs ramps      ≤ 10 µs     3.22, 0   5.87, 0   2.19, 0   leaves
+AZ = 1, 64 counts, nominal part                ≤ 0.5 mV              +0.375    −0.375    cascoded
+Input-referred noise, 1024 counts              ≤ 40 µV     28.6      29.4      27.8      cascoded
+The same at 85 °C, 1.62 and 1.98 V             ≤ 40 µV     31.7      36.0      28.0      cascoded
+Comparator, 0.5 mV after 100 mV overdrive      ≤ 100 ns    69.1      57.4      58.0      cascoded
+Reference start-up, 1 µs and 100 µs ramps      ≤ 10 µs     3.23, 0   5.91, 0   2.22, 0   cascoded
 Coupling to vg, any clock or control net       ≤ 2 fF      0.57                          macro
 INL, 1024 counts, end-point                    ≤ 1 LSB     0.08      0.10      0.15      model
 DNL, 1024 counts                               ≤ 0.5 LSB   0.011     0.012     0.006     model
@@ -166,17 +183,18 @@ Power is specified at typical only. The offset samples had a mean of
 from −100 mV to +0.5 mV, with the band limit in as in the 1024-count
 run-down, to the latch's output at mid-supply, at the earliest clock phase
 that decides right. From a step that starts 0.5 mV below the threshold the
-same comparator resolves in 24.4, 27.4 and 18.0 ns. The noise figure is an
+same comparator resolves in 34.2, 36.5 and 27.9 ns. The noise figure is an
 estimate from .noise, because ngspice devices are silent in transient: it
 sums the string's 4kTR (added by hand, because the kit's res_xhigh_po body is
 silent in .noise), the
 integrator's noise under the conversion's sinc weighting, reset kT/C and the
-comparator's noise referred through the preamplifier's gain. The stretch goal
-of 33 µV at typical is met (30.1 µV). The line at 85 °C runs each corner's
-process with its own passives, so ss meets its high R and C hot, at 1.62 and
-1.98 V, and gives the worse supply: 33.6 and 32.9 µV at tt, 38.7 and 37.7 µV
-at ss with R and C high, and 29.0 and 28.6 µV at ff with R and C low
-(noise_hot row of the CI run), each within 40 µV. The setup slack is that of phi_ref's
+comparator's noise referred through the preamplifier's gain, the last two
+multiplied by RC/T1 with C taken at the decision. The stretch goal of 33 µV
+at typical is met (28.6 µV). The line at 85 °C runs each corner's process
+with its own passives, so ss meets its high R and C hot, at 1.62 and 1.98 V,
+and gives the worse supply: 31.7 and 31.4 µV at tt, 36.0 and 35.5 µV at ss
+with R and C high, and 28.0 and 27.8 µV at ff with R and C low (noise_hot
+row of the CI run), each within 40 µV. The setup slack is that of phi_ref's
 falling-edge copy, which has half a clock.
 
 The model's INL is the end-point INL from its 1023 code edges; its best-fit
@@ -211,6 +229,7 @@ bench). The calibration takes 602 clocks (60.2 µs) in either mode.
 Trimmed offset, AZ = 1              tt              ss_cold          ff_hot           From
 =================================== =============== ================ ================ ==========
 64 counts, nominal part             −0.125 mV       +0.475 mV        −0.225 mV        leaves
+64 counts, nominal part, cascoded   −0.075 mV       +0.375 mV        −0.375 mV        leaves
 64 counts, model                    −0.222 mV       +0.074 mV        −0.342 mV        model
 64 counts, 30 samples, seed 1       −0.002, 0.091                                     leaves
 64 counts, 30 samples, seed 7       −0.007, 0.064                                     leaves
@@ -218,7 +237,10 @@ Trimmed offset, AZ = 1              tt              ss_cold          ff_hot     
 1024 counts, model                  +0.087 mV       +0.017 mV        +0.203 mV        model
 =================================== =============== ================ ================ ==========
 
-Sample lines give the mean and the sigma in mV. |mean| + 3σ is 0.274 mV on
+Every line but the "cascoded" one comes from the design before the cascoded
+preamplifier, with the lag trim at −12 LSB; the cascoded line comes from
+``signoff sim`` runs on this design with −11 LSB. Sample lines give the mean
+and the sigma in mV. |mean| + 3σ is 0.274 mV on
 seed 1 and 0.198 mV on seed 7, against 0.5 mV, with trim words from −12 to
 +13 and from −8 to +18. The 64-count mode's seed-1 figures and its nominal
 part at ss_cold and ff_hot are the rows offset_az and offset_az_corners of
@@ -233,8 +255,8 @@ zero, not where the latch decides, so a latch's own offset enters its figure
 but not the codes.
 
 In 64-count mode the preamplifier's band limit is switched out during
-run-down, so the comparator lags the ramp by only 14.8 to 16.8 ns (model
-bench's comparator deck, extracted preamplifier), the VREFN
+run-down, so the comparator lagged the ramp by only 14.8 to 16.8 ns before
+the cascodes (model bench's comparator deck, extracted preamplifier), the VREFN
 switch closes half a clock late, and the lag trim takes what is left of the
 lag. The calibration's static decision sees neither lag, so the trimmed
 offset moves with the corners by about 0.7 mV, because a trim step refers to
@@ -303,7 +325,7 @@ of every hold clock, in conversions of either mode. sel64 changes only while
 the reset switch is closed.
 
 In 64-count conversions the plates carry the held word plus a fixed lag trim
-of −12 LSB (LAG_TRIM_64 in the controller), limited to ±63, which cancels the
+of −11 LSB (LAG_TRIM_64 in the controller), limited to ±63, which cancels the
 comparator's short lag in that mode and the half step that the search leaves.
 The trim is applied with AZ = 0 too, where the held word is 0. TRIM still
 shows the held word, and the auto-zero cycles try their words without the lag
@@ -346,7 +368,7 @@ effect at the next one. While the word is held, its set plates rest at their
 idle level between conversions even if AZ is low.
 
 START and RST_N. After the supplies rise, wait 10 µs before the first
-START. The current reference takes up to 5.87 µs to settle after a 1 µs
+START. The current reference takes up to 5.91 µs to settle after a 1 µs
 supply ramp (startup row of the CI run, ss_cold), and until then the op-amp
 and the preamplifier run below their bias, so a conversion started earlier
 is not covered by any figure in this datasheet. START is edge-triggered and
@@ -392,7 +414,7 @@ samples of the CI run).
 Layout
 ------
 
-The analog macro is 401.62 µm wide and 349.665 µm tall. The capacitor array
+The analog macro is 409.06 µm wide and 344.685 µm tall. The capacitor array
 fills its upper left, with the string, the switches, the trim capacitors and
 the op-amp under it and the current reference below the op-amp. The
 preamplifier sits right of the array's lower edge, where vg and vint leave the
@@ -408,9 +430,9 @@ Pin         Edge   Metal Position (µm)
 =========== ====== ===== ==============================================
 vdda        left   met2  y 4.0 to 7.0, a rail along the lower edge
 vssa        left   met1  y 8.0 to 11.0, a rail along the lower edge
-agnd        left   met2  y 218.965 to 219.965
-vin         left   met2  y 221.665 to 222.865
-vrefn       left   met3  y 221.665 to 222.865
+agnd        left   met2  y 213.985 to 214.985
+vin         left   met2  y 216.685 to 217.885
+vrefn       left   met3  y 216.685 to 217.885
 phi_in      bottom met3  x 14.43 to 15.63
 phi_ref     bottom met3  x 26.65 to 27.85
 phi_az      bottom met3  x 38.87 to 40.07
@@ -422,9 +444,9 @@ trim_plate3 bottom met3  x 231.45 to 231.95
 trim_plate2 bottom met3  x 236.35 to 236.85
 trim_plate1 bottom met3  x 241.25 to 241.75
 trim_plate0 bottom met3  x 246.15 to 246.65
-cmp_en      bottom met3  x 315.70 to 316.10
-clk         bottom met3  x 317.20 to 317.60
-cmp         bottom met3  x 333.70 to 334.10
+cmp_en      bottom met3  x 319.42 to 319.82
+clk         bottom met3  x 320.92 to 321.32
+cmp         bottom met3  x 337.42 to 337.82
 =========== ====== ===== ==============================================
 
 ``make views`` writes the macro's GDS and LEF abstract and the controller's
@@ -440,19 +462,19 @@ li to met4 over the whole area and vg lies under its upper half.
 Still open
 ----------
 
-The 64-count mode's trimmed offset moves by about 0.7 mV between ss_cold and
-the other corners, because the lag trim is a fixed number of trim steps while
-a step's size at the input follows the string and the array (table above);
-the nominal part at ss_cold reads +0.475 mV against the 0.5 mV row. On seed 1
-its |mean| + 3σ is 0.274 mV (offset_az row of the CI run, extracted leaves).
-A calibration that sees the comparator's lag would need about 2.6 mV more
-trim range than the plates give at ff_hot.
+The 64-count mode's trimmed offset moves by about 0.75 mV between ss_cold and
+ff_hot, because the lag trim is a fixed number of trim steps while a step's
+size at the input follows the string and the array (table above); on this
+design the nominal part reads +0.375 mV at ss_cold and −0.375 mV at ff_hot
+against the 0.5 mV row (``signoff sim``, extracted leaves). Over mismatch it
+was sampled only before the cascodes, where its |mean| + 3σ on seed 1 was
+0.274 mV (offset_az row of the README's first CI run). A calibration that
+sees the comparator's lag would need about 2.6 mV more trim range than the
+plates give at ff_hot.
 
-The latch's clock kick on the integrating capacitor is a gain error in
-1024-count mode of −2.5e-4 at ss_cold on the full macro extraction (kickback
-bench, no row), 0.25 count at full scale, above the project's aim of 0.1
-count, because the 1 µm input pair that holds the noise at 85 °C couples
-more of each kick to vg.
+CI has not run whole and green on this design: its run ran past the time
+limits of the 64-count conversions (now raised), so the lines not marked
+"cascoded" above still come from the design before the cascodes.
 
 Over five mismatch samples with AZ = 1 (``signoff sim`` of the offset1024
 bench, extracted leaves, on the design before the 1 µm pair and not run

@@ -1707,3 +1707,123 @@ comparator bench, into ``build/crossings/hot``.
     (0.198 mV, words -8 to +18), and the nominal part at tt (``--samples
     0``) -0.125 mV. The 1024-count mode over mismatch (entry 7 of the
     comparator recovery section) was not run again.
+
+The comparator's noise referred at the decision (noise_hot at ss, 85 C)
+-----------------------------------------------------------------------
+
+The noise estimate refers the comparator's noise, the reset kT/C and the
+integrator's term to the input through k = R·C/T1. Attempts are counted
+from the 1 um pair of the section above, the first.
+
+1. The fault. benches/noise.py took C from a deck that holds the integrator
+   alone. At the decision the preamplifier is in its linear range and its
+   input, mostly the Miller charge of the pair's gate-to-drain capacitance
+   at the full gain, lies across the integrating capacitor, so the run-down
+   ramp that a noise voltage shifts is slower than the array's. The bench now
+   holds vg, drives vint and reads the capacitance from vint to vg with the
+   comparator and its bias attached as in the macro and balanced
+   (``decision.sp``), and uses it for k, the reset kT/C and the integrator's
+   term; a unit test (tests/test_noise.py) reads 57 pF from stand-ins of
+   50 pF of array and 7 pF of comparator, 2 pF of them Miller charge. On the
+   uncascoded preamplifier it read 71.15 and 71.61 pF at ss, 85 C with R and
+   C high (1.62 and 1.98 V, extracted leaves, 60.69 pF of array), k 2.044
+   and 2.057, and noise_hot 42.38 and 41.28 uV against 40 uV; the schematic
+   gave 43.10 and 41.89 uV, and tt 33.06 uV, over the stretch goal of 33.
+   Shorting the preamplifier's outputs in a deck of its own (ss, 1.62 V,
+   85 C, schematic) cut its 8.89 pF to 1.53 pF, so 7.4 pF was Miller charge.
+
+2. Second attempt: cascodes on the pair. In scratch decks (``build/i31``,
+   schematic, preamplifier with the latch as load) two 60/0.5 lvt cascodes
+   a side cut the preamplifier's input at balance to 2.5 to 3.3 pF over the
+   corners. The first cascode bias, an lvt pfet follower from the
+   common-mode tap, let vcas fall with the follower's threshold at 85 C
+   (0.96 V at ff, 1.62 V, with the pair's drains 0.03 V above the tail);
+   a long lvt diode on the tail, fed from a copy of the loads, tracks the
+   pair's source and holds the pair's drains 0.10 to 0.20 V above the
+   tail. Four cascode units of the pair's 1 um length made the 64-count
+   pole 10 to 30 ns over the corners (14 ns at tt, against 8.9 ns
+   uncascoded), so they are 0.5 um. The cascodes lift the
+   gain to 140 to 220, and with it the pole in 64-count mode, so the
+   common-mode resistors and the band limit were chosen together, on the
+   noise at ss, 85 C (both supplies) and the comparator at ss, 1.98 V, 85 C,
+   against 43.10 uV and 78.4 ns for the uncascoded preamplifier:
+
+   ===============================  ======  ========  ==========
+   resistors a side, band limit     gain    noise     comparator
+   ===============================  ======  ========  ==========
+   2 x 55 um, 12 um units           130     37.55 uV  63.6 ns
+   2 x 55 um, 14 um units           130     36.09 uV  83.2 ns
+   3 x 55 um, 10 um units           166     37.57 uV  53.7 ns
+   3 x 55 um, 11.5 um units         166     36.31 uV  68.7 ns
+   3 x 55 um, 12.5 um units         166     35.61 uV  78.5 ns
+   ===============================  ======  ========  ==========
+
+   (gain at ss, 1.62 V, 85 C; noise the worse supply.) Three segments with
+   11.5 um units were kept, drawn as four 41.25 um segments a side so that
+   the resistors keep their common centroid; at tt they gave 28.88 uV.
+
+3. The latch's kick through vcas. On the cascoded schematic the kickback
+   bench read +0.109, +0.176 and +0.003 count at tt, ss_cold and ff_hot
+   (the uncascoded one +0.011 and -0.016 at tt and ss_cold), and the
+   extracted leaves -0.027, -0.309 and +0.346. A clock kick on the outputs
+   reaches vcas through the cascodes' gate-to-drain capacitance, moves both
+   pair drains together, and the pair's gate-to-drain capacitance carries
+   it to vg. With about 2.7 pF from vcas to vssa the schematic read -0.001,
+   +0.018 and +0.004, and with it to the tail -0.023, +0.021 and -0.004.
+   The drawn design has 1.4 pF to vssa and twice the bias current (pfet
+   1/2, diode 1/4): +0.022, -0.007 and +0.010 on the schematic. On the
+   extracted leaves the kickback bench ran past its 15 minutes, beside
+   other runs, at every corner, so no extracted figure was taken.
+
+4. The lag trim. With the cascodes the 64-count lag is shorter (pole 8.4
+   against 8.9 ns at tt, 8.7 against 9.3 ns at ss_cold) and spreads a little
+   more over the corners (scratch decks, schematic): the nominal part's
+   trimmed 64-count offset read
+   +0.525 and -0.275 mV at ss_cold and ff_hot and +0.025 mV at tt with
+   LAG_TRIM_64 at -12 (extracted leaves, ``signoff sim signoff/dsadc.toml
+   offset_az --samples 0``, and a scratch row at tt), where the uncascoded
+   design gave +0.475 and -0.225 mV. -13 moved them the wrong way (+0.675,
+   -0.225 and +0.125 mV); -11 gave +0.375, -0.375 and -0.075 mV and was kept.
+
+5. Routing loads of the wider macro (``signoff extract`` of the macro less
+   the extracted leaves' own, on each net): vg 11.8, outp 5.3, outn 5.7,
+   phi_rst 36.7, ib_preamp 18.6, phi_ref 49.3 and sel64 40.1 fF, each within
+   the routed copy's 12, 6, 6, 40, 25, 60 and 50 fF.
+
+6. With the kickback bench's limit raised to 45 minutes in a scratch
+   configuration (``build/i31/s.toml``), the extracted leaves of the drawn
+   design gave -0.011 count at ss_cold beside the CI run of entry 7. The
+   runs at tt and ff_hot were stopped after 17 minutes to leave the cores
+   to CI, so at those corners only the schematic figures of entry 3 stand.
+
+7. ``make crossings``' last line, the noise_hot cases with the comparator,
+   ran again on this design (``build/crossings/hot``, extracted leaves):
+   noise 31.74 and 31.43 uV at tt, 35.95 and 35.47 uV at ss with R and C
+   high and 28.00 and 27.77 uV at ff with R and C low (1.62 and 1.98 V,
+   85 C); the comparator 57.98 to 84.62 ns, the slowest ss at 1.98 V. The
+   other crossings were not run again on this design.
+
+8. ``.ci/run`` on a clean clone (/work/clean, HOME empty, CI=true, Debian's
+   python3 first on the PATH) at commit "Cascode the preamplifier's pair"
+   was not green. The integrator, preamp, latch and bias configurations
+   passed (preamp_gain 181.3, 141.7, 168.7 and 161.3; loop_pm at least
+   82.1 deg). The macro's conversion row ran past its 15-minute limit at all
+   three corners (SIGNOFF FAIL after 963 s), and in the dsadc configuration
+   the 64-count conversions on the leaves were cut at their 10 minutes
+   too. For its first hour the machine also carried runs outside CI: the
+   noise_hot crossings (five cores, its first six minutes), kickback runs
+   (one to two cores) and the waveform run, and later two conv64 timing
+   runs. A 64-count conversion on the schematic, run beside CI on the
+   uncascoded and on the cascoded preamplifier, passed 10 minutes in both
+   cases (7.4 and 7.1 minutes of CPU), and the first 12 of the 90 us of
+   the full-macro conversion took 85 s of CPU with or without the vcas
+   bypass. The limits are now 20 minutes (signoff/dsadc.toml) and 40
+   minutes (signoff/macro.toml). Of the dsadc rows, these had finished
+   when this was written: noise 28.62, 29.41 and 27.77 uV (k 1.43, 1.846
+   and 1.08; 57.24, 64.23 and 50.87 pF at the decision), noise_hot 31.74 and
+   31.43, 35.95 and 35.47, 28.00 and 27.77 uV, the comparator 69.06, 57.36
+   and 57.98 ns, the untrimmed offset +2.533 mV as |mean| + 3 sigma (mean
+   +0.14, sigma 0.80 mV), startup 3.23, 5.91 and 2.22 us, the op-amp's gain
+   at least 75.4 dB and phase margin 85.2, 88.9 and 81.2 deg, logic 0
+   failures and vg_coupling 0.5745 fF. CI has still to run whole on this
+   design on a machine that carries nothing else.

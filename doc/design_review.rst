@@ -283,14 +283,17 @@ which is not built yet, and are not listed here.
      - The trace (design log, trimmed offset, entry 8) put most of the
        spread on the lag. The band limit is switched out for the 64-count
        run-down, so the lag there is 15 to 17 ns, the reference switch
-       closes half a clock late in that mode, a lag trim of -12 LSB is
+       closes half a clock late in that mode, a lag trim of -11 LSB (-12
+       before the cascodes of R11) is
        added to the word in 64-count conversions, and a negative word takes
        one LSB more. A calibration that sees the lag was not built, because
        its word would carry about 2.6 mV more and run out of range at
        ff_hot (entry 9). offset_az reads 0.274 mV on seed 1 (CI run) and
        0.198 mV on seed 7 (signoff sim), and the nominal part +0.475 and
        -0.225 mV at ss_cold and ff_hot (CI run), all on the extracted
-       leaves. The aim of 0.3 mV on seed 1 is met.
+       leaves, before the cascodes; with them and -11 LSB the nominal part
+       reads +0.375 and -0.375 mV (signoff sim). The aim of 0.3 mV on seed
+       1 was met before the cascodes and was not sampled again.
      - offset_az (30 samples, CI) and offset_az_corners rows; seed 7 and
        outside CI (datasheet)
    * - R6
@@ -302,12 +305,11 @@ which is not built yet, and are not listed here.
        integration capacitors to keep its decision time, and a
        clamp across the preamplifier's outputs (now the level-shifted one
        of R9), which keeps its vg-side input device out of deep triode
-       while the run-down saturates it. With the 1 µm pair of R10 the
-       bench gives -0.044, -0.223 and +0.012 count at tt, ss_cold and
-       ff_hot on the leaves and -0.064, -0.251 and -0.003 on the full
-       macro, so the 0.1 count aim is missed at ss_cold.
-     - kickback bench on the leaves and on the full macro; latch_decision
-       row of signoff/latch.toml; noise row
+       while the run-down saturates it. With the cascodes of R11, whose
+       gates carry 1.4 pF, the bench gives -0.011 count at ss_cold on the
+       leaves and +0.022 and +0.010 at tt and ff_hot on the schematic,
+       within the 0.1 count aim.
+     - kickback bench; latch_decision row of signoff/latch.toml; noise row
    * - R7
      - The crossings were recorded on the schematic before anything was
        drawn.
@@ -333,6 +335,13 @@ which is not built yet, and are not listed here.
    * - R10
      - Noise 41.3 µV at ss, 85 °C, R and C high.
      - moderate
-     - Pair at 1 µm, band limit 14.5 µm, 5 pF on the tail gates: 38.7 µV.
-       The kick at ss_cold rose to 0.22 count.
+     - Pair at 1 µm, band limit 14.5 µm, 5 pF on the tail gates: 38.7 µV
+       with k of the array alone, 42.4 µV with k at the decision (R11).
      - noise_hot row; make crossings
+   * - R11
+     - The noise bench took k from the array alone, but at the decision the
+       preamplifier's Miller input adds 10 pF: 42.4 µV at ss, 85 °C.
+     - serious
+     - k measured with the comparator balanced across the array; cascoded
+       pair, 1.4 pF on vcas, lag trim -11: 35.95 µV.
+     - noise_hot row; tests/test_noise.py

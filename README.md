@@ -16,7 +16,10 @@ Five choices set the design apart:
 - The mode tap switch sits at the virtual ground, where its resistance never sees
   the signal.
 - A band-limited lvt preamplifier ahead of a StrongARM latch sets the noise
-  bandwidth, and the latch is clocked only during run-down.
+  bandwidth, and the latch is clocked only during run-down. Cascodes on its
+  input pair keep the pair's Miller charge off the integrating capacitor at
+  the decision, where it would slow the ramp that the comparator's noise
+  shifts.
 - A clamp across the preamplifier's outputs, its gates lifted by pfet
   followers, holds them a few hundred mV apart in overdrive, so the
   band-limited comparator resolves 0.5 mV inside the 100 ns row after a
@@ -73,15 +76,20 @@ conversions keep that word and take their usual time, in either mode.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone at
-commit "Lengthen the preamplifier's pair to 1 um" (2026-12-27, 80 min in
-all, with Debian's python3 first on the PATH: the dsadc configuration 4673 s,
-of which its rows took 3949 s and its four faults 724 s, with the other
-configurations run beside it: macro 385 s, integrator 37 s, latch 32 s, bias
-13 s, preamp 17 s), unless a line names another run. Every configuration
-ended in SIGNOFF PASS as a release, with nothing pending. CI time missed the
-60-minute aim: the new noise_hot row adds six noise runs, and for its first
-quarter hour the run shared the machine with kickback runs outside it. All four
+The first table comes from one run of `.ci/run` on a clean clone at commit
+"Lengthen the preamplifier's pair to 1 um" (2026-12-27, 80 min in all, with
+Debian's python3 first on the PATH; every configuration SIGNOFF PASS as a
+release, with nothing pending), on the design before the cascoded
+preamplifier and before the noise bench took k at the decision, unless a line
+names another run. On this design, at commit "Cascode the preamplifier's
+pair", a run of `.ci/run` on a clean clone (2026-12-27) passed the
+integrator, preamp, latch and bias configurations, but its 64-count
+conversions ran past their time limits (10 minutes on the leaves, 15 on the
+full macro) while the machine also carried crossing, kickback and timing runs
+outside it, so its dsadc and macro configurations failed; it had not finished
+its last rows when this was written. Those limits are now 20 and 40 minutes.
+The second table gives the rows of that run that finished. CI has not yet
+run whole and green on this design. All four
 leaves of the analog macro (integrator, preamplifier, latch and current
 reference) are drawn and extracted with capacitance only. A figure marked *leaves* ran on
 the extracted leaves joined by the routed copy of the macro
@@ -138,6 +146,30 @@ conversion_az, az_word, offset_az and offset_az_corners for the auto-zero
 mode. The others are the
 specification's, and doc/datasheet.rst says what each one measures.
 
+On the cascoded design, the rows of the CI run at commit "Cascode the
+preamplifier's pair" that finished (extracted leaves; the offset row over 30
+mismatch samples, |mean| + 3σ with the sign of the mean), and the nominal
+part's trimmed 64-count offset from `signoff sim` runs of the offset_az bench
+on the same commit with the lag trim at −11 LSB (`--samples 0`, extracted
+leaves; at tt a scratch row of the same bench):
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| opamp_gain | ≥ 60 dB | 76.63 | 75.42 | 76.73 |
+| opamp_pm | ≥ 55 deg | 85.25 | 88.88 | 81.22 |
+| offset | -4 to 4 mV | 2.533 |  |  |
+| noise | ≤ 40 uV rms | 28.62 | 29.41 | 27.77 |
+| noise_stretch | ≤ 33 uV rms | 28.62 |  |  |
+| comparator | ≤ 100 ns | 69.06 | 57.36 | 57.98 |
+| startup | ≤ 10 us | 3.226 | 5.91 | 2.225 |
+| logic_bench | ≤ 0 | 0 |  |  |
+| logic_reset | ≤ 0 | 0 |  |  |
+| noise_hot | ≤ 40 uV rms | 31.74 | 35.95 | 28.0 |
+| vg_coupling | ≤ 2 fF | 0.5745 | 0.5745 | 0.5745 |
+| offset_az_corners, nominal part (signoff sim) | -0.5 to 0.5 mV | -0.075 | 0.375 | -0.375 |
+
+The untrimmed offset samples had a mean of +0.14 mV and a sigma of 0.80 mV.
+
 Power is a row at typical only. At ff_hot a conversion draws 1.07 mW, above
 the typical row's 0.8 mW, and at ss_cold 0.47 mW. The full macro's own
 configuration (signoff/macro.toml) gives the 64-count code error 0.28, 0.28
@@ -145,9 +177,12 @@ and 0.28 counts at tt, ss_cold and ff_hot and the largest coupling to vg,
 0.57 fF, from the reset switch's inverted control. The trim controls couple
 under 0.01 fF. The 30 untrimmed offset samples had a mean of −0.14 mV and a
 sigma of 0.79 mV, and the 30 trimmed ones a mean of −0.002 mV and a sigma of
-0.091 mV. At 85 °C the noise estimate read 33.62 and 32.93 µV at tt (1.62 and
-1.98 V), 38.70 and 37.71 µV at ss with R and C high, and 29.04 and 28.55 µV
-at ff with R and C low (noise_hot row). The comparator row is the time
+0.091 mV. On the cascoded design (second table) the noise estimate at 85 °C
+read 31.74 and 31.43 µV at tt (1.62 and 1.98 V), 35.95 and 35.47 µV at ss
+with R and C high, and 28.00 and 27.77 µV at ff with R and C low (noise_hot
+row), with the comparator's noise and the reset kT/C referred through the
+capacitance at the decision, where the preamplifier's input adds 2.8 to
+3.5 pF to the array's. The comparator row is the time
 to resolve 0.5 mV after a step of vint − vg from −100 mV, with the band limit
 in. The noise estimate comes from .noise, because
 ngspice devices are silent in transient, and it adds the string's 4kTR term
@@ -158,18 +193,20 @@ high, comparator inputs swapped, the preamplifier's bias line left open at
 the top level, the trim plates' polarity inverted) are each caught by their
 row or by LVS.
 
-In the same CI run every drawn cell passes DRC in KLayout and Magic and LVS in
-its own configuration, with its row at the three corners:
+In the CI run on the cascoded design every drawn cell passed DRC in KLayout
+and Magic and LVS in its own configuration, the macro too, with its row at
+the three corners, except the macro's conversion row, whose runs passed their
+15-minute limit:
 
 | Configuration | Area | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| integrator | 63644 µm² | loop_pm, extracted | 87.8° | 92.5° | 83.3° |
-| preamp | 18320 µm² | preamp_gain with the latch as load | 61.5 | 50.8 | 63.5 |
+| integrator | 63644 µm² | loop_pm, extracted | 86.0° | 89.6° | 82.1° |
+| preamp | 18690 µm² | preamp_gain with the latch as load | 181.3 | 141.7 | 168.7 |
 | latch | 2873 µm² | latch_decision, 1 mV from the preamplifier's output impedance | 4.44 ns | 7.55 ns | 3.03 ns |
-| bias | 3435 µm² | startup, 1 µs ramp (100 µs: 0) | 3.22 µs | 5.88 µs | 2.18 µs |
-| macro | 140433 µm² | macro_conversion, macro_coupling | 0.28, 0.57 fF | 0.28 | 0.28 |
+| bias | 3435 µm² | startup, 1 µs ramp (100 µs: 0) | 3.22 µs | 5.87 µs | 2.19 µs |
+| macro | 140997 µm² | macro_conversion, macro_coupling | no value, 0.57 fF | no value | no value |
 
-The preamplifier's gain is 56.7 at ss with 1.62 V and 85 °C, a fourth corner
+The preamplifier's gain is 161.3 at ss with 1.62 V and 85 °C, a fourth corner
 of its configuration. The macro's LEF abstract passes the sign-off command's
 LEF check.
 
@@ -178,12 +215,14 @@ LEF check.
 With AZ = 1 the calibration takes 60.2 µs in either mode and at every corner,
 and the whole converter found the words 0, 0 and +2 at tt, ss_cold and
 ff_hot, where the model, built from two auto-zero cycles of the integrator
-alone, predicts 0, 0 and +1 (conv64_az and model benches of the CI run). One
+alone, predicts 0, 0 and +1 (conv64_az and model benches of the first
+table's CI run, before the cascoded preamplifier). One
 trim step refers to the input as 92, 134 and 62 µV at tt, ss_cold and ff_hot
 (model). A negative word takes one LSB more than the search found, so the
 residual always lies on one side. In 64-count conversions the plates carry
-the word plus a lag trim of −12 LSB, which cancels the comparator's short lag
-in that mode.
+the word plus a lag trim of −11 LSB, which cancels the comparator's short lag
+in that mode (−12 LSB before the cascoded preamplifier, whose 64-count lag was
+longer).
 
 The trimmed offset over mismatch is measured through 64-count conversions
 after one calibration, with VIN moved by a bisection to 0.05 mV on the 1 to 2
@@ -194,31 +233,38 @@ corner and on two seeds.
 
 | 64 counts, AZ = 1 | figure |
 |---|---|
-| seed 1, \|mean\| + 3σ (mean, σ) | 0.274 mV (−0.002, 0.091) |
-| seed 7, \|mean\| + 3σ (mean, σ) | 0.198 mV (−0.007, 0.064) |
-| nominal part, tt, ss_cold, ff_hot | −0.125, +0.475, −0.225 mV |
+| seed 1, \|mean\| + 3σ (mean, σ), before the cascodes | 0.274 mV (−0.002, 0.091) |
+| seed 7, \|mean\| + 3σ (mean, σ), before the cascodes | 0.198 mV (−0.007, 0.064) |
+| nominal part, tt, ss_cold, ff_hot, before the cascodes | −0.125, +0.475, −0.225 mV |
+| nominal part, tt, ss_cold, ff_hot, cascoded, lag trim −11 | −0.075, +0.375, −0.375 mV |
 
-Seed 1 and the nominal part at ss_cold and ff_hot are the rows offset_az and
-offset_az_corners of the CI run. Seed 7 and the tt nominal figure come from
-`signoff sim` runs of the offset_az bench on the same design, all on the
-extracted leaves. The nominal part's spread over the corners, 0.7 mV, is
-the comparator's 64-count lag moving with the corners; ss_cold sits 0.025 mV
-inside its row.
+Seed 1 and the nominal part at ss_cold and ff_hot before the cascodes are the
+rows offset_az and offset_az_corners of the first table's CI run; seed 7 and
+the tt nominal figure before the cascodes come from `signoff sim` runs of the
+offset_az bench on that design, and the cascoded design's line from
+`signoff sim` runs on commit "Cascode the preamplifier's pair", all on the
+extracted leaves. The trimmed offset over mismatch was not sampled on the
+cascoded design. The nominal part's spread over the corners, 0.75 mV on the
+cascoded design, is the comparator's 64-count lag moving with the corners;
+ss_cold and ff_hot sit 0.125 mV inside their row.
 
 ### Kickback and quantizer
 
 The latch's clock leaves a little charge on the integrating capacitor each
-run-down clock. The kickback bench (no row) gives −0.044, −0.223 and +0.012
-count at full scale in 1024-count mode at tt, ss_cold and ff_hot on the
-leaves, and −0.064, −0.251 and −0.003 on the full macro (`signoff sim`
-runs, design log). A smaller latch input pair and a clamp across the
-preamplifier's outputs brought it down from −0.35 and −0.93 count. At
-ss_cold it misses the project's aim of 0.1 count, because the 1 µm input
-pair that holds the noise at ss and 85 °C couples more of each kick to vg
-near the edge of saturation; it is a gain error of −2.2e-4 there.
+run-down clock. The kickback bench (no row) gives −0.011 count at full scale
+in 1024-count mode at ss_cold on the extracted leaves, and +0.022 and +0.010
+count at tt and ff_hot on the schematic (`signoff sim` runs, design log; the
+extracted runs at tt and ff_hot were stopped to leave the cores to CI). A
+smaller latch input pair and a clamp across the preamplifier's outputs
+brought it down from −0.35 and −0.93 count, and the uncascoded pair left
+−0.223 count at ss_cold on the leaves. Without the 1.4 pF on the cascodes'
+gates the kick came back through them: 0.18 count at ss_cold on the
+schematic.
 
-In 1024-count mode the preamplifier's band limit lags the ramp by 31.2,
-32.7 and 26.1 ns at tt, ss_cold and ff_hot (model bench of the CI run), so
+Before the cascodes, in 1024-count mode the preamplifier's band limit lagged
+the ramp by 31.2, 32.7 and 26.1 ns at tt, ss_cold and ff_hot (model bench of
+the first table's CI run; the cascoded design's model bench had not finished
+when this was written), so
 the latch, read at each rising edge, decides about a fifth of a clock sooner
 after the crossing than the half clock at which the count would round, and
 the codes sit about a fifth of a count low. The conv1024 bench reads the lag
@@ -242,7 +288,9 @@ at which the line reaches 0.5 count (the 0 to 1 transition) less the ideal
 | offset, gain error | 1 | +0.006 mV, +0.085 % | | |
 
 The AZ = 0 codes are the conversion_1024 row and the AZ = 1 offset is the
-offset_1024_az row, on the extracted leaves, of the CI run. The continuous
+offset_1024_az row, on the extracted leaves, of the first table's CI run,
+before the cascoded preamplifier; on the cascoded design those rows had not
+finished when this was written. The continuous
 count sits 0.18 to 0.24 count below the analog run-down, the shortfall of
 the lag from half a clock. At tt the calibration found word +1 at both
 inputs, where the conv64_az bench of the CI run found 0. The cause of that
@@ -261,20 +309,24 @@ at 1.98 V and −40 °C), conv64 there on the full macro extraction too, and
 conv64 and loop with the string lengthened by 1.18 at ss_cold and shortened
 to 0.870 at ff_hot, since ngspice drops the res_xhigh_po temperature
 coefficient. Its last line runs the noise_hot row's cases, each corner's
-process and passives at 85 °C and both supply ends, with the comparator. Its
-run on this design, with the same lag trim as the CI run (build/crossings,
-every leaf drawn and extracted, the scaled string on the schematic
-integrator), kept every figure inside its row: conversion error at most 0.28
+process and passives at 85 °C and both supply ends, with the comparator.
+Those cases were run again on this design (build/crossings/hot, extracted
+leaves): the noise estimate read 27.77 to 35.95 µV, the highest ss at
+1.62 V and 85 °C with R and C high, and the comparator 57.98 to 84.62 ns,
+the slowest ss at 1.98 V and 85 °C. The other crossings were last run on the
+design before the cascoded preamplifier, with the lag trim at −12 LSB
+(build/crossings, every leaf drawn and extracted, the scaled string on the
+schematic integrator), and were not run again: conversion error at most 0.28
 counts at every crossing on the leaves and on the macro, and with the scaled
 string; lowest vint 0.415 V (tt with passives low) and 0.315 V with the
 short string, highest 0.921 V; loop gain at least 75.4 dB and phase margin
 at least 81.6°; start-up at most 4.01 µs; comparator at most 89.8 ns after
-the step from vg − 100 mV; noise at most 34.7 µV; power 0.637 to 0.855 mW
-(1.07 mW with the short string). At the noise_hot cases the noise estimate
-read 28.55 to 38.71 µV and the comparator 68.0 to 95.1 ns, the slowest ss
-at 1.98 V and 85 °C with high passives. The routed copy of the macro gained
-1 to 5 fF on vg, the preamplifier's outputs and phi_rst after this run.
-doc/design_log.rst has every figure.
+the step from vg − 100 mV; noise at most 34.7 µV, with the comparator's
+noise referred by the array's capacitance alone; power 0.637 to 0.855 mW
+(1.07 mW with the short string). The routing of the drawn macro (its
+extraction less the leaves') puts 11.8 fF on vg, 5.3 and 5.7 fF on the
+preamplifier's outputs and 36.7 fF on phi_rst, within the routed copy's 12,
+6 and 40 fF. doc/design_log.rst has every figure.
 
 ## Using it
 
@@ -364,7 +416,7 @@ pending, and last builds the views.
 
 ## Placing the macro
 
-The analog macro dsadc is 401.62 µm wide and 349.665 µm tall. Its pins are
+The analog macro dsadc is 409.06 µm wide and 344.685 µm tall. Its pins are
 labelled on metal at the boundary, as below, measured from the lower-left
 corner; build/views/dsadc.lef has the same rectangles.
 
@@ -372,9 +424,9 @@ corner; build/views/dsadc.lef has the same rectangles.
 |---|---|---|---|
 | vdda | left | met2 | y 4.0 to 7.0, a rail along the lower edge |
 | vssa | left | met1 | y 8.0 to 11.0, a rail along the lower edge |
-| agnd | left | met2 | y 218.965 to 219.965 |
-| vin | left | met2 | y 221.665 to 222.865 |
-| vrefn | left | met3 | y 221.665 to 222.865 |
+| agnd | left | met2 | y 213.985 to 214.985 |
+| vin | left | met2 | y 216.685 to 217.885 |
+| vrefn | left | met3 | y 216.685 to 217.885 |
 | phi_in | bottom | met3 | x 14.43 to 15.63 |
 | phi_ref | bottom | met3 | x 26.65 to 27.85 |
 | phi_az | bottom | met3 | x 38.87 to 40.07 |
@@ -386,9 +438,9 @@ corner; build/views/dsadc.lef has the same rectangles.
 | trim_plate2 | bottom | met3 | x 236.35 to 236.85 |
 | trim_plate1 | bottom | met3 | x 241.25 to 241.75 |
 | trim_plate0 | bottom | met3 | x 246.15 to 246.65 |
-| cmp_en | bottom | met3 | x 315.70 to 316.10 |
-| clk | bottom | met3 | x 317.20 to 317.60 |
-| cmp | bottom | met3 | x 333.70 to 334.10 |
+| cmp_en | bottom | met3 | x 319.42 to 319.82 |
+| clk | bottom | met3 | x 320.92 to 321.32 |
+| cmp | bottom | met3 | x 337.42 to 337.82 |
 
 The controller dsadc_ctrl comes from the flow as a 90 µm square block
 (build/views/dsadc_ctrl.gds and .lef), whose pins the flow places. Put it
