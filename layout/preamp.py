@@ -6,7 +6,8 @@ from primitives import CUTS, box, cuts, even, li_ring, moved, place, rects, ring
 
 PREAMP_DEVICES = {
     "preamp_pair": ("nfet_01v8_lvt", {"w": 15, "l": 1, "nf": 4, "guard": 0, "topc": 1, "botc": 0}),
-    # cascodes at the ends of the pair's rows, and their bias diode at the end of the tail's row
+    # cascodes inside the dummies at the ends of the pair's rows, their bias diode at the end of the
+    # tail's row, its pfet and the bypass on vcas
     "preamp_cascode": ("nfet_01v8_lvt", {"w": 15, "l": 0.5, "nf": 4, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_cascode_diode": ("nfet_01v8_lvt", {"w": 1, "l": 4, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_cascode_bias": ("pfet_01v8_lvt", {"w": 1, "l": 2, "guard": 0, "topc": 1, "botc": 0}),
