@@ -473,8 +473,11 @@ sees the comparator's lag would need about 2.6 mV more trim range than the
 plates give at ff_hot.
 
 CI has not run whole and green on this design: its run ran past the time
-limits of the 64-count conversions (now raised), so the lines not marked
-"cascoded" above still come from the design before the cascodes.
+limits of the 64-count conversions (now raised) and was stopped before its
+last rows, so the lines not marked "cascoded" above still come from the
+design before the cascodes. Afterwards the 64-count conversions met their
+rows on the extracted leaves (0.28 counts at every corner, ``signoff sim``)
+and on the drawn macro (0.28 counts, ``signoff run signoff/macro.toml``).
 
 Over five mismatch samples with AZ = 1 (``signoff sim`` of the offset1024
 bench, extracted leaves, on the design before the 1 µm pair and not run

@@ -1827,3 +1827,14 @@ from the 1 um pair of the section above, the first.
    at least 75.4 dB and phase margin 85.2, 88.9 and 81.2 deg, logic 0
    failures and vg_coupling 0.5745 fF. CI has still to run whole on this
    design on a machine that carries nothing else.
+
+9. After that run was stopped (before its conv1024, offset1024, conv64_az,
+   offset_az, model and fault runs had finished), the macro's configuration
+   alone (``signoff run signoff/macro.toml``, with the 40-minute limit) was
+   SIGNOFF PASS: macro_conversion 0.28 counts at tt, ss_cold and ff_hot,
+   macro_coupling 0.5745 fF, its conversion at tt taking 15 minutes. Beside
+   it, ``signoff sim signoff/dsadc.toml conv64`` on the extracted leaves met
+   its rows in 19 minutes: code error 0.28 counts at every corner, lowest
+   vint 0.413 V (ff_hot), highest 0.919 V, power 0.726 mW at tt (0.472 and
+   1.068 mW at ss_cold and ff_hot). The leaves' limit is now 30 minutes.
+

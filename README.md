@@ -87,9 +87,10 @@ integrator, preamp, latch and bias configurations, but its 64-count
 conversions ran past their time limits (10 minutes on the leaves, 15 on the
 full macro) while the machine also carried crossing, kickback and timing runs
 outside it, so its dsadc and macro configurations failed; it had not finished
-its last rows when this was written. Those limits are now 20 and 40 minutes.
-The second table gives the rows of that run that finished. CI has not yet
-run whole and green on this design. All four
+its last rows when it was stopped. Those limits are now 30 and 40 minutes.
+The second table gives the rows of that run that finished, and the 64-count
+conversion rows from a `signoff sim` run on the same commit afterwards. CI
+has not yet run whole and green on this design. All four
 leaves of the analog macro (integrator, preamplifier, latch and current
 reference) are drawn and extracted with capacitance only. A figure marked *leaves* ran on
 the extracted leaves joined by the routed copy of the macro
@@ -155,6 +156,11 @@ leaves; at tt a scratch row of the same bench):
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
+| conversion_tt (signoff sim) | ≤ 1.5 counts | 0.28 |  |  |
+| conversion (signoff sim) | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 |
+| swing_low (signoff sim) | ≥ 0.25 V | 0.5308 | 0.6134 | 0.4132 |
+| swing_high (signoff sim) | ≤ 0.95 V | 0.9184 | 0.9177 | 0.9193 |
+| power (signoff sim) | ≤ 0.8 mW | 0.7265 |  |  |
 | opamp_gain | ≥ 60 dB | 76.63 | 75.42 | 76.73 |
 | opamp_pm | ≥ 55 deg | 85.25 | 88.88 | 81.22 |
 | offset | -4 to 4 mV | 2.533 |  |  |
@@ -196,7 +202,9 @@ row or by LVS.
 In the CI run on the cascoded design every drawn cell passed DRC in KLayout
 and Magic and LVS in its own configuration, the macro too, with its row at
 the three corners, except the macro's conversion row, whose runs passed their
-15-minute limit:
+15-minute limit; its figures below come from the macro's configuration run
+alone afterwards (`signoff run signoff/macro.toml`, SIGNOFF PASS, with the
+40-minute limit):
 
 | Configuration | Area | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -204,7 +212,7 @@ the three corners, except the macro's conversion row, whose runs passed their
 | preamp | 18690 µm² | preamp_gain with the latch as load | 181.3 | 141.7 | 168.7 |
 | latch | 2873 µm² | latch_decision, 1 mV from the preamplifier's output impedance | 4.44 ns | 7.55 ns | 3.03 ns |
 | bias | 3435 µm² | startup, 1 µs ramp (100 µs: 0) | 3.22 µs | 5.87 µs | 2.19 µs |
-| macro | 140997 µm² | macro_conversion, macro_coupling | no value, 0.57 fF | no value | no value |
+| macro | 140997 µm² | macro_conversion, macro_coupling | 0.28, 0.57 fF | 0.28 | 0.28 |
 
 The preamplifier's gain is 161.3 at ss with 1.62 V and 85 °C, a fourth corner
 of its configuration. The macro's LEF abstract passes the sign-off command's
