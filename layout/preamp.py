@@ -68,7 +68,7 @@ def preamp(devices):
 
     # measure the cascode unit, which shares the pair's diffusion height, strips and gate row
     cascode = devices["preamp_cascode"]
-    cascode_diff, cascode_box = rects(cascode, "diff")[0], cascode.bounding_box()
+    cascode_diff = rects(cascode, "diff")[0]
     cascode_strips = [r for r in rects(cascode, "met1") if r[3] - r[1] > 2]
     cascode_gates = [r for r in rects(cascode, "met1") if r[3] - r[1] <= 2]
     if (cascode_diff[1], cascode_diff[3]) != (pair_diff[1], pair_diff[3]):
@@ -85,8 +85,7 @@ def preamp(devices):
         """Origin offset of a pair or dummy slot, past the cascodes that come before it."""
         return snap(slot * pair_pitch + cascode_pitch * ((slot > 0) + (slot == slots - 1)))
 
-    row_low = pair_box[0][0]
-    pair_span = slot_x(slots - 1) + pair_box[1][0] - row_low
+    pair_span = slot_x(slots - 1) + pair_box[1][0] - pair_box[0][0]
     pair_left = 2 * (track + space) + space
     pair_right = snap(pair_left + pair_span + 2 * (0.4 + ring_width))
     inp_x = (space / 2, space / 2 + track)
@@ -629,7 +628,7 @@ def preamp(devices):
     lower_order = "-" + "baab" * 4 + "-"
     upper_order = "-" + "abba" * 4 + "-"
     pair_inner = (snap(pair_left + ring_width), snap(tail_ring[3] + space + ring_width))
-    x0 = snap(pair_inner[0] + 0.4 - row_low)
+    x0 = snap(pair_inner[0] + 0.4 - pair_box[0][0])
     lower_y = snap(pair_inner[1] + 0.4 - pair_box[0][1])
     gate_top = max(pair_gate_top, max(r[3] for r in cascode_gates))
     channel = [lower_y + gate_top + 0.4]
