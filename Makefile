@@ -13,9 +13,9 @@ VENV            ?= build/venv
 VENV_PACKAGES   := gdstk cocotb pyyaml
 export PATH     := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv plot-packages rtl layout lef views pictures plots offset-plot model1024 conv64 crossings flow test test-rtl test-sequence test-bisect test-cocotb test-logic logic test-scripts clean clean-rtl
+.PHONY: all venv plot-packages rtl layout lef netlists views pictures plots offset-plot model1024 conv64 crossings flow test test-rtl test-sequence test-bisect test-cocotb test-logic logic test-scripts clean clean-rtl
 
-all: venv rtl layout lef
+all: venv rtl layout lef netlists
 
 # Create the environment once; make clean keeps it
 venv: $(VENV)/installed
@@ -40,6 +40,18 @@ $(RTL_BUILD)/bisect.vvp: benches/bisect.sv rtl/dsadc_ctrl_cosim.sv $(CTRL)
 # Drawn core, with the devices from Magic's generators
 layout: venv
 	python3 layout/draw.py
+
+# The leaves as Magic extracts them (signoff extract, each with its own configuration), and the same
+# with their parallel transistors merged, which the dsadc configuration simulates; run after layout
+LEAVES   := bias integrator preamp latch
+NETLISTS := build/netlists
+netlists: venv
+	@mkdir -p $(NETLISTS)
+	@for cell in $(LEAVES); do \
+	  signoff extract signoff/$$cell.toml $$cell --to build/extracted --out build/extract/$$cell \
+	    > build/extract.$$cell.log 2>&1 || { cat build/extract.$$cell.log; exit 1; }; \
+	  python3 scripts/merge_parallel.py build/extracted/$$cell.spice $(NETLISTS)/$$cell.spice || exit 1; \
+	done
 
 # Views for placing the macro and the controller
 VIEWS        := build/views
@@ -79,7 +91,7 @@ plot-packages: venv
 # Datasheet plots from the model bench of a whole sign-off run and one waveform run
 MODEL_RUN ?= build/signoff/dsadc/spec/model
 
-plots: rtl plot-packages
+plots: rtl plot-packages netlists
 	signoff sim signoff/dsadc.toml waveform --corner tt --out build/plots/waveform
 	python3 scripts/datasheet_plots.py --models $(MODEL_RUN) --waveform build/plots/waveform/spec/waveform/tt/waveform.dat
 
@@ -91,7 +103,7 @@ offset-plot: plot-packages
 	python3 scripts/datasheet_plots.py --offsets $(OFFSET_RUN) $(OFFSET_AZ_RUN)
 
 # The model bench with its 1024-count comparison on transistors, outside CI
-model1024: rtl
+model1024: rtl netlists
 	signoff sim signoff/dsadc.toml model1024 --corner tt --out build/model1024
 
 # Crossings of the supply, temperature and passive ranges, outside CI; the last line runs each
@@ -100,7 +112,7 @@ CROSSING_CORNERS := ff_low_supply_hot,ss_high_supply_cold,tt_passives_low,tt_pas
 STRING_CORNERS   := ss_cold_string_long,ff_hot_string_short
 CROSSING_CORES   ?= 4
 
-crossings: rtl layout
+crossings: rtl layout netlists
 	@mkdir -p build/crossings
 	sed 's/l=50.72/l={50.72*string_scale}/' analog/rstring.spice > build/crossings/rstring.spice
 	@grep -q string_scale build/crossings/rstring.spice || { echo "the string's segment length was not found"; exit 1; }
@@ -161,6 +173,6 @@ clean: clean-rtl
 	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} + 2>/dev/null || true
 
 # Four 64-count conversions at typical, printing their codes
-conv64: rtl
+conv64: rtl netlists
 	signoff sim signoff/dsadc.toml conv64 --corner tt
 	@grep -E '^code' build/signoff/dsadc.sim.conv64/spec/conv64/tt/run.log
