@@ -1838,3 +1838,45 @@ from the 1 um pair of the section above, the first.
    vint 0.413 V (ff_hot), highest 0.919 V, power 0.726 mW at tt (0.472 and
    1.068 mW at ss_cold and ff_hot). The leaves' limit is now 30 minutes.
 
+
+CI time on the cascoded design
+------------------------------
+
+1. The CI run of the cascoded design (commit "Drop the cascode unit's
+   unused bounding box") did not finish within CI's 7200 s: the macro's
+   configuration took 1206 s, and the dsadc configuration had not ended.
+   The last green CI run, on the uncascoded design, took 4736 s.
+
+2. What slowed it, measured on this machine with one ngspice a run:
+   a 64-count conversion at tt on the extracted leaves (the conv64 deck run
+   by hand, alone) took 416 s on the uncascoded design and 441 s on the
+   cascoded one; one offset sample at tt (two samples a design side by
+   side, four runs in all) 566 and 590 s; the full macro's conversion at tt
+   (two runs) 579 and 616 s. The cascodes cost about 6 %, so the CI run
+   was near its limit before them. The first 12 us of the conversion took
+   54 s alone, 82 s each with four copies running and 106 s each with
+   eight, so eight runs give about four times the work of one.
+
+3. With the preamplifier's schematic in place of its extraction, the same
+   12 us took 32 s instead of 60 s at the same number of iterations (20397
+   and 20278): Magic extracts every finger as a transistor of its own, 227
+   in the preamplifier (128 in the pair) against 60 instances in the
+   schematic. Fix: ``make netlists`` extracts each leaf with ``signoff
+   extract`` and scripts/merge_parallel.py merges the transistors that share
+   all four nets and every size (drain and source put in order) into one
+   instance with ``m = N`` and ``mult = N``, so that the kit's mismatch term
+   is divided by sqrt(N) as for N fingers; the dsadc configuration simulates
+   these netlists (``extracted``), which sign-off matches to the schematic
+   and to its own extraction's capacitance. The preamplifier holds 40
+   instances, the whole leaves 160 against 397. The conversion alone then
+   took 212 s against 436 s, with the same codes, 0.53084 and 0.91839 V of
+   swing and 0.72646 mW (0.726461 against 0.726463 mW); the comparator row
+   read 69.056 ns and the start-up 3.2255 us, as before. A mismatch sample
+   now draws one value for each merged instance, so the samples are other
+   draws than before, of the same spread. The macro's configuration still
+   simulates Magic's full extraction, unmerged.
+
+4. Not kept: a clock without breakpoints (a tanh of a sine, same edges)
+   with a 20 ns step ceiling cut the 12 us to 2838 timepoints from 7596,
+   but only to 14418 iterations from 20278 (43 against 64 s), and would
+   have changed every bench's stimulus.

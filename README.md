@@ -390,6 +390,19 @@ make the layout pictures in doc/ with KLayout's Python:
     make lef
     make pictures PYTHON_EXE=/path/to/python-with-klayout
 
+Extract the four leaves with `signoff extract` (build/extracted) and write the
+netlists that the dsadc configuration simulates (build/netlists), in which
+scripts/merge_parallel.py has merged the transistors that share all four nets
+and every size into one instance each (`m = N`, with the kit's `mult = N` so
+that the instance draws its mismatch as N fingers would). Magic extracts a
+finger as a transistor of its own, 227 in the preamplifier, against 40
+instances merged, and a conversion on the merged leaves takes half the time;
+sign-off matches each netlist to its schematic and to its own extraction's
+capacitance. The macro's configuration simulates Magic's full extraction as
+it is:
+
+    make netlists
+
 Build the views that you place in an SoC, in build/views: the macro's GDS and
 its LEF abstract from Magic, and the controller's GDS and LEF from the
 OpenROAD flow (which runs first if build/flow holds no result):
@@ -472,9 +485,9 @@ AGND and VREFN, at most about 0.3 pF over 0.5 V a bit, once a conversion.
 | rtl/ | the controller, its co-simulation wrapper and its ngspice subcircuit |
 | benches/ | every bench that a configuration runs: the ngspice decks conv64, conv64_az, conv1024, loop, offset, offset_az, comparator, startup, latch, latch_noise, kickback, trim and waveform, the command benches noise.py, model.py, offset1024.py, coupling.py and flow.py, and the offset_az bench's transition search (bisect.sv, offset_search.cir) |
 | model/ | the converter model (converter.py), which the model bench builds from block simulations at each corner |
-| scripts/ | the tools that draw the docs: datasheet_plots.py and layout_png.py |
+| scripts/ | the tools that draw the docs (datasheet_plots.py, layout_png.py, results_table.py) and merge_parallel.py, which merges the parallel transistors of an extraction |
 | crossings/ | the scratch configurations of `make crossings` |
 | signoff/ | the sign-off configurations (dsadc, integrator, preamp, latch, bias, macro), the specification's limits and the pending list |
-| tests/ | Icarus tests and the cocotb bench of the controller, unit tests of the model, noise and coupling benches, planted faults |
+| tests/ | Icarus tests and the cocotb bench of the controller, unit tests of the model, the noise, coupling and offset1024 benches, the results table and the netlist merge, planted faults |
 | flow/ | the controller's flow configuration, constraints and corner timing script |
 | doc/ | the datasheet, the design review table, the design log and the plots |
