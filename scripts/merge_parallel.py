@@ -54,7 +54,7 @@ def merge(lines):
         elif head == ".ends":
             if groups is None:
                 raise ValueError(".ends without .subckt")
-            for (name, key), count in groups.items():
+            for key, (name, count) in groups.items():
                 drain, gate, source, body, model, sizes = key
                 text = " ".join([name, drain, gate, source, body, model] + [f"{k}={v}" for k, v in sizes])
                 if count > 1:
@@ -68,12 +68,8 @@ def merge(lines):
                 raise ValueError(f"transistor outside a subcircuit: {line.strip()}")
             name, key = read_transistor(line)
             before += 1
-            for seen in groups:
-                if seen[1] == key:
-                    groups[seen] += 1
-                    break
-            else:
-                groups[(name, key)] = 1
+            first, count = groups.get(key, (name, 0))
+            groups[key] = (first, count + 1)
         else:
             out.append(line)
     if groups is not None:
