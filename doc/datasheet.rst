@@ -48,10 +48,10 @@ on a long lvt diode on the tail, fed from a copy of the loads and bypassed by
 preamplifier's output pole, 25 to 42 ns over the corners and 35 ns at tt
 (scratch AC decks on the schematic preamplifier with the latch as load), sets
 the comparator's noise bandwidth in 1024-count mode, where the latch is read
-at each rising edge. Before the cascodes it lagged the ramp by about 31 ns at
-tt (model bench, extracted leaves), so the codes there sat about a fifth of a
-count below the nearest integer; the model bench had not finished on this
-design when this was written. A 5 pF gate capacitor on the preamplifier's tail gates
+at each rising edge. It lags the ramp there by 43.8 ns at tt (model bench,
+extracted leaves), a little short of the half clock at which the count
+rounds, so the codes sit up to a sixth of a count below the nearest integer.
+A 5 pF gate capacitor on the preamplifier's tail gates
 keeps the bias diode's and the reference's noise, which the pair's gate
 capacitance would carry onto vg, out of that band. In 64-count mode a nand
 of sel64 and phi_ref switches the pole's capacitors out during run-down, and
@@ -64,7 +64,8 @@ load) while the run-down overdrives it, so the pole has little to bring back
 when the input crosses. What the latch's clock leaves on the integrating
 capacitor is a gain error in 1024-count mode of −1.1e-5 at ss_cold on the
 extracted leaves, and of at most 2.2e-5 at tt and ff_hot on the schematic
-(kickback bench, no row). In the auto-zero
+(kickback bench, no row, ``signoff sim`` runs on commit "Cascode the
+preamplifier's pair"). In the auto-zero
 mode a seventh switch shorts the string's input to AGND, and six binary
 capacitors on vg (8 fF to 256 fF) add a trim charge at the start of each
 integration.
@@ -77,7 +78,7 @@ This is needed at ff_hot, where the string and the capacitor are both low:
 with a 40 pF array (a scratch run of conv64 on the schematic integrator with
 the other leaves extracted, folder ``build/cap40``), the lowest vint there
 was 0.238 V, below the integrator's 0.25 V floor, where the 52 pF design
-gives 0.415 V (CI run, swing_low row). The ratio costs noise, because the
+gives 0.413 V (CI run, swing_low row). The ratio costs noise, because the
 comparator's noise and the reset kT/C are referred to the input multiplied
 by RC/T1, where C is the capacitance from vint to vg at the decision: the
 array with the balanced preamplifier's input across it. With an earlier
@@ -127,13 +128,11 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run of ``.ci/run`` on a clean clone
-(2026-12-27, the README's first table), on the design before the cascoded
-preamplifier, except the lines marked "cascoded". Those come from the rows
-that finished of the CI run on this design (the README's second table),
-whose 64-count conversions ran past their time limits beside other runs, and
-the trimmed 64-count nominal part from ``signoff sim`` runs on this design
-with the lag trim at −11 LSB. Every analog block is drawn and
-extracted with capacitance only. "Leaves" marks a figure from the extracted
+(2026-12-27, the README's table), where every configuration ended in SIGNOFF
+PASS as a release with nothing pending. Every analog block is drawn and
+extracted with capacitance only, and the leaves are simulated as Magic
+extracts them with their parallel transistors merged into one instance
+each. "Leaves" marks a figure from the extracted
 blocks joined by the macro's routing as wire loads, "macro" one from the full
 extraction of the drawn macro, routing included, "model" one from the Python
 model built at the corner from the leaf netlists, and "RTL" or "flow" one
@@ -150,36 +149,36 @@ Characteristic                                 Limit       tt        ss_cold   f
 Code error, 64 counts, at +10, +250, +490 mV   ≤ 1.5       0.28      0.28      0.28      leaves
 The same on the drawn macro                    ≤ 1.5       0.28      0.28      0.28      macro
 The same with AZ = 1, after the calibration    ≤ 1.5       0.28      0.28      0.28      leaves
-Trim word after the calibration, \|TRIM\|       ≤ 50        0         0         2         leaves
+Trim word after the calibration, \|TRIM\|       ≤ 50        0         0         1         leaves
 Trim word predicted by the model                           0         0         1         model
-Code error, 1024 counts, at +100, +400 mV      ≤ 1.5       0.8       0.8       −0.8      leaves
-Offset, 1024 counts, AZ = 1, 0 to 1 transition ≤ 0.15 mV   +0.006                        leaves
-Integrator output, lowest                      ≥ 0.25 V    0.532     0.614     0.415     leaves
-Integrator output, highest                     ≤ 0.95 V    0.920     0.920     0.918     leaves
-Analog power, 64-count conversion              ≤ 0.8 mW    0.727     0.472     1.069     leaves
+Code error, 1024 counts, at +100, +400 mV      ≤ 1.5       0.8       0.8       0.2       leaves
+Offset, 1024 counts, AZ = 1, 0 to 1 transition ≤ 0.15 mV   −0.077                        leaves
+Integrator output, lowest                      ≥ 0.25 V    0.531     0.613     0.413     leaves
+Integrator output, highest                     ≤ 0.95 V    0.918     0.918     0.919     leaves
+Analog power, 64-count conversion              ≤ 0.8 mW    0.727     0.472     1.068     leaves
 Op-amp DC gain with its loads                  ≥ 60 dB     76.6      75.4      76.7      leaves
-Integrator loop phase margin                   ≥ 55°       85.2      88.9      81.2      cascoded
-Offset, \|mean\| + 3σ, 30 samples              ≤ 4 mV      2.53                          cascoded
-The same with AZ = 1, 64 counts                ≤ 0.5 mV    0.27                          leaves
-AZ = 1, 64 counts, nominal part                ≤ 0.5 mV              +0.375    −0.375    cascoded
-Input-referred noise, 1024 counts              ≤ 40 µV     28.6      29.4      27.8      cascoded
-The same at 85 °C, 1.62 and 1.98 V             ≤ 40 µV     31.7      36.0      28.0      cascoded
-Comparator, 0.5 mV after 100 mV overdrive      ≤ 100 ns    69.1      57.4      58.0      cascoded
-Reference start-up, 1 µs and 100 µs ramps      ≤ 10 µs     3.23, 0   5.91, 0   2.22, 0   cascoded
+Integrator loop phase margin                   ≥ 55°       85.2      88.9      81.2      leaves
+Offset, \|mean\| + 3σ, 30 samples              ≤ 4 mV      2.06                          leaves
+The same with AZ = 1, 64 counts                ≤ 0.5 mV    0.35                          leaves
+AZ = 1, 64 counts, nominal part                ≤ 0.5 mV              +0.425    −0.375    leaves
+Input-referred noise, 1024 counts              ≤ 40 µV     28.6      29.4      27.8      leaves
+The same at 85 °C, 1.62 and 1.98 V             ≤ 40 µV     31.7      36.0      28.0      leaves
+Comparator, 0.5 mV after 100 mV overdrive      ≤ 100 ns    69.1      57.3      58.0      leaves
+Reference start-up, 1 µs and 100 µs ramps      ≤ 10 µs     3.23, 0   5.91, 0   2.23, 0   leaves
 Coupling to vg, any clock or control net       ≤ 2 fF      0.57                          macro
-INL, 1024 counts, end-point                    ≤ 1 LSB     0.08      0.10      0.15      model
-DNL, 1024 counts                               ≤ 0.5 LSB   0.011     0.012     0.006     model
+INL, 1024 counts, end-point                    ≤ 1 LSB     0.09      0.08      0.14      model
+DNL, 1024 counts                               ≤ 0.5 LSB   0.033     0.030     0.012     model
 Model against transistors, 64 counts           ≤ 1 count   0         0         0         model
 Controller against the model                   0           0                             RTL
 Unknown outputs after reset                    0           0                             RTL
 Routing, DRC and antenna violations            0           0                             flow
 Setup slack, slow corner, 5 % derate           ≥ 0 ns      27.8                          flow
-Hold slack, fast corner, 5 % derate            ≥ 0 ns      0.175                         flow
+Hold slack, fast corner, 5 % derate            ≥ 0 ns      0.148                         flow
 ============================================== =========== ========= ========= ========= =========
 
 Power is specified at typical only. The offset samples had a mean of
-−0.14 mV and a sigma of 0.79 mV without auto-zero, and −0.002 mV and
-0.091 mV with it. The comparator line is the time from a step of vint − vg
+−0.10 mV and a sigma of 0.65 mV without auto-zero, and −0.19 mV and
+0.053 mV with it. The comparator line is the time from a step of vint − vg
 from −100 mV to +0.5 mV, with the band limit in as in the 1024-count
 run-down, to the latch's output at mid-supply, at the earliest clock phase
 that decides right. From a step that starts 0.5 mV below the threshold the
@@ -198,22 +197,23 @@ row of the CI run), each within 40 µV. The setup slack is that of phi_ref's
 falling-edge copy, which has half a clock.
 
 The model's INL is the end-point INL from its 1023 code edges; its best-fit
-INL is 0.09, 0.11 and 0.15 LSB at tt, ss_cold and ff_hot.
+INL is 0.08, 0.10 and 0.15 LSB at tt, ss_cold and ff_hot.
 
 In 1024-count mode with AZ = 0, conversions at +100 and +400 mV read 205 and
-820 at tt and ss_cold and 204 and 819 at ff_hot (conversion_1024 row of the
-CI run). The preamplifier lags the ramp there by 31.2, 32.7 and 26.1 ns
-(model bench), about a fifth of a clock short of the half clock at which the
-count rounds, so the codes sit about a fifth of a count below the nearest
-integer. The continuous count, the code less the fraction of a clock by
-which the preamplifier's output crossed zero before the deciding edge, plus
-half a count, gives the offset at the 0 to 1 transition from the line
-through both inputs: +0.092, +0.029 and +0.204 mV at tt, ss_cold and ff_hot,
-with gain errors of +0.081, +0.113 and +0.044 %. A positive offset means that
-the code steps late. With AZ = 1 the calibration found word +1 at tt, and the
-offset was +0.006 mV with a gain error of +0.085 % (offset_1024_az row of the
-CI run). One trim step refers to the input as 92, 134 and 62 µV at tt,
-ss_cold and ff_hot (model), so the ±63 range covers ±5.8, ±8.4 and ±3.9 mV.
+820 at tt and ss_cold and 205 and 819 at ff_hot (conversion_1024 row of the
+CI run). The preamplifier lags the ramp there by 43.8, 44.1 and 32.3 ns
+(model bench), a little short of the half clock at which the count rounds,
+so the codes sit 0.05 to 0.07 count below the nearest integer at tt and
+ss_cold and 0.17 count at ff_hot. The continuous count, the code less the
+fraction of a clock by which the preamplifier's output crossed zero before
+the deciding edge, plus half a count, gives the offset at the 0 to 1
+transition from the line through both inputs: +0.026, +0.002 and +0.168 mV
+at tt, ss_cold and ff_hot, with gain errors of +0.052, +0.093 and +0.049 %. A
+positive offset means that the code steps late. With AZ = 1 the calibration
+found word +1 at tt, and the offset was −0.077 mV with a gain error of
++0.052 % (offset_1024_az row of the CI run). One trim step refers to the
+input as 105, 146 and 73 µV at tt, ss_cold and ff_hot (model), so the ±63
+range covers ±6.6, ±9.2 and ±4.6 mV.
 
 Trimmed offset
 ~~~~~~~~~~~~~~
@@ -228,38 +228,28 @@ bench). The calibration takes 602 clocks (60.2 µs) in either mode.
 =================================== =============== ================ ================ ==========
 Trimmed offset, AZ = 1              tt              ss_cold          ff_hot           From
 =================================== =============== ================ ================ ==========
-64 counts, nominal part             −0.125 mV       +0.475 mV        −0.225 mV        leaves
-64 counts, nominal part, cascoded   −0.075 mV       +0.375 mV        −0.375 mV        leaves
-64 counts, model                    −0.222 mV       +0.074 mV        −0.342 mV        model
-64 counts, 30 samples, seed 1       −0.002, 0.091                                     leaves
-64 counts, 30 samples, seed 7       −0.007, 0.064                                     leaves
-1024 counts, nominal part           +0.006 mV                                         leaves
-1024 counts, model                  +0.087 mV       +0.017 mV        +0.203 mV        model
+64 counts, nominal part                             +0.425 mV        −0.375 mV        leaves
+64 counts, model                    −0.317 mV       +0.077 mV        −0.438 mV        model
+64 counts, 30 samples, seed 1       −0.192, 0.053                                     leaves
+1024 counts, nominal part           −0.077 mV                                         leaves
+1024 counts, model                  +0.018 mV       −0.043 mV        +0.084 mV        model
 =================================== =============== ================ ================ ==========
 
-Every line but the "cascoded" one comes from the design before the cascoded
-preamplifier, with the lag trim at −12 LSB; the cascoded line comes from
-``signoff sim`` runs on this design with −11 LSB. Sample lines give the mean
-and the sigma in mV. |mean| + 3σ is 0.274 mV on
-seed 1 and 0.198 mV on seed 7, against 0.5 mV, with trim words from −12 to
-+13 and from −8 to +18. The 64-count mode's seed-1 figures and its nominal
-part at ss_cold and ff_hot are the rows offset_az and offset_az_corners of
-the CI run. The tt nominal figure and seed 7 come from ``signoff sim`` runs
-on the same design (``--samples 0`` and ``--seed 7``), and the model lines
-from the model bench of the CI run, each on the extracted leaves. The
-1024-count mode over mismatch was sampled only on the design before the
-1 µm pair (five samples of seed 1: mean +0.176 mV, sigma 0.172 mV, on four
-samples, the fifth giving no figure) and was not run again on this one. The
-offset1024 bench reads the offset where the preamplifier's output crosses
-zero, not where the latch decides, so a latch's own offset enters its figure
-but not the codes.
+Every line comes from the CI run. The sample line gives the mean and the
+sigma in mV: |mean| + 3σ is 0.351 mV against 0.5 mV, with trim words from
+−14 to +11. The 64-count lines on the leaves are the rows offset_az and
+offset_az_corners, and the 1024-count one is the row offset_1024_az. The
+64-count nominal part at tt, a second seed and the 1024-count mode over
+mismatch were not run on this design. The offset1024 bench reads the offset
+where the preamplifier's output crosses zero, not where the latch decides, so
+a latch's own offset enters its figure but not the codes.
 
 In 64-count mode the preamplifier's band limit is switched out during
-run-down, so the comparator lagged the ramp by only 14.8 to 16.8 ns before
-the cascodes (model bench's comparator deck, extracted preamplifier), the VREFN
+run-down, so the comparator lags the ramp by only 12.4 to 14.9 ns over the
+corners (model bench's comparator deck, extracted preamplifier), the VREFN
 switch closes half a clock late, and the lag trim takes what is left of the
 lag. The calibration's static decision sees neither lag, so the trimmed
-offset moves with the corners by about 0.7 mV, because a trim step refers to
+offset moves with the corners by about 0.8 mV, because a trim step refers to
 the input through the string and the array while the lag is set by the
 clock. The 1024-count mode keeps its band limit, whose lag there is 0.005 mV
 a ns.
@@ -462,22 +452,14 @@ li to met4 over the whole area and vg lies under its upper half.
 Still open
 ----------
 
-The 64-count mode's trimmed offset moves by about 0.75 mV between ss_cold and
+The 64-count mode's trimmed offset moves by about 0.8 mV between ss_cold and
 ff_hot, because the lag trim is a fixed number of trim steps while a step's
-size at the input follows the string and the array (table above); on this
-design the nominal part reads +0.375 mV at ss_cold and −0.375 mV at ff_hot
-against the 0.5 mV row (``signoff sim``, extracted leaves). Over mismatch it
-was sampled only before the cascodes, where its |mean| + 3σ on seed 1 was
-0.274 mV (offset_az row of the README's first CI run). A calibration that
-sees the comparator's lag would need about 2.6 mV more trim range than the
-plates give at ff_hot.
-
-CI has not run whole and green on this design: its run ran past the time
-limits of the 64-count conversions (now raised) and was stopped before its
-last rows, so the lines not marked "cascoded" above still come from the
-design before the cascodes. Afterwards the 64-count conversions met their
-rows on the extracted leaves (0.28 counts at every corner, ``signoff sim``)
-and on the drawn macro (0.28 counts, ``signoff run signoff/macro.toml``).
+size at the input follows the string and the array (table above): the
+nominal part reads +0.425 mV at ss_cold and −0.375 mV at ff_hot against the
+0.5 mV row, and over mismatch at tt the samples' mean of −0.19 mV takes most
+of the 0.351 mV of |mean| + 3σ (CI run, extracted leaves). A calibration that
+sees the comparator's lag would need more trim range than the plates give at
+ff_hot (about 2.6 mV more on the design before the cascodes, design log).
 
 Over five mismatch samples with AZ = 1 (``signoff sim`` of the offset1024
 bench, extracted leaves, on the design before the 1 µm pair and not run

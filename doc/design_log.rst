@@ -1880,3 +1880,21 @@ CI time on the cascoded design
    with a 20 ns step ceiling cut the 12 us to 2838 timepoints from 7596,
    but only to 14418 iterations from 20278 (43 against 64 s), and would
    have changed every bench's stimulus.
+
+5. ``.ci/run`` on a clean clone at commit "Simulate the leaves in the
+   dsadc configuration as Magic's extraction with their parallel
+   transistors merged" was green in 96 minutes (5753 s), every
+   configuration SIGNOFF PASS as a release with nothing pending (dsadc
+   5628 s with its faults 701 s, macro 1029 s). The offset samples took
+   about 6 minutes each beside other runs, and the trimmed-offset samples 6
+   to 8, but the 1024-count conversions at +400 mV took 36 to 37 minutes
+   against their 40-minute limit and the offset1024 bench 42 minutes
+   against 60: they run at reltol 1e-4, while about ten runs shared the
+   eight cores. Their limits are now 60 and 80 minutes. The rows that the merge changed:
+   the untrimmed offset 2.063 mV as |mean| + 3 sigma (mean -0.104, sigma
+   0.653 mV), offset_az 0.351 mV (mean -0.192, sigma 0.053 mV, words -14
+   to +11), since a sample now draws other values; offset_az_corners
+   +0.425 and -0.375 mV, where Magic's unmerged extraction gave +0.375
+   and -0.375 mV, one step of the bisection at ss_cold. noise_hot read
+   31.74 and 31.43, 35.95 and 35.47, 28.00 and 27.77 uV, and the
+   comparator 69.06, 57.34 and 58.02 ns, as on the unmerged leaves.

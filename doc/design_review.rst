@@ -257,7 +257,9 @@ which is not built yet, and are not listed here.
      - One conversion a deck, so the two inputs of conversion_1024 and
        offset_1024_az run side by side. A trimmed-offset sample brackets
        +-1.55 mV with six conversions after its calibration. CI must end
-       within 60 minutes on 8 cores.
+       within 60 minutes on 8 cores. The leaves are simulated with their
+       parallel fingers merged, which halves a conversion; CI then took 96
+       minutes on a clean clone, over that aim.
      - CI run time, given in the README with each bench's time
    * - 24
      - No row gated the product mode's trimmed offset. offset_az bisects
@@ -288,12 +290,11 @@ which is not built yet, and are not listed here.
        added to the word in 64-count conversions, and a negative word takes
        one LSB more. A calibration that sees the lag was not built, because
        its word would carry about 2.6 mV more and run out of range at
-       ff_hot (entry 9). offset_az reads 0.274 mV on seed 1 (CI run) and
-       0.198 mV on seed 7 (signoff sim), and the nominal part +0.475 and
-       -0.225 mV at ss_cold and ff_hot (CI run), all on the extracted
-       leaves, before the cascodes; with them and -11 LSB the nominal part
-       reads +0.375 and -0.375 mV (signoff sim). The aim of 0.3 mV on seed
-       1 was met before the cascodes and was not sampled again.
+       ff_hot (entry 9). On the cascoded design offset_az reads 0.351 mV
+       on seed 1 (mean -0.192, sigma 0.053 mV) and the nominal part +0.425
+       and -0.375 mV at ss_cold and ff_hot (CI run, extracted leaves), so
+       the aim of 0.3 mV on seed 1, met before the cascodes (0.274 mV), is
+       missed; seed 7 was not run again.
      - offset_az (30 samples, CI) and offset_az_corners rows; seed 7 and
        outside CI (datasheet)
    * - R6

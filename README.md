@@ -76,135 +76,94 @@ conversions keep that word and take their usual time, in either mode.
 
 ## Results
 
-The first table comes from one run of `.ci/run` on a clean clone at commit
-"Lengthen the preamplifier's pair to 1 um" (2026-12-27, 80 min in all, with
-Debian's python3 first on the PATH; every configuration SIGNOFF PASS as a
-release, with nothing pending), on the design before the cascoded
-preamplifier and before the noise bench took k at the decision, unless a line
-names another run. On this design, at commit "Cascode the preamplifier's
-pair", a run of `.ci/run` on a clean clone (2026-12-27) passed the
-integrator, preamp, latch and bias configurations, but its 64-count
-conversions ran past their time limits (10 minutes on the leaves, 15 on the
-full macro) while the machine also carried crossing, kickback and timing runs
-outside it, so its dsadc and macro configurations failed; it had not finished
-its last rows when it was stopped. Those limits are now 30 and 40 minutes.
-The second table gives the rows of that run that finished, and the 64-count
-conversion rows from a `signoff sim` run on the same commit afterwards. CI
-has not yet run whole and green on this design. All four
-leaves of the analog macro (integrator, preamplifier, latch and current
-reference) are drawn and extracted with capacitance only. A figure marked *leaves* ran on
-the extracted leaves joined by the routed copy of the macro
-(analog/dsadc_routed.spice), whose wire loads are at least the drawn macro's
-routing; *macro* ran on the full extraction of the drawn macro, routing
-included (signoff/macro.toml); *model* comes from the Python model built at
-the corner from the leaf netlists, and *RTL* or *flow* from the controller in
-Icarus or after the OpenROAD flow. Where a bench prints several values at a
-corner, the worst is given. doc/datasheet.rst has the same table for users.
+Every figure in this section comes from one run of `.ci/run` on a clean
+clone at commit "Simulate the leaves in the dsadc configuration as Magic's
+extraction with their parallel transistors merged" (2026-12-27, 96 minutes in
+all, dsadc 5628 s of it with its faults 701 s, macro 1029 s; HOME empty,
+Debian's python3 first on the PATH), where every configuration ended in
+SIGNOFF PASS as a release with nothing pending, unless a line names another
+run. All four leaves of the analog macro (integrator, preamplifier, latch and
+current reference) are drawn and extracted with capacitance only. A figure
+marked *leaves* ran on the extracted leaves (Magic's extraction with the
+parallel transistors merged, `make netlists`) joined by the routed copy of
+the macro (analog/dsadc_routed.spice), whose wire loads are at least the
+drawn macro's routing; *macro* ran on Magic's full extraction of the drawn
+macro, routing included (signoff/macro.toml); *model* comes from the Python
+model built at the corner from the leaf netlists, and *RTL* or *flow* from
+the controller in Icarus or after the OpenROAD flow. Where a bench prints
+several values at a corner, the worst is given. doc/datasheet.rst has the
+same table for users.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | conversion_tt | ≤ 1.5 counts | 0.28 |  |  |
 | conversion | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 |
-| swing_low | ≥ 0.25 V | 0.5317 | 0.6135 | 0.4146 |
-| swing_high | ≤ 0.95 V | 0.9195 | 0.92 | 0.9184 |
-| power | ≤ 0.8 mW | 0.7268 |  |  |
+| swing_low | ≥ 0.25 V | 0.5308 | 0.6134 | 0.4132 |
+| swing_high | ≤ 0.95 V | 0.9184 | 0.9178 | 0.9193 |
+| power | ≤ 0.8 mW | 0.7265 |  |  |
 | opamp_gain | ≥ 60 dB | 76.63 | 75.42 | 76.73 |
-| opamp_pm | ≥ 55 deg | 87.05 | 91.89 | 82.47 |
-| offset | -4 to 4 mV | -2.5205 |  |  |
-| noise | ≤ 40 uV rms | 30.13 | 31.15 | 28.55 |
-| noise_stretch | ≤ 33 uV rms | 30.13 |  |  |
-| comparator | ≤ 100 ns | 79.24 | 67.39 | 68.05 |
-| startup | ≤ 10 us | 3.221 | 5.871 | 2.186 |
-| inl | ≤ 1 LSB | 0.07991 | 0.0953 | 0.1523 |
-| dnl | ≤ 0.5 LSB | 0.01129 | 0.01174 | 0.006236 |
+| opamp_pm | ≥ 55 deg | 85.25 | 88.89 | 81.22 |
+| offset | -4 to 4 mV | -2.0632 |  |  |
+| noise | ≤ 40 uV rms | 28.62 | 29.41 | 27.77 |
+| noise_stretch | ≤ 33 uV rms | 28.62 |  |  |
+| comparator | ≤ 100 ns | 69.06 | 57.34 | 58.02 |
+| startup | ≤ 10 us | 3.225 | 5.91 | 2.23 |
+| inl | ≤ 1 LSB | 0.08873 | 0.07979 | 0.1432 |
+| dnl | ≤ 0.5 LSB | 0.03279 | 0.03012 | 0.01224 |
 | model_agreement | ≤ 1 counts | 0 | 0 | 0 |
 | logic_bench | ≤ 0 | 0 |  |  |
 | logic_reset | ≤ 0 | 0 |  |  |
 | flow_route | ≤ 0 | 0 |  |  |
-| flow_setup | ≥ 0 ns | 27.83 |  |  |
-| flow_hold | ≥ 0 ns | 0.1753 |  |  |
-| conversion_1024 | -1.5 to 1.5 counts | 0.8 | 0.8 | -0.8 |
-| offset_1024_az | -0.15 to 0.15 mV | 0.0063 |  |  |
-| noise_hot | ≤ 40 uV rms | 33.62 | 38.7 | 29.04 |
+| flow_setup | ≥ 0 ns | 27.84 |  |  |
+| flow_hold | ≥ 0 ns | 0.1483 |  |  |
+| conversion_1024 | -1.5 to 1.5 counts | 0.8 | 0.8 | 0.2 |
+| offset_1024_az | -0.15 to 0.15 mV | -0.0769 |  |  |
+| noise_hot | ≤ 40 uV rms | 31.74 | 35.95 | 28 |
 | vg_coupling | ≤ 2 fF | 0.5745 | 0.5745 | 0.5745 |
 | conversion_az | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 |
-| az_word | ≤ 50 LSB | 0 | 0 | 2 |
-| offset_az | -0.5 to 0.5 mV | -0.27382 |  |  |
-| offset_az_corners | -0.5 to 0.5 mV |  | 0.475 | -0.225 |
+| az_word | ≤ 50 LSB | 0 | 0 | 1 |
+| offset_az | -0.5 to 0.5 mV | -0.35087 |  |  |
+| offset_az_corners | -0.5 to 0.5 mV |  | 0.425 | -0.375 |
 
 The table is printed by `python3 scripts/results_table.py signoff/dsadc.toml
 build/signoff/dsadc` from the run's spec/values.csv and spec/table.md, with
 the worst value of each row at each corner (for a row over mismatch samples,
-its |mean| + 3σ). inl, dnl and model_agreement come from the model,
-logic_bench and logic_reset from the controller in Icarus, the three flow
-rows from the flow, vg_coupling from the extracted integrator, and every
-other row from the extracted leaves. The last eight rows are the project's
-own: conversion_1024 (AZ = 0, at +100 and +400 mV) and offset_1024_az
-(AZ = 1, at tt) for the product mode on transistors, noise_hot (the noise
-estimate at 85 °C and at 1.62 and 1.98 V, with each corner's process and
-passives, the worst of the two supplies in each column), vg_coupling, and
-conversion_az, az_word, offset_az and offset_az_corners for the auto-zero
-mode. The others are the
-specification's, and doc/datasheet.rst says what each one measures.
-
-On the cascoded design, the rows of the CI run at commit "Cascode the
-preamplifier's pair" that finished (extracted leaves; the offset row over 30
-mismatch samples, |mean| + 3σ with the sign of the mean), and the nominal
-part's trimmed 64-count offset from `signoff sim` runs of the offset_az bench
-on the same commit with the lag trim at −11 LSB (`--samples 0`, extracted
-leaves; at tt a scratch row of the same bench):
-
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| conversion_tt (signoff sim) | ≤ 1.5 counts | 0.28 |  |  |
-| conversion (signoff sim) | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 |
-| swing_low (signoff sim) | ≥ 0.25 V | 0.5308 | 0.6134 | 0.4132 |
-| swing_high (signoff sim) | ≤ 0.95 V | 0.9184 | 0.9177 | 0.9193 |
-| power (signoff sim) | ≤ 0.8 mW | 0.7265 |  |  |
-| opamp_gain | ≥ 60 dB | 76.63 | 75.42 | 76.73 |
-| opamp_pm | ≥ 55 deg | 85.25 | 88.88 | 81.22 |
-| offset | -4 to 4 mV | 2.533 |  |  |
-| noise | ≤ 40 uV rms | 28.62 | 29.41 | 27.77 |
-| noise_stretch | ≤ 33 uV rms | 28.62 |  |  |
-| comparator | ≤ 100 ns | 69.06 | 57.36 | 57.98 |
-| startup | ≤ 10 us | 3.226 | 5.91 | 2.225 |
-| logic_bench | ≤ 0 | 0 |  |  |
-| logic_reset | ≤ 0 | 0 |  |  |
-| noise_hot | ≤ 40 uV rms | 31.74 | 35.95 | 28.0 |
-| vg_coupling | ≤ 2 fF | 0.5745 | 0.5745 | 0.5745 |
-| offset_az_corners, nominal part (signoff sim) | -0.5 to 0.5 mV | -0.075 | 0.375 | -0.375 |
-
-The untrimmed offset samples had a mean of +0.14 mV and a sigma of 0.80 mV.
+its |mean| + 3σ with the sign of the mean). inl, dnl and model_agreement come
+from the model, logic_bench and logic_reset from the controller in Icarus, the
+three flow rows from the flow, vg_coupling from the extracted integrator, and
+every other row from the extracted leaves. The last eight rows are the
+project's own: conversion_1024 (AZ = 0, at +100 and +400 mV) and
+offset_1024_az (AZ = 1, at tt) for the product mode on transistors, noise_hot
+(the noise estimate at 85 °C and at 1.62 and 1.98 V, with each corner's
+process and passives, the worst of the two supplies in each column),
+vg_coupling, and conversion_az, az_word, offset_az and offset_az_corners for
+the auto-zero mode. The others are the specification's, and
+doc/datasheet.rst says what each one measures.
 
 Power is a row at typical only. At ff_hot a conversion draws 1.07 mW, above
 the typical row's 0.8 mW, and at ss_cold 0.47 mW. The full macro's own
 configuration (signoff/macro.toml) gives the 64-count code error 0.28, 0.28
 and 0.28 counts at tt, ss_cold and ff_hot and the largest coupling to vg,
 0.57 fF, from the reset switch's inverted control. The trim controls couple
-under 0.01 fF. The 30 untrimmed offset samples had a mean of −0.14 mV and a
-sigma of 0.79 mV, and the 30 trimmed ones a mean of −0.002 mV and a sigma of
-0.091 mV. On the cascoded design (second table) the noise estimate at 85 °C
-read 31.74 and 31.43 µV at tt (1.62 and 1.98 V), 35.95 and 35.47 µV at ss
-with R and C high, and 28.00 and 27.77 µV at ff with R and C low (noise_hot
-row), with the comparator's noise and the reset kT/C referred through the
-capacitance at the decision, where the preamplifier's input adds 2.8 to
-3.5 pF to the array's. The comparator row is the time
-to resolve 0.5 mV after a step of vint − vg from −100 mV, with the band limit
-in. The noise estimate comes from .noise, because
-ngspice devices are silent in transient, and it adds the string's 4kTR term
-by hand, because the kit's res_xhigh_po body is silent in .noise. The setup
-slack is that of phi_ref's falling-edge copy, which has half a clock. The six
-planted faults (start-up kick undriven, vint via left out, 64-count limit one
-high, comparator inputs swapped, the preamplifier's bias line left open at
-the top level, the trim plates' polarity inverted) are each caught by their
-row or by LVS.
+under 0.01 fF. The 30 untrimmed offset samples had a mean of −0.10 mV and a
+sigma of 0.65 mV, and the 30 trimmed ones a mean of −0.19 mV and a sigma of
+0.053 mV. The noise estimate at 85 °C read 31.74 and 31.43 µV at tt (1.62
+and 1.98 V), 35.95 and 35.47 µV at ss with R and C high, and 28.00 and
+27.77 µV at ff with R and C low (noise_hot row), with the comparator's noise
+and the reset kT/C referred through the capacitance at the decision, 57.2,
+64.2 and 50.9 pF at tt, ss_cold and ff_hot, where the preamplifier's input
+adds 2.6 to 3.5 pF to the array's. The comparator row is the time to resolve
+0.5 mV after a step of vint − vg from −100 mV, with the band limit in. The
+noise estimate comes from .noise, because ngspice devices are silent in
+transient, and it adds the string's 4kTR term by hand, because the kit's
+res_xhigh_po body is silent in .noise. The setup slack is that of phi_ref's
+falling-edge copy, which has half a clock. The six planted faults (start-up
+kick undriven, vint via left out, 64-count limit one high, comparator inputs
+swapped, the preamplifier's bias line left open at the top level, the trim
+plates' polarity inverted) are each caught by their row or by LVS.
 
-In the CI run on the cascoded design every drawn cell passed DRC in KLayout
-and Magic and LVS in its own configuration, the macro too, with its row at
-the three corners, except the macro's conversion row, whose runs passed their
-15-minute limit; its figures below come from the macro's configuration run
-alone afterwards (`signoff run signoff/macro.toml`, SIGNOFF PASS, with the
-40-minute limit):
+Every drawn cell passed DRC in KLayout and Magic and LVS in its own
+configuration, the macro too, with its rows at the three corners:
 
 | Configuration | Area | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -221,90 +180,80 @@ LEF check.
 ### Auto-zero
 
 With AZ = 1 the calibration takes 60.2 µs in either mode and at every corner,
-and the whole converter found the words 0, 0 and +2 at tt, ss_cold and
+and the whole converter found the words 0, 0 and +1 at tt, ss_cold and
 ff_hot, where the model, built from two auto-zero cycles of the integrator
-alone, predicts 0, 0 and +1 (conv64_az and model benches of the first
-table's CI run, before the cascoded preamplifier). One
-trim step refers to the input as 92, 134 and 62 µV at tt, ss_cold and ff_hot
-(model). A negative word takes one LSB more than the search found, so the
-residual always lies on one side. In 64-count conversions the plates carry
-the word plus a lag trim of −11 LSB, which cancels the comparator's short lag
-in that mode (−12 LSB before the cascoded preamplifier, whose 64-count lag was
-longer).
+alone, predicts the same (conv64_az and model benches). One trim step refers
+to the input as 105, 146 and 73 µV at tt, ss_cold and ff_hot (model), so the
+±63 range covers ±6.6, ±9.2 and ±4.6 mV. A negative word takes one LSB more
+than the search found, so the residual always lies on one side. In 64-count
+conversions the plates carry the word plus a lag trim of −11 LSB, which
+cancels the comparator's short lag in that mode.
 
 The trimmed offset over mismatch is measured through 64-count conversions
 after one calibration, with VIN moved by a bisection to 0.05 mV on the 1 to 2
 transition (benches/offset_az.sp). Its row, offset_az, runs thirty samples
 at tt in CI, and offset_az_corners runs the nominal part at ss_cold and
 ff_hot. The datasheet's "Trimmed offset" table gives both modes at each
-corner and on two seeds.
+corner.
 
 | 64 counts, AZ = 1 | figure |
 |---|---|
-| seed 1, \|mean\| + 3σ (mean, σ), before the cascodes | 0.274 mV (−0.002, 0.091) |
-| seed 7, \|mean\| + 3σ (mean, σ), before the cascodes | 0.198 mV (−0.007, 0.064) |
-| nominal part, tt, ss_cold, ff_hot, before the cascodes | −0.125, +0.475, −0.225 mV |
-| nominal part, tt, ss_cold, ff_hot, cascoded, lag trim −11 | −0.075, +0.375, −0.375 mV |
+| seed 1, \|mean\| + 3σ (mean, σ) | 0.351 mV (−0.192, 0.053), words −14 to +11 |
+| nominal part, ss_cold, ff_hot | +0.425, −0.375 mV |
+| model, tt, ss_cold, ff_hot | −0.317, +0.077, −0.438 mV |
 
-Seed 1 and the nominal part at ss_cold and ff_hot before the cascodes are the
-rows offset_az and offset_az_corners of the first table's CI run; seed 7 and
-the tt nominal figure before the cascodes come from `signoff sim` runs of the
-offset_az bench on that design, and the cascoded design's line from
-`signoff sim` runs on commit "Cascode the preamplifier's pair", all on the
-extracted leaves. The trimmed offset over mismatch was not sampled on the
-cascoded design. The nominal part's spread over the corners, 0.75 mV on the
-cascoded design, is the comparator's 64-count lag moving with the corners;
-ss_cold and ff_hot sit 0.125 mV inside their row.
+All three lines come from the CI run, the first two on the extracted leaves.
+Seed 7 and the nominal part at tt were not run on this design. The mean of
+the samples, −0.19 mV, and the nominal part's spread over the corners,
+0.8 mV, are the comparator's 64-count lag, 14.9, 14.1 and 12.4 ns at tt,
+ss_cold and ff_hot (model bench), which the static calibration cannot see and
+the lag trim takes as one constant; ss_cold sits 0.075 mV inside its row.
 
 ### Kickback and quantizer
 
 The latch's clock leaves a little charge on the integrating capacitor each
-run-down clock. The kickback bench (no row) gives −0.011 count at full scale
-in 1024-count mode at ss_cold on the extracted leaves, and +0.022 and +0.010
-count at tt and ff_hot on the schematic (`signoff sim` runs, design log; the
-extracted runs at tt and ff_hot were stopped to leave the cores to CI). A
-smaller latch input pair and a clamp across the preamplifier's outputs
-brought it down from −0.35 and −0.93 count, and the uncascoded pair left
-−0.223 count at ss_cold on the leaves. Without the 1.4 pF on the cascodes'
-gates the kick came back through them: 0.18 count at ss_cold on the
-schematic.
+run-down clock. The kickback bench (no row) gave −0.011 count at full scale
+in 1024-count mode at ss_cold on the extracted leaves as Magic extracts
+them, and +0.022 and +0.010 count at tt and ff_hot on the schematic
+(`signoff sim` runs on commit "Cascode the preamplifier's pair", design log;
+it was not run on the merged leaves). A smaller latch input pair and a clamp
+across the preamplifier's outputs brought it down from −0.35 and −0.93
+count, and the uncascoded pair left −0.223 count at ss_cold on the leaves.
+Without the 1.4 pF on the cascodes' gates the kick came back through them:
+0.18 count at ss_cold on the schematic.
 
-Before the cascodes, in 1024-count mode the preamplifier's band limit lagged
-the ramp by 31.2, 32.7 and 26.1 ns at tt, ss_cold and ff_hot (model bench of
-the first table's CI run; the cascoded design's model bench had not finished
-when this was written), so
-the latch, read at each rising edge, decides about a fifth of a clock sooner
-after the crossing than the half clock at which the count would round, and
-the codes sit about a fifth of a count low. The conv1024 bench reads the lag
-finer than a code. Beside the code it prints the lead, the fraction of a
-clock by which the preamplifier's output (outp − outn) crossed zero before
-the deciding edge, and the continuous count, code + 0.5 − lead. A converter
-with no offset, no gain error and a lag of exactly half a clock has a
-continuous count of 1024·(VIN − AGND)/0.5 V. The line through the continuous
-counts of two inputs gives the gain error and the offset, which is the input
-at which the line reaches 0.5 count (the 0 to 1 transition) less the ideal
-0.244 mV, so it is positive when the converter reads low.
+In 1024-count mode the preamplifier's band limit lags the ramp by 43.8, 44.1
+and 32.3 ns at tt, ss_cold and ff_hot (model bench), so the latch, read at
+each rising edge, decides a little sooner after the crossing than the half
+clock at which the count would round, and the codes sit up to a sixth of a
+count low. The conv1024 bench reads the lag finer than a code. Beside the
+code it prints the lead, the fraction of a clock by which the preamplifier's
+output (outp − outn) crossed zero before the deciding edge, and the
+continuous count, code + 0.5 − lead. A converter with no offset, no gain
+error and a lag of exactly half a clock has a continuous count of
+1024·(VIN − AGND)/0.5 V. The line through the continuous counts of two
+inputs gives the gain error and the offset, which is the input at which the
+line reaches 0.5 count (the 0 to 1 transition) less the ideal 0.244 mV, so it
+is positive when the converter reads low.
 
 | 1024 counts, +100 and +400 mV | AZ | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| code | 0 | 205, 820 | 205, 820 | 204, 819 |
-| continuous count | 0 | 204.776, 819.672 | 204.971, 820.066 | 204.472, 819.140 |
-| analog run-down from the reset level | 0 | 205.017, 819.848 | 205.208, 820.299 | 204.655, 819.382 |
-| offset, gain error | 0 | +0.092 mV, +0.081 % | +0.029 mV, +0.113 % | +0.204 mV, +0.044 % |
+| code | 0 | 205, 820 | 205, 820 | 205, 819 |
+| continuous count | 0 | 204.853, 819.570 | 204.987, 819.960 | 204.555, 819.253 |
+| analog run-down from the reset level | 0 | 204.921, 819.624 | 205.044, 820.018 | 204.728, 819.425 |
+| offset, gain error | 0 | +0.026 mV, +0.052 % | +0.002 mV, +0.093 % | +0.168 mV, +0.049 % |
 | code, trim word | 1 | 205, 820, +1 | | |
-| continuous count | 1 | 204.961, 819.884 | | |
-| offset, gain error | 1 | +0.006 mV, +0.085 % | | |
+| continuous count | 1 | 205.064, 819.784 | | |
+| offset, gain error | 1 | −0.077 mV, +0.052 % | | |
 
 The AZ = 0 codes are the conversion_1024 row and the AZ = 1 offset is the
-offset_1024_az row, on the extracted leaves, of the first table's CI run,
-before the cascoded preamplifier; on the cascoded design those rows had not
-finished when this was written. The continuous
-count sits 0.18 to 0.24 count below the analog run-down, the shortfall of
-the lag from half a clock. At tt the calibration found word +1 at both
-inputs, where the conv64_az bench of the CI run found 0. The cause of that
-difference was not traced. With it the continuous counts
-read 0.19 and 0.21 count higher than with AZ = 0, about one trim step (0.188
-count, 92 µV, model). The line takes the lag as the same at both inputs.
+offset_1024_az row, on the extracted leaves. The continuous count sits 0.05
+to 0.07 count below the analog run-down at tt and ss_cold and 0.17 count at
+ff_hot, the shortfall of the lag from half a clock. At tt the calibration
+found word +1 at both inputs, where the conv64_az bench found 0; the cause
+of that difference was not traced. With it the continuous counts read 0.21
+count higher at both inputs than with AZ = 0, about one trim step (0.215
+count, 105 µV, model). The line takes the lag as the same at both inputs.
 
 ![analog macro layout](doc/dsadc.png)
 
@@ -318,9 +267,9 @@ conv64 and loop with the string lengthened by 1.18 at ss_cold and shortened
 to 0.870 at ff_hot, since ngspice drops the res_xhigh_po temperature
 coefficient. Its last line runs the noise_hot row's cases, each corner's
 process and passives at 85 °C and both supply ends, with the comparator.
-Those cases were run again on this design (build/crossings/hot, extracted
-leaves): the noise estimate read 27.77 to 35.95 µV, the highest ss at
-1.62 V and 85 °C with R and C high, and the comparator 57.98 to 84.62 ns,
+Those cases were run again on this design (build/crossings/hot, the leaves
+as Magic extracts them, before the merge): the noise estimate read 27.77 to
+35.95 µV, the highest ss at 1.62 V and 85 °C with R and C high, and the comparator 57.98 to 84.62 ns,
 the slowest ss at 1.98 V and 85 °C. The other crossings were last run on the
 design before the cascoded preamplifier, with the lag trim at −12 LSB
 (build/crossings, every leaf drawn and extracted, the scaled string on the
