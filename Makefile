@@ -111,6 +111,8 @@ model1024: rtl netlists
 CROSSING_CORNERS := ff_low_supply_hot,ss_high_supply_cold,tt_passives_low,tt_passives_high,ss_low_supply_hot,ff_high_supply_cold
 STRING_CORNERS   := ss_cold_string_long,ff_hot_string_short
 CROSSING_CORES   ?= 4
+# the cold crossings at which a power-up from zero is slowest to bias the preamplifier
+COLD_CORNERS     := tt_cold,ff_low_supply_cold,sf_low_supply_cold,fs_low_supply_cold
 
 crossings: rtl layout netlists
 	@mkdir -p build/crossings
@@ -119,6 +121,7 @@ crossings: rtl layout netlists
 	sed -E 's#^\.include (tgate|cint|ctrim|opamp)\.spice#.include ../../analog/\1.spice#' analog/integrator.spice > build/crossings/integrator.spice
 	@test $$(grep -c '^\.include \.\./\.\./analog/' build/crossings/integrator.spice) -eq 4 || { echo "the integrator's includes were not found"; exit 1; }
 	signoff sim crossings/crossings.toml startup loop comparator noise conv64 --corner $(CROSSING_CORNERS) -j $(CROSSING_CORES) --out build/crossings/blocks
+	signoff sim crossings/crossings.toml powerup startup --corner $(COLD_CORNERS) -j $(CROSSING_CORES) --out build/crossings/cold
 	signoff sim crossings/string.toml conv64 loop --corner $(STRING_CORNERS) -j $(CROSSING_CORES) --out build/crossings/string
 	signoff sim crossings/macro.toml conv64 --corner $(CROSSING_CORNERS) -j $(CROSSING_CORES) --out build/crossings/macro
 	signoff sim signoff/dsadc.toml noise comparator --corner tt,ss_cold,ff_hot --at temp=85 --at vdd=1.62,1.98 -j $(CROSSING_CORES) --out build/crossings/hot

@@ -52,19 +52,26 @@ xk1b outn vcas dn vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.
 xk2a outp vcas dp vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 xk2b outp vcas dp vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 
-* cascode bias, a long lvt diode on the tail fed from a copy of the loads
+* cascode bias, a long lvt diode on the tail fed from a copy of the reference current
 * The diode sits on the tail, so vcas tracks the pair's source through temperature and process.
 * It runs at about eleven times the cascodes' current density, which puts the pair's drains 0.10
 * to 0.20 V above the tail over the corners, with the cascodes 0.2 V or more under the outputs at
-* 1.62 V. The pfet copies one side's load at 1/86, about 1.9 uA, which flows on into the tail.
-xkb vcas cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1.62 V. Its current comes from the reference and not from the loads, so there is no state in
+* which the loads, the cascodes and their bias all rest without current after a supply ramp.
+* The nfet copies the bias diode at 3/16 (3/8 against 4/2), about 1.9 uA at tt, and the lvt pfet
+* diode mirrors it 1:1 into vcas; that current flows on into the tail. The copy is long and wide
+* because the noise of vcas reaches vg through the pair's gate-to-drain capacitance: at 24 um2
+* its flicker noise leaves the noise estimate at ss and 85 C where a feed from the loads left it.
+xkn pb ib vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkp pb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb vcas pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkd vcas vcas tail vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bypass on vcas, about 1.4 pF of gate in two 10/8 fingers
 * The latch's clock kick reaches vcas through the cascodes' gate-to-drain capacitance, moves both
 * pair drains together, and the pair's gate-to-drain capacitance carries it to vg: without the cap
 * the kick on the integrating capacitor was 0.18 count at full scale at ss_cold (kickback bench,
-* schematic). At power-up the pfet's 1.9 uA charges it to about 1.1 V in about 0.8 us.
+* schematic).
 xcvb vssa vcas vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=8 nf=2
 
 * bias diode and tail, 32 times the diode for about 320 uA

@@ -7,10 +7,12 @@ from primitives import CUTS, box, cuts, even, li_ring, moved, place, rects, ring
 PREAMP_DEVICES = {
     "preamp_pair": ("nfet_01v8_lvt", {"w": 15, "l": 1, "nf": 4, "guard": 0, "topc": 1, "botc": 0}),
     # cascodes inside the dummies at the ends of the pair's rows, their bias diode at the end of the
-    # tail's row, its pfet and the bypass on vcas
+    # tail's row, its pfet (placed twice, as the pfet and the diode of its mirror) and the bypass on vcas
     "preamp_cascode": ("nfet_01v8_lvt", {"w": 15, "l": 0.5, "nf": 4, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_cascode_diode": ("nfet_01v8_lvt", {"w": 1, "l": 4, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_cascode_bias": ("pfet_01v8_lvt", {"w": 1, "l": 2, "guard": 0, "topc": 1, "botc": 0}),
+    # the mirror's feed from the reference, an nfet copy of the bias diode past the cascode diode
+    "preamp_cascode_copy": ("nfet_01v8", {"w": 3, "l": 8, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_vcas_bypass": ("nfet_01v8", {"w": 10, "l": 8, "nf": 2, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_tail": ("nfet_01v8", {"w": 5.35, "l": 2, "nf": 12, "guard": 0, "topc": 1, "botc": 0}),
     "preamp_diode": ("nfet_01v8", {"w": 4, "l": 2, "nf": 1, "guard": 0, "topc": 1, "botc": 0}),
@@ -416,13 +418,17 @@ def preamp(devices):
     widths = [rects(cell, "diff")[0][2] - rects(cell, "diff")[0][0] for cell in row]
     tail_span = sum(widths) + 0.27 * (len(row) - 1)
     tail_bottom = snap(load_ring[3] + space + 0.3)
-    # The cascodes' bias diode sits past the row's right end in the same ring, its source on the tail bus.
+    # The cascodes' bias diode sits past the row's right end in the same ring, its source on the tail
+    # bus, and the nfet copy of the bias diode past it.
     cascode_diode = devices["preamp_cascode_diode"]
     diode_diff = rects(cascode_diode, "diff")[0]
     row_right = snap(center + tail_span / 2)
     diode_x = snap(row_right + 1.5 - diode_diff[0])
+    copy = devices["preamp_cascode_copy"]
+    copy_diff = rects(copy, "diff")[0]
+    copy_x = snap(diode_x + diode_diff[2] + 0.8 - copy_diff[0])
     tail_inner = (snap(center - tail_span / 2 - 0.6), snap(tail_bottom + ring_width),
-                  snap(diode_x + diode_diff[2] + 0.6))
+                  snap(copy_x + copy_diff[2] + 0.6))
     x = tail_inner[0] + 0.6
 
     # The diodes are narrower than the tail fingers, so the row is aligned at the top, where the
@@ -484,10 +490,31 @@ def preamp(devices):
     vcas_stack = (snap(diode_gate[3] - 0.23), snap(diode_gate[3] + 0.4))
     stack(vcas_x[0], vcas_stack[0], vcas_x[1], vcas_stack[1], "met1", "met3")
 
-    # bring ib out to the left edge
+    # The copy stands on the ring's lower side, clear of the dummy's gate tie above it. Its source
+    # drops to the ring, its drain takes the mirror's line down on met3 from a stack beside its lower
+    # end, and its gate takes ib on met2 from the right end of the gate bar.
+    copy_strips = sorted(r for r in rects(copy, "met1") if r[3] - r[1] > 0.5)
+    copy_pad = [r for r in rects(copy, "met1") if r[3] - r[1] <= 0.5][0]
+    copy_y = snap(tail_inner[1] + 0.6 - copy_diff[1])
+    core.add(gdstk.Reference(copy, (copy_x, copy_y)))
+    copy_drain, copy_source = (moved(r, copy_x, copy_y) for r in copy_strips)
+    copy_gate = moved(copy_pad, copy_x, copy_y)
+    box(core, "met1", copy_source[0], tail_ring[1], copy_source[2], copy_source[1] + 0.5)
+    mirror_x = (snap(copy_drain[2] - 0.6), copy_drain[2])
+    mirror_top = (snap(copy_drain[1] + 0.2), snap(copy_drain[1] + 0.8))
+    if mirror_x[0] < vcas_x[1] + 0.3 or copy_gate[1] + 0.6 > gate_bar[1] - 0.14:
+        raise ValueError("the copy does not fit beside vcas and under the dummy's gate tie")
+    stack(mirror_x[0], mirror_top[0], mirror_x[1], mirror_top[1], "met1", "met3")
+    copy_gate_x = (snap((copy_gate[0] + copy_gate[2]) / 2 - 0.3), snap((copy_gate[0] + copy_gate[2]) / 2 + 0.3))
+    stack(copy_gate_x[0], copy_gate[1], copy_gate_x[1], snap(copy_gate[1] + 0.6), "met1", "met2")
+
+    # bring ib out to the left edge, and over the diode to the copy's gate
     ib_y = (gate_bar[1], snap(gate_bar[1] + 0.6))
     stack(gate_bar[0], ib_y[0], gate_bar[0] + 1.0, ib_y[1], "met1", "met2")
     box(core, "met2", 0, ib_y[0], gate_bar[0] + 1.0, ib_y[1])
+    stack(gate_bar[2] - 1.0, ib_y[0], gate_bar[2], ib_y[1], "met1", "met2")
+    box(core, "met2", gate_bar[2] - 1.0, ib_y[0], copy_gate_x[1], ib_y[1])
+    box(core, "met2", copy_gate_x[0], copy_gate[1], copy_gate_x[1], ib_y[1])
     ib_pad = (0, ib_y[0] - 0.4, pad_height, ib_y[1] + 0.4)
     box(core, "met2", *ib_pad)
 
@@ -596,8 +623,9 @@ def preamp(devices):
         left, right = sorted((out(1.9), out(3.0)))
         ring_pad(left, snap(clamp_y - 0.3), right, snap(clamp_y + 0.3), outer_side)
 
-    # cascode bias pfet under the diode, in an n-well of its own tied to vdda: its gate on the cm lane,
-    # its drain up to vcas and its source and ring down to the vdda bar, both on met3
+    # cascode bias pfet under the diode, and the diode of its mirror to its right, in an n-well of their
+    # own tied to vdda: their gates joined under the cm lane, the bias pfet's drain up to vcas, the
+    # diode's drain to the line from the copy on met3, and the sources and ring to the vdda bar
     kb_cell = devices["preamp_cascode_bias"]
     kb_diff = rects(kb_cell, "diff")[0]
     kb_strips = sorted(r for r in rects(kb_cell, "met1") if r[1] < kb_diff[3])
@@ -605,13 +633,28 @@ def preamp(devices):
     kb_x = snap((vcas_x[0] + vcas_x[1]) / 2 - (kb_strips[1][0] + kb_strips[1][2]) / 2)
     kb_y = snap(cm_y[0] - kb_pad[1])
     core.add(gdstk.Reference(kb_cell, (kb_x, kb_y)))
-    kb_ring = li_ring(core, snap(kb_x - 1.8), snap(kb_y - 1.2), snap(kb_x + 1.8), snap(kb_y + 1.1), "n", 0.29)
+    kp_x = snap(kb_x + 3.0)
+    core.add(gdstk.Reference(kb_cell, (kp_x, kb_y)))
+    implant = rects(kb_cell, "psdm")[0]
+    box(core, "psdm", *moved((implant[0], implant[1], implant[2] + kp_x - kb_x, implant[3]), kb_x, kb_y))
+    kb_ring = li_ring(core, snap(kb_x - 1.8), snap(kb_y - 1.2), snap(kp_x + 1.8), snap(kb_y + 1.1), "n", 0.29)
     if kb_ring[0] - 0.18 < clamp_x["n"] + 1.35 + 0.29 + 0.18 + 1.27:
         raise ValueError("the cascode bias pfet's well is too close to the outn follower's well")
     pad = moved(kb_pad, kb_x, kb_y)
-    stack(pad[0], cm_y[0], pad[2], cm_y[1], "met1", "met2")
-    kb_source = moved(sorted(r for r in rects(kb_cell, "li") if r[1] < kb_diff[3])[0], kb_x, kb_y)
+    box(core, "met1", pad[0], pad[1], snap(pad[2] + kp_x - kb_x), pad[3])
+    kb_li = sorted(r for r in rects(kb_cell, "li") if r[1] < kb_diff[3])
+    kb_source = moved(kb_li[0], kb_x, kb_y)
     box(core, "li", kb_ring[0], kb_source[1], kb_source[2], kb_source[3])
+    kp_source = moved(kb_li[1], kp_x, kb_y)
+    box(core, "li", kp_source[0], kp_source[1], kb_ring[2], kp_source[3])
+    kp_drain = moved(kb_strips[0], kp_x, kb_y)
+    box(core, "met1", kp_drain[0], kp_drain[1], snap(kp_drain[2] + 0.3), pad[3])
+    mirror_low = (snap(cm_y[1] + 0.3), snap(cm_y[1] + 0.9))
+    if mirror_low[1] > tail_ring[1] - 0.14 or mirror_x[0] < kp_drain[0] - 0.5 or mirror_x[1] > kp_drain[2] + 0.8:
+        raise ValueError("the mirror's line does not land over the diode's drain")
+    stack(mirror_x[0], mirror_low[0], mirror_x[1], mirror_low[1], "met1", "met3")
+    box(core, "met1", mirror_x[0], pad[1], mirror_x[1], mirror_low[1])
+    box(core, "met3", mirror_x[0], mirror_low[0], mirror_x[1], mirror_top[1])
     kb_drain = moved(kb_strips[1], kb_x, kb_y)
     kb_stack = (snap(cm_y[0] - 1.0), snap(cm_y[0] - 0.4))
     stack(vcas_x[0], kb_stack[0], vcas_x[1], kb_stack[1], "met1", "met3")
