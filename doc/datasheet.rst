@@ -43,8 +43,10 @@ drains still, so the pair's gate-to-drain capacitance is not multiplied by
 the preamplifier's gain of 140 to 180: at the decision the preamplifier adds
 about 3 pF across the integrating capacitor (noise bench, extracted leaves),
 where an uncascoded pair of the same size added 10 to 11 pF. Their gates sit
-on a long lvt diode on the tail, fed from a copy of the loads and bypassed by
-1.4 pF, so that the latch's clock kick does not reach vg through them. The
+on a long lvt diode on the tail, fed from a copy of the reference current,
+so that the preamplifier cannot rest without current after power-up, and
+bypassed by 1.4 pF, so that the latch's clock kick does not reach vg through
+them. The
 preamplifier's output pole, 25 to 42 ns over the corners and 35 ns at tt
 (scratch AC decks on the schematic preamplifier with the latch as load), sets
 the comparator's noise bandwidth in 1024-count mode, where the latch is read
@@ -152,19 +154,22 @@ The same with AZ = 1, after the calibration    ≤ 1.5       0.28      0.28     
 Trim word after the calibration, \|TRIM\|       ≤ 50        0         0         1         leaves
 Trim word predicted by the model                           0         0         1         model
 Code error, 1024 counts, at +100, +400 mV      ≤ 1.5       0.8       0.8       0.2       leaves
-Offset, 1024 counts, AZ = 1, 0 to 1 transition ≤ 0.15 mV   −0.077                        leaves
+Offset, 1024 counts, AZ = 1, 0 to 1 transition ≤ 0.15 mV   −0.072                        leaves
 Integrator output, lowest                      ≥ 0.25 V    0.531     0.613     0.413     leaves
 Integrator output, highest                     ≤ 0.95 V    0.918     0.918     0.919     leaves
 Analog power, 64-count conversion              ≤ 0.8 mW    0.727     0.472     1.068     leaves
 Op-amp DC gain with its loads                  ≥ 60 dB     76.6      75.4      76.7      leaves
 Integrator loop phase margin                   ≥ 55°       85.2      88.9      81.2      leaves
-Offset, \|mean\| + 3σ, 30 samples              ≤ 4 mV      2.06                          leaves
-The same with AZ = 1, 64 counts                ≤ 0.5 mV    0.35                          leaves
-AZ = 1, 64 counts, nominal part                ≤ 0.5 mV              +0.425    −0.375    leaves
+Offset, \|mean\| + 3σ, 30 samples              ≤ 4 mV      1.95                          leaves
+The same with AZ = 1, 64 counts                ≤ 0.5 mV    0.30                          leaves
+AZ = 1, 64 counts, nominal part                ≤ 0.5 mV              +0.375    −0.375    leaves
 Input-referred noise, 1024 counts              ≤ 40 µV     28.6      29.4      27.8      leaves
-The same at 85 °C, 1.62 and 1.98 V             ≤ 40 µV     31.7      36.0      28.0      leaves
-Comparator, 0.5 mV after 100 mV overdrive      ≤ 100 ns    69.1      57.3      58.0      leaves
-Reference start-up, 1 µs and 100 µs ramps      ≤ 10 µs     3.23, 0   5.91, 0   2.23, 0   leaves
+The same at 85 °C, 1.62 and 1.98 V             ≤ 40 µV     31.7      35.9      28.0      leaves
+Comparator, 0.5 mV after 100 mV overdrive      ≤ 100 ns    65.4      57.4      58.0      leaves
+Reference start-up, 1 µs and 100 µs ramps      ≤ 10 µs     3.22, 0   5.89, 0   2.23, 0   leaves
+Preamplifier start-up, 1 µs and 100 µs ramps   ≤ 10 µs     3.56, 0   6.33, 0   2.39, 0   leaves
+Code error, 64 counts, 10.4 µs after power-up  ≤ 1.5       0         0         0         leaves
+Integrator output, highest, after power-up     ≤ 0.95 V    0.918     0.917     0.918     leaves
 Coupling to vg, any clock or control net       ≤ 2 fF      0.57                          macro
 INL, 1024 counts, end-point                    ≤ 1 LSB     0.09      0.08      0.14      model
 DNL, 1024 counts                               ≤ 0.5 LSB   0.033     0.030     0.012     model
@@ -191,7 +196,7 @@ comparator's noise referred through the preamplifier's gain, the last two
 multiplied by RC/T1 with C taken at the decision. The stretch goal of 33 µV
 at typical is met (28.6 µV). The line at 85 °C runs each corner's process
 with its own passives, so ss meets its high R and C hot, at 1.62 and 1.98 V,
-and gives the worse supply: 31.7 and 31.4 µV at tt, 36.0 and 35.5 µV at ss
+and gives the worse supply: 31.7 and 31.5 µV at tt, 35.9 and 35.5 µV at ss
 with R and C high, and 28.0 and 27.8 µV at ff with R and C low (noise_hot
 row of the CI run), each within 40 µV. The setup slack is that of phi_ref's
 falling-edge copy, which has half a clock.
@@ -358,10 +363,13 @@ effect at the next one. While the word is held, its set plates rest at their
 idle level between conversions even if AZ is low.
 
 START and RST_N. After the supplies rise, wait 10 µs before the first
-START. The current reference takes up to 5.91 µs to settle after a 1 µs
-supply ramp (startup row of the CI run, ss_cold), and until then the op-amp
-and the preamplifier run below their bias, so a conversion started earlier
-is not covered by any figure in this datasheet. START is edge-triggered and
+START. After a 1 µs supply ramp the current reference settles within
+5.89 µs and the preamplifier's current within 6.33 µs (startup and
+startup_preamp rows of the CI run, ss_cold), and a 64-count conversion
+started 10.4 µs after both supplies ramp from 0 V in 1 µs reads code 32 at
+AGND + 250 mV at tt, ss_cold and ff_hot, with the integrator output at most
+0.9184 V (powerup rows of the CI run). A conversion started earlier is not
+covered by any figure in this datasheet. START is edge-triggered and
 ignored while BUSY is high. A START whose synchronized edge arrives after
 BUSY falls starts the next conversion. A START held high while RST_N is
 released starts a conversion, because the synchronizer sees a rising edge, so

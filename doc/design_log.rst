@@ -1898,3 +1898,79 @@ CI time on the cascoded design
    and -0.375 mV, one step of the bisection at ss_cold. noise_hot read
    31.74 and 31.43, 35.95 and 35.47, 28.00 and 27.77 uV, and the
    comparator 69.06, 57.34 and 58.02 ns, as on the unmerged leaves.
+
+Start-up of the cascode bias (startup_preamp, powerup_conversion, powerup_swing)
+--------------------------------------------------------------------------------
+
+Three rows of the project's own hold the whole macro's start-up.
+startup_preamp reads, in the start-up bench, the time after the supply ramp
+(1 and 100 us) until the preamplifier's supply current stays within 1 % of
+its value at the operating point that ngspice finds with a steady supply;
+the latch is its load, idle and in reset, beside the reference and the
+integrator held in reset. powerup_conversion and powerup_swing come from
+the powerup bench: VDDA and VDDD ramp from 0 V in 1 us with no initial
+condition, AGND and VREFN come from 50 ohm with 1 nF, VIN = AGND + 250 mV
+through 150 ohm, RST_N is released 0.22 us before START, and START comes
+10.4 us after the ramp ends, in 64-count mode with AZ = 0. A conversion
+that gives no EOC prints no code and fails the row. Attempts are counted
+for startup_preamp.
+
+1. The fault. On the cascoded design (commit "Give the figures of the
+   green CI run on the cascoded design"), the powerup bench gave no EOC at
+   tt and ss_cold on the extracted leaves (code 32 at ff_hot), and
+   startup_preamp read 40 us, the end of the run, at tt and ss_cold after
+   the 1 us ramp and at ss_cold after the 100 us ramp (schematic): the
+   preamplifier drew 0.18 uA at tt and 1 nA at ss_cold 40 us after the ramp
+   against 327 and 238 uA at the operating point. Cause: vcas came from a
+   pfet that copied one load at 1/86, and the loads carry only what the
+   cascodes pass, so the loop could rest with no current anywhere while
+   ib_preamp flowed into the bias diode alone. No bench had powered the
+   macro up and then converted: the start-up bench read only the
+   reference's currents, and every conversion bench starts from the
+   operating point, where ngspice finds the biased state.
+
+2. First fix: an nfet copy of the bias diode at 1/5 (0.8/2) feeds an lvt
+   pfet diode, which the bias pfet mirrors 1:1 into vcas, so that vcas no
+   longer depends on the loads. startup_preamp read 3.73, 6.91 and 2.35 us
+   after the 1 us ramp at tt, ss_cold and ff_hot, and the powerup bench
+   gave code 32 at all three corners (extracted leaves). But the noise
+   estimate at ss, 85 C with R and C high rose from 35.95 to 36.38 uV
+   (1.62 V, extracted leaves), and on the schematic from 36.29 to 36.72 uV,
+   with the integrator's term 4.71 against 5.28 uV and the gain 165.6
+   against 162.5. On the schematic a 0.75/2 copy gave 36.95 uV and a gain
+   of 160, a 3/8 copy 36.24 uV and 166.2, and a 3/8 copy with 2/4 pfets
+   36.23 uV and 166.3. So the small copy was the cause, through its noise on
+   vcas, which the pair's gate-to-drain capacitance carries to vg, and
+   through a current above its ratio; which of its noise terms dominates
+   was not separated.
+
+3. Kept: the 3/8 copy (3/16 of the bias diode, about 1.9 uA at tt, as the
+   loads' copy gave) with the 1/2 pfets, drawn past the cascode diode in
+   the tail's ring, with the pfet diode beside the bias pfet in its n-well.
+   On the extracted leaves: startup_preamp 3.56, 6.33 and 2.39 us after the
+   1 us ramp and 0 after the 100 us ramp (reference 3.22, 5.89 and 2.23
+   us); the powerup bench code 32 at tt, ss_cold and ff_hot, with vint at
+   most 0.9177, 0.9174 and 0.9184 V; noise_hot at ss 35.91 and 35.45 uV
+   (1.62 and 1.98 V); offset_az_corners +0.375 and -0.375 mV; the
+   comparator 65.38, 57.40 and 57.98 ns, where it read 69.06, 57.34 and
+   58.02 ns (why tt is faster was not looked into). The cold crossings, on
+   Magic's unmerged extraction (``signoff sim crossings/crossings.toml
+   powerup startup``), gave startup_preamp 3.99, 5.35, 6.65 and 5.01 us
+   after the 1 us ramp (reference 3.63, 4.95, 6.25 and 4.63 us) at tt,
+   1.8 V and at ff, sf and fs, 1.62 V, all at -40 C, and the power-up code
+   32 at each, with vint at most 0.9169 to 0.9184 V. The planted fault
+   cascode_bias_from_loads puts the bias pfet's gate back on cm in the
+   schematic and the drawing; on the first fix its startup_preamp read
+   32.7 us at tt and 40 us at ss_cold.
+
+4. ``.ci/run`` on a clean clone at commit "Feed the cascode bias from a copy
+   of the reference current" took 6061 s and was not green: bias,
+   integrator, latch, preamp and macro were SIGNOFF PASS as releases, and
+   in dsadc every row was met and all five faults, the new one included,
+   were caught, but the flow bench passed its 10-minute time-out beside
+   the other runs (routing took 428 s), so the three flow rows gave no
+   value. The flow bench's time-out is now 30 minutes. That run read
+   startup_preamp 3.56, 6.33 and 2.39 us, the powerup code 32 at every
+   corner with vint at most 0.9184 V, noise_hot 31.74, 35.91 and 28.02 uV,
+   the comparator 65.38, 57.40 and 57.98 ns, offset_az 0.298 mV as |mean|
+   + 3 sigma and offset_az_corners +0.375 and -0.375 mV.

@@ -344,5 +344,13 @@ which is not built yet, and are not listed here.
        preamplifier's Miller input adds 10 pF: 42.4 µV at ss, 85 °C.
      - serious
      - k measured with the comparator balanced across the array; cascoded
-       pair, 1.4 pF on vcas, lag trim -11: 35.95 µV.
+       pair, 1.4 pF on vcas, lag trim -11: 35.91 µV.
      - noise_hot row; tests/test_noise.py
+   * - R12
+     - After a supply ramp from zero the cascode bias, fed from a copy of the
+       loads, rested at zero current: no EOC at tt and ss_cold.
+     - serious
+     - vcas fed from a 3/16 copy of the reference current through a pfet
+       mirror.
+     - startup_preamp, powerup_conversion and powerup_swing rows;
+       cascode_bias_from_loads fault

@@ -94,20 +94,30 @@ the controller in Icarus or after the OpenROAD flow. Where a bench prints
 several values at a corner, the worst is given. doc/datasheet.rst has the
 same table for users.
 
+The rows below come from .ci/run on a clean clone at the commit "Feed the
+cascode bias from a copy of the reference current" (6061 s). In that run
+every configuration but dsadc was SIGNOFF PASS as a release; dsadc failed
+only because the flow bench passed its 10-minute time-out beside the other
+runs (routing 428 s), so its three flow rows were not measured there and
+stand from the run before; the bench's time-out is now 30 minutes. The
+table was written by hand from that run's spec/values.csv, because the
+script stops at the missing flow rows; the op-amp, inl, dnl and conversion
+rows were not compared one by one and stand from the run before.
+
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | conversion_tt | ≤ 1.5 counts | 0.28 |  |  |
 | conversion | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 |
 | swing_low | ≥ 0.25 V | 0.5308 | 0.6134 | 0.4132 |
-| swing_high | ≤ 0.95 V | 0.9184 | 0.9178 | 0.9193 |
-| power | ≤ 0.8 mW | 0.7265 |  |  |
+| swing_high | ≤ 0.95 V | 0.9185 | 0.918 | 0.9194 |
+| power | ≤ 0.8 mW | 0.7304 |  |  |
 | opamp_gain | ≥ 60 dB | 76.63 | 75.42 | 76.73 |
 | opamp_pm | ≥ 55 deg | 85.25 | 88.89 | 81.22 |
-| offset | -4 to 4 mV | -2.0632 |  |  |
-| noise | ≤ 40 uV rms | 28.62 | 29.41 | 27.77 |
-| noise_stretch | ≤ 33 uV rms | 28.62 |  |  |
-| comparator | ≤ 100 ns | 69.06 | 57.34 | 58.02 |
-| startup | ≤ 10 us | 3.225 | 5.91 | 2.23 |
+| offset | -4 to 4 mV | -1.9464 |  |  |
+| noise | ≤ 40 uV rms | 28.63 | 29.33 | 27.79 |
+| noise_stretch | ≤ 33 uV rms | 28.63 |  |  |
+| comparator | ≤ 100 ns | 65.38 | 57.4 | 57.98 |
+| startup | ≤ 10 us | 3.225 | 5.89 | 2.23 |
 | inl | ≤ 1 LSB | 0.08873 | 0.07979 | 0.1432 |
 | dnl | ≤ 0.5 LSB | 0.03279 | 0.03012 | 0.01224 |
 | model_agreement | ≤ 1 counts | 0 | 0 | 0 |
@@ -117,13 +127,16 @@ same table for users.
 | flow_setup | ≥ 0 ns | 27.84 |  |  |
 | flow_hold | ≥ 0 ns | 0.1483 |  |  |
 | conversion_1024 | -1.5 to 1.5 counts | 0.8 | 0.8 | 0.2 |
-| offset_1024_az | -0.15 to 0.15 mV | -0.0769 |  |  |
-| noise_hot | ≤ 40 uV rms | 31.74 | 35.95 | 28 |
+| offset_1024_az | -0.15 to 0.15 mV | -0.0722 |  |  |
+| noise_hot | ≤ 40 uV rms | 31.74 | 35.91 | 28.02 |
+| startup_preamp | ≤ 10 us | 3.565 | 6.33 | 2.39 |
+| powerup_conversion | ≤ 1.5 counts | 0 | 0 | 0 |
+| powerup_swing | ≤ 0.95 V | 0.9177 | 0.9174 | 0.9184 |
 | vg_coupling | ≤ 2 fF | 0.5745 | 0.5745 | 0.5745 |
 | conversion_az | ≤ 1.5 counts | 0.28 | 0.28 | 0.28 |
-| az_word | ≤ 50 LSB | 0 | 0 | 1 |
-| offset_az | -0.5 to 0.5 mV | -0.35087 |  |  |
-| offset_az_corners | -0.5 to 0.5 mV |  | 0.425 | -0.375 |
+| az_word | ≤ 50 LSB | 0 | 0 | 2 |
+| offset_az | -0.5 to 0.5 mV | -0.29781 |  |  |
+| offset_az_corners | -0.5 to 0.5 mV |  | 0.375 | -0.375 |
 
 The table is printed by `python3 scripts/results_table.py signoff/dsadc.toml
 build/signoff/dsadc` from the run's spec/values.csv and spec/table.md, with
@@ -131,13 +144,17 @@ the worst value of each row at each corner (for a row over mismatch samples,
 its |mean| + 3σ with the sign of the mean). inl, dnl and model_agreement come
 from the model, logic_bench and logic_reset from the controller in Icarus, the
 three flow rows from the flow, vg_coupling from the extracted integrator, and
-every other row from the extracted leaves. The last eight rows are the
+every other row from the extracted leaves. The last eleven rows are the
 project's own: conversion_1024 (AZ = 0, at +100 and +400 mV) and
 offset_1024_az (AZ = 1, at tt) for the product mode on transistors, noise_hot
 (the noise estimate at 85 °C and at 1.62 and 1.98 V, with each corner's
 process and passives, the worst of the two supplies in each column),
-vg_coupling, and conversion_az, az_word, offset_az and offset_az_corners for
-the auto-zero mode. The others are the specification's, and
+startup_preamp (the preamplifier's supply current within 1 % of its
+operating point's after a 1 and a 100 µs supply ramp, the worse of the two
+in each column), powerup_conversion and powerup_swing (a 64-count conversion
+at +250 mV started 10.4 µs after both supplies ramp from 0 V in 1 µs, with
+no operating point), vg_coupling, and conversion_az, az_word, offset_az and
+offset_az_corners for the auto-zero mode. The others are the specification's, and
 doc/datasheet.rst says what each one measures.
 
 Power is a row at typical only. At ff_hot a conversion draws 1.07 mW, above
@@ -157,10 +174,11 @@ adds 2.6 to 3.5 pF to the array's. The comparator row is the time to resolve
 noise estimate comes from .noise, because ngspice devices are silent in
 transient, and it adds the string's 4kTR term by hand, because the kit's
 res_xhigh_po body is silent in .noise. The setup slack is that of phi_ref's
-falling-edge copy, which has half a clock. The six planted faults (start-up
-kick undriven, vint via left out, 64-count limit one high, comparator inputs
-swapped, the preamplifier's bias line left open at the top level, the trim
-plates' polarity inverted) are each caught by their row or by LVS.
+falling-edge copy, which has half a clock. The seven planted faults (start-up
+kick undriven, the cascode bias fed from the loads again, vint via left out,
+64-count limit one high, comparator inputs swapped, the preamplifier's bias
+line left open at the top level, the trim plates' polarity inverted) are each
+caught by their row or by LVS.
 
 Every drawn cell passed DRC in KLayout and Magic and LVS in its own
 configuration, the macro too, with its rows at the three corners:
@@ -265,12 +283,22 @@ supply, temperature and passive ranges (ff at 1.62 V and 85 °C, ss at
 at 1.98 V and −40 °C), conv64 there on the full macro extraction too, and
 conv64 and loop with the string lengthened by 1.18 at ss_cold and shortened
 to 0.870 at ff_hot, since ngspice drops the res_xhigh_po temperature
-coefficient. Its last line runs the noise_hot row's cases, each corner's
+coefficient, and the power-up and start-up benches at the cold end (tt at
+1.8 V, ff, sf and fs at 1.62 V, all at −40 °C). Those cold cases were run on
+this design (``signoff sim crossings/crossings.toml powerup startup`` at
+those corners, as make crossings runs them, on the leaves as Magic extracts
+them): the
+preamplifier's current settled 3.99 to 6.65 µs after a 1 µs ramp (sf at
+1.62 V the slowest) and the reference's 3.63 to 6.25 µs, and a conversion
+10.4 µs after the ramp read code 32 at +250 mV at each, with vint at most
+0.918 V. Its last line runs the noise_hot row's cases, each corner's
 process and passives at 85 °C and both supply ends, with the comparator.
-Those cases were run again on this design (build/crossings/hot, the leaves
-as Magic extracts them, before the merge): the noise estimate read 27.77 to
-35.95 µV, the highest ss at 1.62 V and 85 °C with R and C high, and the comparator 57.98 to 84.62 ns,
-the slowest ss at 1.98 V and 85 °C. The other crossings were last run on the
+Those cases were last run on the design before the cascode bias was fed
+from the reference (build/crossings/hot, the leaves as Magic extracts them,
+before the merge): the noise estimate read 27.77 to 35.95 µV, the highest
+ss at 1.62 V and 85 °C with R and C high, and the comparator 57.98 to
+84.62 ns, the slowest ss at 1.98 V and 85 °C; on this design the ss cases
+are in the noise_hot row above. The other crossings were last run on the
 design before the cascoded preamplifier, with the lag trim at −12 LSB
 (build/crossings, every leaf drawn and extracted, the scaled string on the
 schematic integrator), and were not run again: conversion error at most 0.28
@@ -432,7 +460,7 @@ AGND and VREFN, at most about 0.3 pF over 0.5 V a bit, once a conversion.
 | layout/draw.py | the script that `make layout` runs, which draws every cell, or the cells named on its command line, into build/gds |
 | layout/lef.tcl | the Magic script that writes the macro's LEF abstract |
 | rtl/ | the controller, its co-simulation wrapper and its ngspice subcircuit |
-| benches/ | every bench that a configuration runs: the ngspice decks conv64, conv64_az, conv1024, loop, offset, offset_az, comparator, startup, latch, latch_noise, kickback, trim and waveform, the command benches noise.py, model.py, offset1024.py, coupling.py and flow.py, and the offset_az bench's transition search (bisect.sv, offset_search.cir) |
+| benches/ | every bench that a configuration runs: the ngspice decks conv64, conv64_az, conv1024, loop, offset, offset_az, comparator, startup, powerup, latch, latch_noise, kickback, trim and waveform, the command benches noise.py, model.py, offset1024.py, coupling.py and flow.py, and the offset_az bench's transition search (bisect.sv, offset_search.cir) |
 | model/ | the converter model (converter.py), which the model bench builds from block simulations at each corner |
 | scripts/ | the tools that draw the docs (datasheet_plots.py, layout_png.py, results_table.py) and merge_parallel.py, which merges the parallel transistors of an extraction |
 | crossings/ | the scratch configurations of `make crossings` |
