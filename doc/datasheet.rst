@@ -129,9 +129,14 @@ AGND and VREFN                   50 Ω sources, 1 nF at the pin
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one run of ``.ci/run`` on a clean clone
-(2026-12-27, the README's table), where every configuration ended in SIGNOFF
-PASS as a release with nothing pending. Every analog block is drawn and
+The figures below come from ``.ci/run`` on a clean clone. The start-up and
+power-up lines, the comparator, the offsets, the trim word and the noise at
+85 °C come from the run of 2026-12-30 at the commit that feeds the cascode
+bias from the reference current, in which every row was met but the
+controller's flow bench ran past its time-out, so that configuration did not
+end in SIGNOFF PASS; the other lines come from the run of 2026-12-27, on the
+design before that change, where every configuration ended in SIGNOFF PASS
+as a release with nothing pending. Every analog block is drawn and
 extracted with capacitance only, and the leaves are simulated as Magic
 extracts them with their parallel transistors merged into one instance
 each. "Leaves" marks a figure from the extracted
