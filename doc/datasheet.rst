@@ -156,7 +156,7 @@ Characteristic                                 Limit       tt        ss_cold   f
 Code error, 64 counts, at +10, +250, +490 mV   ≤ 1.5       0.28      0.28      0.28      leaves
 The same on the drawn macro                    ≤ 1.5       0.28      0.28      0.28      macro
 The same with AZ = 1, after the calibration    ≤ 1.5       0.28      0.28      0.28      leaves
-Trim word after the calibration, \|TRIM\|       ≤ 50        0         0         1         leaves
+Trim word after the calibration, \|TRIM\|       ≤ 50        0         0         2         leaves
 Trim word predicted by the model                           0         0         1         model
 Code error, 1024 counts, at +100, +400 mV      ≤ 1.5       0.8       0.8       0.2       leaves
 Offset, 1024 counts, AZ = 1, 0 to 1 transition ≤ 0.15 mV   −0.072                        leaves
